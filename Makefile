@@ -1,0 +1,49 @@
+# bitrue library build
+
+PYTHON := .venv/bin/python
+VENV := .venv/.installed
+DRAWN := bt_a21oi_1 bt_o21ai_1
+CENTRAL := bt_a21oi_1 bt_o21ai_1 bt_nand4_1 bt_nor4_1
+SOURCES := $(wildcard src/bitrue/*.py src/bitrue/solve/*.py)
+
+.PHONY: library test unit sizing views envelope check-envelope clean
+.DELETE_ON_ERROR:
+
+$(VENV): pyproject.toml
+	python3 -m venv .venv
+	$(PYTHON) -m pip install --quiet --upgrade pip
+	$(PYTHON) -m pip install --quiet -e '.[test]'
+	touch $@
+
+# solve, draw and abstract each cell
+build/gds/%.gds: cells/%.cdl rules/hardening.toml rules/kit_envelope.toml $(SOURCES) | $(VENV)
+	$(PYTHON) -m bitrue.cli solve $*
+
+build/lef/%.lef: build/gds/%.gds cells/%.cdl | $(VENV)
+	$(PYTHON) -m bitrue.cli lef $*
+
+library: $(DRAWN:%=build/lef/%.lef)
+	signoff extract signoff/bitrue.toml
+
+# copy rebuilt abstracts into the committed views
+views: library
+	cp $(DRAWN:%=build/lef/%.lef) lef/
+
+sizing: | $(VENV)
+	$(PYTHON) -m bitrue.sizing report $(CENTRAL)
+
+envelope: | $(VENV)
+	$(PYTHON) -m bitrue.envelope --out rules/kit_envelope.toml
+
+check-envelope: | $(VENV)
+	$(PYTHON) -m bitrue.envelope --out build/kit_envelope.toml
+	cmp rules/kit_envelope.toml build/kit_envelope.toml
+
+unit: | $(VENV)
+	$(PYTHON) -m pytest
+
+test: unit check-envelope sizing library
+	signoff run signoff/bitrue.toml
+
+clean:
+	rm -rf build

@@ -1,0 +1,126 @@
+Design review
+=============
+
+The plan of the library was reviewed before any cell was drawn, and every change to its architecture since then gets the same review by one reviewer who had no part in the change and reads only the requirements and the plan. Each row below is a failing case that a review found, with its severity, the fix (or the reason for none) and the test or run that covers it. A row whose cover is marked *open* is not met yet and has a row in signoff/pending.
+
+Review of the plan
+------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 30 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - The height budget left out pSD.j, pSD.i and the Metal1 space between a gate pad and the ring strap, so the widest NMOS finger (0.25 to 0.29 um) could hold no contact and every model was unsat.
+     - blocks every cell
+     - The vertical positions are variables of the model. One NMOS plus one PMOS finger get 0.82 um, and the NWell edge moves up to 1.81 um (0.35 um NMOS finger).
+     - ``make library`` solves bt_a21oi_1 and bt_o21ai_1, and ``signoff run`` passes drc and abutment on both.
+   * - 2
+     - A strap over the whole ring forces a 2.04 um gap, so the 2.00 um NMOS-to-PMOS rule never binds and its planted fault can't fail.
+     - blocks a planted fault
+     - The strap covers only the ring's contact row (0.16 um wide, 0.07 um inside the Activ), which brings the forced gap to 1.96 um. The objective was later changed (rows S2 and R1 below).
+     - tests/test_model.py (the 1.98 um case); the fault itself is *open* (release1:fault:np_spacing_deleted).
+   * - 3
+     - The platform's track file puts Metal1 on 0.48 um and Metal2 on 0.42 um, so in-cell jumpers and pin access miss the router's tracks.
+     - costs days
+     - The track pitches (Metal1 0.42 um in y, Metal2 0.48 um in x) live in rules/hardening.toml, and every trunk and pin access point lies on a Metal2 track. The block's own MAKE_TRACKS comes with the block.
+     - tests/test_rules.py, tests/test_model.py; the block is *open* (release1:block:frame_word_detector).
+   * - 4
+     - The kit edge envelope is wider than first measured (pSD 0.16 um and NWell 0.30 um beyond the edge), and signoff's default abutment uses only three kit cells.
+     - costs days
+     - python -m bitrue.envelope measures every kit cell into rules/kit_envelope.toml. The ring insets come from that report, and library.abuts lists all 47 cells that set it with the three defaults.
+     - ``signoff run`` abutment with 47 kit cells; ``make check-envelope``; the mixed row of the hardening deck is *open*.
+   * - 5
+     - With kit proportions no single fall delay brings every side state of an AOI within 10%.
+     - blocks the mismatch limit
+     - A parallel pair in series with another input is sized about three times its partner, chosen by the sizing bench at tt and ss.
+     - ``make sizing`` before layout; the mismatch rows on extracted netlists are *open*.
+   * - 6
+     - bt_nand4_1 balanced at tt misses 10% at ss.
+     - costs hours
+     - Each cell is balanced at the geometric mean of its tt and ss rise/fall ratios.
+     - ``make sizing`` at both corners.
+   * - 7
+     - Multi-finger stacks in bt_nor4_1 and bt_nand4_1 need more Metal1 runs than one ring holds.
+     - blocks two central cells
+     - The model joins all gates of one input with a poly bar in the contact band and joins diffusion contacts with in-cell Metal2.
+     - *open*: the layouts of bt_nand4_1 and bt_nor4_1 (release1:cell).
+   * - 8
+     - Characterisation and the single-event study take CI past 60 minutes on two cores.
+     - costs days
+     - Stage budgets on two cores, measured by a benchmark of ``make test``.
+     - *open*: no benchmark yet, because the costly stages are not built.
+
+Second review of the plan
+-------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 30 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - bt_a22oi_1 and bt_o22ai_1 have two parallel pairs in series, so the branch-ratio rule can't hold for both and a single-stage gate may not meet 10%.
+     - blocks the mismatch limit
+     - See the sizing study in doc/spec.rst.
+     - ``python -m bitrue.sizing search`` on the two study cells.
+   * - S2
+     - Minimising the NMOS-to-PMOS gap after width gives away separation that costs nothing, which weakens the design so that a fault can be caught.
+     - blocks a planted fault
+     - The objective maximises the gap after width. The fault is shown on a test-case netlist whose fingers leave 1.98 um: the sound model refuses it and the model without the rule draws a 1.98 um gap.
+     - tests/test_model.py::test_spacing_rule_refuses_fingers_that_leave_198
+
+Review of the changed objective
+-------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 30 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - With the gap maximised and the fingers filling the 0.82 um budget, the pSD bounds alone set a 2.00 um gap, so deleting the rule from the model changes no central cell.
+     - blocks a planted fault
+     - No change to the objective. The rule can't bind under an objective that pushes away from it. The planted fault is a command fault on the 1.98 um test case, and doc/spec.rst says that in the central cells the rule coincides with the pSD bounds.
+     - tests/test_model.py; *open*: the checker that must fail the faulty layout (release1:fault:np_spacing_deleted).
+   * - R2
+     - The 1.98 um case is infeasible at every width, so a search that widens on infeasibility never ends.
+     - costs hours
+     - The vertical template is solved first and a failure there stops the build at once. The width search is capped in sites.
+     - tests/test_model.py
+   * - R3
+     - At 0.35 plus 0.47 um no gate-contact band lies on a Metal1 track.
+     - note
+     - Pins are Metal1 bars in the bands or in the lane between the rings, and their access points are Metal2 tracks at the bar's centre line.
+     - tests/test_model.py::test_a21oi_case_solves_with_shared_diffusion
+
+Findings of the first layouts
+-----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 30 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - A rail tap that ends at the cell edge with its pSD and NWell breaks pSD.c1 and NW.e in the kit's deck.
+     - blocks every cell
+     - The rail template follows the kit: pSD 0.07 um and NWell 0.24 um beyond each edge. The NWell bottom is kept at or above the highest kit NWell bottom (1.75 um), so the extension can't reach a kit cell's n-diffusion.
+     - ``signoff run`` drc and abutment.

@@ -1,0 +1,90 @@
+# bitrue command line
+
+import argparse
+import json
+import sys
+from pathlib import Path
+
+from bitrue.netlist import NetlistError, read_cell
+from bitrue.rules import RuleError, load_rules
+from bitrue.solve.model import CONFLICT_LIMIT, SolveError, solve_cell
+from bitrue.template import geometry
+
+
+def solve_command(args):
+    rules = load_rules()
+    g = geometry(rules)
+    cdl = Path(args.cdl or f"cells/{args.cell}.cdl")
+    cell = read_cell(cdl, args.cell)
+    print(f"{args.cell}: solving from {cdl}", flush=True)
+    solution = solve_cell(cell, g, max_sites=args.max_sites, conflict_limit=args.conflicts,
+                          report=lambda line: print(line, flush=True))
+
+    # write the layout only after a proven solve
+    from bitrue.draw import write_gds
+    gds = Path(args.gds or f"build/gds/{args.cell}.gds")
+    write_gds(solution, g, gds)
+    print(f"{args.cell}: wrote {gds}", flush=True)
+    report = Path(args.report or f"build/solve/{args.cell}.json")
+    report.parent.mkdir(parents=True, exist_ok=True)
+    report.write_text(json.dumps(summary(solution, g), indent=1, sort_keys=True) + "\n")
+    print(f"{args.cell}: wrote {report}", flush=True)
+
+
+def summary(solution, g):
+    um = g.um
+    v = solution.vertical
+    return {
+        "cell": solution.cell,
+        "sites": solution.sites,
+        "width_um": um(solution.width),
+        "status": solution.stats["status"],
+        "conflicts": solution.stats["conflicts"],
+        "branches": solution.stats["branches"],
+        "wall_s": solution.stats["wall_s"],
+        "vertical_um": {name: um(value) for name, value in sorted(v.items())},
+        "np_gap_um": um(v["yp0"] - v["yn1"]),
+        "trunks": {net: trunk["track"] for net, trunk in sorted(solution.trunks.items())},
+        "pins": solution.pins,
+        "order": {row: [(gate["finger"], gate["net"]) for gate in solution.rows[row]["gates"]]
+                  for row in solution.rows},
+    }
+
+
+def lef_command(args):
+    from bitrue.lef import write_lef
+    gds = Path(args.gds or f"build/gds/{args.cell}.gds")
+    cdl = Path(args.cdl or f"cells/{args.cell}.cdl")
+    out = Path(args.out or f"build/lef/{args.cell}.lef")
+    write_lef(gds, cdl, out)
+    print(f"{args.cell}: wrote {out}", flush=True)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="bitrue")
+    commands = parser.add_subparsers(dest="command", required=True)
+    solve = commands.add_parser("solve", help="solve and draw one cell")
+    solve.add_argument("cell")
+    solve.add_argument("--cdl")
+    solve.add_argument("--gds")
+    solve.add_argument("--report")
+    solve.add_argument("--max-sites", type=int, default=40)
+    solve.add_argument("--conflicts", type=int, default=CONFLICT_LIMIT)
+    solve.set_defaults(run=solve_command)
+    lef = commands.add_parser("lef", help="write the LEF abstract of one drawn cell")
+    lef.add_argument("cell")
+    lef.add_argument("--gds")
+    lef.add_argument("--cdl")
+    lef.add_argument("--out")
+    lef.set_defaults(run=lef_command)
+    args = parser.parse_args(argv)
+    try:
+        args.run(args)
+    except (NetlistError, RuleError, SolveError) as error:
+        print(f"bitrue: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,649 @@
+# Cell layout model
+
+from collections import Counter
+from dataclasses import dataclass, field
+
+from ortools.sat.python import cp_model
+
+from bitrue.netlist import SUPPLIES
+
+SEED = 7
+CONFLICT_LIMIT = 200_000
+ROWS = ("nmos", "pmos")
+LANES = ("nd", "nb", "gap", "pb", "pd")
+PIN_LANES = ("nb", "gap", "pb")
+SUPPLY_OF = {"nmos": "VSS", "pmos": "VDD"}
+
+
+class SolveError(Exception):
+    pass
+
+
+@dataclass(frozen=True)
+class Finger:
+    name: str
+    kind: str
+    gate: str
+    drain: str
+    source: str
+    w: int
+    l: int
+
+
+@dataclass
+class Solution:
+    cell: str
+    sites: int
+    width: int
+    vertical: dict
+    rows: dict
+    trunks: dict
+    segments: dict
+    pins: dict
+    guard: dict
+    metal1: dict
+    stats: dict = field(default_factory=dict)
+
+
+def fingers_of(cell, geometry):
+    fingers = {row: [] for row in ROWS}
+    for t in cell.transistors:
+        if t.ng != 1:
+            raise SolveError(f"{cell.name}: {t.name} has ng={t.ng}; write fingers with m")
+        if t.gate in SUPPLIES:
+            raise SolveError(f"{cell.name}: {t.name} has its gate on a supply")
+        for copy in range(t.m):
+            name = t.name if t.m == 1 else f"{t.name}.{copy}"
+            fingers[t.kind].append(Finger(name, t.kind, t.gate, t.drain, t.source,
+                                          round(t.w / geometry.grid), round(t.l / geometry.grid)))
+    for row in ROWS:
+        if not fingers[row]:
+            raise SolveError(f"{cell.name}: no {row} transistor")
+        widths = {f.w for f in fingers[row]}
+        if len(widths) != 1:
+            raise SolveError(f"{cell.name}: the {row} fingers differ in width {sorted(widths)}")
+    return fingers
+
+
+class CellModel:
+    """One CP-SAT model of one cell at a fixed width in sites."""
+
+    def __init__(self, cell, geometry, sites, spacing_rule=True):
+        self.cell, self.g, self.sites = cell, geometry, sites
+        self.width = sites * geometry.site
+        self.model = cp_model.CpModel()
+        self.fingers = fingers_of(cell, geometry)
+        self.spacing_rule = spacing_rule
+        self.inputs = cell.inputs()
+        self.outputs = cell.outputs()
+        self.pin_nets = [p for p in cell.ports if p not in SUPPLIES]
+        self.terminal_count = Counter()
+        for row in ROWS:
+            for f in self.fingers[row]:
+                self.terminal_count[(row, f.drain)] += 1
+                self.terminal_count[(row, f.source)] += 1
+        self.length = max(f.l for row in ROWS for f in self.fingers[row])
+        self.metal2_terms, self.metal1_terms = [], []
+
+        self.vertical()
+        self.rows = {row: self.row(row) for row in ROWS}
+        self.routing()
+        self.guard_contacts()
+        self.objective()
+
+    # helpers
+
+    def int(self, low, high, name):
+        return self.model.NewIntVar(int(low), int(high), name)
+
+    def bool(self, name):
+        return self.model.NewBoolVar(name)
+
+    def apart(self, a_low, a_high, b_low, b_high, gap, name, when=()):
+        """Two intervals on one line keep gap between them, in either order."""
+        before = self.bool(f"{name}.before")
+        self.model.Add(a_high + gap <= b_low).OnlyEnforceIf([before, *when])
+        self.model.Add(b_high + gap <= a_low).OnlyEnforceIf([before.Not(), *when])
+        return before
+
+    def internal(self, net):
+        return net not in SUPPLIES and net not in self.cell.ports
+
+    def series_node(self, row, net):
+        """A net of exactly two diffusion terminals, both in one row, and nothing else."""
+        other = "pmos" if row == "nmos" else "nmos"
+        return (self.internal(net) and self.terminal_count[(row, net)] == 2
+                and self.terminal_count[(other, net)] == 0
+                and not any(f.gate == net for r in ROWS for f in self.fingers[r]))
+
+    # vertical template
+
+    def vertical(self):
+        g, m, top = self.g, self.model, self.g.height
+        wn, wp = self.fingers["nmos"][0].w, self.fingers["pmos"][0].w
+        half_contact = g.contact // 2
+        band = g.poly_contact_to_active + g.contact + g.contact_in_poly + g.poly_to_active
+        via_half = g.via1 // 2 + g.via1_in_metal1
+        rail_top = g.rail_half
+        lane_gap = g.metal2_width // 2 + g.metal2_space + g.via1 // 2 + g.via1_endcap_metal2
+        v = {}
+        for name in ("yn0", "yn1", "ys0", "ys1", "yw", "yt0", "yt1", "yp0", "yp1",
+                     "nd", "ncd", "nb", "gap", "pb", "pd", "pcd"):
+            v[name] = self.int(0, top, name)
+        m.Add(v["yn1"] == v["yn0"] + wn)
+        m.Add(v["yp1"] == v["yp0"] + wp)
+        m.Add(v["ys1"] == v["ys0"] + g.ring)
+        m.Add(v["yt1"] == v["yt0"] + g.ring)
+
+        # place the rows between the rails
+        m.Add(v["yn0"] >= g.tap_half + g.psd_over_ptap + g.psd_to_ngate)
+        m.Add(v["yn0"] >= g.tap_half + g.poly_to_active + g.poly_endcap)
+        m.Add(v["yp1"] <= top - g.tap_half - g.psd_to_ntap - g.psd_over_pgate)
+        m.Add(v["yp1"] <= top - g.tap_half - g.poly_to_active - g.poly_endcap)
+
+        # stack bands, ring strips and well
+        m.Add(v["ys0"] >= v["yn1"] + band)
+        m.Add(v["yw"] >= v["ys1"] + g.nwell_to_ptap)
+        m.Add(v["yw"] >= v["yn1"] + g.nwell_to_nactive)
+
+        # keep the well no lower than any kit cell's, since it reaches into the neighbour
+        m.Add(v["yw"] >= g.kit_nwell_bottom)
+        m.Add(v["yt0"] >= v["yw"] + g.nwell_over_ntap)
+        m.Add(v["yp0"] >= v["yt1"] + band)
+        m.Add(v["yp0"] >= v["yw"] + g.nwell_over_pactive)
+        if self.spacing_rule:
+            m.Add(v["yp0"] - v["yn1"] >= g.np_spacing)
+
+        # place gate contact rows
+        m.Add(v["nb"] == v["yn1"] + g.poly_contact_to_active + half_contact)
+        m.Add(v["pb"] == v["yp0"] - g.poly_contact_to_active - half_contact)
+
+        # place diffusion contact and via rows
+        metal1_floor = rail_top + g.metal1_space
+        band_floor = v["nb"] - via_half - g.metal1_space
+        m.Add(v["ncd"] >= v["yn0"] + g.contact_in_active + half_contact)
+        m.Add(v["ncd"] <= v["yn1"] - g.contact_in_active - half_contact)
+        m.Add(v["ncd"] + half_contact <= band_floor)
+        m.Add(v["nd"] - via_half >= metal1_floor)
+        m.Add(v["nd"] + via_half <= band_floor)
+        m.Add(v["nb"] - v["nd"] >= lane_gap)
+        metal1_ceiling = top - rail_top - g.metal1_space
+        pad_ceiling = v["pb"] + via_half + g.metal1_space
+        m.Add(v["pcd"] >= v["yp0"] + g.contact_in_active + half_contact)
+        m.Add(v["pcd"] <= v["yp1"] - g.contact_in_active - half_contact)
+        m.Add(v["pcd"] - half_contact >= pad_ceiling)
+        m.Add(v["pd"] + via_half <= metal1_ceiling)
+        m.Add(v["pd"] - via_half >= pad_ceiling)
+        m.Add(v["pd"] - v["pb"] >= lane_gap)
+
+        # room for the contact-row Metal1 blocks
+        area_height = self.block_height()
+        m.Add(band_floor - metal1_floor >= area_height)
+        m.Add(metal1_ceiling - pad_ceiling >= area_height)
+
+        # place the pin lane between the ring straps
+        strap_low = (g.ring - g.strap) // 2
+        m.Add(v["gap"] - via_half >= v["ys0"] + strap_low + g.strap + g.metal1_space)
+        m.Add(v["gap"] + via_half <= v["yt0"] + strap_low - g.metal1_space)
+        self.v = v
+
+    def block_height(self):
+        g = self.g
+        width = g.via1 + 2 * g.via1_endcap_metal1
+        need = g.metal1_area / (width * g.grid) / g.grid
+        return -(-round(need * 1000) // 1000)
+
+    # transistor rows
+
+    def row(self, row):
+        g, m = self.g, self.model
+        fingers = self.fingers[row]
+        count = len(fingers)
+        nets = sorted({f.drain for f in fingers} | {f.source for f in fingers})
+        gates = sorted({f.gate for f in fingers})
+        inset = g.edge_ptap_leg if row == "nmos" else g.edge_ntap_leg
+        inner_left, inner_right = inset + g.ring, self.width - inset - g.ring
+
+        # assign fingers to positions
+        at = [[self.bool(f"{row}.at.{i}.{k}") for k in range(count)] for i in range(count)]
+        flip = [self.bool(f"{row}.flip.{i}") for i in range(count)]
+        for i in range(count):
+            m.AddExactlyOne(at[i])
+        for k in range(count):
+            m.AddExactlyOne(at[i][k] for i in range(count))
+
+        # break symmetry between equal fingers
+        for i in range(count - 1):
+            a, b = fingers[i], fingers[i + 1]
+            if (a.gate, a.drain, a.source) == (b.gate, b.drain, b.source):
+                m.Add(sum(k * at[i][k] for k in range(count)) < sum(k * at[i + 1][k] for k in range(count)))
+
+        # name the nets left and right of each position
+        oriented = {}
+        for i in range(count):
+            for k in range(count):
+                straight = self.bool(f"{row}.o.{i}.{k}.0")
+                turned = self.bool(f"{row}.o.{i}.{k}.1")
+                m.AddBoolAnd([at[i][k], flip[i].Not()]).OnlyEnforceIf(straight)
+                m.AddBoolOr([at[i][k].Not(), flip[i]]).OnlyEnforceIf(straight.Not())
+                m.AddBoolAnd([at[i][k], flip[i]]).OnlyEnforceIf(turned)
+                m.AddBoolOr([at[i][k].Not(), flip[i].Not()]).OnlyEnforceIf(turned.Not())
+                oriented[i, k] = (straight, turned)
+        left = {(k, net): sum(oriented[i, k][0] for i in range(count) if fingers[i].drain == net)
+                + sum(oriented[i, k][1] for i in range(count) if fingers[i].source == net)
+                for k in range(count) for net in nets}
+        right = {(k, net): sum(oriented[i, k][0] for i in range(count) if fingers[i].source == net)
+                 + sum(oriented[i, k][1] for i in range(count) if fingers[i].drain == net)
+                 for k in range(count) for net in nets}
+        gate_at = {(k, net): sum(at[i][k] for i in range(count) if fingers[i].gate == net)
+                   for k in range(count) for net in gates}
+
+        # share every diffusion between neighbours
+        contacted = {}
+        for k in range(count - 1):
+            pairs = []
+            for net in nets:
+                both = self.bool(f"{row}.share.{k}.{net}")
+                m.Add(both <= right[k, net])
+                m.Add(both <= left[k + 1, net])
+                m.Add(both >= right[k, net] + left[k + 1, net] - 1)
+                pairs.append((net, both))
+            m.Add(sum(b for _, b in pairs) == 1)
+            open_node = [b for net, b in pairs if self.series_node(row, net)]
+            contacted[k] = self.bool(f"{row}.contacted.{k}")
+            m.Add(contacted[k] + sum(open_node) == 1)
+
+        # space the gates
+        half = self.length // 2
+        end = g.active_contact_to_poly + g.contact + g.contact_in_active
+        to_contact = self.length - half + g.active_contact_to_poly + g.contact // 2
+        gx = [self.int(0, self.width, f"{row}.gx.{k}") for k in range(count)]
+        m.Add(gx[0] - half - end >= inner_left + g.active_space)
+        m.Add(gx[-1] + (self.length - half) + end <= inner_right - g.active_space)
+        for k in range(count - 1):
+            m.Add(gx[k + 1] - gx[k] >= self.length + 2 * g.active_contact_to_poly + g.contact).OnlyEnforceIf(contacted[k])
+            m.Add(gx[k + 1] - gx[k] >= self.length + g.poly_space).OnlyEnforceIf(contacted[k].Not())
+
+        # place diffusion contacts
+        contacts = []
+        first = self.int(0, self.width, f"{row}.cx.left")
+        m.Add(first == gx[0] - to_contact)
+        contacts.append(("end", None, first, {net: left[0, net] for net in nets}))
+        for k in range(count - 1):
+            cx = self.int(0, self.width, f"{row}.cx.{k}")
+            m.Add(cx >= gx[k] + to_contact).OnlyEnforceIf(contacted[k])
+            m.Add(cx <= gx[k + 1] - to_contact).OnlyEnforceIf(contacted[k])
+            m.Add(cx == gx[k]).OnlyEnforceIf(contacted[k].Not())
+            contacts.append(("between", contacted[k], cx, {net: right[k, net] for net in nets}))
+        last = self.int(0, self.width, f"{row}.cx.right")
+        m.Add(last == gx[-1] + to_contact)
+        contacts.append(("end", None, last, {net: right[count - 1, net] for net in nets}))
+
+        # keep supply stubs off their neighbours
+        stub_half = g.contact // 2 + g.metal1_endcap
+        block_half = g.via1 // 2 + g.via1_endcap_metal1
+        return {"fingers": fingers, "at": at, "flip": flip, "gx": gx, "contacts": contacts,
+                "contacted": contacted, "gate_at": gate_at, "gates": gates, "nets": nets,
+                "inner": (inner_left, inner_right), "inset": inset,
+                "stub_half": stub_half, "block_half": block_half}
+
+    # routing
+
+    def routing(self):
+        g, m, v = self.g, self.model, self.v
+        tracks = range(1, self.sites)
+        pitch = g.metal2_pitch
+        via_half = g.via1 // 2
+        trunk_half = g.metal2_width // 2
+        segment_end = via_half + g.via1_endcap_metal2
+        bar_end = via_half + g.via1_endcap_metal1
+        pad_half = self.pad_half()
+
+        # give every pin net a trunk on a router track
+        trunk_nets = [n for n in self.pin_nets]
+        for row in ROWS:
+            for net in self.rows[row]["nets"]:
+                if self.internal(net) and self.terminal_count[("nmos" if row == "pmos" else "pmos", net)]:
+                    trunk_nets.append(net)
+        trunk_nets = sorted(set(trunk_nets), key=lambda n: (n not in self.pin_nets, n))
+        self.trunk = {n: self.int(1, self.sites - 1, f"trunk.{n}") for n in trunk_nets}
+        m.AddAllDifferent(self.trunk.values())
+        self.trunk_span = {}
+        for net in trunk_nets:
+            lanes = []
+            for row, diffusion, band in (("nmos", "nd", "nb"), ("pmos", "pd", "pb")):
+                if net in self.rows[row]["nets"]:
+                    lanes.append(diffusion)
+                if net in self.rows[row]["gates"]:
+                    lanes.append(band)
+            if len(lanes) < 2 and net not in self.pin_nets:
+                raise SolveError(f"{self.cell.name}: net {net} needs no trunk")
+            if len(lanes) < 2:
+                raise SolveError(f"{self.cell.name}: port {net} reaches only one row")
+            order = sorted(lanes, key=LANES.index)
+            self.trunk_span[net] = (order[0], order[-1])
+            self.metal2_terms.append(v[order[-1]] - v[order[0]])
+
+        # join each row's diffusion contacts in its via lane
+        self.segments = {}
+        for row, lane in (("nmos", "nd"), ("pmos", "pd")):
+            info = self.rows[row]
+            for net in info["nets"]:
+                if net in SUPPLIES or self.series_node(row, net):
+                    continue
+                low = self.int(0, self.width, f"seg.{lane}.{net}.low")
+                high = self.int(0, self.width, f"seg.{lane}.{net}.high")
+                for kind, present, cx, here in info["contacts"]:
+                    on = [present] if present is not None else []
+                    is_net = self.bool(f"seg.{lane}.{net}.{cx.Name()}")
+                    m.Add(here[net] == 1).OnlyEnforceIf(is_net)
+                    m.Add(here[net] == 0).OnlyEnforceIf(is_net.Not())
+                    m.Add(low <= cx - segment_end).OnlyEnforceIf([is_net, *on])
+                    m.Add(high >= cx + segment_end).OnlyEnforceIf([is_net, *on])
+                if net in self.trunk:
+                    m.Add(low <= self.trunk[net] * pitch - trunk_half)
+                    m.Add(high >= self.trunk[net] * pitch + trunk_half)
+                m.Add(high - low >= self.metal2_min_length())
+                self.segments[lane, net] = (low, high)
+                self.metal2_terms.append(high - low)
+
+        # keep segments apart from each other and from crossing trunks
+        for lane in ("nd", "pd"):
+            names = sorted(net for l, net in self.segments if l == lane)
+            for a in range(len(names)):
+                for b in range(a + 1, len(names)):
+                    la, ha = self.segments[lane, names[a]]
+                    lb, hb = self.segments[lane, names[b]]
+                    self.apart(la, ha, lb, hb, g.metal2_space, f"m2.{lane}.{names[a]}.{names[b]}")
+                for net, (first, last) in self.trunk_span.items():
+                    if net == names[a] or not LANES.index(first) <= LANES.index(lane) <= LANES.index(last):
+                        continue
+                    low, high = self.segments[lane, names[a]]
+                    x = self.trunk[net] * pitch
+                    self.apart(low, high, x - trunk_half, x + trunk_half, g.metal2_space,
+                               f"m2.{lane}.{names[a]}.trunk.{net}")
+
+        # reach each input's gates from a poly pad under its trunk
+        poly_pad = g.contact // 2 + g.contact_in_poly
+        self.poly = {}
+        for row, lane in (("nmos", "nb"), ("pmos", "pb")):
+            info = self.rows[row]
+            inner_left, inner_right = info["inner"]
+            half = self.length // 2
+            for net in info["gates"]:
+                x = self.trunk[net] * pitch
+                low = self.int(0, self.width, f"poly.{row}.{net}.low")
+                high = self.int(0, self.width, f"poly.{row}.{net}.high")
+                m.Add(low <= x - poly_pad)
+                m.Add(high >= x + poly_pad)
+                for k, gx in enumerate(info["gx"]):
+                    here = self.bool(f"poly.{row}.{net}.{k}")
+                    m.Add(info["gate_at"][k, net] == 1).OnlyEnforceIf(here)
+                    m.Add(info["gate_at"][k, net] == 0).OnlyEnforceIf(here.Not())
+                    m.Add(low <= gx - half).OnlyEnforceIf(here)
+                    m.Add(high >= gx + self.length - half).OnlyEnforceIf(here)
+                m.Add(low >= inner_left + g.poly_to_active)
+                m.Add(high <= inner_right - g.poly_to_active)
+                self.poly[row, net] = (low, high)
+            names = info["gates"]
+            for a in range(len(names)):
+                for b in range(a + 1, len(names)):
+                    self.apart(*self.poly[row, names[a]], *self.poly[row, names[b]], g.poly_space,
+                               f"poly.{row}.{names[a]}.{names[b]}")
+
+        # choose pin lanes and access tracks
+        self.pins = {}
+        objects = {lane: [] for lane in PIN_LANES}
+        for net in self.pin_nets:
+            lane_of = {}
+            for lane in PIN_LANES:
+                if lane == "nb" and net not in self.rows["nmos"]["gates"] and self.trunk_span[net][0] != "nd":
+                    continue
+                if lane == "pb" and net not in self.rows["pmos"]["gates"] and self.trunk_span[net][1] != "pd":
+                    continue
+                lane_of[lane] = self.bool(f"pin.{net}.{lane}")
+            m.AddExactlyOne(lane_of.values())
+            access = [self.int(1, self.sites - 1, f"pin.{net}.access.{i}") for i in range(2)]
+            m.Add(access[0] < access[1])
+            for a in access:
+                for other, track in self.trunk.items():
+                    m.Add(a != track)
+            low = self.int(0, self.width, f"pin.{net}.low")
+            high = self.int(0, self.width, f"pin.{net}.high")
+            x = self.trunk[net] * pitch
+            m.Add(low <= access[0] * pitch - bar_end)
+            m.Add(low <= x - bar_end)
+            m.Add(high >= access[1] * pitch + bar_end)
+            m.Add(high >= x + bar_end)
+            self.metal1_terms.append(high - low)
+            self.pins[net] = {"lanes": lane_of, "access": access, "bar": (low, high)}
+            for lane, chosen in lane_of.items():
+                objects[lane].append((f"pin.{net}", low, high, chosen))
+
+            # keep each access track open above or below
+            for i, a in enumerate(access):
+                blocked = {}
+                for lane in ("nd", "pd"):
+                    covers = []
+                    for (seg_lane, seg_net), (seg_low, seg_high) in self.segments.items():
+                        if seg_lane != lane:
+                            continue
+                        cover = self.bool(f"pin.{net}.{i}.cover.{lane}.{seg_net}")
+                        side = self.bool(f"pin.{net}.{i}.side.{lane}.{seg_net}")
+                        reach = trunk_half + g.metal2_space
+                        m.Add(seg_high + reach <= a * pitch - trunk_half).OnlyEnforceIf([cover.Not(), side])
+                        m.Add(seg_low - reach >= a * pitch + trunk_half).OnlyEnforceIf([cover.Not(), side.Not()])
+                        covers.append(cover)
+                    blocked[lane] = self.bool(f"pin.{net}.{i}.blocked.{lane}")
+                    for cover in covers:
+                        m.AddImplication(cover, blocked[lane])
+                    if not covers:
+                        m.Add(blocked[lane] == 0)
+                m.AddBoolOr([blocked["nd"].Not(), blocked["pd"].Not()])
+
+        # pads of inputs whose pin lies elsewhere
+        for row, lane in (("nmos", "nb"), ("pmos", "pb")):
+            for net in self.rows[row]["gates"]:
+                x = self.trunk[net] * pitch
+                pad = self.pins[net]["lanes"].get(lane) if net in self.pins else None
+                absent = [pad.Not()] if pad is not None else []
+                objects[lane].append((f"pad.{net}", x - pad_half, x + pad_half, absent or None))
+
+        # keep Metal1 objects of a lane apart and inside the rings
+        self.metal1_objects = objects
+        for lane, items in objects.items():
+            if lane == "gap":
+                floor, ceiling = g.edge_metal1, self.width - g.edge_metal1
+            else:
+                info = self.rows["nmos" if lane == "nb" else "pmos"]
+                strap_side = (g.ring + g.strap) // 2 + g.metal1_space
+                floor = info["inset"] + strap_side
+                ceiling = self.width - info["inset"] - strap_side
+            for name, low, high, present in items:
+                when = self.when(present)
+                m.Add(low >= floor).OnlyEnforceIf(when)
+                m.Add(high <= ceiling).OnlyEnforceIf(when)
+            for a in range(len(items)):
+                for b in range(a + 1, len(items)):
+                    na, la, ha, pa = items[a]
+                    nb_, lb, hb, pb = items[b]
+                    if na.split(".", 1)[1] == nb_.split(".", 1)[1]:
+                        continue
+                    self.apart(la, ha, lb, hb, g.metal1_space, f"m1.{lane}.{na}.{nb_}",
+                               when=self.when(pa) + self.when(pb))
+
+    @staticmethod
+    def when(present):
+        if present is None:
+            return []
+        return present if isinstance(present, list) else [present]
+
+    def pad_half(self):
+        g = self.g
+        height = g.via1 + 2 * g.via1_in_metal1
+        need = g.metal1_area / (height * g.grid) / g.grid
+        half = -(-int(round(need * 1000)) // 2000)
+        return max(half, g.via1 // 2 + g.via1_endcap_metal1)
+
+    def metal2_min_length(self):
+        g = self.g
+        need = g.metal2_area / (g.metal2_width * g.grid) / g.grid
+        return -(-int(round(need * 1000)) // 1000)
+
+    # guard contacts
+
+    def guard_contacts(self):
+        g, m, v = self.g, self.model, self.v
+        pitch, step = g.guard_pitch, g.contact + g.contact_space
+        self.guard = {}
+        for ring, row in (("ptap", "nmos"), ("ntap", "pmos")):
+            inset = self.rows[row]["inset"]
+            centre = inset + g.ring // 2
+            length = self.width - 2 * centre
+            count = -(-length // pitch) + 1
+            xs = [self.int(centre, self.width - centre, f"guard.{ring}.x.{i}") for i in range(count)]
+            m.Add(xs[0] == centre)
+            m.Add(xs[-1] == self.width - centre)
+            for a, b in zip(xs, xs[1:]):
+                m.Add(b - a >= step)
+                m.Add(b - a <= pitch)
+
+            # run the leg contacts from the rail tap to the strip
+            if ring == "ptap":
+                start, stop = 0, v["ys0"] + g.ring // 2
+            else:
+                start, stop = v["yt0"] + g.ring // 2, g.height
+            span = g.height
+            count = -(-span // pitch) + 1
+            used = [self.bool(f"guard.{ring}.use.{i}") for i in range(count)]
+            ys = [self.int(-g.height, 2 * g.height, f"guard.{ring}.y.{i}") for i in range(count)]
+            m.Add(ys[0] == start)
+            for i in range(count - 1):
+                m.AddImplication(used[i + 1], used[i])
+                m.Add(ys[i + 1] - ys[i] >= step).OnlyEnforceIf(used[i + 1])
+                m.Add(ys[i + 1] - ys[i] <= pitch).OnlyEnforceIf(used[i + 1])
+                m.Add(ys[i + 1] == ys[i]).OnlyEnforceIf(used[i + 1].Not())
+            m.Add(used[0] == 1)
+            m.Add(ys[-1] == stop)
+            self.guard[ring] = {"x": xs, "y": ys, "used": used}
+
+    # objective
+
+    def objective(self):
+        v = self.v
+        gap = v["yp0"] - v["yn1"]
+        metal2 = sum(self.metal2_terms)
+        metal1 = sum(self.metal1_terms)
+        self.model.Maximize(gap * 10**10 - metal2 * 10**5 - metal1)
+
+    # solve
+
+    def solve(self, conflict_limit=CONFLICT_LIMIT, seed=SEED):
+        solver = cp_model.CpSolver()
+        solver.parameters.num_workers = 1
+        solver.parameters.random_seed = seed
+        solver.parameters.max_number_of_conflicts = conflict_limit
+        status = solver.Solve(self.model)
+        return solver, status
+
+
+def extract(cm, solver):
+    g, value = cm.g, solver.Value
+    vertical = {name: value(var) for name, var in cm.v.items()}
+    rows = {}
+    for row in ROWS:
+        info = cm.rows[row]
+        count = len(info["fingers"])
+        order = []
+        for k in range(count):
+            for i, finger in enumerate(info["fingers"]):
+                if value(info["at"][i][k]):
+                    order.append((finger, bool(value(info["flip"][i]))))
+        contacts = []
+        for index, (kind, present, cx, here) in enumerate(info["contacts"]):
+            if present is not None and not value(present):
+                continue
+            nets = [net for net in info["nets"] if solver.Value(here[net]) == 1]
+            contacts.append({"x": value(cx), "net": nets[0]})
+        gates = [{"x": value(info["gx"][k]), "length": finger.l, "net": finger.gate,
+                  "finger": finger.name, "flipped": flipped}
+                 for k, (finger, flipped) in enumerate(order)]
+        poly = {net: (value(cm.poly[row, net][0]), value(cm.poly[row, net][1])) for net in info["gates"]}
+        rows[row] = {"contacts": contacts, "gates": gates, "poly": poly}
+    trunks = {net: {"x": value(track) * g.metal2_pitch, "track": value(track),
+                    "from": cm.trunk_span[net][0], "to": cm.trunk_span[net][1]}
+              for net, track in cm.trunk.items()}
+    segments = {key: (value(low), value(high)) for key, (low, high) in cm.segments.items()}
+    metal1 = {}
+    for lane, items in cm.metal1_objects.items():
+        metal1[lane] = []
+        for name, low, high, present in items:
+            if present is not None and not all(value(p) for p in cm.when(present)):
+                continue
+            kind, net = name.split(".", 1)
+            metal1[lane].append({"kind": kind, "net": net, "low": value(low), "high": value(high)})
+    pins = {net: {"lane": next(l for l, b in pin["lanes"].items() if value(b)),
+                  "access": [value(a) for a in pin["access"]]}
+            for net, pin in cm.pins.items()}
+    guard = {}
+    for ring, data in cm.guard.items():
+        strip = [value(x) for x in data["x"]]
+        ys = [value(y) for y, used in zip(data["y"], data["used"]) if value(used)]
+        ys = sorted(set(ys))
+        legs = [y for y in ys if 0 < y < g.height and y not in (vertical["ys0"] + g.ring // 2,
+                                                               vertical["yt0"] + g.ring // 2)]
+        guard[ring] = {"strip": strip, "legs": legs}
+    return Solution(cm.cell.name, cm.sites, cm.width, vertical, rows, trunks, segments,
+                    pins, guard, metal1, {"block_height": cm.block_height()})
+
+
+def lower_bound(cell, geometry):
+    fingers = fingers_of(cell, geometry)
+    g = geometry
+    best = 0
+    for row in ROWS:
+        inset = g.edge_ptap_leg if row == "nmos" else g.edge_ntap_leg
+        length = max(f.l for f in fingers[row])
+        end = g.active_contact_to_poly + g.contact + g.contact_in_active
+        span = 2 * (inset + g.ring + g.active_space + end) + len(fingers[row]) * length \
+            + (len(fingers[row]) - 1) * g.poly_space
+        best = max(best, span)
+    return -(-best // g.site)
+
+
+class VerticalModel(CellModel):
+    """The vertical template alone, which no width can change."""
+
+    def __init__(self, cell, geometry, spacing_rule=True):
+        self.cell, self.g, self.sites, self.width = cell, geometry, 0, 0
+        self.model = cp_model.CpModel()
+        self.fingers = fingers_of(cell, geometry)
+        self.spacing_rule = spacing_rule
+        self.vertical()
+
+
+def solve_cell(cell, geometry, max_sites=40, conflict_limit=CONFLICT_LIMIT, seed=SEED,
+               spacing_rule=True, report=print):
+    solver, status = VerticalModel(cell, geometry, spacing_rule).solve(conflict_limit, seed)
+    if status != cp_model.OPTIMAL:
+        report(f"{cell.name}: vertical template: {solver.StatusName(status)}")
+        raise SolveError(f"{cell.name}: no vertical template fits the fingers "
+                         f"(model status {solver.StatusName(status)})")
+    start = lower_bound(cell, geometry)
+    for sites in range(start, max_sites + 1):
+        cm = CellModel(cell, geometry, sites, spacing_rule=spacing_rule)
+        solver, status = cm.solve(conflict_limit, seed)
+        name = solver.StatusName(status)
+        report(f"{cell.name}: {sites} sites: {name}, {solver.NumConflicts()} conflicts, "
+               f"{solver.NumBranches()} branches, {solver.WallTime():.2f} s")
+        if status == cp_model.INFEASIBLE:
+            continue
+        if status != cp_model.OPTIMAL:
+            raise SolveError(f"{cell.name}: the model at {sites} sites ended {name} "
+                             f"after {solver.NumConflicts()} conflicts; the width is not proven")
+        solution = extract(cm, solver)
+        solution.stats.update({"conflicts": solver.NumConflicts(), "branches": solver.NumBranches(),
+                               "wall_s": round(solver.WallTime(), 2), "status": name,
+                               "objective": solver.ObjectiveValue()})
+        return solution
+    raise SolveError(f"{cell.name}: infeasible at every width from {start} to {max_sites} sites")

@@ -1,0 +1,420 @@
+# LEF writer tests
+
+import os
+import re
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import klayout.db as db
+import pytest
+
+from bitrue.lef import LefError, main, write_lef
+
+ROOT = Path(__file__).resolve().parents[1]
+CDL = ROOT / "tests" / "cases" / "lef_cell.cdl"
+NAME = "lef_cell"
+WIDTH = 1440
+
+
+def tech_lef():
+    return Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef"
+
+
+def cell_shapes():
+    """The synthetic inverter in nm, keyed by what each shape is."""
+    return {
+        "boundary": ((189, 4), [(0, 0, WIDTH, 3780)]),
+        "vss_rail": ((8, 0), [(0, -220, WIDTH, 220)]),
+        "vss_pin": ((8, 2), [(0, -220, WIDTH, 220)]),
+        "vdd_rail": ((8, 0), [(0, 3560, WIDTH, 4000)]),
+        "vdd_pin": ((8, 2), [(0, 3560, WIDTH, 4000)]),
+        "a_wire": ((8, 0), [(200, 1500, 460, 1900)]),
+        "a_pin": ((8, 2), [(200, 1500, 460, 1900)]),
+        "y_wire": ((8, 0), [(980, 700, 1240, 3100), (700, 2000, 1240, 2260)]),
+        "y_pin": ((8, 2), [(980, 700, 1240, 3100), (700, 2000, 1240, 2260)]),
+        "vss_stub": ((8, 0), [(560, 0, 820, 600)]),
+        "inner_wire": ((8, 0), [(200, 2300, 460, 3200), (200, 2300, 760, 2560)]),
+        "jumper": ((10, 0), [(230, 2380, 450, 3150)]),
+        "vias": ((19, 0), [(240, 2400, 430, 2590), (240, 2940, 430, 3130)]),
+    }
+
+
+def cell_labels():
+    return {"VSS": (720, 0), "VDD": (720, 3780), "A": (330, 1700), "Y": (1110, 1500)}
+
+
+def draw(path, shapes=None, labels=None, name=NAME):
+    shapes = cell_shapes() if shapes is None else shapes
+    labels = cell_labels() if labels is None else labels
+    layout = db.Layout()
+    layout.dbu = 0.001
+    top = layout.create_cell(name)
+    for (layer, datatype), boxes in shapes.values():
+        index = layout.layer(layer, datatype)
+        for box in boxes:
+            top.shapes(index).insert(db.Box(*box))
+    text_layer = layout.layer(8, 25)
+    for text, (x, y) in labels.items():
+        top.shapes(text_layer).insert(db.Text(text, db.Trans(x, y)))
+    layout.write(str(path))
+    return path
+
+
+def read_lef(path):
+    """Pins with their properties and rectangles, and the obstruction rectangles per layer."""
+    macro = {"pins": {}, "obs": {}, "order": []}
+    section, layer = None, None
+    for line in Path(path).read_text().splitlines():
+        words = line.replace(";", "").split()
+        if not words or words[0].startswith("#"):
+            continue
+        if words[0] == "MACRO":
+            section = "macro"
+        elif section == "macro" and words[0] in ("SIZE", "SITE", "SYMMETRY", "CLASS", "FOREIGN", "ORIGIN"):
+            macro[words[0]] = " ".join(words[1:])
+        elif section == "macro" and words[0] == "PIN":
+            pin = {"rects": {}}
+            macro["pins"][words[1]] = pin
+            macro["order"].append(words[1])
+            section = "pin"
+        elif section == "pin" and words[0] in ("DIRECTION", "USE", "SHAPE"):
+            pin[words[0]] = words[1]
+        elif section in ("pin", "obs") and words[0] == "LAYER":
+            layer = words[1]
+        elif section == "pin" and words[0] == "RECT":
+            pin["rects"].setdefault(layer, []).append(tuple(round(float(w) * 1000) for w in words[1:]))
+        elif section == "obs" and words[0] == "RECT":
+            macro["obs"].setdefault(layer, []).append(tuple(round(float(w) * 1000) for w in words[1:]))
+        elif section == "pin" and words[0] == "END" and len(words) == 2:
+            section = "macro"
+        elif section == "macro" and words[0] == "OBS":
+            section = "obs"
+        elif section == "obs" and words == ["END"]:
+            section = "macro"
+    return macro
+
+
+def same(first, second):
+    return (first ^ second).is_empty()
+
+
+def region_of(boxes):
+    region = db.Region()
+    for box in boxes:
+        region.insert(db.Box(*box))
+    return region.merged()
+
+
+def drawn_region(shapes, layer):
+    return region_of([box for key, boxes in shapes.values() if key == layer for box in boxes])
+
+
+def write(tmp_path, shapes=None, labels=None):
+    tmp_path.mkdir(parents=True, exist_ok=True)
+    gds = draw(tmp_path / f"{NAME}.gds", shapes, labels)
+    out = tmp_path / "lef" / f"{NAME}.lef"
+    print(f"writing {out} from {gds}")
+    write_lef(gds, CDL, out)
+    return out
+
+
+def expect_failure(tmp_path, shapes, labels, *words):
+    gds = draw(tmp_path / f"{NAME}.gds", shapes, labels)
+    with pytest.raises(LefError) as failure:
+        write_lef(gds, CDL, tmp_path / "out.lef")
+    message = str(failure.value)
+    print(f"refused as expected: {message}")
+    for word in (str(gds), *words):
+        assert word in message
+    assert not (tmp_path / "out.lef").exists()
+
+
+def test_macro_header_and_pins(tmp_path):
+    out = write(tmp_path)
+    text = out.read_text()
+    first = text.splitlines()[0]
+    print(f"checking the header of {out.name}")
+    assert first == f"# Generated by bitrue's LEF writer from {tmp_path / NAME}.gds. Do not edit."
+    assert "VERSION 5.7 ;" in text and 'BUSBITCHARS "[]" ;' in text and 'DIVIDERCHAR "/" ;' in text
+    macro = read_lef(out)
+    assert macro["SIZE"] == "1.44 BY 3.78"
+    assert macro["SITE"] == "CoreSite"
+    assert macro["SYMMETRY"] == "X Y"
+    assert macro["CLASS"] == "CORE"
+    assert macro["FOREIGN"] == f"{NAME} 0 0"
+    assert macro["ORIGIN"] == "0 0"
+
+    print("checking pin order, directions and uses")
+    assert macro["order"] == ["A", "Y", "VDD", "VSS"]
+    pins = macro["pins"]
+    assert (pins["A"]["DIRECTION"], pins["A"]["USE"]) == ("INPUT", "SIGNAL")
+    assert (pins["Y"]["DIRECTION"], pins["Y"]["USE"]) == ("OUTPUT", "SIGNAL")
+    assert (pins["VDD"]["DIRECTION"], pins["VDD"]["USE"], pins["VDD"]["SHAPE"]) == ("INOUT", "POWER", "ABUTMENT")
+    assert (pins["VSS"]["DIRECTION"], pins["VSS"]["USE"], pins["VSS"]["SHAPE"]) == ("INOUT", "GROUND", "ABUTMENT")
+    assert "SHAPE" not in pins["A"] and "SHAPE" not in pins["Y"]
+
+    print("checking pin rectangles")
+    assert pins["A"]["rects"] == {"Metal1": [(200, 1500, 460, 1900)]}
+    assert pins["VSS"]["rects"] == {"Metal1": [(0, -220, 1440, 220)]}
+    assert pins["VDD"]["rects"] == {"Metal1": [(0, 3560, 1440, 4000)]}
+    assert len(pins["Y"]["rects"]["Metal1"]) == 2
+    assert same(region_of(pins["Y"]["rects"]["Metal1"]), region_of(cell_shapes()["y_pin"][1]))
+
+
+def test_all_metal_under_pin_or_obs(tmp_path):
+    out = write(tmp_path)
+    macro = read_lef(out)
+    shapes = cell_shapes()
+
+    print("checking Metal1 coverage")
+    pin_boxes = [box for pin in macro["pins"].values() for box in pin["rects"]["Metal1"]]
+    obs_boxes = macro["obs"]["Metal1"]
+    metal1 = drawn_region(shapes, (8, 0))
+    covered = region_of(pin_boxes + obs_boxes)
+    assert (metal1 - covered).is_empty()
+    assert (covered - metal1).is_empty()
+    assert (region_of(pin_boxes) & region_of(obs_boxes)).is_empty()
+    assert len(obs_boxes) == 3
+
+    print("checking Metal2 and Via1 are obstructions")
+    assert all(set(pin["rects"]) == {"Metal1"} for pin in macro["pins"].values())
+    assert same(region_of(macro["obs"]["Metal2"]), drawn_region(shapes, (10, 0)))
+    assert sorted(macro["obs"]["Via1"]) == sorted(shapes["vias"][1])
+    assert set(macro["obs"]) == {"Metal1", "Via1", "Metal2"}
+
+
+def test_coordinates_are_plain_decimals(tmp_path):
+    out = write(tmp_path)
+    print("checking number format")
+    for line in out.read_text().splitlines():
+        if line.strip().startswith("RECT"):
+            for word in line.split()[1:-1]:
+                assert re.fullmatch(r"-?\d+(\.\d{0,2}[1-9])?", word), line
+    assert "RECT 0 -0.22 1.44 0.22 ;" in out.read_text()
+
+
+def test_two_writes_give_same_bytes(tmp_path):
+    first = write(tmp_path).read_bytes()
+    second = write(tmp_path).read_bytes()
+    print("comparing two writes")
+    assert first == second
+
+
+def test_unlabelled_pin_shape_joins_its_port(tmp_path):
+    shapes = cell_shapes()
+    shapes["y_pin"] = ((8, 2), [(980, 700, 1240, 1300), (980, 2500, 1240, 3100)])
+    labels = cell_labels()
+    labels["Y"] = (1110, 1000)
+    out = write(tmp_path, shapes, labels)
+    macro = read_lef(out)
+    print("checking the unlabelled piece of Y is in pin Y")
+    assert same(region_of(macro["pins"]["Y"]["rects"]["Metal1"]), region_of(shapes["y_pin"][1]))
+
+
+def test_no_boundary_fails(tmp_path):
+    shapes = cell_shapes()
+    del shapes["boundary"]
+    expect_failure(tmp_path, shapes, None, NAME, "no PR boundary")
+
+
+def test_width_off_site_fails(tmp_path):
+    shapes = cell_shapes()
+    shapes["boundary"] = ((189, 4), [(0, 0, WIDTH + 5, 3780)])
+    expect_failure(tmp_path, shapes, None, NAME, "1.445", "site width")
+
+
+def test_height_off_row_fails(tmp_path):
+    shapes = cell_shapes()
+    shapes["boundary"] = ((189, 4), [(0, 0, WIDTH, 3785)])
+    expect_failure(tmp_path, shapes, None, NAME, "PR boundary")
+
+
+def test_missing_label_fails(tmp_path):
+    labels = cell_labels()
+    del labels["A"]
+    expect_failure(tmp_path, None, labels, NAME, "port A", "no label")
+
+
+def test_label_outside_pin_fails(tmp_path):
+    labels = cell_labels()
+    labels["A"] = (330, 1905)
+    expect_failure(tmp_path, None, labels, NAME, "port A", "outside every Metal1 pin shape")
+
+
+def test_label_of_no_port_fails(tmp_path):
+    labels = cell_labels()
+    labels["B"] = (330, 1700)
+    expect_failure(tmp_path, None, labels, NAME, "label B", "names no port")
+
+
+def test_two_ports_on_one_pin_fail(tmp_path):
+    labels = cell_labels()
+    labels["Y"] = (330, 1600)
+    expect_failure(tmp_path, None, labels, NAME, "ports A and Y")
+
+
+def test_metal_joining_two_ports_fails(tmp_path):
+    shapes = cell_shapes()
+    shapes["short"] = ((8, 0), [(460, 1600, 980, 1700)])
+    expect_failure(tmp_path, shapes, None, NAME, "joins the pins of ports A and Y")
+
+
+def test_lone_unlabelled_pin_fails(tmp_path):
+    shapes = cell_shapes()
+    shapes["stray_pin"] = ((8, 2), [(200, 2300, 460, 2500)])
+    expect_failure(tmp_path, shapes, None, NAME, "(0.2, 2.3)", "no label")
+
+
+def test_pin_without_metal_fails(tmp_path):
+    shapes = cell_shapes()
+    shapes["a_pin"] = ((8, 2), [(200, 1500, 460, 1905)])
+    expect_failure(tmp_path, shapes, None, NAME, "no Metal1 drawing")
+
+
+def test_short_rail_fails(tmp_path):
+    shapes = cell_shapes()
+    shapes["vdd_pin"] = ((8, 2), [(0, 3560, WIDTH - 5, 4000)])
+    expect_failure(tmp_path, shapes, None, NAME, "port VDD", "rail")
+
+
+def test_off_grid_metal_fails(tmp_path):
+    shapes = cell_shapes()
+    shapes["jumper"] = ((10, 0), [(230, 2380, 452, 3150)])
+    expect_failure(tmp_path, shapes, None, NAME, "Metal2", "grid")
+
+
+def test_slanted_metal_fails(tmp_path):
+    gds = draw(tmp_path / f"{NAME}.gds")
+    layout = db.Layout()
+    layout.read(str(gds))
+    top = layout.top_cell()
+    slant = db.Polygon([db.Point(600, 2800), db.Point(900, 2800), db.Point(900, 3100)])
+    top.shapes(layout.layer(10, 0)).insert(slant)
+    layout.write(str(gds))
+    with pytest.raises(LefError) as failure:
+        write_lef(gds, CDL, tmp_path / "out.lef")
+    print(f"refused as expected: {failure.value}")
+    assert str(gds) in str(failure.value) and "Metal2" in str(failure.value)
+    assert "not rectilinear" in str(failure.value)
+
+
+def test_two_top_cells_fail(tmp_path):
+    gds = draw(tmp_path / f"{NAME}.gds")
+    layout = db.Layout()
+    layout.read(str(gds))
+    layout.create_cell("stray")
+    layout.write(str(gds))
+    with pytest.raises(LefError) as failure:
+        write_lef(gds, CDL, tmp_path / "out.lef")
+    print(f"refused as expected: {failure.value}")
+    assert str(gds) in str(failure.value) and "lef_cell, stray" in str(failure.value)
+
+
+def test_fine_database_unit_fails(tmp_path):
+    gds = draw(tmp_path / f"{NAME}.gds")
+    layout = db.Layout()
+    layout.read(str(gds))
+    layout.dbu = 0.0005
+    layout.write(str(gds))
+    with pytest.raises(LefError) as failure:
+        write_lef(gds, CDL, tmp_path / "out.lef")
+    print(f"refused as expected: {failure.value}")
+    assert str(gds) in str(failure.value) and "0.0005" in str(failure.value)
+
+
+def test_coarse_database_unit_scales(tmp_path):
+    gds = tmp_path / f"{NAME}.gds"
+    layout = db.Layout()
+    layout.dbu = 0.005
+    top = layout.create_cell(NAME)
+    for (layer, datatype), boxes in cell_shapes().values():
+        for box in boxes:
+            top.shapes(layout.layer(layer, datatype)).insert(db.Box(*(value // 5 for value in box)))
+    for text, (x, y) in cell_labels().items():
+        top.shapes(layout.layer(8, 25)).insert(db.Text(text, db.Trans(x // 5, y // 5)))
+    layout.write(str(gds))
+    reference = write(tmp_path / "reference")
+    print("writing the same cell drawn with a 5 nm database unit")
+    write_lef(gds, CDL, tmp_path / "coarse.lef")
+    coarse = (tmp_path / "coarse.lef").read_text().splitlines()
+    assert coarse[1:] == reference.read_text().splitlines()[1:]
+
+
+def test_missing_cdl_fails(tmp_path):
+    gds = draw(tmp_path / f"{NAME}.gds")
+    cdl = tmp_path / "absent.cdl"
+    with pytest.raises(LefError) as failure:
+        write_lef(gds, cdl, tmp_path / "out.lef")
+    print(f"refused as expected: {failure.value}")
+    assert str(gds) in str(failure.value) and str(cdl) in str(failure.value)
+
+
+def test_cell_missing_from_cdl_fails(tmp_path):
+    gds = draw(tmp_path / "other.gds", name="other_cell")
+    with pytest.raises(LefError) as failure:
+        write_lef(gds, CDL, tmp_path / "out.lef")
+    print(f"refused as expected: {failure.value}")
+    assert str(gds) in str(failure.value) and "other_cell" in str(failure.value)
+
+
+def test_missing_gds_fails(tmp_path):
+    gds = tmp_path / "absent.gds"
+    with pytest.raises(LefError) as failure:
+        write_lef(gds, CDL, tmp_path / "out.lef")
+    print(f"refused as expected: {failure.value}")
+    assert str(gds) in str(failure.value) and "no such GDS file" in str(failure.value)
+
+
+def test_garbled_gds_fails(tmp_path):
+    gds = tmp_path / f"{NAME}.gds"
+    gds.write_bytes(b"not a layout\n")
+    with pytest.raises(LefError) as failure:
+        write_lef(gds, CDL, tmp_path / "out.lef")
+    print(f"refused as expected: {failure.value}")
+    assert str(gds) in str(failure.value)
+
+
+def test_command_line(tmp_path):
+    gds = draw(tmp_path / f"{NAME}.gds")
+    out = tmp_path / "lef" / f"{NAME}.lef"
+    env = dict(os.environ, PYTHONPATH=os.pathsep.join(filter(None, [str(ROOT / "src"), os.environ.get("PYTHONPATH")])))
+    print("running python -m bitrue.lef")
+    done = subprocess.run([sys.executable, "-m", "bitrue.lef", str(gds), str(CDL), str(out)],
+                          capture_output=True, text=True, env=env)
+    assert done.returncode == 0, done.stderr
+    write_lef(gds, CDL, tmp_path / "again.lef")
+    assert out.read_bytes() == (tmp_path / "again.lef").read_bytes()
+
+    print("running python -m bitrue.lef on a missing GDS")
+    done = subprocess.run([sys.executable, "-m", "bitrue.lef", str(tmp_path / "absent.gds"), str(CDL), str(out)],
+                          capture_output=True, text=True, env=env)
+    assert done.returncode == 1
+    assert "absent.gds" in done.stderr
+    assert main([]) == 2
+
+
+def test_openroad_reads_lef(tmp_path):
+    openroad = shutil.which("openroad")
+    assert openroad, "openroad is not on PATH"
+    out = write(tmp_path)
+    script = tmp_path / "read.tcl"
+    script.write_text(
+        f"read_lef {tech_lef()}\n"
+        f"read_lef {out}\n"
+        "set master {}\n"
+        "foreach lib [[ord::get_db] getLibs] {\n"
+        f"  set found [$lib findMaster {NAME}]\n"
+        "  if {$found ne \"NULL\" && $found ne \"\"} { set master $found }\n"
+        "}\n"
+        f"puts \"macro {NAME} pins [llength [$master getMTerms]] size [$master getWidth] [$master getHeight]\"\n"
+    )
+    print(f"running openroad on {out.name}")
+    done = subprocess.run([openroad, "-no_init", "-no_splash", "-exit", str(script)],
+                          capture_output=True, text=True, cwd=tmp_path)
+    print(done.stdout)
+    assert done.returncode == 0, done.stdout + done.stderr
+    assert f"macro {NAME} pins 4 size 1440 3780" in done.stdout
+    assert "[ERROR" not in done.stdout + done.stderr
+    assert "[WARNING" not in done.stdout + done.stderr

@@ -1,0 +1,76 @@
+# Layout model tests
+
+from pathlib import Path
+
+import pytest
+from ortools.sat.python import cp_model
+
+from bitrue.netlist import read_cell
+from bitrue.rules import load_rules
+from bitrue.solve.model import CellModel, SolveError, solve_cell
+from bitrue.template import geometry
+
+CASES = Path(__file__).resolve().parent / "cases"
+
+
+@pytest.fixture(scope="module")
+def g():
+    return geometry(load_rules())
+
+
+def cell(name):
+    return read_cell(CASES / f"{name}.cdl")
+
+
+def test_inverter_width_is_the_hand_optimum(g):
+    # The NMOS row needs the ptap leg inset (0.54), the leg (0.30), Act.b (0.21), the end
+    # contact (0.34) and half the gate (0.065) on each side of its one gate: 2.91 um,
+    # which is 0.03 um more than 6 sites, so 7 sites is the least width.
+    print("model: inverter at 6 and 7 sites")
+    solver, status = CellModel(cell("model_inv"), g, 6).solve()
+    assert status == cp_model.INFEASIBLE
+    solution = solve_cell(cell("model_inv"), g, report=print)
+    assert solution.sites == 7
+    assert solution.stats["status"] == "OPTIMAL"
+
+
+def test_vertical_template_fills_the_budget(g):
+    print("model: vertical template of the inverter")
+    solution = solve_cell(cell("model_inv"), g, report=print)
+    v = {name: g.um(value) for name, value in solution.vertical.items()}
+    assert v["yn0"] == 0.48 and v["yp1"] == 3.30
+    assert g.um(solution.vertical["yp0"] - solution.vertical["yn1"]) == 2.00
+    assert v["yw"] >= 1.75
+
+
+def test_spacing_rule_refuses_fingers_that_leave_198(g):
+    # 0.37 + 0.47 um fingers leave 2.82 - 0.84 = 1.98 um, 0.02 um under the rule
+    print("model: 1.98 um case with and without the spacing rule")
+    with pytest.raises(SolveError, match="model_np198: no vertical template fits"):
+        solve_cell(cell("model_np198"), g, report=print)
+    loose = solve_cell(cell("model_np198"), g, spacing_rule=False, report=print)
+    assert g.um(loose.vertical["yp0"] - loose.vertical["yn1"]) == 1.98
+
+
+def test_limited_out_solve_fails_with_name_and_status(g):
+    print("model: conflict limit of one on the a21oi case")
+    with pytest.raises(SolveError, match=r"model_a21oi: the model at \d+ sites ended UNKNOWN"):
+        solve_cell(cell("model_a21oi"), g, conflict_limit=1, report=print)
+
+
+def test_width_cap_fails_the_build(g):
+    print("model: a21oi case capped below its width")
+    with pytest.raises(SolveError, match="model_a21oi: infeasible at every width"):
+        solve_cell(cell("model_a21oi"), g, max_sites=11, report=print)
+
+
+def test_a21oi_case_solves_with_shared_diffusion(g):
+    print("model: a21oi case")
+    solution = solve_cell(cell("model_a21oi"), g, report=print)
+    pmos = solution.rows["pmos"]
+    assert len(pmos["gates"]) == 7
+    assert len(solution.trunks) == 4
+    tracks = [t["track"] for t in solution.trunks.values()]
+    assert len(set(tracks)) == len(tracks)
+    for net, pin in solution.pins.items():
+        assert len(set(pin["access"]) & set(tracks)) == 0, net

@@ -1,0 +1,33 @@
+# bitrue
+
+bitrue generates a radiation-hardened gate library for the IHP SG13G2 process. Its cells sit in the kit's 3.78 um rows beside sg13g2_stdcell cells and use the same pin names. Every diffusion island is enclosed by its own guard ring, and every gate is sized for equal rise and fall delay, because the cells serve the matched parallel paths of an optical-terminal output driver.
+
+Each cell starts from a hand-written CDL netlist in cells/. A CP-SAT model chooses the transistor order, the vertical template, the guard contacts and the Metal1 and Metal2 wiring, and KLayout writes the layout. The LEF abstract is read back from the drawn GDS. The design rules and the template are described in doc/spec.rst.
+
+## Setting up a fresh machine
+
+You need the IHP SG13G2 kit under `$PDK_ROOT` (`$PDK_ROOT/ihp-sg13g2`), ngspice, KLayout, Magic, Netgen, OpenROAD and `signoff`, the sign-off command of this workplace. Python 3.11 or newer is needed for the project's own virtual environment, which the Makefile creates in .venv with OR-Tools, klayout and pytest.
+
+Two commands build and test everything:
+
+```
+make library
+make test
+```
+
+`make library` solves and draws every drawn cell into build/gds, writes its LEF into build/lef and extracts it with `signoff extract`. `make test` runs the unit tests, checks the kit edge envelope, runs the pre-layout sizing bench, builds the library and then runs `signoff run signoff/bitrue.toml`.
+
+## Sign-off
+
+`signoff` judges the library: the kit's DRC on each cell and on abutted cells, LVS against the CDL, the extraction, the LEF against the layout, originality against the kit's cells, and the committed views against rebuilt ones. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in signoff/pending with its reason, and the library is not signed off.
+
+## Other targets
+
+| Target | What it does |
+|---|---|
+| `make sizing` | prints the pre-layout mismatch, spread and drive of the central cells at tt and ss |
+| `make views` | copies the rebuilt LEF files into lef/, which `signoff` compares with fresh ones |
+| `make envelope` | measures the kit edge envelope again into rules/kit_envelope.toml |
+| `make unit` | runs the unit tests only |
+
+One cell can be built by hand with `.venv/bin/python -m bitrue.cli solve bt_a21oi_1` and `.venv/bin/python -m bitrue.cli lef bt_a21oi_1`.
