@@ -8,6 +8,7 @@ SOURCES := $(wildcard src/bitrue/*.py src/bitrue/solve/*.py)
 
 .PHONY: library test unit sizing views envelope check-envelope clean
 .DELETE_ON_ERROR:
+.SECONDARY:
 
 $(VENV): pyproject.toml
 	python3 -m venv .venv
@@ -30,7 +31,7 @@ views: library
 	cp $(DRAWN:%=build/lef/%.lef) lef/
 
 sizing: | $(VENV)
-	$(PYTHON) -m bitrue.sizing report $(CENTRAL)
+	$(PYTHON) -m bitrue.sizing report $(CENTRAL) --listed-miss bt_o21ai_1
 
 envelope: | $(VENV)
 	$(PYTHON) -m bitrue.envelope --out rules/kit_envelope.toml

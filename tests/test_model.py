@@ -74,3 +74,11 @@ def test_a21oi_case_solves_with_shared_diffusion(g):
     assert len(set(tracks)) == len(tracks)
     for net, pin in solution.pins.items():
         assert len(set(pin["access"]) & set(tracks)) == 0, net
+
+
+def test_series_node_is_shared_and_never_contacted(g):
+    print("model: n1 of the a21oi case stays an open shared diffusion")
+    solution = solve_cell(cell("model_a21oi"), g, report=print)
+    nets = [item["net"] for item in solution.rows["nmos"]["contacts"]]
+    assert "n1" not in nets
+    assert nets[0] != "n1" and nets[-1] != "n1"

@@ -77,13 +77,14 @@ def draw(solution, geometry):
 
     # draw guard rings with their straps
     strap_low = (g.ring - g.strap) // 2
-    for ring, inset, low, high in (("ptap", g.edge_ptap_leg, 0, v["ys1"]),
-                                   ("ntap", g.edge_ntap_leg, v["yt0"], height)):
+    for ring, row, inset, low, high in (("ptap", "nmos", g.edge_ptap_leg, 0, v["ys1"]),
+                                        ("ntap", "pmos", g.edge_ntap_leg, v["yt0"], height)):
         strip = v["ys0"] if ring == "ptap" else v["yt0"]
-        for left in (inset, width - inset - g.ring):
+        for left in (inset, width - inset - g.ring, *s.rows[row]["legs"]):
             d.box("Activ", left, low, left + g.ring, high)
             if ring == "ptap":
                 d.box("Metal1", left + strap_low, 0, left + strap_low + g.strap, strip + strap_low + g.strap)
+                d.box("pSD", left - g.psd_over_ptap, 0, left + g.ring + g.psd_over_ptap, high + g.psd_over_ptap)
             else:
                 d.box("Metal1", left + strap_low, strip + strap_low, left + strap_low + g.strap, height)
             for y in s.guard[ring]["legs"]:
@@ -95,8 +96,6 @@ def draw(solution, geometry):
         for x in s.guard[ring]["strip"]:
             d.square("Cont", x, centre, contact)
         if ring == "ptap":
-            for left in (inset, width - inset - g.ring):
-                d.box("pSD", left - g.psd_over_ptap, 0, left + g.ring + g.psd_over_ptap, high + g.psd_over_ptap)
             d.box("pSD", inset - g.psd_over_ptap, strip - g.psd_over_ptap,
                   width - inset + g.psd_over_ptap, strip + g.ring + g.psd_over_ptap)
 
@@ -108,12 +107,11 @@ def draw(solution, geometry):
         via_y = v["nd"] if row == "nmos" else v["pd"]
         band_y = v["nb"] if row == "nmos" else v["pb"]
         edge = half_contact + g.contact_in_active
-        left_edge = info["contacts"][0]["x"] - edge
-        right_edge = info["contacts"][-1]["x"] + edge
-        d.box("Activ", left_edge, low, right_edge, high)
-        if row == "pmos":
-            d.box("pSD", left_edge - g.psd_over_pactive, low - g.psd_over_pgate,
-                  right_edge + g.psd_over_pactive, high + g.psd_over_pgate)
+        for first, last in info["islands"]:
+            d.box("Activ", first - edge, low, last + edge, high)
+            if row == "pmos":
+                d.box("pSD", first - edge - g.psd_over_pactive, low - g.psd_over_pgate,
+                      last + edge + g.psd_over_pactive, high + g.psd_over_pgate)
 
         # draw gates and their poly bars
         pad_low = band_y - half_contact - g.contact_in_poly
@@ -138,6 +136,14 @@ def draw(solution, geometry):
         for item in info["contacts"]:
             x, net = item["x"], item["net"]
             d.square("Cont", x, contact_y, contact)
+            if item.get("banded"):
+                if row == "nmos":
+                    d.box("Metal1", x - half_contact, contact_y - half_contact - g.metal1_endcap,
+                          x + half_contact, band_y + via_box)
+                else:
+                    d.box("Metal1", x - half_contact, band_y - via_box,
+                          x + half_contact, contact_y + half_contact + g.metal1_endcap)
+                continue
             if net == supply:
                 if row == "nmos":
                     d.box("Metal1", x - stub_half, 0, x + stub_half, contact_y + half_contact)
@@ -162,7 +168,7 @@ def draw(solution, geometry):
         d.box("Metal2", low, y - trunk_half, high, y + trunk_half)
     for net, trunk in s.trunks.items():
         x = trunk["x"]
-        d.box("Metal2", x - trunk_half, v[trunk["from"]] - trunk_end, x + trunk_half, v[trunk["to"]] + trunk_end)
+        d.box("Metal2", x - trunk_half, trunk["low"] - trunk_end, x + trunk_half, trunk["high"] + trunk_end)
 
     # draw gate pads and pins
     for lane, items in s.metal1.items():
@@ -172,9 +178,8 @@ def draw(solution, geometry):
             if item["kind"] == "pin":
                 d.box("Metal1.pin", item["low"], y - via_box, item["high"], y + via_box)
                 d.label(item["net"], (item["low"] + item["high"]) // 2, y)
-                trunk = s.trunks[item["net"]]
-                if lane == "gap" or item["net"] not in s.rows["nmos" if lane == "nb" else "pmos"]["poly"]:
-                    d.square("Via1", trunk["x"], y, via)
+            if item["kind"] in ("pin", "net") and item["net"] in s.trunks:
+                d.square("Via1", s.trunks[item["net"]]["x"], y, via)
     for net, y in (("VSS", 0), ("VDD", height)):
         d.box("Metal1.pin", 0, y - g.rail_half, width, y + g.rail_half)
         d.label(net, width // 2, y)

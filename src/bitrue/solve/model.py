@@ -238,34 +238,42 @@ class CellModel:
         gate_at = {(k, net): sum(at[i][k] for i in range(count) if fingers[i].gate == net)
                    for k in range(count) for net in gates}
 
-        # share every diffusion between neighbours
-        contacted = {}
+        # share each series node between its two fingers, which leaves it uncontacted
+        shares = {}
         for k in range(count - 1):
-            pairs = []
             for net in nets:
                 both = self.bool(f"{row}.share.{k}.{net}")
                 m.Add(both <= right[k, net])
                 m.Add(both <= left[k + 1, net])
                 m.Add(both >= right[k, net] + left[k + 1, net] - 1)
-                pairs.append((net, both))
-            m.Add(sum(b for _, b in pairs) == 1)
-            open_node = [b for net, b in pairs if self.series_node(row, net)]
+                shares[k, net] = both
+        for net in nets:
+            if self.series_node(row, net):
+                m.Add(sum(shares[k, net] for k in range(count - 1)) == 1)
+
+        # share a diffusion or break it with a ring leg
+        contacted, broken = {}, {}
+        for k in range(count - 1):
+            open_node = [shares[k, net] for net in nets if self.series_node(row, net)]
             contacted[k] = self.bool(f"{row}.contacted.{k}")
-            m.Add(contacted[k] + sum(open_node) == 1)
+            broken[k] = self.bool(f"{row}.break.{k}")
+            m.Add(sum(shares[k, net] for net in nets) + broken[k] == 1)
+            m.Add(contacted[k] + sum(open_node) + broken[k] == 1)
 
         # space the gates
         half = self.length // 2
         end = g.active_contact_to_poly + g.contact + g.contact_in_active
         to_contact = self.length - half + g.active_contact_to_poly + g.contact // 2
+        edge = g.contact // 2 + g.contact_in_active
         gx = [self.int(0, self.width, f"{row}.gx.{k}") for k in range(count)]
         m.Add(gx[0] - half - end >= inner_left + g.active_space)
         m.Add(gx[-1] + (self.length - half) + end <= inner_right - g.active_space)
         for k in range(count - 1):
             m.Add(gx[k + 1] - gx[k] >= self.length + 2 * g.active_contact_to_poly + g.contact).OnlyEnforceIf(contacted[k])
-            m.Add(gx[k + 1] - gx[k] >= self.length + g.poly_space).OnlyEnforceIf(contacted[k].Not())
+            m.Add(gx[k + 1] - gx[k] >= self.length + g.poly_space)
 
-        # place diffusion contacts
-        contacts = []
+        # place diffusion contacts and ring legs
+        contacts, legs = [], []
         first = self.int(0, self.width, f"{row}.cx.left")
         m.Add(first == gx[0] - to_contact)
         contacts.append(("end", None, first, {net: left[0, net] for net in nets}))
@@ -275,28 +283,35 @@ class CellModel:
             m.Add(cx <= gx[k + 1] - to_contact).OnlyEnforceIf(contacted[k])
             m.Add(cx == gx[k]).OnlyEnforceIf(contacted[k].Not())
             contacts.append(("between", contacted[k], cx, {net: right[k, net] for net in nets}))
+            closing = self.int(0, self.width, f"{row}.cx.close.{k}")
+            opening = self.int(0, self.width, f"{row}.cx.open.{k}")
+            leg = self.int(0, self.width, f"{row}.leg.{k}")
+            m.Add(closing == gx[k] + to_contact)
+            m.Add(opening == gx[k + 1] - to_contact)
+            m.Add(leg >= closing + edge + g.active_space).OnlyEnforceIf(broken[k])
+            m.Add(leg + g.ring + g.active_space + edge <= opening).OnlyEnforceIf(broken[k])
+            m.Add(leg == inner_left).OnlyEnforceIf(broken[k].Not())
+            contacts.append(("close", broken[k], closing, {net: right[k, net] for net in nets}))
+            contacts.append(("open", broken[k], opening, {net: left[k + 1, net] for net in nets}))
+            legs.append((broken[k], leg))
         last = self.int(0, self.width, f"{row}.cx.right")
         m.Add(last == gx[-1] + to_contact)
         contacts.append(("end", None, last, {net: right[count - 1, net] for net in nets}))
 
-        # keep supply stubs off their neighbours
-        stub_half = g.contact // 2 + g.metal1_endcap
-        block_half = g.via1 // 2 + g.via1_endcap_metal1
         return {"fingers": fingers, "at": at, "flip": flip, "gx": gx, "contacts": contacts,
                 "contacted": contacted, "gate_at": gate_at, "gates": gates, "nets": nets,
-                "inner": (inner_left, inner_right), "inset": inset,
-                "stub_half": stub_half, "block_half": block_half}
+                "inner": (inner_left, inner_right), "inset": inset, "legs": legs}
 
     # routing
 
     def routing(self):
         g, m, v = self.g, self.model, self.v
-        tracks = range(1, self.sites)
         pitch = g.metal2_pitch
         via_half = g.via1 // 2
         trunk_half = g.metal2_width // 2
         segment_end = via_half + g.via1_endcap_metal2
         bar_end = via_half + g.via1_endcap_metal1
+        stub_half = g.contact // 2
         pad_half = self.pad_half()
 
         # give every pin net a trunk on a router track
@@ -308,60 +323,85 @@ class CellModel:
         trunk_nets = sorted(set(trunk_nets), key=lambda n: (n not in self.pin_nets, n))
         self.trunk = {n: self.int(1, self.sites - 1, f"trunk.{n}") for n in trunk_nets}
         m.AddAllDifferent(self.trunk.values())
-        self.trunk_span = {}
-        for net in trunk_nets:
-            lanes = []
-            for row, diffusion, band in (("nmos", "nd", "nb"), ("pmos", "pd", "pb")):
-                if net in self.rows[row]["nets"]:
-                    lanes.append(diffusion)
-                if net in self.rows[row]["gates"]:
-                    lanes.append(band)
-            if len(lanes) < 2 and net not in self.pin_nets:
-                raise SolveError(f"{self.cell.name}: net {net} needs no trunk")
-            if len(lanes) < 2:
-                raise SolveError(f"{self.cell.name}: port {net} reaches only one row")
-            order = sorted(lanes, key=LANES.index)
-            self.trunk_span[net] = (order[0], order[-1])
-            self.metal2_terms.append(v[order[-1]] - v[order[0]])
 
-        # join each row's diffusion contacts in its via lane
-        self.segments = {}
-        for row, lane in (("nmos", "nd"), ("pmos", "pd")):
+        # join a row's contacts in its via lane or, with stubs, in its gate band
+        self.segments, self.band_mode, self.band_bars = {}, {}, {}
+        for row, lane, band_lane in (("nmos", "nd", "nb"), ("pmos", "pd", "pb")):
             info = self.rows[row]
             for net in info["nets"]:
                 if net in SUPPLIES or self.series_node(row, net):
                     continue
+                banded = self.bool(f"band.{row}.{net}")
                 low = self.int(0, self.width, f"seg.{lane}.{net}.low")
                 high = self.int(0, self.width, f"seg.{lane}.{net}.high")
+                bar_low = self.int(0, self.width, f"bar.{band_lane}.{net}.low")
+                bar_high = self.int(0, self.width, f"bar.{band_lane}.{net}.high")
                 for kind, present, cx, here in info["contacts"]:
                     on = [present] if present is not None else []
                     is_net = self.bool(f"seg.{lane}.{net}.{cx.Name()}")
                     m.Add(here[net] == 1).OnlyEnforceIf(is_net)
                     m.Add(here[net] == 0).OnlyEnforceIf(is_net.Not())
-                    m.Add(low <= cx - segment_end).OnlyEnforceIf([is_net, *on])
-                    m.Add(high >= cx + segment_end).OnlyEnforceIf([is_net, *on])
+                    m.Add(low <= cx - segment_end).OnlyEnforceIf([is_net, banded.Not(), *on])
+                    m.Add(high >= cx + segment_end).OnlyEnforceIf([is_net, banded.Not(), *on])
+                    m.Add(bar_low <= cx - stub_half).OnlyEnforceIf([is_net, banded, *on])
+                    m.Add(bar_high >= cx + stub_half).OnlyEnforceIf([is_net, banded, *on])
                 if net in self.trunk:
-                    m.Add(low <= self.trunk[net] * pitch - trunk_half)
-                    m.Add(high >= self.trunk[net] * pitch + trunk_half)
-                m.Add(high - low >= self.metal2_min_length())
-                self.segments[lane, net] = (low, high)
+                    x = self.trunk[net] * pitch
+                    m.Add(low <= x - trunk_half).OnlyEnforceIf(banded.Not())
+                    m.Add(high >= x + trunk_half).OnlyEnforceIf(banded.Not())
+                    m.Add(bar_low <= x - bar_end).OnlyEnforceIf(banded)
+                    m.Add(bar_high >= x + bar_end).OnlyEnforceIf(banded)
+                m.Add(high - low >= self.metal2_min_length()).OnlyEnforceIf(banded.Not())
+                m.Add(low == 0).OnlyEnforceIf(banded)
+                m.Add(high == 0).OnlyEnforceIf(banded)
+                m.Add(bar_low == 0).OnlyEnforceIf(banded.Not())
+                m.Add(bar_high == 0).OnlyEnforceIf(banded.Not())
+                self.band_mode[row, net] = banded
+                self.segments[lane, net] = (low, high, banded.Not())
+                self.band_bars[band_lane, net] = (bar_low, bar_high, banded)
                 self.metal2_terms.append(high - low)
+                self.metal1_terms.append(bar_high - bar_low)
+
+        # span each trunk from its lowest lane to its highest
+        self.trunk_span, self.reach = {}, {}
+        for net in trunk_nets:
+            ends = {}
+            for row, diffusion, band in (("nmos", "nd", "nb"), ("pmos", "pd", "pb")):
+                if net in self.rows[row]["nets"]:
+                    ends[row] = (diffusion, band, self.band_mode[row, net])
+                elif net in self.rows[row]["gates"]:
+                    ends[row] = (band, band, None)
+            if len(ends) < 2:
+                raise SolveError(f"{self.cell.name}: net {net} reaches only one row")
+            low = self.int(0, g.height, f"trunk.{net}.low")
+            high = self.int(0, g.height, f"trunk.{net}.high")
+            for row, end in (("nmos", low), ("pmos", high)):
+                diffusion, band, banded = ends[row]
+                self.reach[net, diffusion] = banded
+                if banded is None:
+                    m.Add(end == v[band])
+                else:
+                    m.Add(end == v[band]).OnlyEnforceIf(banded)
+                    m.Add(end == v[diffusion]).OnlyEnforceIf(banded.Not())
+            self.trunk_span[net] = (low, high)
+            self.metal2_terms.append(high - low)
 
         # keep segments apart from each other and from crossing trunks
         for lane in ("nd", "pd"):
             names = sorted(net for l, net in self.segments if l == lane)
             for a in range(len(names)):
+                la, ha, pa = self.segments[lane, names[a]]
                 for b in range(a + 1, len(names)):
-                    la, ha = self.segments[lane, names[a]]
-                    lb, hb = self.segments[lane, names[b]]
-                    self.apart(la, ha, lb, hb, g.metal2_space, f"m2.{lane}.{names[a]}.{names[b]}")
-                for net, (first, last) in self.trunk_span.items():
-                    if net == names[a] or not LANES.index(first) <= LANES.index(lane) <= LANES.index(last):
+                    lb, hb, pb_ = self.segments[lane, names[b]]
+                    self.apart(la, ha, lb, hb, g.metal2_space, f"m2.{lane}.{names[a]}.{names[b]}", when=[pa, pb_])
+                for net in trunk_nets:
+                    if net == names[a] or (net, lane) not in self.reach:
                         continue
-                    low, high = self.segments[lane, names[a]]
+                    banded = self.reach[net, lane]
                     x = self.trunk[net] * pitch
-                    self.apart(low, high, x - trunk_half, x + trunk_half, g.metal2_space,
-                               f"m2.{lane}.{names[a]}.trunk.{net}")
+                    when = [pa] + ([banded.Not()] if banded is not None else [])
+                    self.apart(la, ha, x - trunk_half, x + trunk_half, g.metal2_space,
+                               f"m2.{lane}.{names[a]}.trunk.{net}", when=when)
 
         # reach each input's gates from a poly pad under its trunk
         poly_pad = g.contact // 2 + g.contact_in_poly
@@ -384,6 +424,9 @@ class CellModel:
                     m.Add(high >= gx + self.length - half).OnlyEnforceIf(here)
                 m.Add(low >= inner_left + g.poly_to_active)
                 m.Add(high <= inner_right - g.poly_to_active)
+                for k, (broken, leg) in enumerate(info["legs"]):
+                    self.apart(low, high, leg, leg + g.ring, g.poly_to_active,
+                               f"poly.{row}.{net}.leg.{k}", when=[broken])
                 self.poly[row, net] = (low, high)
             names = info["gates"]
             for a in range(len(names)):
@@ -397,10 +440,6 @@ class CellModel:
         for net in self.pin_nets:
             lane_of = {}
             for lane in PIN_LANES:
-                if lane == "nb" and net not in self.rows["nmos"]["gates"] and self.trunk_span[net][0] != "nd":
-                    continue
-                if lane == "pb" and net not in self.rows["pmos"]["gates"] and self.trunk_span[net][1] != "pd":
-                    continue
                 lane_of[lane] = self.bool(f"pin.{net}.{lane}")
             m.AddExactlyOne(lane_of.values())
             access = [self.int(1, self.sites - 1, f"pin.{net}.access.{i}") for i in range(2)]
@@ -425,14 +464,14 @@ class CellModel:
                 blocked = {}
                 for lane in ("nd", "pd"):
                     covers = []
-                    for (seg_lane, seg_net), (seg_low, seg_high) in self.segments.items():
+                    for (seg_lane, seg_net), (seg_low, seg_high, present) in self.segments.items():
                         if seg_lane != lane:
                             continue
                         cover = self.bool(f"pin.{net}.{i}.cover.{lane}.{seg_net}")
                         side = self.bool(f"pin.{net}.{i}.side.{lane}.{seg_net}")
                         reach = trunk_half + g.metal2_space
-                        m.Add(seg_high + reach <= a * pitch - trunk_half).OnlyEnforceIf([cover.Not(), side])
-                        m.Add(seg_low - reach >= a * pitch + trunk_half).OnlyEnforceIf([cover.Not(), side.Not()])
+                        m.Add(seg_high + reach <= a * pitch - trunk_half).OnlyEnforceIf([cover.Not(), side, present])
+                        m.Add(seg_low - reach >= a * pitch + trunk_half).OnlyEnforceIf([cover.Not(), side.Not(), present])
                         covers.append(cover)
                     blocked[lane] = self.bool(f"pin.{net}.{i}.blocked.{lane}")
                     for cover in covers:
@@ -449,6 +488,9 @@ class CellModel:
                 absent = [pad.Not()] if pad is not None else []
                 objects[lane].append((f"pad.{net}", x - pad_half, x + pad_half, absent or None))
 
+        for (lane, net), (low, high, banded) in self.band_bars.items():
+            objects[lane].append((f"net.{net}", low, high, banded))
+
         # keep Metal1 objects of a lane apart and inside the rings
         self.metal1_objects = objects
         for lane, items in objects.items():
@@ -463,6 +505,12 @@ class CellModel:
                 when = self.when(present)
                 m.Add(low >= floor).OnlyEnforceIf(when)
                 m.Add(high <= ceiling).OnlyEnforceIf(when)
+                if lane == "gap":
+                    continue
+                strap_low = (g.ring - g.strap) // 2
+                for k, (broken, leg) in enumerate(info["legs"]):
+                    self.apart(low, high, leg + strap_low, leg + strap_low + g.strap, g.metal1_space,
+                               f"m1.{lane}.{name}.leg.{k}", when=when + [broken])
             for a in range(len(items)):
                 for b in range(a + 1, len(items)):
                     na, la, ha, pa = items[a]
@@ -508,6 +556,13 @@ class CellModel:
                 m.Add(b - a >= step)
                 m.Add(b - a <= pitch)
 
+            # meet every inner leg with a strip contact
+            for k, (broken, leg) in enumerate(self.rows[row]["legs"]):
+                meets = [self.bool(f"guard.{ring}.leg.{k}.{i}") for i in range(count)]
+                m.Add(sum(meets) == broken)
+                for i, meet in enumerate(meets):
+                    m.Add(xs[i] == leg + g.ring // 2).OnlyEnforceIf(meet)
+
             # run the leg contacts from the rail tap to the strip
             if ring == "ptap":
                 start, stop = 0, v["ys0"] + g.ring // 2
@@ -534,7 +589,10 @@ class CellModel:
         gap = v["yp0"] - v["yn1"]
         metal2 = sum(self.metal2_terms)
         metal1 = sum(self.metal1_terms)
-        self.model.Maximize(gap * 10**10 - metal2 * 10**5 - metal1)
+
+        # shorter rows last, because every stretch of diffusion adds junction capacitance
+        diffusion = sum(info["gx"][-1] - info["gx"][0] for info in self.rows.values())
+        self.model.Maximize(gap * 10**15 - metal2 * 10**10 - metal1 * 10**5 - diffusion)
 
     # solve
 
@@ -564,16 +622,29 @@ def extract(cm, solver):
             if present is not None and not value(present):
                 continue
             nets = [net for net in info["nets"] if solver.Value(here[net]) == 1]
-            contacts.append({"x": value(cx), "net": nets[0]})
+            contacts.append({"x": value(cx), "net": nets[0], "kind": kind})
+        islands, start = [], None
+        for item in contacts:
+            if start is None:
+                start = item["x"]
+            if item["kind"] == "close" or item is contacts[-1]:
+                islands.append((start, item["x"]))
+                start = None
+        legs = [value(leg) for broken, leg in info["legs"] if value(broken)]
         gates = [{"x": value(info["gx"][k]), "length": finger.l, "net": finger.gate,
                   "finger": finger.name, "flipped": flipped}
                  for k, (finger, flipped) in enumerate(order)]
         poly = {net: (value(cm.poly[row, net][0]), value(cm.poly[row, net][1])) for net in info["gates"]}
-        rows[row] = {"contacts": contacts, "gates": gates, "poly": poly}
+        rows[row] = {"contacts": contacts, "gates": gates, "poly": poly, "islands": islands, "legs": legs}
     trunks = {net: {"x": value(track) * g.metal2_pitch, "track": value(track),
-                    "from": cm.trunk_span[net][0], "to": cm.trunk_span[net][1]}
+                    "low": value(cm.trunk_span[net][0]), "high": value(cm.trunk_span[net][1])}
               for net, track in cm.trunk.items()}
-    segments = {key: (value(low), value(high)) for key, (low, high) in cm.segments.items()}
+    segments = {key: (value(low), value(high)) for key, (low, high, present) in cm.segments.items()
+                if value(present)}
+    banded = {key for key, flag in cm.band_mode.items() if value(flag)}
+    for row in ROWS:
+        for item in rows[row]["contacts"]:
+            item["banded"] = (row, item["net"]) in banded
     metal1 = {}
     for lane, items in cm.metal1_objects.items():
         metal1[lane] = []
