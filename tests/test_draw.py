@@ -64,3 +64,31 @@ def test_layout_holds_every_finger_and_labelled_port(drawn):
     assert sorted(labels) == ["A1", "A2", "B1", "VDD", "VSS", "Y"]
     for name, point in labels.items():
         assert pins.interacting(db.Region(db.Box(point, point).enlarged(1))).count() >= 1, name
+
+
+def test_guard_step_matches_the_drawn_contacts(tmp_path):
+    from bitrue.cli import guard_steps
+    from bitrue.netlist import read_cell
+    from bitrue.rules import load_rules
+    from bitrue.solve.model import solve_cell
+    from bitrue.draw import write_gds
+    from bitrue.template import geometry
+
+    print("draw: guard contact steps measured in the GDS")
+    g = geometry(load_rules())
+    solution = solve_cell(read_cell(CASES / "model_a21oi.cdl"), g, report=print)
+    gds = tmp_path / "model_a21oi.gds"
+    write_gds(solution, g, gds)
+    layout = db.Layout()
+    layout.read(str(gds))
+    cell = layout.top_cell()
+    contacts = [box for box in region(cell, layout, "Cont").each()]
+    scale = round(g.grid / layout.dbu)
+    reported = guard_steps(solution, g)
+    for ring, strip in (("ptap", solution.vertical["ys0"]), ("ntap", solution.vertical["yt0"])):
+        centre = (strip + g.ring // 2) * scale
+        xs = sorted(box.bbox().center().x for box in contacts if box.bbox().center().y == centre)
+        measured = max(b - a for a, b in zip(xs, xs[1:]))
+        print(f"draw: {ring} strip widest step {measured} nm")
+        assert measured == reported[f"{ring}_strip"] * scale
+        assert measured <= g.guard_pitch * scale

@@ -2,6 +2,7 @@
 
 import argparse
 import json
+import math
 import sys
 from pathlib import Path
 
@@ -44,11 +45,34 @@ def summary(solution, g):
         "wall_s": solution.stats["wall_s"],
         "vertical_um": {name: um(value) for name, value in sorted(v.items())},
         "np_gap_um": um(v["yp0"] - v["yn1"]),
+        "guard_widest_step_um": {side: round(step * g.grid, 3)
+                                 for side, step in guard_steps(solution, g).items()},
         "trunks": {net: trunk["track"] for net, trunk in sorted(solution.trunks.items())},
         "pins": solution.pins,
         "order": {row: [(gate["finger"], gate["net"]) for gate in solution.rows[row]["gates"]]
                   for row in solution.rows},
     }
+
+
+def guard_steps(solution, g):
+    """Widest step between neighbouring guard contacts along each ring's strip and legs."""
+    v, steps = solution.vertical, {}
+    inset = {"ptap": g.edge_ptap_leg, "ntap": g.edge_ntap_leg}
+    for ring, rail, strip in (("ptap", 0, v["ys0"] + g.ring // 2), ("ntap", g.height, v["yt0"] + g.ring // 2)):
+        guard = solution.guard[ring]
+        row = solution.rows["nmos" if ring == "ptap" else "pmos"]
+        xs = guard["strip"]
+        steps[f"{ring}_strip"] = max(b - a for a, b in zip(xs, xs[1:]))
+        ys = sorted([*guard["legs"], strip])
+        widest = max(b - a for a, b in zip(ys, ys[1:]))
+        nearest = ys[0] if ring == "ptap" else ys[-1]
+        rail_contacts = range(g.site // 2, solution.width, g.site)
+        for left in (inset[ring], solution.width - inset[ring] - g.ring, *row["legs"]):
+            x = left + g.ring // 2
+            aside = min(abs(x - c) for c in rail_contacts)
+            widest = max(widest, math.hypot(aside, nearest - rail))
+        steps[f"{ring}_legs"] = widest
+    return steps
 
 
 def lef_command(args):

@@ -1,5 +1,6 @@
 # Cell layout model
 
+import math
 from collections import Counter
 from dataclasses import dataclass, field
 
@@ -565,22 +566,29 @@ class CellModel:
 
             # run the leg contacts from the rail tap to the strip
             if ring == "ptap":
-                start, stop = 0, v["ys0"] + g.ring // 2
+                start, stop, sense = 0, v["ys0"] + g.ring // 2, 1
             else:
-                start, stop = v["yt0"] + g.ring // 2, g.height
-            span = g.height
-            count = -(-span // pitch) + 1
+                start, stop, sense = g.height, v["yt0"] + g.ring // 2, -1
+            count = -(-g.height // pitch) + 1
             used = [self.bool(f"guard.{ring}.use.{i}") for i in range(count)]
             ys = [self.int(-g.height, 2 * g.height, f"guard.{ring}.y.{i}") for i in range(count)]
             m.Add(ys[0] == start)
             for i in range(count - 1):
                 m.AddImplication(used[i + 1], used[i])
-                m.Add(ys[i + 1] - ys[i] >= step).OnlyEnforceIf(used[i + 1])
-                m.Add(ys[i + 1] - ys[i] <= pitch).OnlyEnforceIf(used[i + 1])
+                m.Add(sense * (ys[i + 1] - ys[i]) >= step).OnlyEnforceIf(used[i + 1])
+                m.Add(sense * (ys[i + 1] - ys[i]) <= pitch).OnlyEnforceIf(used[i + 1])
                 m.Add(ys[i + 1] == ys[i]).OnlyEnforceIf(used[i + 1].Not())
             m.Add(used[0] == 1)
+            m.Add(used[1] == 1)
             m.Add(ys[-1] == stop)
+
+            # reach the nearest rail contact, which may lie half a site aside
+            m.Add(sense * (ys[1] - ys[0]) <= self.rail_reach())
             self.guard[ring] = {"x": xs, "y": ys, "used": used}
+
+    def rail_reach(self):
+        g = self.g
+        return math.isqrt(g.guard_pitch ** 2 - (g.site // 2) ** 2)
 
     # objective
 
