@@ -48,7 +48,7 @@ Review of the plan
    * - 7
      - Multi-finger stacks in bt_nor4_1 and bt_nand4_1 need more Metal1 runs than one ring holds.
      - blocks two central cells
-     - The model joins all gates of one input with a poly bar in the contact band and joins diffusion contacts with in-cell Metal2.
+     - The model joins all gates of one input with a poly bar in the contact band, joins diffusion contacts with in-cell Metal2 or with Metal1 stubs into the band, and breaks a row with a ring leg where no finger order shares every diffusion.
      - *open*: the layouts of bt_nand4_1 and bt_nor4_1 (release1:cell).
    * - 8
      - Characterisation and the single-event study take CI past 60 minutes on two cores.
@@ -71,8 +71,8 @@ Second review of the plan
    * - S1
      - bt_a22oi_1 and bt_o22ai_1 have two parallel pairs in series, so the branch-ratio rule can't hold for both and a single-stage gate may not meet 10%.
      - blocks the mismatch limit
-     - See the sizing study in doc/spec.rst.
-     - ``python -m bitrue.sizing search`` on the two study cells.
+     - Confirmed: the best single-stage sets tried leave 17.5% (a22oi) and 30.1% (o22ai). The two-stage forms meet 10% (6.4% and 3.0% worst), so both cells will be built that way (doc/spec.rst).
+     - ``python -m bitrue.sizing search`` on both forms; the cells themselves are *open* (release1:cell).
    * - S2
      - Minimising the NMOS-to-PMOS gap after width gives away separation that costs nothing, which weakens the design so that a fault can be caught.
      - blocks a planted fault
@@ -124,3 +124,13 @@ Findings of the first layouts
      - blocks every cell
      - The rail template follows the kit: pSD 0.07 um and NWell 0.24 um beyond each edge. The NWell bottom is kept at or above the highest kit NWell bottom (1.75 um), so the extension can't reach a kit cell's n-diffusion.
      - ``signoff run`` drc and abutment.
+   * - L2
+     - With the sized fingers of bt_a21oi_1 (twelve PMOS fingers), the output sits between two contacts of the PMOS inner node, so a single Metal2 via lane can't join both nets.
+     - blocks a central cell
+     - A net's contacts in a row may instead be joined by Metal1 stubs into the gate band and a bar there, and its trunk then ends in the band. The model chooses for each net and row.
+     - ``signoff run`` drc and lvs on bt_a21oi_1.
+   * - L3
+     - In bt_o21ai_1 every input has an even finger count, so the A1, A2 and B1 blocks of the PMOS row end on (VDD, VDD) or (net1, net1), (Y, Y) or (net1, net1), and (Y, Y) or (VDD, VDD). No chain of the three shares every diffusion, and a model without breaks is infeasible at every width.
+     - blocks a central cell
+     - The row may break between fingers. A break places a ring leg with its own guard contacts, meets it with a strip contact, and keeps poly and band Metal1 clear of it. A series node must be shared between its two fingers, so a break never strands it.
+     - ``signoff run`` drc and lvs on bt_o21ai_1.

@@ -9,20 +9,13 @@ from pathlib import Path
 import klayout.db as db
 
 from bitrue.rules import PROJECT_ROOT
+from bitrue.template import LAYERS as KIT_LAYERS
 
 KIT_GDS = "ihp-sg13g2/libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds"
 REPORT = PROJECT_ROOT / "rules" / "kit_envelope.toml"
-LAYERS = {
-    "Activ": (1, 0),
-    "GatPoly": (5, 0),
-    "Cont": (6, 0),
-    "pSD": (14, 0),
-    "NWell": (31, 0),
-    "Metal1": (8, 0),
-    "Via1": (19, 0),
-    "Metal2": (10, 0),
-}
-BOUNDARY = (189, 4)
+LAYERS = {name: KIT_LAYERS[name] for name in
+          ("Activ", "GatPoly", "Cont", "pSD", "NWell", "Metal1", "Via1", "Metal2")}
+BOUNDARY = KIT_LAYERS["prBoundary"]
 SPAN = (-500, 4300)
 GRID = 5
 KIT_ABUTS = ("sg13g2_nand2_1", "sg13g2_dfrbpq_1", "sg13g2_fill_1")
