@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of the library was reviewed before any cell was drawn, and every change to its architecture since then gets the same review by one reviewer who had no part in the change and reads only the requirements and the plan. Each row below is a failing case that a review found, with its severity, the fix (or the reason for none) and the test or run that covers it. A row whose cover is marked *open* is not met yet and has a row in signoff/pending.
+Before any cell was drawn, the plan of the library went through a design review. Every later change to its architecture gets the same kind of review from one reviewer who had no part in the change and reads only the requirements and the plan. Each row below is a failing case that a review found, with its severity, the fix (or the reason for none) and the test or run that covers it. A row whose cover is marked *open* is not met yet and has a row in signoff/pending.
 
 Review of the plan
 ------------------
