@@ -6,7 +6,7 @@ DRAWN := bt_a21oi_1 bt_o21ai_1
 CENTRAL := bt_a21oi_1 bt_o21ai_1 bt_nand4_1 bt_nor4_1
 SOURCES := $(wildcard src/bitrue/*.py src/bitrue/solve/*.py)
 
-.PHONY: library test unit sizing views envelope check-envelope clean
+.PHONY: library test unit sizing pins views envelope check-envelope clean
 .DELETE_ON_ERROR:
 .SECONDARY:
 
@@ -40,10 +40,14 @@ check-envelope: | $(VENV)
 	$(PYTHON) -m bitrue.envelope --out build/kit_envelope.toml
 	cmp rules/kit_envelope.toml build/kit_envelope.toml
 
+# OpenROAD's pin access on each abstract, in both row orientations
+pins: library
+	$(PYTHON) -m bitrue.pins $(DRAWN)
+
 unit: | $(VENV)
 	$(PYTHON) -m pytest
 
-test: unit check-envelope sizing library
+test: unit check-envelope sizing library pins
 	signoff run signoff/bitrue.toml
 
 clean:

@@ -107,6 +107,61 @@ Review of the changed objective
      - Pins are Metal1 bars in the bands or in the lane between the rings, and their access points are Metal2 tracks at the bar's centre line.
      - tests/test_model.py::test_a21oi_case_solves_with_shared_diffusion
 
+Review of the pin, wiring, objective and guard contact changes
+--------------------------------------------------------------
+
+The changes were: pin access points at Metal2 tracks on the pin bar's centre line, Metal1 band wiring as an alternative to in-cell Metal2, a last objective tier for the length of the transistor rows, and the bound on a leg's first guard contact.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 30 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - P1
+     - A via lane 0.395 um below a pin bar leaves the router's Via1 landing 0.15 to 0.195 um from in-cell Metal2, and OpenROAD finds no access point.
+     - costs days
+     - Already held by the model: the via lanes keep 0.455 um from the bands, and a track counts as open only when every in-cell segment keeps 0.31 um from its wire. The reviewer's own suggestion is taken too: OpenROAD's pin access is a build check.
+     - ``make pins``; tests/test_pins.py
+   * - P2
+     - A Metal1 track inside a pin bar draws the access point next to a strap that the LEF leaves out.
+     - costs days
+     - Already held: every Metal1 shape that is not a pin is an obstruction in the LEF.
+     - ``signoff run`` lef; tests/test_lef.py
+   * - P3
+     - A bar that covers a track by only 0.05 um gives no access point on it.
+     - costs hours
+     - Already held: a bar reaches 0.145 um beyond each access track.
+     - tests/test_pins.py (one-track and two-track cases)
+   * - P4
+     - Band wiring is rarely possible, because the band also holds the gates' poly contacts.
+     - note
+     - Kept as an option of the model, which uses it only where it fits.
+     - ``signoff run`` drc and lvs on both cells
+   * - P5
+     - A gate pad sized for Via1 alone (0.29 by 0.21 um) breaks M1.d.
+     - costs hours
+     - Already held: pads are 0.43 um long and Metal2 segments at least 0.72 um.
+     - ``signoff run`` drc
+   * - P6
+     - With the gap maximised, deleting the spacing rule changes no central cell.
+     - blocks a planted fault
+     - The same as R1.
+     - see R1
+   * - P7
+     - The row-length tier ranks below Metal1 length, so it only breaks exact ties.
+     - note
+     - Kept: Metal1 length has many exact ties, and the tier moved the B1 finger of bt_o21ai_1's NMOS row next to the others instead of at the far end of a stretch of net2 diffusion. Both cells still prove their width.
+     - ``make library``
+   * - P8
+     - The guard contact bound holds for a pitch measured between contact centres, not along the ring.
+     - note
+     - The spec states that the pitch is the centre distance.
+     - the checker and the deck are *open*
+
 Findings of the first layouts
 -----------------------------
 

@@ -153,7 +153,7 @@ The table gives the solved template of each drawn cell in um, as written to buil
      - 0.43, 0.455
      - 0.48, 0.427
 
-The step of a leg's first contact is measured to the nearest rail contact, which can lie up to half a site aside, so the model keeps that contact within 0.415 um of the rail.
+The guard contact pitch is the distance between contact centres. The step of a leg's first contact is measured to the nearest rail contact, which can lie up to half a site aside, so the model keeps that contact within 0.415 um of the rail (0.479 um at the full half site).
 
 Transistor rows and wiring
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -165,7 +165,9 @@ All gates of one input in a row are joined by a poly bar in the band, which carr
 Pins
 ~~~~
 
-No gate-contact band can sit on a Metal1 track within the height budget, so a pin is a Metal1 bar in one of three lanes: the NMOS band, the PMOS band, or the lane between the two inner ring straps. Its access points are Metal2 tracks at the bar's centre line. Every pin covers at least two tracks that carry no in-cell trunk, and each such track is free of in-cell Metal2 either above or below the pin, so a router can reach it from outside the cell.
+No gate-contact band can sit on a Metal1 track within the height budget, so a pin is a Metal1 bar in one of three lanes: the NMOS band, the PMOS band, or the lane between the two inner ring straps. Its access points are Metal2 tracks at the bar's centre line. Every pin covers at least two tracks that carry no in-cell trunk, with 0.145 um of bar beyond each, and each such track is free of in-cell Metal2 either above or below the pin, so a router can reach it from outside the cell. Every Metal1 shape that is not a pin is an obstruction in the LEF.
+
+``make pins`` places each drawn cell in a row of the block's tracks, in both row orientations, and runs OpenROAD's pin access on one pin at a time. Every pin must get at least two Via1 access points. At commit COMMIT every pin of bt_a21oi_1 got 2 to 5 and every pin of bt_o21ai_1 got 2 or 3, the same in both orientations.
 
 Reference point and mismatch
 ----------------------------

@@ -15,7 +15,7 @@ make library
 make test
 ```
 
-`make library` solves and draws every drawn cell into build/gds, writes its LEF into build/lef and extracts it with `signoff extract`. `make test` runs the unit tests, checks the kit edge envelope, runs the pre-layout sizing bench, builds the library and then runs `signoff run signoff/bitrue.toml`.
+`make library` solves and draws every drawn cell into build/gds, writes its LEF into build/lef and extracts it with `signoff extract`. `make test` runs the unit tests, checks the kit edge envelope, runs the pre-layout sizing bench, builds the library, checks the pin access of every abstract with OpenROAD and then runs `signoff run signoff/bitrue.toml`.
 
 ## Sign-off
 
@@ -26,6 +26,7 @@ make test
 | Target | What it does |
 |---|---|
 | `make sizing` | prints the pre-layout mismatch, spread and drive of the central cells at tt and ss |
+| `make pins` | places each drawn cell in both row orientations and counts OpenROAD's access points on every pin |
 | `make views` | copies the rebuilt LEF files into lef/, which `signoff` compares with fresh ones |
 | `make envelope` | measures the kit edge envelope again into rules/kit_envelope.toml |
 | `make unit` | runs the unit tests only |
