@@ -167,7 +167,7 @@ Pins
 
 No gate-contact band can sit on a Metal1 track within the height budget, so a pin is a Metal1 bar in one of three lanes: the NMOS band, the PMOS band, or the lane between the two inner ring straps. Its access points are Metal2 tracks at the bar's centre line. Every pin covers at least two tracks that carry no in-cell trunk, with 0.145 um of bar beyond each, and each such track is free of in-cell Metal2 either above or below the pin, so a router can reach it from outside the cell. Every Metal1 shape that is not a pin is an obstruction in the LEF.
 
-``make pins`` places each drawn cell in a row of the block's tracks, in both row orientations, and runs OpenROAD's pin access on one pin at a time. Every pin must get at least two Via1 access points. At commit COMMIT every pin of bt_a21oi_1 got 2 to 5 and every pin of bt_o21ai_1 got 2 or 3, the same in both orientations.
+``make pins`` places each drawn cell in a row of the block's tracks, in both row orientations, and runs OpenROAD's pin access on one pin at a time. Every pin must get at least two Via1 access points. At commit 57c767c every pin of bt_a21oi_1 got 2 to 5 and every pin of bt_o21ai_1 got 2 or 3, the same in both orientations.
 
 Reference point and mismatch
 ----------------------------
