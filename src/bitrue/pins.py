@@ -76,7 +76,7 @@ def count(lef_path, cell, pin, orientation, folder, pdk_root=None):
     log = result.stdout + result.stderr
     (folder / "openroad.log").write_text(log)
     where = f"{cell} pin {pin} ({orientation}), see {folder / 'openroad.log'}"
-    if result.returncode != 0 or DONE not in log:
+    if result.returncode != 0 or DONE not in (line.strip() for line in log.splitlines()):
         raise PinAccessError(f"{where}: openroad did not finish pin access")
     figures = {}
     for name in SUMMARY:

@@ -11,7 +11,6 @@ from bitrue.netlist import SUPPLIES
 SEED = 7
 CONFLICT_LIMIT = 200_000
 ROWS = ("nmos", "pmos")
-LANES = ("nd", "nb", "gap", "pb", "pd")
 PIN_LANES = ("nb", "gap", "pb")
 SUPPLY_OF = {"nmos": "VSS", "pmos": "VDD"}
 
