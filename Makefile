@@ -2,11 +2,12 @@
 
 PYTHON := .venv/bin/python
 VENV := .venv/.installed
-DRAWN := bt_a21oi_1 bt_o21ai_1
+DRAWN := bt_a21oi_1 bt_o21ai_1 bt_nand4_1 bt_nor4_1
 CENTRAL := bt_a21oi_1 bt_o21ai_1 bt_nand4_1 bt_nor4_1
+KIT_CELLS := sg13g2_a21oi_1 sg13g2_o21ai_1 sg13g2_nand4_1 sg13g2_nor4_1
 SOURCES := $(wildcard src/bitrue/*.py src/bitrue/solve/*.py)
 
-.PHONY: library test unit sizing pins views envelope check-envelope clean
+.PHONY: library test unit sizing pins crosscheck compare views envelope check-envelope clean
 .DELETE_ON_ERROR:
 .SECONDARY:
 
@@ -26,12 +27,17 @@ build/lef/%.lef: build/gds/%.gds cells/%.cdl | $(VENV)
 library: $(DRAWN:%=build/lef/%.lef)
 	signoff extract signoff/bitrue.toml
 
+# post-layout mismatch and slower edge beside the extracted kit cells
+compare: library
+	signoff extract signoff/bitrue.toml $(KIT_CELLS)
+	$(PYTHON) -m bitrue.postlayout $(CENTRAL)
+
 # copy rebuilt abstracts into the committed views
 views: library
 	cp $(DRAWN:%=build/lef/%.lef) lef/
 
 sizing: | $(VENV)
-	$(PYTHON) -m bitrue.sizing report $(CENTRAL) --listed-miss bt_o21ai_1
+	$(PYTHON) -m bitrue.sizing report $(CENTRAL)
 
 envelope: | $(VENV)
 	$(PYTHON) -m bitrue.envelope --out rules/kit_envelope.toml
@@ -45,9 +51,13 @@ pins: library
 	$(PYTHON) -m bitrue.pins $(DRAWN)
 
 unit: | $(VENV)
-	$(PYTHON) -m pytest
+	$(PYTHON) -m pytest -m "not extracted"
 
-test: unit check-envelope sizing library pins
+# the mismatch bench against a hand-built deck on extracted netlists
+crosscheck: compare
+	$(PYTHON) -m pytest -m extracted
+
+test: unit check-envelope sizing library pins crosscheck compare
 	signoff run signoff/bitrue.toml
 
 clean:

@@ -2,13 +2,14 @@
 
 from pathlib import Path
 
+import klayout.db as db
 import pytest
 from ortools.sat.python import cp_model
 
 from bitrue.netlist import read_cell
 from bitrue.rules import load_rules
-from bitrue.solve.model import CellModel, SolveError, solve_cell
-from bitrue.template import geometry
+from bitrue.solve.model import CellModel, SolveError, extract, solve_cell
+from bitrue.template import LAYERS, geometry
 
 CASES = Path(__file__).resolve().parent / "cases"
 
@@ -70,7 +71,8 @@ def test_a21oi_case_solves_with_shared_diffusion(g):
     pmos = solution.rows["pmos"]
     assert len(pmos["gates"]) == 7
     assert len(solution.trunks) == 4
-    tracks = [t["track"] for t in solution.trunks.values()]
+    assert all(len(trunks) == 1 for trunks in solution.trunks.values())
+    tracks = [trunks[0]["track"] for trunks in solution.trunks.values()]
     assert len(set(tracks)) == len(tracks)
     for net, pin in solution.pins.items():
         assert len(set(pin["access"]) & set(tracks)) == 0, net
@@ -82,3 +84,57 @@ def test_series_node_is_shared_and_never_contacted(g):
     nets = [item["net"] for item in solution.rows["nmos"]["contacts"]]
     assert "n1" not in nets
     assert nets[0] != "n1" and nets[-1] != "n1"
+
+
+class Unsplit(CellModel):
+    """The model with every inner net held to one track, as before split nets."""
+
+    def risers(self):
+        super().risers()
+        for split in self.split.values():
+            self.model.Add(split == 0)
+
+
+def test_staged_case_needs_a_split_inner_net(g, tmp_path):
+    # The NOR2 stage's series PMOS pair takes both inputs from inner nets and
+    # drives a third, and one riser per net can't reach all three from that
+    # one island, so at 18 sites only the model with split nets draws it.
+    print("model: three-stage case at 18 sites, with and without split nets")
+    staged = cell("model_staged")
+    assert Unsplit(staged, g, 18).solve()[1] == cp_model.INFEASIBLE
+    cm = CellModel(staged, g, 18)
+    solver, status = cm.solve()
+    assert status == cp_model.OPTIMAL
+    solution = extract(cm, solver)
+    split = {net: trunks for net, trunks in solution.trunks.items() if len(trunks) > 1}
+    print(f"model: split nets {sorted(split)}")
+    assert split and set(split) <= {"xa", "xb", "z"}
+    for net, trunks in split.items():
+        assert len(trunks) == 2
+        joins = [item for item in solution.metal1["gap"] if item["kind"] == "join" and item["net"] == net]
+        assert len(joins) == 1
+        assert joins[0]["vias"] == [trunk["x"] for trunk in trunks]
+        assert joins[0]["low"] < trunks[0]["x"] < trunks[1]["x"] < joins[0]["high"]
+
+    # every trunk of a split net meets the join, with its Via1 drawn there
+    from bitrue.draw import draw
+    drawing = draw(solution, g)
+    layout, top = drawing.layout, drawing.cell
+    vias = db.Region(top.begin_shapes_rec(layout.layer(*LAYERS["Via1"])))
+    scale = round(g.grid / layout.dbu)
+    gap = solution.vertical["gap"]
+    for net, trunks in split.items():
+        for trunk in trunks:
+            assert trunk["low"] <= gap <= trunk["high"], net
+            point = db.Point(trunk["x"] * scale, gap * scale)
+            assert vias.interacting(db.Region(db.Box(point, point).enlarged(1))).count() == 1, net
+
+
+def test_pin_nets_are_never_split(g):
+    print("model: pins of the three-stage case keep one track")
+    cm = CellModel(cell("model_staged"), g, 18)
+    solver, status = cm.solve()
+    assert status == cp_model.OPTIMAL
+    solution = extract(cm, solver)
+    for net in ("A", "B", "Y"):
+        assert len(solution.trunks[net]) == 1, net

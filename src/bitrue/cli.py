@@ -47,7 +47,7 @@ def summary(solution, g):
         "np_gap_um": um(v["yp0"] - v["yn1"]),
         "guard_widest_step_um": {side: round(step * g.grid, 3)
                                  for side, step in guard_steps(solution, g).items()},
-        "trunks": {net: trunk["track"] for net, trunk in sorted(solution.trunks.items())},
+        "trunks": {net: [trunk["track"] for trunk in trunks] for net, trunks in sorted(solution.trunks.items())},
         "pins": solution.pins,
         "order": {row: [(gate["finger"], gate["net"]) for gate in solution.rows[row]["gates"]]
                   for row in solution.rows},

@@ -125,7 +125,7 @@ def draw(solution, geometry):
                 d.box("GatPoly", x0, pad_low, x1, high + g.poly_endcap)
         for net, (bar_low, bar_high) in info["poly"].items():
             d.box("GatPoly", bar_low, pad_low, bar_high, pad_high)
-            x = s.trunks[net]["x"]
+            x = info["pads"][net]
             d.square("Cont", x, band_y, contact)
             d.square("Via1", x, band_y, via)
 
@@ -166,11 +166,12 @@ def draw(solution, geometry):
     for (lane, net), (low, high) in s.segments.items():
         y = v[lane]
         d.box("Metal2", low, y - trunk_half, high, y + trunk_half)
-    for net, trunk in s.trunks.items():
-        x = trunk["x"]
-        d.box("Metal2", x - trunk_half, trunk["low"] - trunk_end, x + trunk_half, trunk["high"] + trunk_end)
+    for net, trunks in s.trunks.items():
+        for trunk in trunks:
+            x = trunk["x"]
+            d.box("Metal2", x - trunk_half, trunk["low"] - trunk_end, x + trunk_half, trunk["high"] + trunk_end)
 
-    # draw gate pads and pins
+    # draw gate pads, pins and joins
     for lane, items in s.metal1.items():
         y = v[lane]
         for item in items:
@@ -178,8 +179,8 @@ def draw(solution, geometry):
             if item["kind"] == "pin":
                 d.box("Metal1.pin", item["low"], y - via_box, item["high"], y + via_box)
                 d.label(item["net"], (item["low"] + item["high"]) // 2, y)
-            if item["kind"] in ("pin", "net") and item["net"] in s.trunks:
-                d.square("Via1", s.trunks[item["net"]]["x"], y, via)
+            for x in item["vias"]:
+                d.square("Via1", x, y, via)
     for net, y in (("VSS", 0), ("VDD", height)):
         d.box("Metal1.pin", 0, y - g.rail_half, width, y + g.rail_half)
         d.label(net, width // 2, y)

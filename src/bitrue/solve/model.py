@@ -9,7 +9,7 @@ from ortools.sat.python import cp_model
 from bitrue.netlist import SUPPLIES
 
 SEED = 7
-CONFLICT_LIMIT = 200_000
+CONFLICT_LIMIT = 500_000
 ROWS = ("nmos", "pmos")
 PIN_LANES = ("nb", "gap", "pb")
 SUPPLY_OF = {"nmos": "VSS", "pmos": "VDD"}
@@ -314,15 +314,15 @@ class CellModel:
         stub_half = g.contact // 2
         pad_half = self.pad_half()
 
-        # give every pin net a trunk on a router track
+        # give every net that spans both rows its risers on router tracks
         trunk_nets = [n for n in self.pin_nets]
         for row in ROWS:
             for net in self.rows[row]["nets"]:
                 if self.internal(net) and self.terminal_count[("nmos" if row == "pmos" else "pmos", net)]:
                     trunk_nets.append(net)
         trunk_nets = sorted(set(trunk_nets), key=lambda n: (n not in self.pin_nets, n))
-        self.trunk = {n: self.int(1, self.sites - 1, f"trunk.{n}") for n in trunk_nets}
-        m.AddAllDifferent(self.trunk.values())
+        self.trunk_nets = trunk_nets
+        self.risers()
 
         # join a row's contacts in its via lane or, with stubs, in its gate band
         self.segments, self.band_mode, self.band_bars = {}, {}, {}
@@ -345,8 +345,8 @@ class CellModel:
                     m.Add(high >= cx + segment_end).OnlyEnforceIf([is_net, banded.Not(), *on])
                     m.Add(bar_low <= cx - stub_half).OnlyEnforceIf([is_net, banded, *on])
                     m.Add(bar_high >= cx + stub_half).OnlyEnforceIf([is_net, banded, *on])
-                if net in self.trunk:
-                    x = self.trunk[net] * pitch
+                if (net, row, "d") in self.riser:
+                    x = self.riser[net, row, "d"] * pitch
                     m.Add(low <= x - trunk_half).OnlyEnforceIf(banded.Not())
                     m.Add(high >= x + trunk_half).OnlyEnforceIf(banded.Not())
                     m.Add(bar_low <= x - bar_end).OnlyEnforceIf(banded)
@@ -362,29 +362,29 @@ class CellModel:
                 self.metal2_terms.append(high - low)
                 self.metal1_terms.append(bar_high - bar_low)
 
-        # span each trunk from its lowest lane to its highest
-        self.trunk_span, self.reach = {}, {}
-        for net in trunk_nets:
-            ends = {}
-            for row, diffusion, band in (("nmos", "nd", "nb"), ("pmos", "pd", "pb")):
-                if net in self.rows[row]["nets"]:
-                    ends[row] = (diffusion, band, self.band_mode[row, net])
-                elif net in self.rows[row]["gates"]:
-                    ends[row] = (band, band, None)
-            if len(ends) < 2:
-                raise SolveError(f"{self.cell.name}: net {net} reaches only one row")
-            low = self.int(0, g.height, f"trunk.{net}.low")
-            high = self.int(0, g.height, f"trunk.{net}.high")
-            for row, end in (("nmos", low), ("pmos", high)):
-                diffusion, band, banded = ends[row]
+        # span each riser from its lane to the lane between the rings
+        self.riser_span, self.reach = {}, {}
+        for (net, row, kind), track in self.riser.items():
+            diffusion, band = ("nd", "nb") if row == "nmos" else ("pd", "pb")
+            end = self.int(0, g.height, f"riser.{net}.{row}.{kind}.end")
+            if kind == "g":
+                m.Add(end == v[band])
+            else:
+                banded = self.band_mode[row, net]
+                m.Add(end == v[band]).OnlyEnforceIf(banded)
+                m.Add(end == v[diffusion]).OnlyEnforceIf(banded.Not())
                 self.reach[net, diffusion] = banded
-                if banded is None:
-                    m.Add(end == v[band])
-                else:
-                    m.Add(end == v[band]).OnlyEnforceIf(banded)
-                    m.Add(end == v[diffusion]).OnlyEnforceIf(banded.Not())
-            self.trunk_span[net] = (low, high)
-            self.metal2_terms.append(high - low)
+            self.riser_span[net, row, kind] = (end, v["gap"]) if row == "nmos" else (v["gap"], end)
+            low, high = self.riser_span[net, row, kind]
+
+            # a gate riser on its contact riser's track adds no Metal2
+            if kind == "g" and (net, row, "d") in self.riser:
+                length = self.int(0, g.height, f"riser.{net}.{row}.g.length")
+                m.Add(length == high - low).OnlyEnforceIf(self.split[net])
+                m.Add(length == 0).OnlyEnforceIf(self.split[net].Not())
+                self.metal2_terms.append(length)
+            else:
+                self.metal2_terms.append(high - low)
 
         # keep segments apart from each other and from crossing trunks
         for lane in ("nd", "pd"):
@@ -394,14 +394,14 @@ class CellModel:
                 for b in range(a + 1, len(names)):
                     lb, hb, pb_ = self.segments[lane, names[b]]
                     self.apart(la, ha, lb, hb, g.metal2_space, f"m2.{lane}.{names[a]}.{names[b]}", when=[pa, pb_])
+                row = "nmos" if lane == "nd" else "pmos"
                 for net in trunk_nets:
                     if net == names[a] or (net, lane) not in self.reach:
                         continue
-                    banded = self.reach[net, lane]
-                    x = self.trunk[net] * pitch
-                    when = [pa] + ([banded.Not()] if banded is not None else [])
+                    x = self.riser[net, row, "d"] * pitch
+                    when = [pa, self.reach[net, lane].Not()]
                     self.apart(la, ha, x - trunk_half, x + trunk_half, g.metal2_space,
-                               f"m2.{lane}.{names[a]}.trunk.{net}", when=when)
+                               f"m2.{lane}.{names[a]}.riser.{net}", when=when)
 
         # reach each input's gates from a poly pad under its trunk
         poly_pad = g.contact // 2 + g.contact_in_poly
@@ -411,7 +411,7 @@ class CellModel:
             inner_left, inner_right = info["inner"]
             half = self.length // 2
             for net in info["gates"]:
-                x = self.trunk[net] * pitch
+                x = self.riser[net, row, "g"] * pitch
                 low = self.int(0, self.width, f"poly.{row}.{net}.low")
                 high = self.int(0, self.width, f"poly.{row}.{net}.high")
                 m.Add(low <= x - poly_pad)
@@ -445,15 +445,19 @@ class CellModel:
             access = [self.int(1, self.sites - 1, f"pin.{net}.access.{i}") for i in range(2)]
             m.Add(access[0] < access[1])
             for a in access:
-                for other, track in self.trunk.items():
+                for track in self.riser.values():
                     m.Add(a != track)
             low = self.int(0, self.width, f"pin.{net}.low")
             high = self.int(0, self.width, f"pin.{net}.high")
-            x = self.trunk[net] * pitch
             m.Add(low <= access[0] * pitch - bar_end)
-            m.Add(low <= x - bar_end)
             m.Add(high >= access[1] * pitch + bar_end)
-            m.Add(high >= x + bar_end)
+            for lane, chosen in lane_of.items():
+                x = self.pin_riser(net, lane) * pitch
+                m.Add(low <= x - bar_end).OnlyEnforceIf(chosen)
+                m.Add(high >= x + bar_end).OnlyEnforceIf(chosen)
+
+            # the bar covers three tracks, which the relaxation does not see on its own
+            m.Add(high - low >= 2 * pitch + 2 * bar_end)
             self.metal1_terms.append(high - low)
             self.pins[net] = {"lanes": lane_of, "access": access, "bar": (low, high)}
             for lane, chosen in lane_of.items():
@@ -483,13 +487,30 @@ class CellModel:
         # pads of inputs whose pin lies elsewhere
         for row, lane in (("nmos", "nb"), ("pmos", "pb")):
             for net in self.rows[row]["gates"]:
-                x = self.trunk[net] * pitch
+                x = self.riser[net, row, "g"] * pitch
                 pad = self.pins[net]["lanes"].get(lane) if net in self.pins else None
                 absent = [pad.Not()] if pad is not None else []
                 objects[lane].append((f"pad.{net}", x - pad_half, x + pad_half, absent or None))
 
         for (lane, net), (low, high, banded) in self.band_bars.items():
             objects[lane].append((f"net.{net}", low, high, banded))
+
+        # join the risers of a split net with a bar between the rings
+        self.joins = {}
+        for net in trunk_nets:
+            split = self.split[net]
+            low = self.int(0, self.width, f"join.{net}.low")
+            high = self.int(0, self.width, f"join.{net}.high")
+            for key, track in self.riser.items():
+                if key[0] == net:
+                    m.Add(low <= track * pitch - bar_end).OnlyEnforceIf(split)
+                    m.Add(high >= track * pitch + bar_end).OnlyEnforceIf(split)
+            m.Add(high - low >= pitch + 2 * bar_end).OnlyEnforceIf(split)
+            m.Add(low == 0).OnlyEnforceIf(split.Not())
+            m.Add(high == 0).OnlyEnforceIf(split.Not())
+            self.metal1_terms.append(high - low)
+            self.joins[net] = (low, high, split)
+            objects["gap"].append((f"join.{net}", low, high, split))
 
         # keep Metal1 objects of a lane apart and inside the rings
         self.metal1_objects = objects
@@ -519,6 +540,65 @@ class CellModel:
                         continue
                     self.apart(la, ha, lb, hb, g.metal1_space, f"m1.{lane}.{na}.{nb_}",
                                when=self.when(pa) + self.when(pb))
+
+    def risers(self):
+        """Tracks of each net's risers: one for its contacts and one for its gates in each row.
+
+        A riser runs from its row's lane to the lane between the rings, and the
+        risers of one net on one track form a plain trunk. An inner net may put
+        its contact risers on one track and its gate risers on another, joined
+        by a Metal1 bar between the rings.
+        """
+        m = self.model
+        self.riser, self.split = {}, {}
+        for net in self.trunk_nets:
+            rows = 0
+            for row in ROWS:
+                kinds = [kind for kind, present in (("d", net in self.rows[row]["nets"]),
+                                                    ("g", net in self.rows[row]["gates"])) if present]
+                rows += bool(kinds)
+                for kind in kinds:
+                    self.riser[net, row, kind] = self.int(1, self.sites - 1, f"riser.{net}.{row}.{kind}")
+            if rows < 2:
+                raise SolveError(f"{self.cell.name}: net {net} reaches only one row")
+
+            # mark a net split when any riser leaves the track of its first
+            mine = [track for key, track in self.riser.items() if key[0] == net]
+            split = self.bool(f"split.{net}")
+            same = []
+            for i, track in enumerate(mine[1:]):
+                equal = self.bool(f"split.{net}.same.{i}")
+                m.Add(track == mine[0]).OnlyEnforceIf(equal)
+                m.Add(track != mine[0]).OnlyEnforceIf(equal.Not())
+                m.AddImplication(equal.Not(), split)
+                same.append(equal)
+            if same:
+                m.AddBoolOr([equal.Not() for equal in same]).OnlyEnforceIf(split)
+            else:
+                m.Add(split == 0)
+
+            # split inner nets only, and only into a contact track and a gate track
+            if net in self.pin_nets:
+                m.Add(split == 0)
+            for kind in ("d", "g"):
+                if (net, "nmos", kind) in self.riser and (net, "pmos", kind) in self.riser:
+                    m.Add(self.riser[net, "nmos", kind] == self.riser[net, "pmos", kind])
+            self.split[net] = split
+
+        # keep risers of different nets on different tracks
+        keys = sorted(self.riser)
+        for a in range(len(keys)):
+            for b in range(a + 1, len(keys)):
+                if keys[a][0] != keys[b][0]:
+                    m.Add(self.riser[keys[a]] != self.riser[keys[b]])
+
+    def pin_riser(self, net, lane):
+        """The riser that a pin bar in this lane takes its Via1 from."""
+        row = {"nb": "nmos", "pb": "pmos", "gap": "nmos"}[lane]
+        for kind in ("g", "d"):
+            if (net, row, kind) in self.riser:
+                return self.riser[net, row, kind]
+        raise SolveError(f"{self.cell.name}: pin {net} has no riser in the {row} row")
 
     @staticmethod
     def when(present):
@@ -592,14 +672,18 @@ class CellModel:
     # objective
 
     def objective(self):
+        """The tiers after width, best first, each as (name, sense, expression)."""
         v = self.v
         gap = v["yp0"] - v["yn1"]
-        metal2 = sum(self.metal2_terms)
-        metal1 = sum(self.metal1_terms)
 
         # shorter rows last, because every stretch of diffusion adds junction capacitance
         diffusion = sum(info["gx"][-1] - info["gx"][0] for info in self.rows.values())
-        self.model.Maximize(gap * 10**15 - metal2 * 10**10 - metal1 * 10**5 - diffusion)
+        self.tiers = [("gap", 1, gap), ("metal2", -1, sum(self.metal2_terms)),
+                      ("metal1", -1, sum(self.metal1_terms)), ("diffusion", -1, diffusion)]
+
+        # every layout has a mirror image that scores the same, so keep the first riser in the left half
+        if self.riser:
+            self.model.Add(2 * self.riser[min(self.riser)] <= self.sites)
 
     # solve
 
@@ -610,6 +694,30 @@ class CellModel:
         solver.parameters.max_number_of_conflicts = conflict_limit
         status = solver.Solve(self.model)
         return solver, status
+
+    def optimise(self, conflict_limit=CONFLICT_LIMIT, seed=SEED, report=print):
+        """Solve the tiers one after another, fixing each at its proven optimum."""
+        totals = {"conflicts": 0, "branches": 0, "wall_s": 0.0}
+        values = {}
+        for name, sense, expression in self.tiers:
+            self.model.ClearObjective()
+            if sense > 0:
+                self.model.Maximize(expression)
+            else:
+                self.model.Minimize(expression)
+            solver, status = self.solve(conflict_limit, seed)
+            totals["conflicts"] += solver.NumConflicts()
+            totals["branches"] += solver.NumBranches()
+            totals["wall_s"] += solver.WallTime()
+            report(f"{self.cell.name}: {self.sites} sites, {name}: {solver.StatusName(status)}, "
+                   f"{solver.NumConflicts()} conflicts, {solver.WallTime():.2f} s")
+            if status != cp_model.OPTIMAL:
+                raise SolveError(f"{self.cell.name}: the {name} tier at {self.sites} sites ended "
+                                 f"{solver.StatusName(status)} after {solver.NumConflicts()} conflicts; "
+                                 f"the layout is not proven")
+            values[name] = round(solver.ObjectiveValue())
+            self.model.Add(expression == values[name])
+        return solver, totals, values
 
 
 def extract(cm, solver):
@@ -642,10 +750,21 @@ def extract(cm, solver):
                   "finger": finger.name, "flipped": flipped}
                  for k, (finger, flipped) in enumerate(order)]
         poly = {net: (value(cm.poly[row, net][0]), value(cm.poly[row, net][1])) for net in info["gates"]}
-        rows[row] = {"contacts": contacts, "gates": gates, "poly": poly, "islands": islands, "legs": legs}
-    trunks = {net: {"x": value(track) * g.metal2_pitch, "track": value(track),
-                    "low": value(cm.trunk_span[net][0]), "high": value(cm.trunk_span[net][1])}
-              for net, track in cm.trunk.items()}
+        pads = {net: value(cm.riser[net, row, "g"]) * g.metal2_pitch for net in info["gates"]}
+        rows[row] = {"contacts": contacts, "gates": gates, "poly": poly, "pads": pads, "islands": islands,
+                     "legs": legs}
+
+    # merge the risers of each net on each track into one Metal2 trunk
+    trunks = {}
+    for (net, row, kind), track in sorted(cm.riser.items()):
+        low, high = (value(end) for end in cm.riser_span[net, row, kind])
+        found = next((t for t in trunks.setdefault(net, []) if t["track"] == value(track)), None)
+        if found is None:
+            trunks[net].append({"track": value(track), "x": value(track) * g.metal2_pitch, "low": low, "high": high})
+        else:
+            found["low"], found["high"] = min(found["low"], low), max(found["high"], high)
+    for net in trunks:
+        trunks[net].sort(key=lambda t: t["track"])
     segments = {key: (value(low), value(high)) for key, (low, high, present) in cm.segments.items()
                 if value(present)}
     banded = {key for key, flag in cm.band_mode.items() if value(flag)}
@@ -659,7 +778,8 @@ def extract(cm, solver):
             if present is not None and not all(value(p) for p in cm.when(present)):
                 continue
             kind, net = name.split(".", 1)
-            metal1[lane].append({"kind": kind, "net": net, "low": value(low), "high": value(high)})
+            metal1[lane].append({"kind": kind, "net": net, "low": value(low), "high": value(high),
+                                 "vias": via_tracks(cm, value, lane, kind, net)})
     pins = {net: {"lane": next(l for l, b in pin["lanes"].items() if value(b)),
                   "access": [value(a) for a in pin["access"]]}
             for net, pin in cm.pins.items()}
@@ -673,6 +793,19 @@ def extract(cm, solver):
         guard[ring] = {"strip": strip, "legs": legs}
     return Solution(cm.cell.name, cm.sites, cm.width, vertical, rows, trunks, segments,
                     pins, guard, metal1, {"block_height": cm.block_height()})
+
+
+def via_tracks(cm, value, lane, kind, net):
+    """Via1 positions of one Metal1 lane object: its net's risers that end or pass there."""
+    pitch = cm.g.metal2_pitch
+    row = "nmos" if lane == "nb" else "pmos"
+    if kind == "pin":
+        return [value(cm.pin_riser(net, lane)) * pitch]
+    if kind == "net":
+        return [value(cm.riser[net, row, "d"]) * pitch] if (net, row, "d") in cm.riser else []
+    if kind == "join":
+        return sorted({value(track) * pitch for key, track in cm.riser.items() if key[0] == net})
+    return []
 
 
 def lower_bound(cell, geometry):
@@ -719,9 +852,11 @@ def solve_cell(cell, geometry, max_sites=40, conflict_limit=CONFLICT_LIMIT, seed
         if status != cp_model.OPTIMAL:
             raise SolveError(f"{cell.name}: the model at {sites} sites ended {name} "
                              f"after {solver.NumConflicts()} conflicts; the width is not proven")
+        width_conflicts = solver.NumConflicts()
+        solver, totals, values = cm.optimise(conflict_limit, seed, report)
         solution = extract(cm, solver)
-        solution.stats.update({"conflicts": solver.NumConflicts(), "branches": solver.NumBranches(),
-                               "wall_s": round(solver.WallTime(), 2), "status": name,
-                               "objective": solver.ObjectiveValue()})
+        solution.stats.update({"conflicts": width_conflicts + totals["conflicts"],
+                               "branches": totals["branches"], "wall_s": round(totals["wall_s"], 2),
+                               "status": "OPTIMAL", "objective": values})
         return solution
     raise SolveError(f"{cell.name}: infeasible at every width from {start} to {max_sites} sites")

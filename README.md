@@ -15,17 +15,19 @@ make library
 make test
 ```
 
-`make library` solves and draws every drawn cell into build/gds, writes its LEF into build/lef and extracts it with `signoff extract`. `make test` runs the unit tests, checks the kit edge envelope, runs the pre-layout sizing bench, builds the library, checks the pin access of every abstract with OpenROAD and then runs `signoff run signoff/bitrue.toml`.
+`make library` solves and draws every drawn cell into build/gds, writes its LEF into build/lef and extracts it with `signoff extract`. `make test` runs the unit tests, checks the kit edge envelope, runs the pre-layout sizing bench, builds the library, checks the pin access of every abstract with OpenROAD, compares the extracted cells with the extracted kit cells, checks the mismatch bench against a hand-built deck and then runs `signoff run signoff/bitrue.toml`.
 
 ## Sign-off
 
-`signoff` judges the library: the kit's DRC on each cell and on abutted cells, LVS against the CDL, the extraction, the LEF against the layout, originality against the kit's cells, and the committed views against rebuilt ones. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in signoff/pending with its reason, and the library is not signed off.
+`signoff` judges the library: the kit's DRC on each cell and on abutted cells, LVS against the CDL, the extraction, the LEF against the layout, originality against the kit's cells, and the committed views against rebuilt ones. It also runs the project's mismatch bench (`python -m bitrue.mismatch CELL`) on each extracted netlist at tt and ss, at the reference load and at half and twice that load, and holds the worst rise/fall mismatch to the specification's limit. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in signoff/pending with its reason, and the library is not signed off.
 
 ## Other targets
 
 | Target | What it does |
 |---|---|
-| `make sizing` | prints the pre-layout mismatch, spread and drive of the central cells at tt and ss |
+| `make sizing` | prints the pre-layout mismatch, spread and drive of the central cells at tt and ss, at half, once and twice the reference load |
+| `make compare` | prints the same figures for the extracted cells beside the extracted kit cells |
+| `make crosscheck` | compares the mismatch bench with a hand-built ngspice deck on two extracted netlists |
 | `make pins` | places each drawn cell in both row orientations and counts OpenROAD's access points on every pin |
 | `make views` | copies the rebuilt LEF files into lef/, which `signoff` compares with fresh ones |
 | `make envelope` | measures the kit edge envelope again into rules/kit_envelope.toml |
