@@ -39,7 +39,7 @@ Review of the plan
      - With kit proportions no single fall delay brings every side state of an AOI within 10%.
      - blocks the mismatch limit
      - A parallel pair in series with another input is sized about three times its partner, chosen by the sizing bench at tt and ss.
-     - ``make sizing`` before layout; the mismatch rows on extracted netlists are *open*.
+     - ``make sizing`` before layout, and the mismatch rows of ``signoff run`` on the extracted netlists of the four central cells.
    * - 6
      - bt_nand4_1 balanced at tt misses 10% at ss.
      - costs hours
@@ -49,7 +49,7 @@ Review of the plan
      - Multi-finger stacks in bt_nor4_1 and bt_nand4_1 need more Metal1 runs than one ring holds.
      - blocks two central cells
      - The model joins all gates of one input with a poly bar in the contact band, joins diffusion contacts with in-cell Metal2 or with Metal1 stubs into the band, and breaks a row with a ring leg where no finger order shares every diffusion.
-     - *open*: the layouts of bt_nand4_1 and bt_nor4_1 (release1:cell).
+     - ``signoff run`` drc, lvs and abutment on bt_nand4_1 and bt_nor4_1; routing in the block is *open* (release1:block:frame_word_detector).
    * - 8
      - Characterisation and the single-event study take CI past 60 minutes on two cores.
      - costs days
@@ -189,3 +189,79 @@ Findings of the first layouts
      - blocks a central cell
      - The row may break between fingers. A break places a ring leg with its own guard contacts, meets it with a strip contact, and keeps poly and band Metal1 clear of it. A series node must be shared between its two fingers, so a break never strands it.
      - ``signoff run`` drc and lvs on bt_o21ai_1.
+
+Review of the changed plan
+--------------------------
+
+The changes were the staged cell form, the maximised gap and its fault, the Liberty arcs with ``when``, the mismatch bench under signoff and the block's skew report. Rows C1 and C2 are the findings that this work covers. The others wait for the characterisation and the block.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 30 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - The 10% limit holds only at the 10 fF reference load, while a fanout-one net in a block is 3 to 6 fF. The reviewer found every central cell over 10% at 3 fF before layout (bt_o21ai_1 13.7% at tt and 14.2% at ss), and bt_a21oi_1 at 10.6% at ss and 20 fF.
+     - costs days
+     - Every cell is sized for the worst of half, once and twice the reference load at tt and ss. The limit stays at the reference point, and the locked limits gain the stretch rows mismatch_loads_CELL at half and twice the load, printed on every run.
+     - The mismatch_loads rows of ``signoff run`` (three points miss, listed in doc/spec.rst) and ``python -m bitrue.sizing search`` over the three loads. The block's per-instance figures are *open* (release1:block:frame_word_detector).
+   * - C2
+     - With an output inverter only where the polarity needs it, B1 of a staged bt_o21ai_1 passes one stage and A1 and A2 three, which gave a 64% per-input spread against 19% with three stages on every input. Wider one-stage NMOS pairs made the one-stage mismatch worse.
+     - costs days
+     - Every input of a staged cell passes the same number of stages. bt_o21ai_1 is built as NOR2(A1, A2) and INV(B1), then NOR2, then INV, and doc/spec.rst states its delay against sg13g2_o21ai_1.
+     - The rows mismatch_bt_o21ai_1 (7.8% at tt, 8.5% at ss) and spread_bt_o21ai_1 (6.7%, 6.3%) of ``signoff run``; tests/test_sizing.py checks three stages on every input.
+
+Review of split nets and the stepwise objective
+-----------------------------------------------
+
+The changes were: an inner net may use a contact track and a gate track joined by a Metal1 bar between the rings, the objective is solved one step at a time with each step proven and fixed, the limit went from 200,000 to 500,000 conflicts a solve, and the first riser is kept in the left half of the cell. One reviewer with no part in the change read the plan, the specification's sections on the row template, wiring and pins, and a description of the change, but not the source. The reviewer ran the kit's DRC and LVS on the drawn bt_o21ai_1 and bt_a21oi_1 and on a staged o22ai, and the project's solver, LEF writer and pin access check on those and on a staged a22oi. Signoff, abutment with kit cells and a routed block were not run. The drawn bt_o21ai_1 passed DRC and LVS, its joins meet M1.a, M1.b, V1.c and V1.c1, and a two-core solve drew the same bytes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 30 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - V1
+     - A staged a22oi (NAND2, NAND2, NAND2, inverter, every device x1, 0.46 and 0.36 um) is infeasible from 10 to 21 sites and feasible at 22, but its Metal2 step ends FEASIBLE at the limit (687,491 conflicts reported), and still FEASIBLE after 3,187,491 conflicts with a limit of 3,000,000. The build stops.
+     - blocks a cell of the next step (bt_a22oi_1)
+     - None yet. The case is kept as tests/cases/model_a22oi_staged.cdl and held as a listed miss. The reviewer's proposals (start each step from the last step's solution, lower bounds on each net's Metal2, breaking the symmetry between interchangeable stages) are open.
+     - tests/test_model.py::test_staged_a22oi_case_proves_every_step (expected to fail until fixed); *open* (release1:cell:bt_a22oi_1).
+   * - V2
+     - The conflict count depends on net names. Renaming the inner nets of bt_o21ai_1, or swapping A1 and A2, drew the same layout, but its Metal2 step took 175,456 to 294,652 conflicts (up to 59% of the limit) and 157 to 324 s. A rename or an OR-Tools update can push a passing cell past the limit.
+     - costs hours
+     - build/solve/NAME.json gives the conflicts of every step and the limit, and doc/spec.rst gives the largest step of each cell. OR-Tools stays pinned. No automatic margin check was added.
+     - build/solve/NAME.json; doc/spec.rst (Cells).
+   * - V3
+     - The plan allows 2 minutes to solve the library on two cores. The four drawn cells take 198 s on two cores, and bt_o21ai_1 alone 157 to 198 s. The count that CP-SAT reports can pass the limit (687,491 at 500,000).
+     - costs hours
+     - doc/spec.rst gives the measured times (268 s for the four solves in sequence in ``.ci/run`` on two cores) and says that the count is CP-SAT's own. The release's two-core time stays pending.
+     - doc/spec.rst (Cells); *open* (release1:study:ci_benchmark).
+   * - V4
+     - The specification still described one trunk per net, one island per row, a limit of 200,000 conflicts and a 21-site bt_o21ai_1, and did not say that joins share the lane between the rings with the pins.
+     - costs hours
+     - doc/spec.rst was brought up to date in the same change. The plan's shared copy is not the project's to edit.
+     - doc/spec.rst (Transistor rows and wiring, Pins, Cells).
+   * - V5
+     - The mirror rule holds only while the model treats both edges alike, and the kit envelope's Metal1 differs by side (0.105 and 0.125 um).
+     - note
+     - Already held: the template takes the smaller inset of the two sides for each layer and applies it at both edges, so the model is the same under a mirror.
+     - tests/test_envelope.py; ``signoff run`` abutment in every flip.
+   * - V6
+     - The lane between the rings holds one row of Metal1, and bt_o21ai_1 fills 10.85 um of its 12.0 um. A flip-flop will need more joins than one row holds.
+     - note
+     - None now; the next release's cells will show whether a second lane is needed.
+     - *open* for the next release.
+   * - V7
+     - A1, A2 and Y of bt_o21ai_1 have exactly two access points, the least that the specification allows.
+     - note
+     - None; two is the rule.
+     - ``make pins``.
+

@@ -101,73 +101,105 @@ Vertical template
 
 The vertical positions are variables of the model. The NMOS gate can't start below 0.48 um (pSD.j from the VSS tap's pSD) and the PMOS gate can't end above 3.30 um (pSD.i and pSD.d1 from the VDD tap). Between them the two gate-contact bands (0.44 um each), the two inner strips (0.30 um each) and the well spacing (NW.f plus NW.e, 0.48 um) take 1.96 um. With the 2.00 um rule this leaves 0.82 um for one NMOS finger plus one PMOS finger.
 
-The table gives the solved template of each drawn cell in um, as written to build/solve/NAME.json by ``make library`` at commit 33bcdce. The NWell edge follows the NMOS finger width (1.46 um plus the finger).
+The table gives the solved template of each drawn cell in um, as written to build/solve/NAME.json by ``make library`` at commit 0fa6c72. The NWell edge follows the NMOS finger width (1.46 um plus the finger).
 
 .. list-table::
    :header-rows: 1
-   :widths: 40 30 30
+   :widths: 32 17 17 17 17
 
    * - Item
      - bt_a21oi_1
      - bt_o21ai_1
+     - bt_nand4_1
+     - bt_nor4_1
    * - NMOS finger, PMOS finger
      - 0.38, 0.44
-     - 0.49, 0.33
+     - 0.46, 0.36
+     - 0.40, 0.42
+     - 0.33, 0.49
    * - NMOS diffusion
      - 0.48 to 0.86
-     - 0.48 to 0.97
+     - 0.48 to 0.94
+     - 0.48 to 0.88
+     - 0.48 to 0.81
    * - NMOS via lane (centre)
      - 0.505
-     - 0.735
+     - 0.705
+     - 0.645
+     - 0.575
    * - NMOS gate contacts (centre)
      - 1.08
-     - 1.19
+     - 1.16
+     - 1.10
+     - 1.03
    * - Substrate ring strip
      - 1.30 to 1.60
-     - 1.41 to 1.71
-   * - Pin lane (centre)
+     - 1.38 to 1.68
+     - 1.32 to 1.62
+     - 1.25 to 1.55
+   * - Lane between the rings (centre)
      - 1.855
-     - 1.965
+     - 1.895
+     - 1.875
+     - 1.805
    * - NWell edge
      - 1.84
-     - 1.95
+     - 1.92
+     - 1.86
+     - 1.79
    * - NWell ring strip
      - 2.08 to 2.38
-     - 2.19 to 2.49
+     - 2.20 to 2.50
+     - 2.10 to 2.40
+     - 2.03 to 2.33
    * - PMOS gate contacts (centre)
      - 2.64
-     - 2.75
+     - 2.72
+     - 2.66
+     - 2.59
    * - PMOS diffusion
      - 2.86 to 3.30
-     - 2.97 to 3.30
+     - 2.94 to 3.30
+     - 2.88 to 3.30
+     - 2.81 to 3.30
    * - PMOS via lane (centre)
      - 3.095
-     - 3.205
+     - 3.175
+     - 3.115
+     - 3.045
    * - NMOS-to-PMOS spacing
+     - 2.00
+     - 2.00
      - 2.00
      - 2.00
    * - Widest guard contact step, strips
      - 0.48
      - 0.48
+     - 0.48
+     - 0.48
    * - Widest guard contact step, legs (substrate, NWell)
      - 0.43, 0.455
-     - 0.48, 0.427
+     - 0.48, 0.422
+     - 0.45, 0.435
+     - 0.38, 0.48
 
 The guard contact pitch is the distance between contact centres. The step of a leg's first contact is measured to the nearest rail contact, which can lie up to half a site aside, so the model keeps that contact within 0.415 um of the rail (0.479 um at the full half site).
 
 Transistor rows and wiring
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-Each row is one diffusion island in which every neighbouring pair of fingers shares a diffusion. A shared node that joins exactly two series fingers is left without a contact. Every other diffusion is contacted. Supply contacts are strapped to the rail. The others are joined in one of two ways, chosen by the model for each net and row: a Metal2 segment over Via1 in the row's via lane, or Metal1 stubs into the gate-contact band and a bar there.
+Each row is one diffusion island in which every neighbouring pair of fingers shares a diffusion, unless no finger order allows it, in which case a ring leg breaks the row. A shared node that joins exactly two series fingers is left without a contact. Every other diffusion is contacted. Supply contacts are strapped to the rail. The others are joined in one of two ways, chosen by the model for each net and row: a Metal2 segment over Via1 in the row's via lane, or Metal1 stubs into the gate-contact band and a bar there.
 
-All gates of one input in a row are joined by a poly bar in the band, which carries one contact under the input's trunk. Each input, the output and any net that spans both rows has one vertical Metal2 trunk on a Metal2 track. In-cell Metal2 is an obstruction in the LEF.
+All gates of one net in a row are joined by a poly bar in the band, which carries one contact under the net's vertical Metal2. Each input, the output and every net that spans both rows has vertical Metal2 on the Metal2 tracks. A port has one trunk on one track. An inner net of a staged cell may instead use two tracks, one for the risers to its diffusion contacts in both rows and one for the risers to its gates in both rows, joined by a Metal1 bar with a Via1 at each track in the lane between the rings. A staged cell needs this, because the series pair of a two-input stage takes both of its inputs from inner nets and drives a third, and one trunk for each net can't reach all three from the two ends of that pair. Without it the model of bt_o21ai_1 was infeasible at every width from 12 to 30 sites and at 34 and 40 sites, the widths that were tried. Risers of different nets never share a track. In-cell Metal2 is an obstruction in the LEF.
+
+The model is solved in steps, each with one CP-SAT worker, seed 7 and a limit of 500,000 conflicts. The width is searched upward from a lower bound, and each width is a feasibility solve. At the first feasible width the model then maximises the NMOS-to-PMOS spacing, minimises the in-cell Metal2 length, minimises the Metal1 length and minimises the length of the transistor rows, in that order. Each step must end with a proven optimum, which is fixed before the next step. A solve that ends otherwise fails the build with the cell's name and the model's status. A layout and its mirror image score the same, so the model keeps the first riser in the left half of the cell.
 
 Pins
 ~~~~
 
-No gate-contact band can sit on a Metal1 track within the height budget, so a pin is a Metal1 bar in one of three lanes: the NMOS band, the PMOS band, or the lane between the two inner ring straps. Its access points are Metal2 tracks at the bar's centre line. Every pin covers at least two tracks that carry no in-cell trunk, with 0.145 um of bar beyond each, and each such track is free of in-cell Metal2 either above or below the pin, so a router can reach it from outside the cell. Every Metal1 shape that is not a pin is an obstruction in the LEF.
+No gate-contact band can sit on a Metal1 track within the height budget, so a pin is a Metal1 bar in one of three lanes: the NMOS band, the PMOS band, or the lane between the two inner ring straps. Its access points are Metal2 tracks at the bar's centre line. Every pin covers at least two tracks that carry no in-cell Metal2 trunk, with 0.145 um of bar beyond each, and each such track is free of in-cell Metal2 either above or below the pin, so a router can reach it from outside the cell. The lane between the ring straps holds one row of Metal1, which the pins placed there share with the joins of split nets. Every Metal1 shape that is not a pin is an obstruction in the LEF.
 
-``make pins`` places each drawn cell in a row of the block's tracks, in both row orientations, and runs OpenROAD's pin access on one pin at a time. Every pin must get at least two Via1 access points. At commit 57c767c every pin of bt_a21oi_1 got 2 to 5 and every pin of bt_o21ai_1 got 2 or 3, the same in both orientations.
+``make pins`` places each drawn cell in a row of the block's tracks, in both row orientations, and runs OpenROAD's pin access on one pin at a time. Every pin must get at least two Via1 access points. At commit 0fa6c72 every pin got 3 to 5 in bt_a21oi_1, 2 or 3 in bt_o21ai_1, 3 in bt_nand4_1 and 3 to 6 in bt_nor4_1, the same in both orientations.
 
 Reference point and mismatch
 ----------------------------
@@ -182,91 +214,193 @@ Reference point and mismatch
      - tt: mos_tt, 1.20 V, 25 C; ss: mos_ss, 1.08 V, 125 C
    * - Reference point
      - input transition 0.1 ns, load 10 fF for drive 1 and 20 fF for drive 2
+   * - Load range
+     - half, once and twice the reference load (5, 10 and 20 fF for drive 1)
    * - Mismatch
      - abs(tpLH - tpHL) over their mean, for every input and side state; the worst is reported
    * - Mismatch limit
-     - 10% at tt and at ss, for every cell
+     - 10% at tt and at ss, at the reference point, for every cell
+   * - Mismatch at half and twice the reference load
+     - 10% is a goal, printed on every run, not a limit
    * - Per-input spread
-     - largest minus smallest delay over the inputs for one edge, over their mean; 15% is a goal, not a limit
+     - largest minus smallest delay over the inputs for one edge, each input at its slowest side state, over their mean; 15% is a goal, not a limit
+
+The limit holds at the reference point. A fanout-one net in a block is lighter than 10 fF (3 to 6 fF with its wire), so every cell is also sized for the worst of the three loads, and ``signoff run`` prints the rows mismatch_loads_CELL at half and twice the reference load and spread_CELL at the reference point on every run. Those rows are marked stretch in the locked limits, so a miss there is reported in this document and gates nothing.
+
+The mismatch bench (``python -m bitrue.mismatch CELL``) is a [[bench]] command of signoff/bitrue.toml. Signoff runs it at each corner on the netlist that ``signoff extract`` writes, with the load it sets in SIGNOFF_CLOAD or, without one, the reference load. It prints worst_pct, spread_pct and slowest_ps. The input transition is a linear ramp whose 20% to 80% part lasts 0.1 ns, as in the kit's Liberty, and delays run from 50% to 50%. The same code drives the sizing bench and ``make compare``. ``make crosscheck`` runs a deck written by hand with a PULSE source and .measure cards on the extracted bt_nand4_1 and sg13g2_nand4_1 at tt and 5 fF, and the bench must agree with it within 0.5% on each edge. At commit 0fa6c72 the two agreed within 0.01 ps (bt_nand4_1 tpLH 114.11 ps and tpHL 102.40 ps, sg13g2_nand4_1 70.73 ps and 113.75 ps).
+
+Cell form
+~~~~~~~~~
+
+A cell is first sized as one stage. An input of a one-stage AOI or OAI gate that meets a parallel pair in series has more than one sensitising side state, and on one edge its delay moves with the number of conducting devices in the pair while the other edge does not. A cell whose best one-stage finger set misses the limit after extraction is built in staged form from inverters and two-input NAND or NOR gates, with the same number of stages from every input to Y.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 24 60
+
+   * - Cell
+     - Form
+     - Reason
+   * - bt_a21oi_1
+     - one stage
+     - meets the limit after extraction, by 0.23% at ss
+   * - bt_o21ai_1
+     - three stages: xa = NOR2(A1, A2) and xb = INV(B1), z = NOR2(xa, xb), Y = INV(z)
+     - the one-stage form misses the limit after extraction (below)
+   * - bt_nand4_1
+     - one stage
+     - meets the limit after extraction
+   * - bt_nor4_1
+     - one stage
+     - meets the limit after extraction
+
+The one-stage bt_o21ai_1 (NMOS A1 x3 and A2 x3 at Y, B1 x1 at VSS, PMOS A1 x4, A2 x4, B1 x2, fingers 0.49 and 0.33 um) was drawn at commit bfd0c59, and its extracted netlist was simulated with the deck that the mismatch bench now uses. It reached 11.4% at tt and 12.2% at ss at the reference point, and 12.8% and 14.1% at 5 fF. Before layout it reached 10.5% and 11.5% (``make sizing`` at commit 33bcdce), and the search of that commit tried every finger set within the height budget in both stack orders and found none better than 11.5%. In one side state of each series input, the inner node of the opposite network hangs on the output and adds 9 to 12% to one edge only. The staged form has one sensitising side state for each input at each stage, and its stages alternate the edge, so each output edge sees one slow and one fast NOR2 edge.
 
 Sizes
 ~~~~~
 
-Every NMOS finger of a cell has one width and every PMOS finger another, and the two add up to 0.82 um. Drive comes from parallel fingers (the CDL's m). The sizing bench (``make sizing``) simulates the hand-written CDL at both corners for every input and side state with the kit's models, and ``python -m bitrue.sizing search CELL`` sweeps finger counts and the split of the 0.82 um. A parallel pair in series with another input is sized about three times its partner, and each cell is balanced at the geometric mean of its tt and ss rise/fall ratios at its worst input and side state. The input transition is a linear ramp whose 20% to 80% part lasts 0.1 ns, as in the kit's Liberty, and delays run from 50% to 50%.
+Every NMOS finger of a cell has one width and every PMOS finger another, and the two add up to 0.82 um. Drive comes from parallel fingers (the CDL's m). The sizing bench (``make sizing``) simulates the hand-written CDL at both corners and at the three loads for every input and side state with the kit's models, and ``python -m bitrue.sizing search CELL`` sweeps finger counts and the split of the 0.82 um, scoring each set by its worst mismatch over both corners and the three loads. A parallel pair in series with another input is sized about three times its partner, and each cell is balanced at the geometric mean of its tt and ss rise/fall ratios at its worst input and side state.
 
-The table gives the pre-layout figures, from ``make sizing`` at commit 33bcdce. The last column compares the slower edge with that of the kit counterpart at the same point (below 1 is faster than the kit).
+The search was run again with the three loads while commit 0fa6c72 was prepared, with the scoring that the commit holds. For bt_a21oi_1, bt_nand4_1 and bt_nor4_1 the committed finger sets and widths stayed the best, at 10.6%, 10.3% and 8.6% worst over the six points. No one-stage set of bt_a21oi_1 meets 10% at all six points. For the staged bt_o21ai_1 the cheapest set that met the limit (one finger per device but two in the NOR2 PMOS of both stages, 8.6% worst) was passed over for the next (also two output PMOS fingers, 3.7% worst), which leaves more room for the parasitics and drives harder.
+
+The table gives the pre-layout figures from ``make sizing`` at commit 0fa6c72. The slower edge is compared with that of the kit counterpart's schematic at the same point (below 1 is faster than the kit).
 
 .. list-table::
    :header-rows: 1
-   :widths: 14 24 8 22 10 10 12
+   :widths: 14 26 8 22 12 18
 
    * - Cell
      - Fingers (wn, wp in um)
      - Corner
-     - Worst mismatch
-     - tpLH / tpHL (ps)
-     - Spread
-     - Slower edge against kit
+     - Worst mismatch at 5, 10, 20 fF
+     - Spread at 10 fF
+     - Slower edge against kit at 10 fF
    * - bt_a21oi_1
      - NMOS B1 x1, A1 x2, A2 x2; PMOS A1 x5, A2 x5, B1 x2 (0.38, 0.44)
      - tt
-     - 9.5% (B1, A1=1 A2=0)
-     - 114.5 / 104.1
+     - 9.3%, 9.5%, 9.8%
      - 13.1%
      - 0.87
    * -
      -
      - ss
-     - 9.6% (B1, A1=0 A2=0)
-     - 132.3 / 145.7
+     - 9.9%, 9.6%, 10.6%
      - 19.5%
      - 0.90
    * - bt_o21ai_1
-     - NMOS A1 x3, A2 x3 at Y, B1 x1 at VSS; PMOS A1 x4, A2 x4, B1 x2 (0.49, 0.33)
+     - first stage NMOS x1, NOR2 PMOS x2, inverter PMOS x1; second stage NMOS x1, PMOS x2; output NMOS x1, PMOS x2 (0.46, 0.36)
      - tt
-     - 10.5% (A2, A1=0 B1=1), misses
-     - 120.1 / 108.1
-     - 29.3%
-     - 0.90
+     - 2.5%, 1.9%, 3.7%
+     - 14.8%
+     - 1.23
    * -
      -
      - ss
-     - 11.5% (B1, A1=1 A2=0), misses
-     - 192.8 / 216.3
-     - 28.6%
-     - 0.94
+     - 2.8%, 2.4%, 0.6%
+     - 15.1%
+     - 1.28
    * - bt_nand4_1
      - NMOS A to D x2 each; PMOS x1 each (0.40, 0.42)
      - tt
-     - 6.7% (A, B=C=D=1)
-     - 142.6 / 133.3
+     - 10.3%, 6.7%, 3.3%
      - 22.5%
      - 0.94
    * -
      -
      - ss
-     - 4.8% (C, A=B=D=1)
-     - 242.4 / 254.2
+     - 3.8%, 4.8%, 6.6%
      - 24.8%
      - 0.89
    * - bt_nor4_1
      - NMOS x1 each; PMOS A to D x4 each (0.33, 0.49)
      - tt
-     - 2.9% (A, B=C=D=0)
-     - 162.9 / 167.6
+     - 8.2%, 2.9%, 8.6%
      - 30.3%
      - 0.68
    * -
      -
      - ss
-     - 5.6% (A, B=C=D=0)
-     - 242.6 / 256.5
+     - 8.6%, 5.6%, 6.4%
      - 34.4%
      - 0.69
 
-bt_o21ai_1 misses the 10% limit before layout, and it is listed in signoff/pending. The search tried every finger set within the height budget in both stack orders, and its best was 11.5% (12.1% with the kit's stack order). In one side state of each series input, the inner node of the opposite network hangs on the output and adds 9 to 12% to one edge only. bt_a21oi_1 has the same effect and meets the limit by 0.4%.
 
-In bt_o21ai_1 the NMOS stack is the reverse of the kit's: the A pair is at the output and B1 at VSS. The pin order still follows the kit.
+After extraction
+~~~~~~~~~~~~~~~~
+
+The table gives the figures of ``signoff run signoff/bitrue.toml`` as ``make test`` ran it at commit 0fa6c72, read from build/signoff/bitrue/spec/values.csv and, for the spread at 5 and 20 fF, from the bench's own output in the same run. The slower edge is compared with that of the kit counterpart's netlist extracted by ``signoff extract`` at the same point, as printed by ``make compare`` at the same commit. The pre-layout worst at 10 fF is repeated from the table above.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 13 7 22 22 12 14 10
+
+   * - Cell
+     - Corner
+     - Worst mismatch at 5, 10, 20 fF
+     - Spread at 5, 10, 20 fF
+     - Pre-layout worst at 10 fF
+     - Slower edge at 10 fF (kit)
+     - Against kit
+   * - bt_a21oi_1
+     - tt
+     - 8.1%, 8.7%, 9.3%
+     - 10.3%, 8.1%, 4.9%
+     - 9.5%
+     - 120.9 ps (127.9 ps)
+     - 0.95
+   * -
+     - ss
+     - 8.9%, 9.8%, 10.6% (misses)
+     - 17.4%, 13.2%, 8.1%
+     - 9.6%
+     - 180.7 ps (185.6 ps)
+     - 0.97
+   * - bt_o21ai_1
+     - tt
+     - 7.7%, 7.8%, 6.2%
+     - 7.3%, 6.7%, 5.8%
+     - 1.9%
+     - 275.9 ps (150.5 ps)
+     - 1.83
+   * -
+     - ss
+     - 8.2%, 8.5%, 7.3%
+     - 7.0%, 6.3%, 5.4%
+     - 2.4%
+     - 432.2 ps (217.2 ps)
+     - 1.99
+   * - bt_nand4_1
+     - tt
+     - 10.8% (misses), 7.2%, 3.5%
+     - 30.7%, 23.5%, 15.9%
+     - 6.7%
+     - 185.4 ps (172.4 ps)
+     - 1.07
+   * -
+     - ss
+     - 5.7%, 6.2%, 7.4%
+     - 34.1%, 25.3%, 16.7%
+     - 4.8%
+     - 282.6 ps (269.4 ps)
+     - 1.05
+   * - bt_nor4_1
+     - tt
+     - 2.7%, 5.9%, 10.9% (misses)
+     - 26.6%, 23.1%, 18.3%
+     - 2.9%
+     - 173.9 ps (225.5 ps)
+     - 0.77
+   * -
+     - ss
+     - 3.1%, 5.5%, 9.0%
+     - 30.6%, 25.9%, 20.0%
+     - 5.6%
+     - 266.0 ps (345.5 ps)
+     - 0.77
+
+Every central cell meets the 10% limit at the reference point. Three stretch points miss 10%: bt_a21oi_1 at ss and 20 fF (10.56%), bt_nand4_1 at tt and 5 fF (10.81%) and bt_nor4_1 at tt and 20 fF (10.86%). The spread of bt_nand4_1 and bt_nor4_1 misses its 15% goal at every load, because each input sits at another place in the four-high stack, and bt_a21oi_1 misses it at ss and 5 fF (17.4%). The kit counterparts reach 29% to 112% worst mismatch on the same bench over the same points.
+
+The staged bt_o21ai_1 costs delay. After extraction its slower edge is 1.83 times that of sg13g2_o21ai_1 at tt and 1.99 times at ss, at 10 fF, against 1.23 and 1.28 before layout. The sizing bench simulates the schematic, which has no junction or wiring capacitance, and the inner nets of the staged cell carry 3.0 fF (xa), 3.0 fF (xb) and 4.1 fF (z) of wiring capacitance and the junctions of diffusions that the routing stretches. The extracted mismatch of the staged cell, 7.8% at tt and 8.5% at ss, is also higher than before layout for the same reason.
 
 Sizing study of bt_a22oi_1 and bt_o22ai_1
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -298,29 +432,43 @@ A single-stage bt_a22oi_1 or bt_o22ai_1 misses the 10% limit in every set tried,
 Cells
 -----
 
-The drawn cells, from ``make library`` at commit 33bcdce. The solve figures were taken on an 8-core machine with one CP-SAT worker, seed 7 and a limit of 200,000 conflicts a width. Every narrower width was proven infeasible.
+The drawn cells, from ``make library`` at commit 0fa6c72, solved on an 8-core machine with one CP-SAT worker per cell. Every narrower width was proven infeasible. The conflicts and the solve time are summed over every width tried and every step.
 
 .. list-table::
    :header-rows: 1
-   :widths: 16 22 12 18 16 16
+   :widths: 16 22 16 18 14 14
 
    * - Cell
      - Function
      - Width
      - Nearest kit cell
-     - Conflicts, branches
-     - Wall time
+     - Conflicts
+     - Solve time
    * - bt_a21oi_1
      - Y = !((A1 & A2) | B1)
      - 18 sites (8.64 um)
      - sg13g2_a21oi_1, 5 sites
-     - 9154, 42524
-     - 2.0 s
+     - 8,440
+     - 4.3 s
    * - bt_o21ai_1
      - Y = !((A1 | A2) & B1)
-     - 21 sites (10.08 um)
+     - 25 sites (12.00 um)
      - sg13g2_o21ai_1, 5 sites
-     - 73502, 371025
-     - 12.4 s
+     - 477,062
+     - 181.0 s
+   * - bt_nand4_1
+     - Y = !(A & B & C & D)
+     - 22 sites (10.56 um)
+     - sg13g2_nand4_1, 6 sites
+     - 34,515
+     - 14.6 s
+   * - bt_nor4_1
+     - Y = !(A | B | C | D)
+     - 29 sites (13.92 um)
+     - sg13g2_nor4_1, 6 sites
+     - 90,179
+     - 53.5 s
 
-bt_nand4_1 and bt_nor4_1 have their schematics and sizes (cells/) but are not part of the drawn library yet, so no check has judged a layout of them.
+In bt_o21ai_1 all three inner nets (xa, xb and z) use two tracks. The largest single step of each cell, against the limit of 500,000 conflicts, was the Metal1 step of bt_a21oi_1 (4,989), the Metal2 step of bt_o21ai_1 (179,689), the Metal1 step of bt_nand4_1 (13,558) and the Metal1 step of bt_nor4_1 (43,346). build/solve/NAME.json gives every step's count. The count is the one that CP-SAT reports, which can pass the limit by the work of the last search pass. The count also depends on the net names: a renamed copy of bt_o21ai_1 drew the same layout with up to 294,652 conflicts in its Metal2 step (row V2 of the design review).
+
+``.ci/run`` on a clean clone of commit 0fa6c72, held to two cores of that machine with ``taskset -c 0,1`` and an empty HOME, took 9 min 24 s in all. Its four solves ran one after another in 268 s, with the same conflict counts as above.

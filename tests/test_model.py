@@ -138,3 +138,14 @@ def test_pin_nets_are_never_split(g):
     solution = extract(cm, solver)
     for net in ("A", "B", "Y"):
         assert len(solution.trunks[net]) == 1, net
+
+
+@pytest.mark.xfail(strict=True, raises=SolveError,
+                   reason="listed miss: the Metal2 step of the staged a22oi runs past the conflict limit "
+                          "(release1:cell:bt_a22oi_1)")
+def test_staged_a22oi_case_proves_every_step(g):
+    # Four inputs into two NAND2 stages, a NAND2 and an inverter, every device x1.
+    # 22 sites is the first feasible width, and its Metal2 step has ended
+    # FEASIBLE after the limit, so the next release's staged a22oi can't be built yet.
+    print("model: staged a22oi case")
+    solve_cell(cell("model_a22oi_staged"), g, report=print)

@@ -1,6 +1,5 @@
 # Sizing bench tests
 
-import math
 import os
 import shutil
 import subprocess

@@ -73,5 +73,5 @@ CENTRAL_CELLS = ("bt_a21oi_1", "bt_o21ai_1", "bt_nand4_1", "bt_nor4_1")
 
 def entry(name):
     if name not in CELLS:
-        raise KeyError(f"{name} is no cell of the library")
+        raise LookupError(f"{name} is no cell of the library")
     return CELLS[name]

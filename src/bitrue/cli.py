@@ -28,11 +28,11 @@ def solve_command(args):
     print(f"{args.cell}: wrote {gds}", flush=True)
     report = Path(args.report or f"build/solve/{args.cell}.json")
     report.parent.mkdir(parents=True, exist_ok=True)
-    report.write_text(json.dumps(summary(solution, g), indent=1, sort_keys=True) + "\n")
+    report.write_text(json.dumps(summary(solution, g, args.conflicts), indent=1, sort_keys=True) + "\n")
     print(f"{args.cell}: wrote {report}", flush=True)
 
 
-def summary(solution, g):
+def summary(solution, g, conflict_limit=CONFLICT_LIMIT):
     um = g.um
     v = solution.vertical
     return {
@@ -43,6 +43,8 @@ def summary(solution, g):
         "conflicts": solution.stats["conflicts"],
         "branches": solution.stats["branches"],
         "wall_s": solution.stats["wall_s"],
+        "step_conflicts": solution.stats["step_conflicts"],
+        "conflict_limit": conflict_limit,
         "vertical_um": {name: um(value) for name, value in sorted(v.items())},
         "np_gap_um": um(v["yp0"] - v["yn1"]),
         "guard_widest_step_um": {side: round(step * g.grid, 3)

@@ -4,7 +4,6 @@ from pathlib import Path
 
 import klayout.db as db
 
-from bitrue.netlist import SUPPLIES
 from bitrue.template import LAYERS
 
 

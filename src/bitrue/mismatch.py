@@ -102,7 +102,7 @@ def main(argv=None):
         print(f"worst_pct = {worst.value * 100:.6f}")
         print(f"spread_pct = {delay.spread(delays) * 100:.6f}")
         print(f"slowest_ps = {delay.slowest(delays) * 1e12:.2f}")
-    except (BenchError, KeyError, OSError) as error:
+    except (BenchError, LookupError, OSError) as error:
         print(f"mismatch bench {cell}: {error}", file=sys.stderr)
         return 1
     return 0

@@ -60,7 +60,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         rows = rows_of(args.cells)
-    except (BenchError, KeyError, OSError) as error:
+    except (BenchError, LookupError, OSError) as error:
         print(f"postlayout: {error}", file=sys.stderr)
         return 1
     print()

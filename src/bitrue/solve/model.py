@@ -716,6 +716,7 @@ class CellModel:
                                  f"{solver.StatusName(status)} after {solver.NumConflicts()} conflicts; "
                                  f"the layout is not proven")
             values[name] = round(solver.ObjectiveValue())
+            totals[f"{name}_conflicts"] = solver.NumConflicts()
             self.model.Add(expression == values[name])
         return solver, totals, values
 
@@ -857,6 +858,8 @@ def solve_cell(cell, geometry, max_sites=40, conflict_limit=CONFLICT_LIMIT, seed
         solution = extract(cm, solver)
         solution.stats.update({"conflicts": width_conflicts + totals["conflicts"],
                                "branches": totals["branches"], "wall_s": round(totals["wall_s"], 2),
-                               "status": "OPTIMAL", "objective": values})
+                               "status": "OPTIMAL", "objective": values,
+                               "step_conflicts": {"width": width_conflicts,
+                                                  **{name: totals[f"{name}_conflicts"] for name in values}}})
         return solution
     raise SolveError(f"{cell.name}: infeasible at every width from {start} to {max_sites} sites")
