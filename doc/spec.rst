@@ -471,4 +471,4 @@ The drawn cells, from ``make library`` at commit 0fa6c72, solved on an 8-core ma
 
 In bt_o21ai_1 all three inner nets (xa, xb and z) use two tracks. The largest single step of each cell, against the limit of 500,000 conflicts, was the Metal1 step of bt_a21oi_1 (4,989), the Metal2 step of bt_o21ai_1 (179,689), the Metal1 step of bt_nand4_1 (13,558) and the Metal1 step of bt_nor4_1 (43,346). build/solve/NAME.json gives every step's count. The count is the one that CP-SAT reports, which can pass the limit by the work of the last search pass. The count also depends on the net names: a renamed copy of bt_o21ai_1 drew the same layout with up to 294,652 conflicts in its Metal2 step (row V2 of the design review).
 
-``.ci/run`` on a clean clone of commit 0fa6c72, held to two cores of that machine with ``taskset -c 0,1`` and an empty HOME, took 9 min 24 s in all. Its four solves ran one after another in 268 s, with the same conflict counts as above.
+``.ci/run`` on a clean clone of commit 0fa6c72, held to two cores of that machine with ``taskset -c 0,1`` and an empty HOME, took 9 min 24 s in all. Its four solves ran one after another in 268 s, with the same conflict counts as above. At commit 689c3e7 the same run took 14 min 8 s, of which 4 min 40 s went to the unit tests, most of them to the staged a22oi case that is held as a listed miss.
