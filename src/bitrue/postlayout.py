@@ -24,14 +24,16 @@ def header(corner):
     return path
 
 
-def measure(cell, netlist_name, corner, load):
+def measure(cell, netlist_name, corner, header_path, load):
     netlist_path = EXTRACTED / f"{netlist_name}.spice"
     folder = BUILD_DIR / netlist_name / corner.name / f"{load * 1e15:g}f"
     print(f"{netlist_name}: {corner.name} at {load * 1e15:g} fF", flush=True)
-    return mismatch.run(netlist_name, netlist_path, header(corner), corner.vdd, load, folder, function_of=cell)
+    return mismatch.run(netlist_name, netlist_path, header_path, corner.vdd, load, folder, function_of=cell)
 
 
 def rows_of(cells):
+    # write each header once, before any run can read it
+    headers = {corner.name: header(corner) for corner in delay.CORNERS}
     jobs = []
     for cell in cells:
         entry = catalogue.entry(cell)
@@ -39,8 +41,10 @@ def rows_of(cells):
             for factor in LOAD_FACTORS:
                 jobs.append((cell, entry.kit, corner, factor * entry.reference_load))
     with ThreadPoolExecutor(WORKERS) as pool:
-        own = [pool.submit(measure, cell, cell, corner, load) for cell, _, corner, load in jobs]
-        kit = [pool.submit(measure, cell, name, corner, load) for cell, name, corner, load in jobs]
+        own = [pool.submit(measure, cell, cell, corner, headers[corner.name], load)
+               for cell, _, corner, load in jobs]
+        kit = [pool.submit(measure, cell, name, corner, headers[corner.name], load)
+               for cell, name, corner, load in jobs]
         rows = []
         for (cell, name, corner, load), mine, theirs in zip(jobs, own, kit):
             delays, reference = mine.result(), theirs.result()

@@ -46,7 +46,7 @@ class Topology:
 
 
 # Devices are (name, type, drain, gate, source, finger group). Group ranges
-# bound the search. Pin and stack order follow the kit counterpart.
+# bound the search. Pin order follows the kit counterpart.
 TOPOLOGIES = {
     "bt_a21oi_1": Topology(
         ("A1", "A2", "B1"), a21oi,
@@ -254,7 +254,7 @@ def kit_cell(name):
 
 
 def function_of(cell):
-    """Logic function of a library cell, a study form or the kit counterpart."""
+    """Logic function of a library cell or of its kit counterpart of the same function."""
     known = {}
     for name, entry in catalogue.CELLS.items():
         known[name] = entry
