@@ -5,9 +5,16 @@ VENV := .venv/.installed
 DRAWN := bt_a21oi_1 bt_o21ai_1 bt_nand4_1 bt_nor4_1
 CENTRAL := bt_a21oi_1 bt_o21ai_1 bt_nand4_1 bt_nor4_1
 KIT_CELLS := sg13g2_a21oi_1 sg13g2_o21ai_1 sg13g2_nand4_1 sg13g2_nor4_1
-SOURCES := $(wildcard src/bitrue/*.py src/bitrue/solve/*.py)
+LAYOUT_SOURCES := src/bitrue/cli.py src/bitrue/netlist.py src/bitrue/rules.py src/bitrue/template.py \
+	src/bitrue/draw.py $(wildcard src/bitrue/solve/*.py)
+CHARACTERISE_SOURCES := src/bitrue/characterise.py src/bitrue/delay.py src/bitrue/catalogue.py \
+	src/bitrue/liberty.py
+EXTRACTED := $(DRAWN:%=build/extracted/%.spice)
+LIBERTY := lib/bitrue_typ_1p20V_25C.lib lib/bitrue_slow_1p08V_125C.lib
+VIEWS := $(DRAWN:%=lef/%.lef) $(LIBERTY) $(DRAWN:%=verilog/%.v)
 
-.PHONY: library test unit sizing pins crosscheck compare views envelope check-envelope clean
+.PHONY: library solve extract characterise test unit sizing pins crosscheck compare views envelope \
+	check-envelope clean
 .DELETE_ON_ERROR:
 .SECONDARY:
 
@@ -18,23 +25,50 @@ $(VENV): pyproject.toml
 	touch $@
 
 # solve, draw and abstract each cell
-build/gds/%.gds: cells/%.cdl rules/hardening.toml rules/kit_envelope.toml $(SOURCES) | $(VENV)
+build/gds/%.gds: cells/%.cdl rules/hardening.toml rules/kit_envelope.toml $(LAYOUT_SOURCES) | $(VENV)
 	$(PYTHON) -m bitrue.cli solve $*
 
-build/lef/%.lef: build/gds/%.gds cells/%.cdl | $(VENV)
+build/lef/%.lef: build/gds/%.gds cells/%.cdl src/bitrue/lef.py | $(VENV)
 	$(PYTHON) -m bitrue.cli lef $*
 
-library: $(DRAWN:%=build/lef/%.lef)
-	signoff extract signoff/bitrue.toml
+# the netlists that signoff simulates, which characterisation must use too
+$(EXTRACTED) &: $(DRAWN:%=build/lef/%.lef)
+	signoff extract signoff/bitrue.toml $(DRAWN)
+
+# every arc of every drawn cell at both corners, in one pool of workers
+build/characterise/records: $(EXTRACTED) $(CHARACTERISE_SOURCES) | $(VENV)
+	$(PYTHON) -m bitrue.characterise $(DRAWN) --corner tt --corner ss
+	touch $@
+
+build/lib/bitrue_typ_1p20V_25C.lib: build/characterise/records $(DRAWN:%=build/lef/%.lef)
+	$(PYTHON) -m bitrue.liberty $(DRAWN) --corner tt
+
+build/lib/bitrue_slow_1p08V_125C.lib: build/characterise/records $(DRAWN:%=build/lef/%.lef)
+	$(PYTHON) -m bitrue.liberty $(DRAWN) --corner ss
+
+build/verilog/%.v: build/lib/bitrue_typ_1p20V_25C.lib src/bitrue/verilog.py
+	$(PYTHON) -m bitrue.verilog $*
+
+solve: $(DRAWN:%=build/lef/%.lef)
+
+extract: $(EXTRACTED)
+
+characterise: build/characterise/records
+
+library: $(VIEWS:%=build/%)
 
 # post-layout mismatch and slower edge beside the extracted kit cells
 compare: library
 	signoff extract signoff/bitrue.toml $(KIT_CELLS)
 	$(PYTHON) -m bitrue.postlayout $(CENTRAL)
+	$(PYTHON) -m bitrue.liberty --against-kit $(CENTRAL)
 
-# copy rebuilt abstracts into the committed views
+# copy the rebuilt views into the committed ones
 views: library
+	mkdir -p lef lib verilog
 	cp $(DRAWN:%=build/lef/%.lef) lef/
+	cp $(LIBERTY:%=build/%) lib/
+	cp $(DRAWN:%=build/verilog/%.v) verilog/
 
 sizing: | $(VENV)
 	$(PYTHON) -m bitrue.sizing report $(CENTRAL)

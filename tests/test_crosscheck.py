@@ -77,6 +77,6 @@ def test_bench_matches_hand_deck_on_extracted_nand4(tmp_path, cell):
     delays = mismatch.run(cell, netlist, header, 1.2, LOAD, tmp_path / "bench", function_of="bt_nand4_1")
     case = next(d for d in delays if d.case.pin == "A")
     print(f"crosscheck: bench tpLH {case.rise * 1e12:.2f} ps, tpHL {case.fall * 1e12:.2f} ps")
-    assert case.rise == pytest.approx(rise, rel=TOLERANCE)
-    assert case.fall == pytest.approx(fall, rel=TOLERANCE)
+    assert case.rise == pytest.approx(rise, rel=TOLERANCE, abs=0)
+    assert case.fall == pytest.approx(fall, rel=TOLERANCE, abs=0)
     assert delay.mismatch(case.rise, case.fall) == pytest.approx(delay.mismatch(rise, fall), abs=0.002)

@@ -184,7 +184,7 @@ def test_garbled_load_fails(signoff_env, monkeypatch, capsys, text):
                                          ("1e-14", 1e-14), ("0.02p", 20e-15)])
 def test_load_values(text, value):
     print(f"mismatch: load {text}")
-    assert mismatch.load_value(text) == pytest.approx(value)
+    assert mismatch.load_value(text) == pytest.approx(value, rel=1e-9, abs=0)
 
 
 @pytest.mark.parametrize("text", ["1.2x", "", "0.4", "2.1"])

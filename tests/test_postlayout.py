@@ -32,7 +32,7 @@ def test_ratio_takes_each_cell_own_slower_edge(monkeypatch, tmp_path, swap):
         assert row["slowest"] / row["kit_slowest"] == pytest.approx(120 / 150)
         assert row["worst"] == pytest.approx(20 / 110)
         assert row["where"].pin == "A"
-    assert sorted({row["load"] for row in rows}) == pytest.approx([5e-15, 10e-15, 20e-15])
+    assert sorted({row["load"] for row in rows}) == pytest.approx([5e-15, 10e-15, 20e-15], rel=1e-9, abs=0)
 
 
 def test_missing_kit_netlist_fails(monkeypatch, tmp_path, capsys):

@@ -128,8 +128,8 @@ def test_listed_miss_passes_and_unlisted_miss_fails():
 
 def test_sizing_loads_are_half_once_and_twice_the_reference():
     print("sizing: loads of a drive 1 and a drive 2 cell")
-    assert sizing.loads_of("bt_a21oi_1") == pytest.approx([5e-15, 10e-15, 20e-15])
-    assert sizing.loads_of("bt_nor3_2") == pytest.approx([10e-15, 20e-15, 40e-15])
+    assert sizing.loads_of("bt_a21oi_1") == pytest.approx([5e-15, 10e-15, 20e-15], rel=1e-9, abs=0)
+    assert sizing.loads_of("bt_nor3_2") == pytest.approx([10e-15, 20e-15, 40e-15], rel=1e-9, abs=0)
 
 
 def test_worst_over_loads_picks_the_worst_load_in_either_order():

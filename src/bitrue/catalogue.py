@@ -12,6 +12,7 @@ class Entry:
     function: object
     drive: int
     kit: str
+    expression: str
 
     @property
     def reference_load(self):
@@ -56,16 +57,26 @@ def nor4(v):
 
 # bt_o22ai_1 has no kit counterpart and is compared with sg13g2_o21ai_1
 CELLS = {
-    "bt_a21oi_1": Entry(("A1", "A2", "B1"), a21oi, 1, "sg13g2_a21oi_1"),
-    "bt_a21oi_2": Entry(("A1", "A2", "B1"), a21oi, 2, "sg13g2_a21oi_2"),
-    "bt_o21ai_1": Entry(("A1", "A2", "B1"), o21ai, 1, "sg13g2_o21ai_1"),
-    "bt_a22oi_1": Entry(("A1", "A2", "B1", "B2"), a22oi, 1, "sg13g2_a22oi_1"),
-    "bt_o22ai_1": Entry(("A1", "A2", "B1", "B2"), o22ai, 1, "sg13g2_o21ai_1"),
-    "bt_a221oi_1": Entry(("A1", "A2", "B1", "B2", "C1"), a221oi, 1, "sg13g2_a221oi_1"),
-    "bt_nand3_2": Entry(("A", "B", "C"), nand3, 2, "sg13g2_nand3_1"),
-    "bt_nand4_1": Entry(("A", "B", "C", "D"), nand4, 1, "sg13g2_nand4_1"),
-    "bt_nor3_2": Entry(("A", "B", "C"), nor3, 2, "sg13g2_nor3_2"),
-    "bt_nor4_1": Entry(("A", "B", "C", "D"), nor4, 1, "sg13g2_nor4_1"),
+    "bt_a21oi_1": Entry(("A1", "A2", "B1"), a21oi, 1, "sg13g2_a21oi_1",
+        "!((A1*A2)+B1)"),
+    "bt_a21oi_2": Entry(("A1", "A2", "B1"), a21oi, 2, "sg13g2_a21oi_2",
+        "!((A1*A2)+B1)"),
+    "bt_o21ai_1": Entry(("A1", "A2", "B1"), o21ai, 1, "sg13g2_o21ai_1",
+        "!((A1+A2)*B1)"),
+    "bt_a22oi_1": Entry(("A1", "A2", "B1", "B2"), a22oi, 1, "sg13g2_a22oi_1",
+        "!((A1*A2)+(B1*B2))"),
+    "bt_o22ai_1": Entry(("A1", "A2", "B1", "B2"), o22ai, 1, "sg13g2_o21ai_1",
+        "!((A1+A2)*(B1+B2))"),
+    "bt_a221oi_1": Entry(("A1", "A2", "B1", "B2", "C1"), a221oi, 1, "sg13g2_a221oi_1",
+        "!((A1*A2)+(B1*B2)+C1)"),
+    "bt_nand3_2": Entry(("A", "B", "C"), nand3, 2, "sg13g2_nand3_1",
+        "!(A*B*C)"),
+    "bt_nand4_1": Entry(("A", "B", "C", "D"), nand4, 1, "sg13g2_nand4_1",
+        "!(A*B*C*D)"),
+    "bt_nor3_2": Entry(("A", "B", "C"), nor3, 2, "sg13g2_nor3_2",
+        "!(A+B+C)"),
+    "bt_nor4_1": Entry(("A", "B", "C", "D"), nor4, 1, "sg13g2_nor4_1",
+        "!(A+B+C+D)"),
 }
 
 CENTRAL_CELLS = ("bt_a21oi_1", "bt_o21ai_1", "bt_nand4_1", "bt_nor4_1")

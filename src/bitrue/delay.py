@@ -76,6 +76,15 @@ def pdk_root():
     return Path(root)
 
 
+def corner_header(corner, folder):
+    """A corner header like signoff's: the kit's MOS corner and the temperature."""
+    path = Path(folder) / f"header_{corner.name}.spice"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(f"* {corner.name}\n.lib {pdk_root() / KIT_MODELS} {corner.section}\n"
+                    f".temp {corner.temperature}\n")
+    return path
+
+
 def cases_of(pins, function):
     """Every input with every side state in which it switches the output."""
     cases = []

@@ -15,15 +15,6 @@ LOAD_FACTORS = (0.5, 1.0, 2.0)
 WORKERS = 2
 
 
-def header(corner):
-    """A corner header like signoff's: the kit's MOS corner and the temperature."""
-    path = BUILD_DIR / f"header_{corner.name}.spice"
-    path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(f"* {corner.name}\n.lib {delay.pdk_root() / delay.KIT_MODELS} {corner.section}\n"
-                    f".temp {corner.temperature}\n")
-    return path
-
-
 def measure(cell, netlist_name, corner, header_path, load):
     netlist_path = EXTRACTED / f"{netlist_name}.spice"
     folder = BUILD_DIR / netlist_name / corner.name / f"{load * 1e15:g}f"
@@ -33,7 +24,7 @@ def measure(cell, netlist_name, corner, header_path, load):
 
 def rows_of(cells):
     # write each header once, before any run can read it
-    headers = {corner.name: header(corner) for corner in delay.CORNERS}
+    headers = {corner.name: delay.corner_header(corner, BUILD_DIR) for corner in delay.CORNERS}
     jobs = []
     for cell in cells:
         entry = catalogue.entry(cell)

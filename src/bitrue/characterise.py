@@ -1,0 +1,397 @@
+# Cell characterisation on extracted netlists
+
+import argparse
+import itertools
+import json
+import math
+import os
+import re
+import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass
+from pathlib import Path
+
+from bitrue import catalogue, delay, liberty
+from bitrue.delay import BenchError
+
+PROJECT_ROOT = Path(__file__).resolve().parents[2]
+EXTRACTED = PROJECT_ROOT / "build" / "extracted"
+BUILD_DIR = PROJECT_ROOT / "build" / "characterise"
+
+# The first edge starts at EDGE_START, and each later one once the output
+# has had time to settle under its load.
+EDGE_START = 0.1e-9
+SETTLE_BASE = 0.4e-9
+SETTLE_PER_FARAD = 40e-9 / 1e-12
+
+# The output edge is slower under a larger load, so the longest time step
+# grows with the load. A fixed 20 ps step put the output slew 3 ps high
+# under 1 fF against a 2 ps step; these steps keep delays within 0.3 % and
+# slews within 1 % of that on bt_o21ai_1 at ss.
+STEPS_PER_HALF = 200
+STEP_BASE = 8e-12
+STEP_PER_FARAD = 200e-12 / 1e-12
+SETTLED = 0.02
+QUIET = 0.01
+
+# figures of one point, in the order the deck measures them
+FIGURES = ("delay_a", "delay_b", "slew_a", "slew_b", "charge_a", "charge_b", "level_a", "level_b", "input_a",
+           "input_b")
+
+
+@dataclass(frozen=True)
+class Point:
+    slew: float
+    load: float
+
+    @property
+    def ramp(self):
+        return self.slew / (delay.SLEW_UPPER - delay.SLEW_LOWER)
+
+    @property
+    def half(self):
+        """Time from one input edge to the next."""
+        return self.ramp + SETTLE_BASE + SETTLE_PER_FARAD * self.load
+
+    @property
+    def step(self):
+        return min(self.half / STEPS_PER_HALF, STEP_BASE + STEP_PER_FARAD * self.load)
+
+
+def arc_label(case):
+    side = "_".join(f"{pin}={int(value)}" for pin, value in case.side)
+    return f"{case.pin}_{side}" if side else case.pin
+
+
+def cell_ports(cell, netlist_path):
+    from bitrue.mismatch import subckt_ports
+    try:
+        ports = subckt_ports(netlist_path, cell)
+    except BenchError as error:
+        raise BenchError(f"{cell}: {error}") from None
+    entry = catalogue.entry(cell)
+    expected = {*entry.pins, delay.OUTPUT, *delay.SUPPLIES}
+    if set(ports) != expected or len(ports) != len(expected):
+        raise BenchError(f"{cell}: {netlist_path} has ports {' '.join(ports)}, not {' '.join(sorted(expected))}")
+    return ports
+
+
+# arc deck
+
+def instance_lines(cell, ports, vdd, levels):
+    """The cell with its supplies and a DC source on every input but those in levels=None."""
+    lines = [f"vdd vdd 0 {vdd}", "vss vss 0 0"]
+    nets = {"VDD": "vdd", "VSS": "vss", delay.OUTPUT: "y"}
+    for pin in delay.input_pins(ports):
+        nets[pin] = f"in_{pin.lower()}"
+    lines.append(f"x1 {' '.join(nets[p] for p in ports)} {cell}")
+    for pin, level in levels.items():
+        if level is not None:
+            lines.append(f"v_{pin.lower()} in_{pin.lower()} 0 {vdd if level else 0}")
+    return lines
+
+
+def point_lines(tag, case, point, vdd):
+    """Both input edges at one point, with every figure measured once under tag.
+
+    The settled level is read just before each window ends, where the next
+    input edge can't reach it.
+    """
+    pin = case.pin.lower()
+    half, ramp = point.half, point.ramp
+    start, middle, stop = EDGE_START, EDGE_START + half, EDGE_START + 2 * half
+    quiet_a, quiet_b = middle - QUIET * half, stop - QUIET * half
+    first = "fall" if case.inverting else "rise"
+    second = "rise" if case.inverting else "fall"
+    low, mid, high = delay.SLEW_LOWER * vdd, vdd / 2, delay.SLEW_UPPER * vdd
+
+    def slew(name, edge, after):
+        start_level, end_level = (low, high) if edge == "rise" else (high, low)
+        return (f"meas tran {name}_{tag} trig v(y) val={start_level:.6g} td={after:.6e} {edge}=1 "
+                f"targ v(y) val={end_level:.6g} td={after:.6e} {edge}=1")
+
+    return [
+        f"alter @v_{pin}[pulse] = [ 0 {vdd} {start:.6e} {ramp:.6e} {ramp:.6e} {half - ramp:.6e} {4 * half:.6e} ]",
+        f"alter cl {point.load:.6e}",
+        f"tran {point.step:.4e} {stop + point.step:.6e}",
+        f"meas tran delay_a_{tag} trig v(in_{pin}) val={mid:.6g} rise=1 targ v(y) val={mid:.6g} {first}=1",
+        f"meas tran delay_b_{tag} trig v(in_{pin}) val={mid:.6g} fall=1 targ v(y) val={mid:.6g} td={middle:.6e} "
+        f"{second}=1",
+        slew("slew_a", first, start),
+        slew("slew_b", second, middle),
+        f"meas tran charge_a_{tag} integ i(vdd) from={start:.6e} to={middle:.6e}",
+        f"meas tran charge_b_{tag} integ i(vdd) from={middle:.6e} to={stop:.6e}",
+        f"meas tran level_a_{tag} find v(y) at={quiet_a:.6e}",
+        f"meas tran level_b_{tag} find v(y) at={quiet_b:.6e}",
+        f"meas tran input_a_{tag} integ i(v_{pin}) from={start:.6e} to={middle:.6e}",
+        f"meas tran input_b_{tag} integ i(v_{pin}) from={middle:.6e} to={stop:.6e}",
+        "destroy all",
+    ]
+
+
+def arc_deck(cell, ports, case, corner, preamble, points):
+    """One arc over the grid, with the points tagged p{k} and the reference point tagged ref."""
+    levels = {pin: value for pin, value in case.side}
+    levels[case.pin] = None
+    lines = [f"* {cell} arc {case.pin} with {case.side_text()} at {corner.name}", *preamble,
+             *instance_lines(cell, ports, corner.vdd, levels),
+             f"v_{case.pin.lower()} in_{case.pin.lower()} 0 pulse(0 {corner.vdd} 1e-10 1e-10 1e-10 1e-9 2.2e-9)",
+             "cl y 0 1e-15", ".control", "set num_threads=1"]
+    for tag, point in points.items():
+        lines += point_lines(tag, case, point, corner.vdd)
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def read_points(text, cell, label, tags):
+    """Every figure of every point, each found exactly once."""
+    found = {}
+    for name, value in re.findall(r"^\s*(\w+)\s*=\s*(\S+)", text, re.M):
+        found.setdefault(name.lower(), []).append(value)
+    result = {}
+    for tag in tags:
+        figures = {}
+        for figure in FIGURES:
+            name = f"{figure}_{tag}".lower()
+            values = found.get(name, [])
+            if len(values) != 1:
+                raise BenchError(f"{cell} arc {label}: measure {name} found {len(values)} times, need once")
+            try:
+                number = float(values[0])
+            except ValueError:
+                raise BenchError(f"{cell} arc {label}: measure {name} reads {values[0]!r}") from None
+            if not math.isfinite(number):
+                raise BenchError(f"{cell} arc {label}: measure {name} is {number}")
+            figures[figure] = number
+        result[tag] = figures
+    return result
+
+
+def point_figures(cell, label, case, point, raw, vdd):
+    """Delays, slews, energies and input charge of one point, by output edge."""
+    first = "fall" if case.inverting else "rise"
+    second = "rise" if case.inverting else "fall"
+    where = f"{cell} arc {label} at {point.slew * 1e9:g} ns, {point.load * 1e12:g} pF"
+    result = {}
+    for window, edge in (("a", first), ("b", second)):
+        rail = vdd if edge == "rise" else 0.0
+        if abs(raw[f"level_{window}"] - rail) > SETTLED * vdd:
+            raise BenchError(f"{where}: the output ends the {edge} at {raw[f'level_{window}']:.4g} V, not settled")
+        for figure in ("delay", "slew"):
+            value = raw[f"{figure}_{window}"]
+            if not 0 < value < point.half:
+                raise BenchError(f"{where}: {figure} of the {edge} is {value!r}")
+            result[f"{figure}_{edge}"] = value
+
+        # the supply gives the load C V^2 on a rising output only; leakage
+        # comes off later, from the operating points
+        supplied = -vdd * raw[f"charge_{window}"]
+        load_energy = point.load * vdd * vdd if edge == "rise" else 0.0
+        result[f"energy_{edge}"] = supplied - load_energy
+
+    # the input source charges the pin on its rise
+    result["input_rise"] = -raw["input_a"] / vdd
+    result["input_fall"] = raw["input_b"] / vdd
+    for name in ("input_rise", "input_fall"):
+        if not result[name] > 0:
+            raise BenchError(f"{where}: {name} charge over swing is {result[name]!r}")
+    return result
+
+
+def grid_points(slews, loads):
+    return {f"p{i}_{j}": Point(slew, load) for (i, slew), (j, load) in
+            itertools.product(enumerate(slews), enumerate(loads))}
+
+
+def characterise_arc(cell, ports, case, corner, header, netlist_path, slews, loads, folder):
+    """Tables of one input and side state, plus its figures at the reference point."""
+    label = arc_label(case)
+    entry = catalogue.entry(cell)
+    points = grid_points(slews, loads)
+    points["ref"] = Point(delay.TRANSITION, entry.reference_load)
+    preamble = [f".include {Path(header).resolve()}", f".include {Path(netlist_path).resolve()}"]
+    started = time.monotonic()
+    try:
+        log = delay.run_ngspice(folder, arc_deck(cell, ports, case, corner, preamble, points))
+    except BenchError as error:
+        raise BenchError(f"{cell} arc {label}: {error}") from None
+    raw = read_points(log, cell, label, points)
+    figures = {tag: point_figures(cell, label, case, point, raw[tag], corner.vdd) for tag, point in points.items()}
+    tables = {}
+    for name in ("delay_rise", "delay_fall", "slew_rise", "slew_fall", "energy_rise", "energy_fall"):
+        tables[name] = [[figures[f"p{i}_{j}"][name] for j in range(len(loads))] for i in range(len(slews))]
+    print(f"{cell}: {corner.name} arc {label} done in {time.monotonic() - started:.1f} s", flush=True)
+    return {"pin": case.pin, "side": dict((pin, int(value)) for pin, value in case.side),
+            "inverting": case.inverting, "tables": tables, "reference": figures["ref"]}
+
+
+# leakage
+
+def leakage_deck(cell, ports, corner, preamble, states):
+    pins = delay.input_pins(ports)
+    lines = [f"* {cell} leakage in every input state at {corner.name}", *preamble,
+             *instance_lines(cell, ports, corner.vdd, {pin: False for pin in pins}),
+             ".control", "set num_threads=1"]
+    for k, state in enumerate(states):
+        for pin in pins:
+            lines.append(f"alter v_{pin.lower()} {corner.vdd if state[pin] else 0}")
+        lines += ["op", f"let supply_{k} = i(vdd)", f"let output_{k} = v(y)", f"print supply_{k} output_{k}"]
+        for pin in pins:
+            lines += [f"let input_{k}_{pin.lower()} = i(v_{pin.lower()})", f"print input_{k}_{pin.lower()}"]
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def input_states(pins):
+    return [dict(zip(pins, values)) for values in itertools.product((False, True), repeat=len(pins))]
+
+
+def characterise_leakage(cell, ports, corner, header, netlist_path, folder):
+    """Static power and output level in every input state, from DC operating points.
+
+    The power is that of every source, because the gate current of a high
+    input is drawn through the cell too.
+    """
+    entry = catalogue.entry(cell)
+    pins = delay.input_pins(ports)
+    states = input_states(pins)
+    preamble = [f".include {Path(header).resolve()}", f".include {Path(netlist_path).resolve()}"]
+    try:
+        log = delay.run_ngspice(folder, leakage_deck(cell, ports, corner, preamble, states))
+    except BenchError as error:
+        raise BenchError(f"{cell} leakage: {error}") from None
+    found = {}
+    for name, value in re.findall(r"^\s*(\w+)\s*=\s*(\S+)", log, re.M):
+        found.setdefault(name.lower(), []).append(value)
+    result = []
+    for k, state in enumerate(states):
+        values = {}
+        for name in (f"supply_{k}", f"output_{k}", *(f"input_{k}_{pin.lower()}" for pin in pins)):
+            if len(found.get(name, [])) != 1:
+                raise BenchError(f"{cell} leakage: {name} found {len(found.get(name, []))} times, need once")
+            try:
+                values[name] = float(found[name][0])
+            except ValueError:
+                raise BenchError(f"{cell} leakage: {name} reads {found[name][0]!r}") from None
+        level = values[f"output_{k}"]
+        expected = corner.vdd if entry.function(state) else 0.0
+        if abs(level - expected) > SETTLED * corner.vdd:
+            raise BenchError(f"{cell} leakage: output at {level:.4g} V in state {state_text(state)}")
+        power = -corner.vdd * (values[f"supply_{k}"] + sum(values[f"input_{k}_{pin.lower()}"]
+                                                         for pin in pins if state[pin]))
+        if not power > 0:
+            raise BenchError(f"{cell} leakage: {power!r} W in state {state_text(state)}")
+        result.append({"state": {pin: int(value) for pin, value in state.items()}, "power": power})
+    print(f"{cell}: {corner.name} leakage in {len(states)} states done", flush=True)
+    return result
+
+
+def state_text(state):
+    return " ".join(f"{pin}={int(value)}" for pin, value in state.items())
+
+
+# one corner of one library
+
+def corner_of(name):
+    for corner in delay.CORNERS:
+        if corner.name == name:
+            return corner
+    raise BenchError(f"no corner {name}; the corners are {', '.join(c.name for c in delay.CORNERS)}")
+
+
+def jobs_of(cells, corner, header, slews, loads, extracted, root):
+    jobs = []
+    for cell in cells:
+        netlist_path = Path(extracted) / f"{cell}.spice"
+        if not netlist_path.is_file():
+            raise BenchError(f"{cell}: no extracted netlist {netlist_path}")
+        ports = cell_ports(cell, netlist_path)
+        entry = catalogue.entry(cell)
+        for case in delay.cases_of(list(entry.pins), entry.function):
+            folder = Path(root) / corner.name / cell / arc_label(case)
+            jobs.append((cell, "arc", (cell, ports, case, corner, header, netlist_path, slews, loads, folder)))
+        folder = Path(root) / corner.name / cell / "leakage"
+        jobs.append((cell, "leakage", (cell, ports, corner, header, netlist_path, folder)))
+    return jobs
+
+
+def characterise(cells, corners, workers, extracted=EXTRACTED, root=BUILD_DIR):
+    """Arcs and leakage of every cell at each corner, as one record a cell and corner."""
+    jobs, records = [], {}
+    for corner in corners:
+        grid = liberty.kit_grid(liberty.kit_library(corner.name))
+        slews = [value * liberty.TIME_UNIT for value in grid.slews]
+        loads = [value * liberty.LOAD_UNIT for value in grid.loads]
+        header = delay.corner_header(corner, Path(root) / corner.name)
+        jobs += [(corner.name, *job) for job in jobs_of(cells, corner, header, slews, loads, extracted, root)]
+        for cell in cells:
+            records[corner.name, cell] = {"cell": cell, "corner": corner.name, "vdd": corner.vdd,
+                                          "temperature": corner.temperature, "slews": slews, "loads": loads,
+                                          "arcs": [], "leakage": None}
+    with ThreadPoolExecutor(workers) as pool:
+        futures = [(corner_name, cell, kind,
+                    pool.submit(characterise_arc if kind == "arc" else characterise_leakage, *args))
+                   for corner_name, cell, kind, args in jobs]
+        try:
+            for corner_name, cell, kind, future in futures:
+                if kind == "arc":
+                    records[corner_name, cell]["arcs"].append(future.result())
+                else:
+                    records[corner_name, cell]["leakage"] = future.result()
+        except BaseException:
+            # stop at the first failure rather than run the queue out
+            pool.shutdown(cancel_futures=True)
+            raise
+    for record in records.values():
+        take_leakage(record)
+    return records
+
+
+def take_leakage(record):
+    """Take each window's leakage, in the state after the edge, off its energy."""
+    entry = catalogue.entry(record["cell"])
+    power = {tuple(state["state"][pin] for pin in entry.pins): state["power"] for state in record["leakage"]}
+    points = grid_points(record["slews"], record["loads"])
+    points["ref"] = Point(delay.TRANSITION, entry.reference_load)
+    for arc in record["arcs"]:
+        for edge in ("rise", "fall"):
+            after = dict(arc["side"], **{arc["pin"]: int((edge == "rise") != arc["inverting"])})
+            leakage = power[tuple(after[pin] for pin in entry.pins)]
+            table = arc["tables"][f"energy_{edge}"]
+            for i, row in enumerate(table):
+                for j in range(len(row)):
+                    row[j] -= leakage * points[f"p{i}_{j}"].half
+            arc["reference"][f"energy_{edge}"] -= leakage * points["ref"].half
+
+
+def record_path(root, corner_name, cell):
+    return Path(root) / corner_name / f"{cell}.json"
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m bitrue.characterise",
+                                     description="Simulate every arc and input state of extracted cells "
+                                                 "on the kit's Liberty grid")
+    parser.add_argument("cells", nargs="+")
+    parser.add_argument("--corner", action="append", required=True, help="tt or ss; may be given twice")
+    parser.add_argument("--workers", type=int, default=len(os.sched_getaffinity(0)))
+    args = parser.parse_args(argv)
+    try:
+        corners = [corner_of(name) for name in dict.fromkeys(args.corner)]
+        started = time.monotonic()
+        records = characterise(args.cells, corners, args.workers)
+        for (corner_name, cell), record in records.items():
+            path = record_path(BUILD_DIR, corner_name, cell)
+            path.parent.mkdir(parents=True, exist_ok=True)
+            path.write_text(json.dumps(record, indent=1) + "\n")
+        print(f"characterise: {len(args.cells)} cells at {' and '.join(c.name for c in corners)} in "
+              f"{time.monotonic() - started:.1f} s with {args.workers} workers")
+    except (BenchError, LookupError, OSError, liberty.LibertyError) as error:
+        print(f"characterise: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,175 @@
+# Characteriser tests
+
+import copy
+from pathlib import Path
+
+import pytest
+
+from bitrue import characterise, delay
+from bitrue.characterise import Point
+from bitrue.delay import BenchError, Case
+
+CASES = Path(__file__).parent / "cases"
+CELL = "bt_a21oi_1"
+TT = delay.CORNERS[0]
+B1_CASE = Case("B1", (("A1", True), ("A2", False)), True)
+
+
+def raw_point(**changes):
+    raw = {"delay_a": 50e-12, "delay_b": 60e-12, "slew_a": 40e-12, "slew_b": 45e-12, "charge_a": -1e-15,
+           "charge_b": -20e-15, "level_a": 0.0, "level_b": 1.2, "input_a": -4e-15, "input_b": 4e-15}
+    raw.update(changes)
+    return raw
+
+
+def measure_lines(tags, skip=(), twice=()):
+    lines = []
+    for tag in tags:
+        for figure, value in raw_point().items():
+            name = f"{figure}_{tag}"
+            if name in skip:
+                continue
+            lines.append(f"{name}            =  {value:e} targ=  1e-09 trig=  2e-10")
+            if name in twice:
+                lines.append(f"{name}            =  {value:e}")
+    return "\n".join(lines) + "\n"
+
+
+def test_reader_takes_every_figure_of_every_point():
+    print("characterise: reader on two points")
+    points = characterise.read_points(measure_lines(["p0_0", "ref"]), CELL, "B1", ["p0_0", "ref"])
+    assert points["ref"]["charge_b"] == pytest.approx(-20e-15, rel=1e-9, abs=0)
+    assert set(points["p0_0"]) == set(characterise.FIGURES)
+
+
+def test_reader_fails_on_a_failed_measure():
+    print("characterise: reader with slew_b of p0_0 missing")
+    with pytest.raises(BenchError, match="bt_a21oi_1 arc B1: measure slew_b_p0_0 found 0 times"):
+        characterise.read_points(measure_lines(["p0_0"], skip={"slew_b_p0_0"}), CELL, "B1", ["p0_0"])
+
+
+def test_reader_fails_on_a_duplicated_measure():
+    print("characterise: reader with delay_a of ref twice")
+    with pytest.raises(BenchError, match="bt_a21oi_1 arc B1: measure delay_a_ref found 2 times"):
+        characterise.read_points(measure_lines(["ref"], twice={"delay_a_ref"}), CELL, "B1", ["ref"])
+
+
+def test_reader_fails_on_a_missing_point():
+    print("characterise: reader with point p0_1 missing")
+    with pytest.raises(BenchError, match="p0_1 found 0 times"):
+        characterise.read_points(measure_lines(["p0_0"]), CELL, "B1", ["p0_0", "p0_1"])
+
+
+def test_reader_fails_on_a_garbled_value():
+    print("characterise: reader with a garbled value")
+    text = measure_lines(["ref"]).replace("delay_a_ref            =  5.000000e-11", "delay_a_ref = 5.0e-1x")
+    with pytest.raises(BenchError, match="delay_a_ref reads"):
+        characterise.read_points(text, CELL, "B1", ["ref"])
+
+
+def test_point_gives_figures_by_output_edge():
+    print("characterise: an inverting arc puts the first window on the falling output")
+    point = Point(0.1e-9, 10e-15)
+    figures = characterise.point_figures(CELL, "B1", B1_CASE, point, raw_point(), 1.2)
+    assert figures["delay_fall"] == 50e-12 and figures["delay_rise"] == 60e-12
+    assert figures["slew_fall"] == 40e-12 and figures["slew_rise"] == 45e-12
+    # 20 fC at 1.2 V is 24 fJ, of which the 10 fF load takes 14.4 fJ
+    assert figures["energy_rise"] == pytest.approx(24e-15 - 14.4e-15, rel=1e-9, abs=0)
+    assert figures["energy_fall"] == pytest.approx(1.2e-15, rel=1e-9, abs=0)
+    assert figures["input_rise"] == pytest.approx(4e-15 / 1.2, rel=1e-9, abs=0)
+    assert figures["input_fall"] == pytest.approx(4e-15 / 1.2, rel=1e-9, abs=0)
+
+
+def test_point_settles_within_two_percent():
+    point = Point(0.1e-9, 10e-15)
+    print("characterise: output 1.9 % short of the rail passes, 2.1 % fails")
+    characterise.point_figures(CELL, "B1", B1_CASE, point, raw_point(level_b=1.2 - 0.019 * 1.2), 1.2)
+    with pytest.raises(BenchError, match="not settled"):
+        characterise.point_figures(CELL, "B1", B1_CASE, point, raw_point(level_b=1.2 - 0.021 * 1.2), 1.2)
+    with pytest.raises(BenchError, match="not settled"):
+        characterise.point_figures(CELL, "B1", B1_CASE, point, raw_point(level_a=0.021 * 1.2), 1.2)
+
+
+def test_point_fails_on_a_delay_that_is_no_delay():
+    point = Point(0.1e-9, 10e-15)
+    print("characterise: a negative delay and one past the window fail")
+    with pytest.raises(BenchError, match="delay of the fall"):
+        characterise.point_figures(CELL, "B1", B1_CASE, point, raw_point(delay_a=-1e-12), 1.2)
+    with pytest.raises(BenchError, match="slew of the rise"):
+        characterise.point_figures(CELL, "B1", B1_CASE, point, raw_point(slew_b=point.half * 1.01), 1.2)
+
+
+def test_leakage_comes_off_in_the_state_after_the_edge():
+    print("characterise: leakage of A1=1 A2=0 B1=0 off the rise, of A1=1 A2=0 B1=1 off the fall")
+    states = characterise.input_states(["A1", "A2", "B1"])
+    record = {"cell": CELL, "slews": [0.1e-9], "loads": [10e-15],
+              "leakage": [{"state": {p: int(v) for p, v in s.items()},
+                           "power": 1e-9 * (1 + 4 * s["A1"] + 2 * s["A2"] + s["B1"])} for s in states],
+              "arcs": [{"pin": "B1", "side": {"A1": 1, "A2": 0}, "inverting": True,
+                        "tables": {"energy_rise": [[10e-15]], "energy_fall": [[2e-15]]},
+                        "reference": {"energy_rise": 10e-15, "energy_fall": 2e-15}}]}
+    characterise.take_leakage(record)
+    half = Point(0.1e-9, 10e-15).half
+    arc = record["arcs"][0]
+    rise, fall = arc["tables"]["energy_rise"][0][0], arc["tables"]["energy_fall"][0][0]
+    assert rise == pytest.approx(10e-15 - 5e-9 * half, rel=1e-9, abs=0)
+    assert fall == pytest.approx(2e-15 - 6e-9 * half, rel=1e-9, abs=0)
+
+
+def test_missing_netlist_fails_with_the_cell(tmp_path):
+    print("characterise: no extracted netlist")
+    with pytest.raises(BenchError, match="bt_a21oi_1: no extracted netlist"):
+        characterise.characterise([CELL], [TT], 1, extracted=tmp_path, root=tmp_path / "run")
+
+
+def test_netlist_with_other_ports_fails(tmp_path):
+    print("characterise: netlist without B1")
+    netlist = tmp_path / f"{CELL}.spice"
+    netlist.write_text(f".subckt {CELL} Y A1 A2 VDD VSS\n.ends\n")
+    with pytest.raises(BenchError, match="bt_a21oi_1: .* has ports"):
+        characterise.cell_ports(CELL, netlist)
+
+
+def test_ngspice_error_fails_with_the_cell(tmp_path):
+    print("characterise: one arc on a netlist whose models don't exist")
+    netlist = tmp_path / f"{CELL}.spice"
+    netlist.write_text((CASES / "mismatch_broken.spice").read_text())
+    ports = characterise.cell_ports(CELL, netlist)
+    header = delay.corner_header(TT, tmp_path)
+    with pytest.raises(BenchError, match="bt_a21oi_1 arc B1_A1=1_A2=0: .*ngspice"):
+        characterise.characterise_arc(CELL, ports, B1_CASE, TT, header, netlist, [0.1e-9], [10e-15],
+                                      tmp_path / "run")
+
+
+def test_stuck_output_fails_with_the_cell(tmp_path):
+    print("characterise: one arc on a netlist whose output never moves")
+    netlist = tmp_path / f"{CELL}.spice"
+    netlist.write_text((CASES / "mismatch_stuck.spice").read_text())
+    ports = characterise.cell_ports(CELL, netlist)
+    header = delay.corner_header(TT, tmp_path)
+    with pytest.raises(BenchError, match="bt_a21oi_1 arc B1_A1=1_A2=0"):
+        characterise.characterise_arc(CELL, ports, B1_CASE, TT, header, netlist, [0.1e-9], [10e-15],
+                                      tmp_path / "run")
+
+
+def test_arc_deck_drives_side_pins_and_names_points():
+    print("characterise: deck of B1 with A1=1 A2=0")
+    points = {"p0_0": Point(0.0186e-9, 1e-15), "ref": Point(0.1e-9, 10e-15)}
+    deck = characterise.arc_deck(CELL, ["Y", "A1", "A2", "B1", "VDD", "VSS"], B1_CASE, TT, [], points)
+    assert deck.startswith("* bt_a21oi_1 arc B1 with A1=1 A2=0 at tt\n")
+    assert "v_a1 in_a1 0 1.2\n" in deck and "v_a2 in_a2 0 0\n" in deck
+    assert "meas tran delay_a_ref trig v(in_b1) val=0.6 rise=1 targ v(y) val=0.6 fall=1" in deck
+    assert deck.count("tran ") >= 2 and "set num_threads=1" in deck
+
+
+def test_leakage_deck_visits_every_state():
+    print("characterise: leakage deck of bt_a21oi_1")
+    states = characterise.input_states(["A1", "A2", "B1"])
+    deck = characterise.leakage_deck(CELL, ["Y", "A1", "A2", "B1", "VDD", "VSS"], TT, [], states)
+    assert deck.count("\nop\n") == 8
+    assert "print supply_7 output_7" in deck
+
+
+def test_unknown_corner_fails():
+    with pytest.raises(BenchError, match="no corner nokit"):
+        characterise.corner_of("nokit")

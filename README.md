@@ -6,7 +6,7 @@ Each cell starts from a hand-written CDL netlist in cells/. A CP-SAT model choos
 
 ## Setting up a fresh machine
 
-You need the IHP SG13G2 kit under `$PDK_ROOT` (`$PDK_ROOT/ihp-sg13g2`), ngspice, KLayout, Magic, Netgen, OpenROAD and `signoff`, the sign-off command of this workplace. Python 3.11 or newer is needed for the project's own virtual environment, which the Makefile creates in .venv with OR-Tools, klayout and pytest.
+You need the IHP SG13G2 kit under `$PDK_ROOT` (`$PDK_ROOT/ihp-sg13g2`), ngspice, KLayout, Magic, Netgen, OpenROAD and `signoff`, the sign-off command of this workplace. Icarus Verilog compiles the models in the tests. Python 3.11 or newer is needed for the project's own virtual environment, which the Makefile creates in .venv with OR-Tools, klayout, liberty-parser and pytest.
 
 Two commands build and test everything:
 
@@ -15,21 +15,22 @@ make library
 make test
 ```
 
-`make library` solves and draws every drawn cell into build/gds, writes its LEF into build/lef and extracts it with `signoff extract`. `make test` runs the unit tests, checks the kit edge envelope, runs the pre-layout sizing bench, builds the library, checks the pin access of every abstract with OpenROAD, compares the extracted cells with the extracted kit cells, checks the mismatch bench against a hand-built deck and then runs `signoff run signoff/bitrue.toml`.
+`make library` solves and draws every drawn cell into build/gds, writes its LEF into build/lef and extracts it with `signoff extract`. It then characterises each extracted netlist at tt and ss on the kit's Liberty grid and writes the Liberty files into build/lib and a Verilog model of each cell into build/verilog. `make test` runs the unit tests, checks the kit edge envelope, runs the pre-layout sizing bench, builds the library, checks the pin access of every abstract with OpenROAD, compares the extracted cells with the extracted kit cells, checks the mismatch bench against a hand-built deck and then runs `signoff run signoff/bitrue.toml`.
 
 ## Sign-off
 
-`signoff` judges the library: the kit's DRC on each cell and on abutted cells, LVS against the CDL, the extraction, the LEF against the layout, originality against the kit's cells, and the committed views against rebuilt ones. It also runs the project's mismatch bench (`python -m bitrue.mismatch CELL`) on each extracted netlist at tt and ss, at the reference load and at half and twice that load, and holds the worst rise/fall mismatch to the specification's limit. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in signoff/pending with its reason, and the library is not signed off.
+`signoff` judges the library: the kit's DRC on each cell and on abutted cells, LVS against the CDL, the extraction, the LEF against the layout, originality against the kit's cells, the Verilog models and Liberty files against fresh ngspice runs of the extracted netlists, and the committed views against rebuilt ones. It also runs the project's mismatch bench (`python -m bitrue.mismatch CELL`) on each extracted netlist at tt and ss, at the reference load and at half and twice that load, and holds the worst rise/fall mismatch to the specification's limit. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in signoff/pending with its reason, and the library is not signed off.
 
 ## Other targets
 
 | Target | What it does |
 |---|---|
 | `make sizing` | prints the pre-layout mismatch, spread and drive of the central cells at tt and ss, at half, once and twice the reference load |
-| `make compare` | prints the same figures for the extracted cells beside the extracted kit cells |
-| `make crosscheck` | compares the mismatch bench with a hand-built ngspice deck on two extracted netlists |
+| `make compare` | prints the same figures for the extracted cells beside the extracted kit cells, and each cell's slowest Liberty delays at the reference point beside its kit cell's |
+| `make crosscheck` | compares the mismatch bench and the Liberty figures with hand-built ngspice decks on extracted netlists |
 | `make pins` | places each drawn cell in both row orientations and counts OpenROAD's access points on every pin |
-| `make views` | copies the rebuilt LEF files into lef/, which `signoff` compares with fresh ones |
+| `make views` | copies the rebuilt LEF, Liberty and Verilog files into lef/, lib/ and verilog/, which `signoff` compares with fresh ones |
+| `make solve`, `make extract`, `make characterise` | run the stages of `make library` up to that point |
 | `make envelope` | measures the kit edge envelope again into rules/kit_envelope.toml |
 | `make unit` | runs the unit tests only |
 
