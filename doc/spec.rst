@@ -472,3 +472,148 @@ The drawn cells, from ``make library`` at commit 0fa6c72, solved on an 8-core ma
 In bt_o21ai_1 all three inner nets (xa, xb and z) use two tracks. The largest single step of each cell, against the limit of 500,000 conflicts, was the Metal1 step of bt_a21oi_1 (4,989), the Metal2 step of bt_o21ai_1 (179,689), the Metal1 step of bt_nand4_1 (13,558) and the Metal1 step of bt_nor4_1 (43,346). build/solve/NAME.json gives every step's count. The count is the one that CP-SAT reports, which can pass the limit by the work of the last search pass. The count also depends on the net names: a renamed copy of bt_o21ai_1 drew the same layout with up to 294,652 conflicts in its Metal2 step (row V2 of the design review).
 
 ``.ci/run`` on a clean clone of commit 0fa6c72, held to two cores of that machine with ``taskset -c 0,1`` and an empty HOME, took 9 min 24 s in all. Its four solves ran one after another in 268 s, with the same conflict counts as above. At commit 689c3e7 the same run took 14 min 8 s, of which 4 min 40 s went to the unit tests, most of them to the staged a22oi case that is held as a listed miss.
+
+Characterisation
+----------------
+
+``make library`` characterises every drawn cell after extraction. The netlist is the one that ``signoff extract`` writes (build/extracted/CELL.spice), because signoff simulates that netlist again, and it is simulated with the kit's MOS models and .spiceinit at tt and at ss. ``python -m bitrue.characterise`` runs one ngspice process for every input and side state at each corner. The process sweeps the whole grid in its control block, so the models load once, and it runs with one thread in its own folder under build/characterise. As many processes run at once as the machine gives the build cores. ``python -m bitrue.liberty`` then writes lib/bitrue_typ_1p20V_25C.lib and lib/bitrue_slow_1p08V_125C.lib, and ``python -m bitrue.verilog`` writes verilog/CELL.v from the typical file. ``make views`` copies the Liberty and Verilog files into the committed folders with the LEF files, and signoff's rebuilt check compares the committed views with fresh ones.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 76
+
+   * - Item
+     - Definition
+   * - Grid
+     - the index values of the kit's TIMING_DELAY_7x7ds1 and POWER_7x7ds1 templates, read from the sg13g2_stdcell Liberty of the same corner at run time (input transition 0.0186 to 2.5074 ns, load 0.001 to 0.3 pF)
+   * - Units and thresholds
+     - the kit's, and checked against the kit's file at run time: 1 ns, 1 pF, 1 V, 1 pW for leakage and pJ for energy; delays from 50% to 50%, transitions from 20% to 80%
+   * - Input edge
+     - a linear ramp from rail to rail that lasts the table's transition divided by 0.6
+   * - Delay arcs
+     - one arc with ``when`` and ``sdf_cond`` for every side state in which the input switches the output; an input with more than one such state also gets a default arc, which takes at each grid point and for each output edge the delay, transition and energy of the slowest side state
+   * - Pin capacitance
+     - the charge that the input's source gives over the swing, at the reference point, for each input edge; the largest over the pin's side states is written as rise_capacitance and fall_capacitance, and their mean as capacitance
+   * - Leakage
+     - a DC operating point in every input state; the power of every source, so the gate current of a high input counts; cell_leakage_power is the mean over the states
+   * - Internal energy
+     - the energy that VDD gives in the window of one output edge, less the leakage of the state after the edge over the window and, on a rising output, less the load's C V\ :sup:`2`
+   * - Other attributes
+     - area from the LEF; max_capacitance and max_transition are the largest grid values
+   * - Verilog model
+     - a continuous assignment of the function and one specify path a Liberty arc, with ``if`` for a side state and ``ifnone`` for the default arc; each delay is the table value at the reference point, interpolated linearly in both indices
+
+Each edge is given time to settle (0.4 ns plus 40 ns a pF of load after the input ramp), and a point fails unless the output ends within 2% of its rail. The longest time step grows with the load (8 ps plus 200 ps a pF), because a fixed 20 ps step put the output transition 3 ps high under 1 fF. On the ss arc of bt_o21ai_1 from B1, with A1 high and A2 low, these settings gave delays within 0.3% and transitions within 1% of a run with 2 ps steps, over the 45 grid points at which the 2 ps run finished (ngspice stopped on a time step too small at the other four). Any failed measure, ngspice error or missing point stops the build with the cell's name.
+
+Cross-checks
+~~~~~~~~~~~~
+
+``make crosscheck`` compares each kind of figure once with a second calculation, on the extracted bt_a21oi_1 at tt, with decks that tests/test_liberty_crosscheck.py writes card by card and that share no code with the characteriser. B1 with A1 high and A2 low is used where an edge could be swapped, because its edges differ most. The figures below are from the run at commit f07dfa9.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 38 20 20
+
+   * - Figure
+     - Second calculation
+     - Liberty
+     - Second
+   * - Delay at 0.174 ns, 39 fF
+     - transient with a PULSE source and .measure cards (must agree within 1%)
+     - 294.9 ps rise, 273.4 ps fall
+     - 295.0 ps, 273.4 ps
+   * - Transition at the same point
+     - the same transient
+     - 299.4 ps rise, 266.2 ps fall
+     - 299.3 ps, 266.1 ps
+   * - Internal rise energy at 0.0966 ns and 23.4 fF
+     - supply energy of the same edge less C V\ :sup:`2` (33.70 fJ) (within 5%)
+     - 8.04 fJ
+     - 8.14 fJ
+   * - Pin capacitance of B1 (rise)
+     - the time that 10 uA takes to charge B1 to VDD (within 10%)
+     - 3.794 fF
+     - 3.639 fF
+   * - Leakage with A1 and A2 high, B1 low
+     - DC operating point of every source (within 1%)
+     - 238.55 pW
+     - 238.55 pW
+   * - Delays at the reference point
+     - the mismatch bench at 0.1 ns and 10 fF, every input and side state (within 3%, the tables interpolated)
+     - 119.8 ps rise, 108.9 ps fall (B1, A1 high)
+     - 120.9 ps, 110.8 ps
+
+Liberty against the kit
+~~~~~~~~~~~~~~~~~~~~~~~
+
+The table gives each cell's slowest delay over every arc at the reference point, read from the Liberty files by ``make compare`` (``python -m bitrue.liberty --against-kit``) at commit f07dfa9, beside the same figure of its nearest kit cell from sg13g2_stdcell's own Liberty file of that corner. The last column is the slower of the two edges over the kit cell's slower edge.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 18 10 14 14 14 14
+
+   * - Cell
+     - Kit cell
+     - Corner
+     - Rise, fall
+     - Kit rise, fall
+     - Slower edge
+     - Against kit
+   * - bt_a21oi_1
+     - sg13g2_a21oi_1
+     - tt
+     - 119.8, 118.6 ps
+     - 138.9, 115.0 ps
+     - 119.8 ps
+     - 0.86
+   * -
+     -
+     - ss
+     - 174.6, 178.2 ps
+     - 200.7, 167.9 ps
+     - 178.2 ps
+     - 0.89
+   * - bt_o21ai_1
+     - sg13g2_o21ai_1
+     - tt
+     - 253.1, 268.0 ps
+     - 160.9, 115.7 ps
+     - 268.0 ps
+     - 1.67
+   * -
+     -
+     - ss
+     - 397.0, 419.8 ps
+     - 229.7, 171.2 ps
+     - 419.8 ps
+     - 1.83
+   * - bt_nand4_1
+     - sg13g2_nand4_1
+     - tt
+     - 183.0, 178.9 ps
+     - 99.4, 182.5 ps
+     - 183.0 ps
+     - 1.00
+   * -
+     -
+     - ss
+     - 264.4, 282.2 ps
+     - 133.0, 283.2 ps
+     - 282.2 ps
+     - 1.00
+   * - bt_nor4_1
+     - sg13g2_nor4_1
+     - tt
+     - 171.2, 170.4 ps
+     - 249.4, 92.6 ps
+     - 171.2 ps
+     - 0.69
+   * -
+     -
+     - ss
+     - 258.4, 263.0 ps
+     - 375.8, 125.8 ps
+     - 263.0 ps
+     - 0.70
+
+The kit's Liberty comes from its own characterisation, so this comparison mixes two benches. ``make compare`` also prints the comparison on one bench, the mismatch bench on both extracted netlists (After extraction, above).

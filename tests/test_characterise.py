@@ -44,26 +44,26 @@ def test_reader_takes_every_figure_of_every_point():
 
 def test_reader_fails_on_a_failed_measure():
     print("characterise: reader with slew_b of p0_0 missing")
-    with pytest.raises(BenchError, match="bt_a21oi_1 arc B1: measure slew_b_p0_0 found 0 times"):
+    with pytest.raises(BenchError, match="bt_a21oi_1 arc B1: measure slew_b_p0_0: found 0 results"):
         characterise.read_points(measure_lines(["p0_0"], skip={"slew_b_p0_0"}), CELL, "B1", ["p0_0"])
 
 
 def test_reader_fails_on_a_duplicated_measure():
     print("characterise: reader with delay_a of ref twice")
-    with pytest.raises(BenchError, match="bt_a21oi_1 arc B1: measure delay_a_ref found 2 times"):
+    with pytest.raises(BenchError, match="bt_a21oi_1 arc B1: measure delay_a_ref: found 2 results"):
         characterise.read_points(measure_lines(["ref"], twice={"delay_a_ref"}), CELL, "B1", ["ref"])
 
 
 def test_reader_fails_on_a_missing_point():
     print("characterise: reader with point p0_1 missing")
-    with pytest.raises(BenchError, match="p0_1 found 0 times"):
+    with pytest.raises(BenchError, match="p0_1: found 0 results"):
         characterise.read_points(measure_lines(["p0_0"]), CELL, "B1", ["p0_0", "p0_1"])
 
 
 def test_reader_fails_on_a_garbled_value():
     print("characterise: reader with a garbled value")
     text = measure_lines(["ref"]).replace("delay_a_ref            =  5.000000e-11", "delay_a_ref = 5.0e-1x")
-    with pytest.raises(BenchError, match="delay_a_ref reads"):
+    with pytest.raises(BenchError, match="delay_a_ref: can.t read"):
         characterise.read_points(text, CELL, "B1", ["ref"])
 
 

@@ -251,3 +251,15 @@ def test_kit_comparison_of_a_cell_missing_from_a_library_fails():
     print("liberty: comparison with bt_nand4_1 missing")
     with pytest.raises(LibertyError, match="bt_nand4_1 or sg13g2_nand4_1 is missing"):
         liberty.kit_comparison(["bt_nand4_1"], "tt", header(), header())
+
+
+def test_record_of_another_grid_or_cell_fails():
+    grid = liberty.kit_grid(header())
+    record = record_of(CELL, grid)
+    record["loads"][6] = 0.4e-12
+    print("liberty: record whose last load is 0.4 pF")
+    with pytest.raises(LibertyError, match="grid is not the kit's"):
+        liberty.check_record(record, CELL, "tt", grid)
+    print("liberty: record of bt_a21oi_1 read as bt_o21ai_1")
+    with pytest.raises(LibertyError, match="the record is of bt_a21oi_1 at tt"):
+        liberty.check_record(record_of(CELL, grid), "bt_o21ai_1", "tt", grid)

@@ -70,3 +70,19 @@ def test_module_compiles_with_specify(tmp_path):
     result = subprocess.run(["iverilog", "-gspecify", "-o", str(tmp_path / "a.out"), str(path)],
                             capture_output=True, text=True)
     assert result.returncode == 0, result.stderr
+
+
+def test_missing_typical_liberty_fails(tmp_path, monkeypatch, capsys):
+    monkeypatch.setattr(verilog, "BUILD_DIR", tmp_path)
+    print("verilog: no typical Liberty in the build folder")
+    assert verilog.main([CELL]) == 1
+    assert "no Liberty file" in capsys.readouterr().err
+
+
+def test_cell_missing_from_the_liberty_fails(tmp_path, monkeypatch, capsys):
+    (tmp_path / "lib").mkdir()
+    written_library(tmp_path / "lib")
+    monkeypatch.setattr(verilog, "BUILD_DIR", tmp_path)
+    print("verilog: bt_nand4_1 asked of a library that holds bt_a21oi_1 only")
+    assert verilog.main(["bt_nand4_1"]) == 1
+    assert "bt_nand4_1: not in bitrue_typ_1p20V_25C.lib" in capsys.readouterr().err

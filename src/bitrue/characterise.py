@@ -3,9 +3,7 @@
 import argparse
 import itertools
 import json
-import math
 import os
-import re
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
@@ -131,9 +129,11 @@ def point_lines(tag, case, point, vdd):
 
 
 def arc_deck(cell, ports, case, corner, preamble, points):
-    """One arc over the grid, with the points tagged p{k} and the reference point tagged ref."""
+    """One arc over the grid, with the points tagged p{i}_{j} and the reference point tagged ref."""
     levels = {pin: value for pin, value in case.side}
     levels[case.pin] = None
+
+    # every point alters the pulse and the load before its run
     lines = [f"* {cell} arc {case.pin} with {case.side_text()} at {corner.name}", *preamble,
              *instance_lines(cell, ports, corner.vdd, levels),
              f"v_{case.pin.lower()} in_{case.pin.lower()} 0 pulse(0 {corner.vdd} 1e-10 1e-10 1e-10 1e-9 2.2e-9)",
@@ -146,26 +146,12 @@ def arc_deck(cell, ports, case, corner, preamble, points):
 
 def read_points(text, cell, label, tags):
     """Every figure of every point, each found exactly once."""
-    found = {}
-    for name, value in re.findall(r"^\s*(\w+)\s*=\s*(\S+)", text, re.M):
-        found.setdefault(name.lower(), []).append(value)
-    result = {}
-    for tag in tags:
-        figures = {}
-        for figure in FIGURES:
-            name = f"{figure}_{tag}".lower()
-            values = found.get(name, [])
-            if len(values) != 1:
-                raise BenchError(f"{cell} arc {label}: measure {name} found {len(values)} times, need once")
-            try:
-                number = float(values[0])
-            except ValueError:
-                raise BenchError(f"{cell} arc {label}: measure {name} reads {values[0]!r}") from None
-            if not math.isfinite(number):
-                raise BenchError(f"{cell} arc {label}: measure {name} is {number}")
-            figures[figure] = number
-        result[tag] = figures
-    return result
+    names = [f"{figure}_{tag}" for tag in tags for figure in FIGURES]
+    try:
+        values = delay.read_values(text, names)
+    except BenchError as error:
+        raise BenchError(f"{cell} arc {label}: {error}") from None
+    return {tag: {figure: values[f"{figure}_{tag}"] for figure in FIGURES} for tag in tags}
 
 
 def point_figures(cell, label, case, point, raw, vdd):
@@ -261,19 +247,14 @@ def characterise_leakage(cell, ports, corner, header, netlist_path, folder):
         log = delay.run_ngspice(folder, leakage_deck(cell, ports, corner, preamble, states))
     except BenchError as error:
         raise BenchError(f"{cell} leakage: {error}") from None
-    found = {}
-    for name, value in re.findall(r"^\s*(\w+)\s*=\s*(\S+)", log, re.M):
-        found.setdefault(name.lower(), []).append(value)
+    names = [name for k in range(len(states))
+             for name in (f"supply_{k}", f"output_{k}", *(f"input_{k}_{pin.lower()}" for pin in pins))]
+    try:
+        values = delay.read_values(log, names)
+    except BenchError as error:
+        raise BenchError(f"{cell} leakage: {error}") from None
     result = []
     for k, state in enumerate(states):
-        values = {}
-        for name in (f"supply_{k}", f"output_{k}", *(f"input_{k}_{pin.lower()}" for pin in pins)):
-            if len(found.get(name, [])) != 1:
-                raise BenchError(f"{cell} leakage: {name} found {len(found.get(name, []))} times, need once")
-            try:
-                values[name] = float(found[name][0])
-            except ValueError:
-                raise BenchError(f"{cell} leakage: {name} reads {found[name][0]!r}") from None
         level = values[f"output_{k}"]
         expected = corner.vdd if entry.function(state) else 0.0
         if abs(level - expected) > SETTLED * corner.vdd:

@@ -194,19 +194,31 @@ def deck_text(title, name, ports, cases, vdd, preamble, loads, ramp=RAMP):
     return "\n".join(lines) + "\n"
 
 
-def read_measures(text, names):
+def read_values(text, names):
+    """Each named value of an ngspice log, printed exactly once as a finite number."""
+    found = {}
+    for name, value in re.findall(r"^\s*(\w+)\s*=\s*(\S+)", text, re.M):
+        found.setdefault(name.lower(), []).append(value)
     values = {}
     for name in names:
-        found = re.findall(rf"^\s*{re.escape(name)}\s*=\s*(\S+)", text, re.M | re.I)
-        if len(found) != 1:
-            raise BenchError(f"measure {name}: found {len(found)} results, need one")
+        results = found.get(name.lower(), [])
+        if len(results) != 1:
+            raise BenchError(f"measure {name}: found {len(results)} results, need one")
         try:
-            value = float(found[0])
+            value = float(results[0])
         except ValueError:
-            raise BenchError(f"measure {name}: can't read {found[0]!r}") from None
-        if not (math.isfinite(value) and 0 < value < STOP_TIME):
-            raise BenchError(f"measure {name}: {value!r} is no delay")
+            raise BenchError(f"measure {name}: can't read {results[0]!r}") from None
+        if not math.isfinite(value):
+            raise BenchError(f"measure {name}: {value!r} is not finite")
         values[name] = value
+    return values
+
+
+def read_measures(text, names):
+    values = read_values(text, names)
+    for name, value in values.items():
+        if not 0 < value < STOP_TIME:
+            raise BenchError(f"measure {name}: {value!r} is no delay")
     return values
 
 
