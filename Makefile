@@ -15,6 +15,10 @@ VIEWS := $(DRAWN:%=lef/%.lef) $(LIBERTY) $(DRAWN:%=verilog/%.v)
 
 .PHONY: library solve extract characterise test unit sizing pins crosscheck compare views envelope \
 	check-envelope clean
+
+# One CP-SAT worker solves each cell and pytest runs on one core, so
+# independent targets run side by side on every core the build is given.
+MAKEFLAGS += --jobs=$(shell nproc)
 .DELETE_ON_ERROR:
 .SECONDARY:
 
