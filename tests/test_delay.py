@@ -121,5 +121,12 @@ def test_deck_has_one_instance_a_case_and_load():
     assert "c_0 y_0 0 5.0000e-15" in text and "c_1 y_1 0 2.0000e-14" in text
     assert "meas tran dfall_0 trig v(in_0_a) val=0.6 rise=1 targ v(y_0) val=0.6 fall=1" in text
     assert "meas tran drise_1 trig v(in_1_a) val=0.6 fall=1 targ v(y_1) val=0.6 rise=1" in text
+
+    # each edge has its own run from the DC operating point
+    runs = text.split("\ntran ")
+    assert len(runs) == 3
+    assert "dfall_0" in runs[1] and "drise_0" not in runs[1]
+    assert "alter @v_0_a[pulse] = [ 1.2 0 " in runs[1] and "drise_0" in runs[2]
+    assert "v_0_a in_0_a 0 pulse(0 1.2 2.0000e-10 " in runs[0]
     with pytest.raises(BenchError, match="lack Y"):
         delay.deck_text("t", "inv", ["Z", "A", "VDD", "VSS"], cases, 1.2, [], [5e-15])

@@ -93,39 +93,35 @@ def instance_lines(cell, ports, vdd, levels):
 def point_lines(tag, case, point, vdd):
     """Both input edges at one point, with every figure measured once under tag.
 
-    The settled level is read just before each window ends, where the next
-    input edge can't reach it.
+    Each edge has a run of its own from the DC operating point, because
+    inner nodes of a stack that the other edge left behind settle far more
+    slowly than the output: the B input of bt_nor4_1 came out 4 % fast when
+    its fall followed its rise in one run. The settled level is read just
+    before each window ends.
     """
     pin = case.pin.lower()
     half, ramp = point.half, point.ramp
-    start, middle, stop = EDGE_START, EDGE_START + half, EDGE_START + 2 * half
-    quiet_a, quiet_b = middle - QUIET * half, stop - QUIET * half
-    first = "fall" if case.inverting else "rise"
-    second = "rise" if case.inverting else "fall"
+    start, stop = EDGE_START, EDGE_START + half
+    quiet = stop - QUIET * half
     low, mid, high = delay.SLEW_LOWER * vdd, vdd / 2, delay.SLEW_UPPER * vdd
-
-    def slew(name, edge, after):
-        start_level, end_level = (low, high) if edge == "rise" else (high, low)
-        return (f"meas tran {name}_{tag} trig v(y) val={start_level:.6g} td={after:.6e} {edge}=1 "
-                f"targ v(y) val={end_level:.6g} td={after:.6e} {edge}=1")
-
-    return [
-        f"alter @v_{pin}[pulse] = [ 0 {vdd} {start:.6e} {ramp:.6e} {ramp:.6e} {half - ramp:.6e} {4 * half:.6e} ]",
-        f"alter cl {point.load:.6e}",
-        f"tran {point.step:.4e} {stop + point.step:.6e}",
-        f"meas tran delay_a_{tag} trig v(in_{pin}) val={mid:.6g} rise=1 targ v(y) val={mid:.6g} {first}=1",
-        f"meas tran delay_b_{tag} trig v(in_{pin}) val={mid:.6g} fall=1 targ v(y) val={mid:.6g} td={middle:.6e} "
-        f"{second}=1",
-        slew("slew_a", first, start),
-        slew("slew_b", second, middle),
-        f"meas tran charge_a_{tag} integ i(vdd) from={start:.6e} to={middle:.6e}",
-        f"meas tran charge_b_{tag} integ i(vdd) from={middle:.6e} to={stop:.6e}",
-        f"meas tran level_a_{tag} find v(y) at={quiet_a:.6e}",
-        f"meas tran level_b_{tag} find v(y) at={quiet_b:.6e}",
-        f"meas tran input_a_{tag} integ i(v_{pin}) from={start:.6e} to={middle:.6e}",
-        f"meas tran input_b_{tag} integ i(v_{pin}) from={middle:.6e} to={stop:.6e}",
-        "destroy all",
-    ]
+    lines = [f"alter cl {point.load:.6e}"]
+    for window, (before, after) in (("a", (0, vdd)), ("b", (vdd, 0))):
+        edge = "rise" if (after > before) != case.inverting else "fall"
+        first_level, second_level = (low, high) if edge == "rise" else (high, low)
+        lines += [
+            f"alter @v_{pin}[pulse] = [ {before} {after} {start:.6e} {ramp:.6e} {ramp:.6e} {2 * half:.6e} "
+            f"{4 * half:.6e} ]",
+            f"tran {point.step:.4e} {stop + point.step:.6e}",
+            f"meas tran delay_{window}_{tag} trig v(in_{pin}) val={mid:.6g} {'rise' if after else 'fall'}=1 "
+            f"targ v(y) val={mid:.6g} {edge}=1",
+            f"meas tran slew_{window}_{tag} trig v(y) val={first_level:.6g} {edge}=1 "
+            f"targ v(y) val={second_level:.6g} {edge}=1",
+            f"meas tran charge_{window}_{tag} integ i(vdd) from={start:.6e} to={stop:.6e}",
+            f"meas tran level_{window}_{tag} find v(y) at={quiet:.6e}",
+            f"meas tran input_{window}_{tag} integ i(v_{pin}) from={start:.6e} to={stop:.6e}",
+            "destroy all",
+        ]
+    return lines
 
 
 def arc_deck(cell, ports, case, corner, preamble, points):

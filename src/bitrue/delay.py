@@ -23,8 +23,7 @@ SLEW_LOWER = 0.2
 SLEW_UPPER = 0.8
 RAMP = TRANSITION / (SLEW_UPPER - SLEW_LOWER)
 EDGE_START = 0.2e-9
-EDGE_GAP = 1.5e-9
-STOP_TIME = 2 * EDGE_GAP
+STOP_TIME = 1.7e-9
 TIME_STEP = 5e-12
 
 MISMATCH_LIMIT = 0.10
@@ -156,10 +155,13 @@ def input_pins(ports):
 
 
 def deck_text(title, name, ports, cases, vdd, preamble, loads, ramp=RAMP):
-    """One transient with an instance for every case and load.
+    """Two transients with an instance for every case and load.
 
-    The switching input rises at EDGE_START and falls EDGE_GAP later, and
-    the measures are named d{rise|fall}_{k} by the output's edge, with k
+    The switching input rises at EDGE_START in the first run and falls at
+    EDGE_START in the second, each from the DC operating point. Inner nodes
+    of a stack settle far more slowly than the output, so an edge that
+    follows the other in one run would see the nodes that it left behind.
+    The measures are named d{rise|fall}_{k} by the output's edge, with k
     running over the cases for the first load, then the second, and so on.
     """
     if OUTPUT not in ports or not all(s in ports for s in SUPPLIES):
@@ -167,7 +169,7 @@ def deck_text(title, name, ports, cases, vdd, preamble, loads, ramp=RAMP):
     half = vdd / 2
     lines = [f"* {title}", *preamble, f"vdd vdd 0 {vdd}", "vss vss 0 0"]
     inputs = input_pins(ports)
-    measures = []
+    sources, rising, falling = [], [], []
     for k, (load, case) in enumerate(itertools.product(loads, cases)):
         side = dict(case.side)
         nets = {"VDD": "vdd", "VSS": "vss", OUTPUT: f"y_{k}"}
@@ -176,21 +178,26 @@ def deck_text(title, name, ports, cases, vdd, preamble, loads, ramp=RAMP):
         lines.append(f"x_{k} {' '.join(nets[p] for p in ports)} {name}")
         for pin in inputs:
             if pin == case.pin:
-                t1, t2 = EDGE_START, EDGE_START + EDGE_GAP
-                lines.append(f"v_{k}_{pin.lower()} {nets[pin]} 0 pwl(0 0 {t1:.4e} 0 {t1 + ramp:.4e} {vdd} "
-                             f"{t2:.4e} {vdd} {t2 + ramp:.4e} 0)")
+                source = f"v_{k}_{pin.lower()}"
+                sources.append(source)
+                lines.append(f"{source} {nets[pin]} 0 pulse(0 {vdd} {EDGE_START:.4e} {ramp:.4e} {ramp:.4e} "
+                             f"{2 * STOP_TIME:.4e} {4 * STOP_TIME:.4e})")
             else:
                 lines.append(f"v_{k}_{pin.lower()} {nets[pin]} 0 {vdd if side[pin] else 0}")
         lines.append(f"c_{k} {nets[OUTPUT]} 0 {load:.4e}")
         out_after_rise = "fall" if case.inverting else "rise"
         out_after_fall = "rise" if case.inverting else "fall"
-        measures.append(f"meas tran d{out_after_rise}_{k} trig v({nets[case.pin]}) val={half} rise=1 "
-                        f"targ v({nets[OUTPUT]}) val={half} {out_after_rise}=1")
-        measures.append(f"meas tran d{out_after_fall}_{k} trig v({nets[case.pin]}) val={half} fall=1 "
-                        f"targ v({nets[OUTPUT]}) val={half} {out_after_fall}=1")
-    lines += [".control", "set num_threads=1", f"tran {TIME_STEP:.1e} {STOP_TIME:.4e}"]
-    lines += measures
-    lines += [".endc", ".end"]
+        rising.append(f"meas tran d{out_after_rise}_{k} trig v({nets[case.pin]}) val={half} rise=1 "
+                      f"targ v({nets[OUTPUT]}) val={half} {out_after_rise}=1")
+        falling.append(f"meas tran d{out_after_fall}_{k} trig v({nets[case.pin]}) val={half} fall=1 "
+                       f"targ v({nets[OUTPUT]}) val={half} {out_after_fall}=1")
+    lines += [".control", "set num_threads=1", f"tran {TIME_STEP:.1e} {STOP_TIME:.4e}", *rising]
+
+    # turn every switching source over for the falling input
+    for source in sources:
+        lines.append(f"alter @{source}[pulse] = [ {vdd} 0 {EDGE_START:.4e} {ramp:.4e} {ramp:.4e} "
+                     f"{2 * STOP_TIME:.4e} {4 * STOP_TIME:.4e} ]")
+    lines += [f"tran {TIME_STEP:.1e} {STOP_TIME:.4e}", *falling, ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
