@@ -54,7 +54,7 @@ Review of the plan
      - Characterisation and the single-event study take CI past 60 minutes on two cores.
      - costs days
      - Stage budgets on two cores, measured by a benchmark of ``make test``.
-     - *open*: no benchmark yet, because the costly stages are not built.
+     - Build time in doc/spec.rst, for the four drawn cells with their characterisation; *open* for the single-event study and the block, which are not built (release1:study:ci_benchmark).
 
 Second review of the plan
 -------------------------
@@ -193,7 +193,7 @@ Findings of the first layouts
 Review of the changed plan
 --------------------------
 
-The changes were the staged cell form, the maximised gap and its fault, the Liberty arcs with ``when``, the mismatch bench under signoff and the block's skew report. Rows C1 and C2 are the findings that this work covers. The others wait for the characterisation and the block.
+The changes were the staged cell form, the maximised gap and its fault, the Liberty arcs with ``when``, the mismatch bench under signoff and the block's skew report. Rows C1, C2 and C4 are the findings that the work so far covers. C3 waits for the block and C5 for the independent checker.
 
 .. list-table::
    :header-rows: 1
@@ -214,6 +214,11 @@ The changes were the staged cell form, the maximised gap and its fault, the Libe
      - costs days
      - Every input of a staged cell passes the same number of stages. bt_o21ai_1 is built as NOR2(A1, A2) and INV(B1), then NOR2, then INV, and doc/spec.rst states its delay against sg13g2_o21ai_1.
      - The rows mismatch_bt_o21ai_1 (7.8% at tt, 8.5% at ss) and spread_bt_o21ai_1 (6.7%, 6.3%) of ``signoff run``; tests/test_sizing.py checks three stages on every input.
+   * - C4
+     - One ngspice process for one input and side state over the 7 by 7 grid took 8.9 s at tt and 11.4 s at ss on the schematic of bt_a21oi_1. Release 1 has 74 such combinations, so characterisation alone is about 12.5 minutes on two cores before parasitics, past its 12-minute budget, and the four central cells already take 90 s to solve against 2 minutes for ten.
+     - costs hours
+     - ``make test`` was benchmarked on two cores and the stage budgets were set from it (Build time in doc/spec.rst). Independent make targets now run side by side, so a single-threaded solve or test run no longer leaves a core idle. The release's time is an extrapolation until the single-event study and the block are built.
+     - Build time in doc/spec.rst; *open* for the release (release1:study:ci_benchmark).
 
 Review of split nets and the stepwise objective
 -----------------------------------------------
@@ -265,3 +270,32 @@ The changes were: an inner net may use a contact track and a gate track joined b
      - None; two is the rule.
      - ``make pins``.
 
+Findings of characterisation
+----------------------------
+
+These were found while the characteriser was built and checked against hand-built decks and signoff's own simulations.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 30 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - K1
+     - The mismatch bench switched the input up and, 1.5 ns later in the same run, down again. The inner nodes of a series stack had not settled by then, so the second edge was fast. The rising output of bt_nor4_1 from input B came out 11% fast at tt and 10 fF, and its worst mismatch read 5.9% where it is 11.6%, over the 10% limit. Characterised the same way, its Liberty delays were up to 30% low.
+     - blocks a central cell
+     - Every bench and the characteriser simulate each edge in a run of its own from the DC operating point. bt_nor4_1 was resized to 0.32 um NMOS and 0.50 um PMOS fingers and meets the limit with 7.8% at tt.
+     - tests/test_crosscheck.py (bt_nor4_1 input B against decks written by hand, one for each edge); tests/test_delay.py checks the two runs of the deck; the row mismatch_bt_nor4_1 of ``signoff run``.
+   * - K2
+     - With a fixed longest time step of 20 ps, the output transition at a slow input edge and a light load came out 3 ps (5%) high against a 2 ps step, at the edge of the 5% that signoff allows.
+     - costs hours
+     - The longest step grows with the load from 8 ps (8 ps plus 200 ps a pF, and at most 1/200 of the window).
+     - The run against 2 ps steps in doc/spec.rst (Characterisation); signoff's arcs check.
+   * - K3
+     - Leakage taken from VDD alone came out up to 3 times below signoff's figure for the states with high inputs, because the gate current of a high input is drawn through the cell too.
+     - note
+     - Leakage is the power of every source in a DC operating point.
+     - tests/test_liberty_crosscheck.py (a DC operating point of every source within 1%); signoff's arcs check.

@@ -101,7 +101,7 @@ Vertical template
 
 The vertical positions are variables of the model. The NMOS gate can't start below 0.48 um (pSD.j from the VSS tap's pSD) and the PMOS gate can't end above 3.30 um (pSD.i and pSD.d1 from the VDD tap). Between them the two gate-contact bands (0.44 um each), the two inner strips (0.30 um each) and the well spacing (NW.f plus NW.e, 0.48 um) take 1.96 um. With the 2.00 um rule this leaves 0.82 um for one NMOS finger plus one PMOS finger.
 
-The table gives the solved template of each drawn cell in um, as written to build/solve/NAME.json by ``make library`` at commit 0fa6c72. The NWell edge follows the NMOS finger width (1.46 um plus the finger).
+The table gives the solved template of each drawn cell in um, as written to build/solve/NAME.json by ``make library`` at commit 0fa6c72, and for bt_nor4_1 at commit 62457be. The NWell edge follows the NMOS finger width (1.46 um plus the finger).
 
 .. list-table::
    :header-rows: 1
@@ -116,57 +116,57 @@ The table gives the solved template of each drawn cell in um, as written to buil
      - 0.38, 0.44
      - 0.46, 0.36
      - 0.40, 0.42
-     - 0.33, 0.49
+     - 0.32, 0.50
    * - NMOS diffusion
      - 0.48 to 0.86
      - 0.48 to 0.94
      - 0.48 to 0.88
-     - 0.48 to 0.81
+     - 0.48 to 0.80
    * - NMOS via lane (centre)
      - 0.505
      - 0.705
      - 0.645
-     - 0.575
+     - 0.565
    * - NMOS gate contacts (centre)
      - 1.08
      - 1.16
      - 1.10
-     - 1.03
+     - 1.02
    * - Substrate ring strip
      - 1.30 to 1.60
      - 1.38 to 1.68
      - 1.32 to 1.62
-     - 1.25 to 1.55
+     - 1.24 to 1.54
    * - Lane between the rings (centre)
      - 1.855
      - 1.895
      - 1.875
-     - 1.805
+     - 1.795
    * - NWell edge
      - 1.84
      - 1.92
      - 1.86
-     - 1.79
+     - 1.78
    * - NWell ring strip
      - 2.08 to 2.38
      - 2.20 to 2.50
      - 2.10 to 2.40
-     - 2.03 to 2.33
+     - 2.02 to 2.32
    * - PMOS gate contacts (centre)
      - 2.64
      - 2.72
      - 2.66
-     - 2.59
+     - 2.58
    * - PMOS diffusion
      - 2.86 to 3.30
      - 2.94 to 3.30
      - 2.88 to 3.30
-     - 2.81 to 3.30
+     - 2.80 to 3.30
    * - PMOS via lane (centre)
      - 3.095
      - 3.175
      - 3.115
-     - 3.045
+     - 3.035
    * - NMOS-to-PMOS spacing
      - 2.00
      - 2.00
@@ -181,7 +181,7 @@ The table gives the solved template of each drawn cell in um, as written to buil
      - 0.43, 0.455
      - 0.48, 0.422
      - 0.45, 0.435
-     - 0.38, 0.48
+     - 0.37, 0.48
 
 The guard contact pitch is the distance between contact centres. The step of a leg's first contact is measured to the nearest rail contact, which can lie up to half a site aside, so the model keeps that contact within 0.415 um of the rail (0.479 um at the full half site).
 
@@ -227,7 +227,7 @@ Reference point and mismatch
 
 The limit holds at the reference point. A fanout-one net in a block is lighter than 10 fF (3 to 6 fF with its wire), so every cell is also sized for the worst of the three loads, and ``signoff run`` prints the rows mismatch_loads_CELL at half and twice the reference load and spread_CELL at the reference point on every run. Those rows are marked stretch in the locked limits, so a miss there is reported in this document and gates nothing.
 
-The mismatch bench (``python -m bitrue.mismatch CELL``) is a [[bench]] command of signoff/bitrue.toml. Signoff runs it at each corner on the netlist that ``signoff extract`` writes, with the load it sets in SIGNOFF_CLOAD or, without one, the reference load. It prints worst_pct, spread_pct and slowest_ps. The input transition is a linear ramp whose 20% to 80% part lasts 0.1 ns, as in the kit's Liberty, and delays run from 50% to 50%. The same code drives the sizing bench and ``make compare``. ``make crosscheck`` runs a deck written by hand with a PULSE source and .measure cards on the extracted bt_nand4_1 and sg13g2_nand4_1 at tt and 5 fF, and the bench must agree with it within 0.5% on each edge. At commit 0fa6c72 the two agreed within 0.01 ps (bt_nand4_1 tpLH 114.11 ps and tpHL 102.40 ps, sg13g2_nand4_1 70.73 ps and 113.75 ps).
+The mismatch bench (``python -m bitrue.mismatch CELL``) is a [[bench]] command of signoff/bitrue.toml. Signoff runs it at each corner on the netlist that ``signoff extract`` writes, with the load it sets in SIGNOFF_CLOAD or, without one, the reference load. It prints worst_pct, spread_pct and slowest_ps. The input transition is a linear ramp whose 20% to 80% part lasts 0.1 ns, as in the kit's Liberty, and delays run from 50% to 50%. Each input edge is simulated in a run of its own from the DC operating point. The same code drives the sizing bench and ``make compare``. ``make crosscheck`` runs decks written by hand with a PWL source and .measure cards, one for each edge, and the bench must agree with them within 0.5% on each edge: on the extracted bt_nand4_1 and sg13g2_nand4_1 with input A at tt and 5 fF, and on the extracted bt_nor4_1 with input B at tt and 10 fF. At commit 62457be they agreed within 0.01 ps (tpLH and tpHL of 114.10 and 102.40 ps for bt_nand4_1, 70.72 and 113.75 ps for sg13g2_nand4_1, 182.51 and 168.79 ps for bt_nor4_1).
 
 Cell form
 ~~~~~~~~~
@@ -261,9 +261,11 @@ Sizes
 
 Every NMOS finger of a cell has one width and every PMOS finger another, and the two add up to 0.82 um. Drive comes from parallel fingers (the CDL's m). The sizing bench (``make sizing``) simulates the hand-written CDL at both corners and at the three loads for every input and side state with the kit's models, and ``python -m bitrue.sizing search CELL`` sweeps finger counts and the split of the 0.82 um, scoring each set by its worst mismatch over both corners and the three loads. A parallel pair in series with another input is sized about three times its partner, and each cell is balanced at the geometric mean of its tt and ss rise/fall ratios at its worst input and side state.
 
-The search was run again with the three loads while commit 0fa6c72 was prepared, with the scoring that the commit holds. For bt_a21oi_1, bt_nand4_1 and bt_nor4_1 the committed finger sets and widths stayed the best, at 10.6%, 10.3% and 8.6% worst over the six points. No one-stage set of bt_a21oi_1 meets 10% at all six points. For the staged bt_o21ai_1 the cheapest set that met the limit (one finger per device but two in the NOR2 PMOS of both stages, 8.6% worst) was passed over for the next (also two output PMOS fingers, 3.7% worst), which leaves more room for the parasitics and drives harder.
+The search was run again with the three loads while commit 0fa6c72 was prepared. For bt_a21oi_1 and bt_nand4_1 the committed finger sets and widths stayed the best, at 10.6% and 10.3% worst over the six points. No one-stage set of bt_a21oi_1 meets 10% at all six points. For the staged bt_o21ai_1 the cheapest set that met the limit (one finger per device but two in the NOR2 PMOS of both stages, 8.6% worst) was passed over for the next (also two output PMOS fingers, 3.7% worst), which leaves more room for the parasitics and drives harder.
 
-The table gives the pre-layout figures from ``make sizing`` at commit 0fa6c72. The slower edge is compared with that of the kit counterpart's schematic at the same point (below 1 is faster than the kit).
+Every bench measures each edge in a run of its own that starts from the DC operating point. Until commit e368f68 the falling input followed the rising one 1.5 ns later in the same run. The inner nodes of a series stack had not settled by then, so the second edge was fast: the rising output of bt_nor4_1 from input B came out 11% fast at tt and 10 fF after extraction, and its worst mismatch read 5.9% where it is 11.6%. The other three cells moved by at most 0.9 points. bt_nor4_1 kept its fingers and moved its split from 0.33 and 0.49 um to 0.32 and 0.50 um. That set misses 10% before layout at 5 fF (10.9% at tt, 11.4% at ss, the falling output slower), but layout slows the rising output by about 3.5 points, and after extraction it meets the limit with 7.8% at tt. The search was not run again on the corrected bench.
+
+The table gives the pre-layout figures from ``make sizing`` at commit 62457be. The slower edge is compared with that of the kit counterpart's schematic at the same point (below 1 is faster than the kit).
 
 .. list-table::
    :header-rows: 1
@@ -278,7 +280,7 @@ The table gives the pre-layout figures from ``make sizing`` at commit 0fa6c72. T
    * - bt_a21oi_1
      - NMOS B1 x1, A1 x2, A2 x2; PMOS A1 x5, A2 x5, B1 x2 (0.38, 0.44)
      - tt
-     - 9.3%, 9.5%, 9.8%
+     - 9.2%, 9.5%, 9.8%
      - 13.1%
      - 0.87
    * -
@@ -286,19 +288,19 @@ The table gives the pre-layout figures from ``make sizing`` at commit 0fa6c72. T
      - ss
      - 9.9%, 9.6%, 10.6%
      - 19.5%
-     - 0.90
+     - 0.88
    * - bt_o21ai_1
      - first stage NMOS x1, NOR2 PMOS x2, inverter PMOS x1; second stage NMOS x1, PMOS x2; output NMOS x1, PMOS x2 (0.46, 0.36)
      - tt
-     - 2.5%, 1.9%, 3.7%
+     - 1.9%, 1.9%, 3.7%
      - 14.8%
-     - 1.23
+     - 1.21
    * -
      -
      - ss
-     - 2.8%, 2.4%, 0.6%
-     - 15.1%
-     - 1.28
+     - 2.8%, 2.4%, 1.5%
+     - 16.3%
+     - 1.27
    * - bt_nand4_1
      - NMOS A to D x2 each; PMOS x1 each (0.40, 0.42)
      - tt
@@ -308,27 +310,26 @@ The table gives the pre-layout figures from ``make sizing`` at commit 0fa6c72. T
    * -
      -
      - ss
-     - 3.8%, 4.8%, 6.6%
+     - 3.8%, 4.8%, 6.5%
      - 24.8%
      - 0.89
    * - bt_nor4_1
-     - NMOS x1 each; PMOS A to D x4 each (0.33, 0.49)
+     - NMOS x1 each; PMOS A to D x4 each (0.32, 0.50)
      - tt
-     - 8.2%, 2.9%, 8.6%
-     - 30.3%
+     - 10.9%, 4.6%, 7.6%
+     - 37.3%
      - 0.68
    * -
      -
      - ss
-     - 8.6%, 5.6%, 6.4%
-     - 34.4%
-     - 0.69
-
+     - 11.4%, 5.3%, 4.7%
+     - 38.8%
+     - 0.67
 
 After extraction
 ~~~~~~~~~~~~~~~~
 
-The table gives the figures of ``signoff run signoff/bitrue.toml`` as ``make test`` ran it at commit 0fa6c72, read from build/signoff/bitrue/spec/values.csv and, for the spread at 5 and 20 fF, from the bench's own output in the same run. The slower edge is compared with that of the kit counterpart's netlist extracted by ``signoff extract`` at the same point, as printed by ``make compare`` at the same commit. The pre-layout worst at 10 fF is repeated from the table above.
+The table gives the figures that ``make compare`` printed at commit 62457be. The bench is the one that ``signoff run`` calls for its spec rows, on the same extracted netlists, and that run gave the same worst figures at 10 fF (mismatch_CELL.worst_pct in build/signoff/bitrue/spec/values.csv). The slower edge is compared with that of the kit counterpart's netlist extracted by ``signoff extract`` at the same point. The pre-layout worst at 10 fF is repeated from the table above.
 
 .. list-table::
    :header-rows: 1
@@ -344,63 +345,63 @@ The table gives the figures of ``signoff run signoff/bitrue.toml`` as ``make tes
    * - bt_a21oi_1
      - tt
      - 8.1%, 8.7%, 9.3%
-     - 10.3%, 8.1%, 4.9%
+     - 10.3%, 8.2%, 4.9%
      - 9.5%
-     - 120.9 ps (127.9 ps)
-     - 0.95
+     - 123.1 ps (130.6 ps)
+     - 0.94
    * -
      - ss
      - 8.9%, 9.8%, 10.6% (misses)
      - 17.4%, 13.2%, 8.1%
      - 9.6%
-     - 180.7 ps (185.6 ps)
-     - 0.97
+     - 181.3 ps (189.3 ps)
+     - 0.96
    * - bt_o21ai_1
      - tt
      - 7.7%, 7.8%, 6.2%
      - 7.3%, 6.7%, 5.8%
      - 1.9%
-     - 275.9 ps (150.5 ps)
-     - 1.83
+     - 275.9 ps (152.5 ps)
+     - 1.81
    * -
      - ss
      - 8.2%, 8.5%, 7.3%
-     - 7.0%, 6.3%, 5.4%
+     - 8.0%, 7.3%, 6.2%
      - 2.4%
-     - 432.2 ps (217.2 ps)
-     - 1.99
+     - 432.2 ps (219.6 ps)
+     - 1.97
    * - bt_nand4_1
      - tt
      - 10.8% (misses), 7.2%, 3.5%
      - 30.7%, 23.5%, 15.9%
      - 6.7%
-     - 185.4 ps (172.4 ps)
+     - 185.3 ps (172.4 ps)
      - 1.07
    * -
      - ss
-     - 5.7%, 6.2%, 7.4%
+     - 5.7%, 6.2%, 7.2%
      - 34.1%, 25.3%, 16.7%
      - 4.8%
      - 282.6 ps (269.4 ps)
      - 1.05
    * - bt_nor4_1
      - tt
-     - 2.7%, 5.9%, 10.9% (misses)
-     - 26.6%, 23.1%, 18.3%
-     - 2.9%
-     - 173.9 ps (225.5 ps)
-     - 0.77
+     - 6.4%, 7.8%, 10.2% (misses)
+     - 36.7%, 29.5%, 21.1%
+     - 4.6%
+     - 187.5 ps (235.6 ps)
+     - 0.80
    * -
      - ss
-     - 3.1%, 5.5%, 9.0%
-     - 30.6%, 25.9%, 20.0%
-     - 5.6%
-     - 266.0 ps (345.5 ps)
-     - 0.77
+     - 5.1%, 5.7%, 7.2%
+     - 38.3%, 30.3%, 21.3%
+     - 5.3%
+     - 283.4 ps (358.9 ps)
+     - 0.79
 
-Every central cell meets the 10% limit at the reference point. Three stretch points miss 10%: bt_a21oi_1 at ss and 20 fF (10.56%), bt_nand4_1 at tt and 5 fF (10.81%) and bt_nor4_1 at tt and 20 fF (10.86%). The spread of bt_nand4_1 and bt_nor4_1 misses its 15% goal at every load, because each input sits at another place in the four-high stack, and bt_a21oi_1 misses it at ss and 5 fF (17.4%). The kit counterparts reach 29% to 112% worst mismatch on the same bench over the same points.
+Every central cell meets the 10% limit at the reference point. Three stretch points miss 10%: bt_a21oi_1 at ss and 20 fF (10.57%), bt_nand4_1 at tt and 5 fF (10.81%) and bt_nor4_1 at tt and 20 fF (10.23%). The spread of bt_nand4_1 and bt_nor4_1 misses its 15% goal at every load, because each input sits at another place in the four-high stack, and bt_a21oi_1 misses it at ss and 5 fF (17.4%). The kit counterparts reach 29% to 114% worst mismatch on the same bench over the same points.
 
-The staged bt_o21ai_1 costs delay. After extraction its slower edge is 1.83 times that of sg13g2_o21ai_1 at tt and 1.99 times at ss, at 10 fF, against 1.23 and 1.28 before layout. The sizing bench simulates the schematic, which has no junction or wiring capacitance, and the inner nets of the staged cell carry 3.0 fF (xa), 3.0 fF (xb) and 4.1 fF (z) of wiring capacitance and the junctions of diffusions that the routing stretches. The extracted mismatch of the staged cell, 7.8% at tt and 8.5% at ss, is also higher than before layout for the same reason.
+The staged bt_o21ai_1 costs delay. After extraction its slower edge is 1.81 times that of sg13g2_o21ai_1 at tt and 1.97 times at ss, at 10 fF, against 1.21 and 1.27 before layout. The sizing bench simulates the schematic, which has no junction or wiring capacitance, and the inner nets of the staged cell carry 3.0 fF (xa), 3.0 fF (xb) and 4.1 fF (z) of wiring capacitance and the junctions of diffusions that the routing stretches. The extracted mismatch of the staged cell, 7.8% at tt and 8.5% at ss, is also higher than before layout for the same reason.
 
 Sizing study of bt_a22oi_1 and bt_o22ai_1
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -432,7 +433,7 @@ A single-stage bt_a22oi_1 or bt_o22ai_1 misses the 10% limit in every set tried,
 Cells
 -----
 
-The drawn cells, from ``make library`` at commit 0fa6c72, solved on an 8-core machine with one CP-SAT worker per cell. Every narrower width was proven infeasible. The conflicts and the solve time are summed over every width tried and every step.
+The drawn cells, from ``make library`` at commit 0fa6c72, solved on an 8-core machine with one CP-SAT worker per cell. bt_nor4_1 was solved again with its new widths at commit 62457be, with the same width and conflict counts in 54.5 s. Every narrower width was proven infeasible. The conflicts and the solve time are summed over every width tried and every step.
 
 .. list-table::
    :header-rows: 1
@@ -503,12 +504,12 @@ Characterisation
    * - Verilog model
      - a continuous assignment of the function and one specify path a Liberty arc, with ``if`` for a side state and ``ifnone`` for the default arc; each delay is the table value at the reference point, interpolated linearly in both indices
 
-Each edge is given time to settle (0.4 ns plus 40 ns a pF of load after the input ramp), and a point fails unless the output ends within 2% of its rail. The longest time step grows with the load (8 ps plus 200 ps a pF), because a fixed 20 ps step put the output transition 3 ps high under 1 fF. On the ss arc of bt_o21ai_1 from B1, with A1 high and A2 low, these settings gave delays within 0.3% and transitions within 1% of a run with 2 ps steps, over the 45 grid points at which the 2 ps run finished (ngspice stopped on a time step too small at the other four). Any failed measure, ngspice error or missing point stops the build with the cell's name.
+Each input edge is simulated in a run of its own that starts from the DC operating point, because the inner nodes of a series stack settle far more slowly than the output (row K1 of the design review). Each edge is given time to settle (0.4 ns plus 40 ns a pF of load after the input ramp), and a point fails unless the output ends within 2% of its rail. The longest time step is 1/100 of that window and at most 10 ps plus 250 ps a pF of load, because a fixed 20 ps step put the output transition 3 ps high under 1 fF. On three arcs (bt_o21ai_1 from B1 at ss, bt_nor4_1 from B and bt_a21oi_1 from A1 at tt) these settings gave delays within 0.8%, transitions within 2.1% (1.2 ps) and energies within 0.9 fJ of runs whose steps were a quarter to a third as long, and took 20% less time than the finer steps of commit 62457be. Any failed measure, ngspice error or missing point stops the build with the cell's name.
 
 Cross-checks
 ~~~~~~~~~~~~
 
-``make crosscheck`` compares each kind of figure once with a second calculation, on the extracted bt_a21oi_1 at tt, with decks that tests/test_liberty_crosscheck.py writes card by card and that share no code with the characteriser. B1 with A1 high and A2 low is used where an edge could be swapped, because its edges differ most. The figures below are from the run at commit f07dfa9.
+``make crosscheck`` compares each kind of figure once with a second calculation, on the extracted bt_a21oi_1 at tt, with decks that tests/test_liberty_crosscheck.py writes card by card and that share no code with the characteriser. B1 with A1 high and A2 low is used where an edge could be swapped, because its edges differ most. The figures below are from the run at commit 62457be.
 
 .. list-table::
    :header-rows: 1
@@ -546,7 +547,7 @@ Cross-checks
 Liberty against the kit
 ~~~~~~~~~~~~~~~~~~~~~~~
 
-The table gives each cell's slowest delay over every arc at the reference point, read from the Liberty files by ``make compare`` (``python -m bitrue.liberty --against-kit``) at commit f07dfa9, beside the same figure of its nearest kit cell from sg13g2_stdcell's own Liberty file of that corner. The last column is the slower of the two edges over the kit cell's slower edge.
+The table gives each cell's slowest delay over every arc at the reference point, read from the Liberty files by ``make compare`` (``python -m bitrue.liberty --against-kit``) at commit 62457be, beside the same figure of its nearest kit cell from sg13g2_stdcell's own Liberty file of that corner. The last column is the slower of the two edges over the kit cell's slower edge.
 
 .. list-table::
    :header-rows: 1
@@ -562,28 +563,28 @@ The table gives each cell's slowest delay over every arc at the reference point,
    * - bt_a21oi_1
      - sg13g2_a21oi_1
      - tt
-     - 119.8, 118.6 ps
+     - 122.1, 118.6 ps
      - 138.9, 115.0 ps
-     - 119.8 ps
-     - 0.86
+     - 122.1 ps
+     - 0.88
    * -
      -
      - ss
-     - 174.6, 178.2 ps
+     - 180.3, 178.2 ps
      - 200.7, 167.9 ps
-     - 178.2 ps
-     - 0.89
+     - 180.3 ps
+     - 0.90
    * - bt_o21ai_1
      - sg13g2_o21ai_1
      - tt
-     - 253.1, 268.0 ps
+     - 256.8, 268.0 ps
      - 160.9, 115.7 ps
      - 268.0 ps
      - 1.67
    * -
      -
      - ss
-     - 397.0, 419.8 ps
+     - 402.4, 419.8 ps
      - 229.7, 171.2 ps
      - 419.8 ps
      - 1.83
@@ -597,23 +598,23 @@ The table gives each cell's slowest delay over every arc at the reference point,
    * -
      -
      - ss
-     - 264.4, 282.2 ps
+     - 265.1, 282.2 ps
      - 133.0, 283.2 ps
      - 282.2 ps
      - 1.00
    * - bt_nor4_1
      - sg13g2_nor4_1
      - tt
-     - 171.2, 170.4 ps
+     - 187.2, 174.8 ps
      - 249.4, 92.6 ps
-     - 171.2 ps
-     - 0.69
+     - 187.2 ps
+     - 0.75
    * -
      -
      - ss
-     - 258.4, 263.0 ps
+     - 283.1, 270.8 ps
      - 375.8, 125.8 ps
-     - 263.0 ps
-     - 0.70
+     - 283.1 ps
+     - 0.75
 
 The kit's Liberty comes from its own characterisation, so this comparison mixes two benches. ``make compare`` also prints the comparison on one bench, the mismatch bench on both extracted netlists (After extraction, above).

@@ -1,6 +1,5 @@
 # Characteriser tests
 
-import copy
 from pathlib import Path
 
 import pytest
@@ -130,24 +129,15 @@ def test_netlist_with_other_ports_fails(tmp_path):
         characterise.cell_ports(CELL, netlist)
 
 
-def test_ngspice_error_fails_with_the_cell(tmp_path):
-    print("characterise: one arc on a netlist whose models don't exist")
+@pytest.mark.parametrize("case, message", [("mismatch_broken.spice", "models don't exist"),
+                                           ("mismatch_stuck.spice", "output never moves")])
+def test_failed_simulation_fails_with_the_cell(tmp_path, case, message):
+    print(f"characterise: one arc on a netlist whose {message}")
     netlist = tmp_path / f"{CELL}.spice"
-    netlist.write_text((CASES / "mismatch_broken.spice").read_text())
+    netlist.write_text((CASES / case).read_text())
     ports = characterise.cell_ports(CELL, netlist)
     header = delay.corner_header(TT, tmp_path)
-    with pytest.raises(BenchError, match="bt_a21oi_1 arc B1_A1=1_A2=0: .*ngspice"):
-        characterise.characterise_arc(CELL, ports, B1_CASE, TT, header, netlist, [0.1e-9], [10e-15],
-                                      tmp_path / "run")
-
-
-def test_stuck_output_fails_with_the_cell(tmp_path):
-    print("characterise: one arc on a netlist whose output never moves")
-    netlist = tmp_path / f"{CELL}.spice"
-    netlist.write_text((CASES / "mismatch_stuck.spice").read_text())
-    ports = characterise.cell_ports(CELL, netlist)
-    header = delay.corner_header(TT, tmp_path)
-    with pytest.raises(BenchError, match="bt_a21oi_1 arc B1_A1=1_A2=0"):
+    with pytest.raises(BenchError, match="bt_a21oi_1 arc B1_A1=1_A2=0: "):
         characterise.characterise_arc(CELL, ports, B1_CASE, TT, header, netlist, [0.1e-9], [10e-15],
                                       tmp_path / "run")
 

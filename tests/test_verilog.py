@@ -1,6 +1,5 @@
 # Verilog writer tests
 
-import copy
 import itertools
 import shutil
 import subprocess

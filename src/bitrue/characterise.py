@@ -25,11 +25,12 @@ SETTLE_PER_FARAD = 40e-9 / 1e-12
 
 # The output edge is slower under a larger load, so the longest time step
 # grows with the load. A fixed 20 ps step put the output slew 3 ps high
-# under 1 fF against a 2 ps step; these steps keep delays within 0.3 % and
-# slews within 1 % of that on bt_o21ai_1 at ss.
-STEPS_PER_HALF = 200
-STEP_BASE = 8e-12
-STEP_PER_FARAD = 200e-12 / 1e-12
+# under 1 fF against a 2 ps step. On three arcs these steps keep delays
+# within 0.8 % and slews within 2.1 % (1.2 ps) of a run with steps of at
+# most 3 ps plus 100 ps a pF and 1/400 of the window.
+STEPS_PER_HALF = 100
+STEP_BASE = 10e-12
+STEP_PER_FARAD = 250e-12 / 1e-12
 SETTLED = 0.02
 QUIET = 0.01
 
@@ -95,9 +96,9 @@ def point_lines(tag, case, point, vdd):
 
     Each edge has a run of its own from the DC operating point, because
     inner nodes of a stack that the other edge left behind settle far more
-    slowly than the output: the B input of bt_nor4_1 came out 4 % fast when
-    its fall followed its rise in one run. The settled level is read just
-    before each window ends.
+    slowly than the output: the rising output of bt_nor4_1 came out up to
+    30 % fast when the falling input followed the rising one in one run.
+    The settled level is read just before each window ends.
     """
     pin = case.pin.lower()
     half, ramp = point.half, point.ramp
