@@ -472,8 +472,6 @@ The drawn cells, from ``make library`` at commit 0fa6c72, solved on an 8-core ma
 
 In bt_o21ai_1 all three inner nets (xa, xb and z) use two tracks. The largest single step of each cell, against the limit of 500,000 conflicts, was the Metal1 step of bt_a21oi_1 (4,989), the Metal2 step of bt_o21ai_1 (179,689), the Metal1 step of bt_nand4_1 (13,558) and the Metal1 step of bt_nor4_1 (43,346). build/solve/NAME.json gives every step's count. The count is the one that CP-SAT reports, which can pass the limit by the work of the last search pass. The count also depends on the net names: a renamed copy of bt_o21ai_1 drew the same layout with up to 294,652 conflicts in its Metal2 step (row V2 of the design review).
 
-``.ci/run`` on a clean clone of commit 0fa6c72, held to two cores of that machine with ``taskset -c 0,1`` and an empty HOME, took 9 min 24 s in all. Its four solves ran one after another in 268 s, with the same conflict counts as above. At commit 689c3e7 the same run took 14 min 8 s, of which 4 min 40 s went to the unit tests, most of them to the staged a22oi case that is held as a listed miss.
-
 Characterisation
 ----------------
 
@@ -509,7 +507,7 @@ Each input edge is simulated in a run of its own that starts from the DC operati
 Cross-checks
 ~~~~~~~~~~~~
 
-``make crosscheck`` compares each kind of figure once with a second calculation, on the extracted bt_a21oi_1 at tt, with decks that tests/test_liberty_crosscheck.py writes card by card and that share no code with the characteriser. B1 with A1 high and A2 low is used where an edge could be swapped, because its edges differ most. The figures below are from the run at commit 62457be.
+``make crosscheck`` compares each kind of figure once with a second calculation, on the extracted bt_a21oi_1 at tt, with decks that tests/test_liberty_crosscheck.py writes card by card and that share no code with the characteriser. B1 with A1 high and A2 low is used where an edge could be swapped, because its edges differ most. The figures below are from the run at commit 04a33b4.
 
 .. list-table::
    :header-rows: 1
@@ -521,19 +519,19 @@ Cross-checks
      - Second
    * - Delay at 0.174 ns, 39 fF
      - transient with a PULSE source and .measure cards (must agree within 1%)
-     - 294.9 ps rise, 273.4 ps fall
+     - 294.8 ps rise, 273.2 ps fall
      - 295.0 ps, 273.4 ps
    * - Transition at the same point
      - the same transient
-     - 299.4 ps rise, 266.2 ps fall
+     - 299.7 ps rise, 266.4 ps fall
      - 299.3 ps, 266.1 ps
    * - Internal rise energy at 0.0966 ns and 23.4 fF
      - supply energy of the same edge less C V\ :sup:`2` (33.70 fJ) (within 5%)
-     - 8.04 fJ
+     - 8.01 fJ
      - 8.14 fJ
    * - Pin capacitance of B1 (rise)
      - the time that 10 uA takes to charge B1 to VDD (within 10%)
-     - 3.794 fF
+     - 3.793 fF
      - 3.639 fF
    * - Leakage with A1 and A2 high, B1 low
      - DC operating point of every source (within 1%)
@@ -547,7 +545,7 @@ Cross-checks
 Liberty against the kit
 ~~~~~~~~~~~~~~~~~~~~~~~
 
-The table gives each cell's slowest delay over every arc at the reference point, read from the Liberty files by ``make compare`` (``python -m bitrue.liberty --against-kit``) at commit 62457be, beside the same figure of its nearest kit cell from sg13g2_stdcell's own Liberty file of that corner. The last column is the slower of the two edges over the kit cell's slower edge.
+The table gives each cell's slowest delay over every arc at the reference point, read from the Liberty files by ``make compare`` (``python -m bitrue.liberty --against-kit``) at commit 04a33b4, beside the same figure of its nearest kit cell from sg13g2_stdcell's own Liberty file of that corner. The last column is the slower of the two edges over the kit cell's slower edge.
 
 .. list-table::
    :header-rows: 1
@@ -563,9 +561,9 @@ The table gives each cell's slowest delay over every arc at the reference point,
    * - bt_a21oi_1
      - sg13g2_a21oi_1
      - tt
-     - 122.1, 118.6 ps
+     - 122.2, 118.5 ps
      - 138.9, 115.0 ps
-     - 122.1 ps
+     - 122.2 ps
      - 0.88
    * -
      -
@@ -577,44 +575,125 @@ The table gives each cell's slowest delay over every arc at the reference point,
    * - bt_o21ai_1
      - sg13g2_o21ai_1
      - tt
-     - 256.8, 268.0 ps
+     - 257.0, 268.0 ps
      - 160.9, 115.7 ps
      - 268.0 ps
      - 1.67
    * -
      -
      - ss
-     - 402.4, 419.8 ps
+     - 402.4, 419.9 ps
      - 229.7, 171.2 ps
-     - 419.8 ps
+     - 419.9 ps
      - 1.83
    * - bt_nand4_1
      - sg13g2_nand4_1
      - tt
-     - 183.0, 178.9 ps
+     - 182.9, 179.0 ps
      - 99.4, 182.5 ps
-     - 183.0 ps
+     - 182.9 ps
      - 1.00
    * -
      -
      - ss
-     - 265.1, 282.2 ps
+     - 265.0, 282.3 ps
      - 133.0, 283.2 ps
-     - 282.2 ps
+     - 282.3 ps
      - 1.00
    * - bt_nor4_1
      - sg13g2_nor4_1
      - tt
-     - 187.2, 174.8 ps
+     - 187.3, 174.7 ps
      - 249.4, 92.6 ps
-     - 187.2 ps
+     - 187.3 ps
      - 0.75
    * -
      -
      - ss
-     - 283.1, 270.8 ps
+     - 283.1, 270.7 ps
      - 375.8, 125.8 ps
      - 283.1 ps
      - 0.75
 
 The kit's Liberty comes from its own characterisation, so this comparison mixes two benches. ``make compare`` also prints the comparison on one bench, the mismatch bench on both extracted netlists (After extraction, above).
+
+Build time
+----------
+
+CI must finish within 60 minutes on a two-core machine. The table gives the time of each stage of ``make test`` at commit 04a33b4, each target run by itself on a clean clone with an empty HOME, held to two cores of an 8-core machine with ``taskset -c 0,1``. Every target runs its independent parts side by side on the cores it is given (the four solves two at a time, the characterisation's ngspice runs two at a time). The whole ``make test``, in which independent targets also run side by side, took PARALLEL on a second clean clone under the same limit.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 14 14 46
+
+   * - Stage
+     - Four cells
+     - Release 1
+     - Basis of the release figure
+   * - Unit tests, with the virtual environment
+     - 317 s
+     - 5.5 min
+     - about the same; 4 min of it is the staged a22oi case that is held as a listed miss
+   * - Sizing bench and kit edge envelope
+     - 18 s
+     - 1 min
+     - by cell count
+   * - Solve and draw
+     - 135 s
+     - 7 min
+     - by transistor count, 66 now and about 194 in release 1, with two solves at a time
+   * - Extraction
+     - 2 s
+     - 0.1 min
+     - by cell count
+   * - Characterisation
+     - 164 s
+     - 12.5 min
+     - by transistors times inputs and side states, 298 at each corner now and about 1,434 in release 1
+   * - Liberty, Verilog, pin access, post-layout comparison and cross-checks
+     - 116 s
+     - 5 min
+     - by cell count
+   * - ``signoff run``
+     - 116 s
+     - 6 min
+     - by arcs for its arcs check and by cells for the rest
+   * - Single-event study
+     - not built
+     - 15 min
+     - the plan's budget
+   * - Frame-word detector block and its sign-off
+     - not built
+     - 8 min
+     - an estimate from the flow's 1 to 3 minutes for a small block on 8 cores
+   * - Sum of the stages
+     - 868 s
+     - 60 min
+     -
+
+The characterisation took 81 s of one core for bt_a21oi_1, 84 s for bt_o21ai_1, 62 s for bt_nand4_1 and 83 s for bt_nor4_1, both corners together, which is about 0.52 s of one core for each transistor of the extracted netlist and each input and side state at one corner. The release figures assume about 34 transistors for bt_a21oi_2, 14 each for the staged bt_a22oi_1 and bt_o22ai_1, 24 for bt_a221oi_1, 18 for bt_nand3_2 and 24 for bt_nor3_2, none of which is sized yet.
+
+The stages in sequence add up to the 60-minute limit in release 1. Run as ``make test`` runs them, the unit tests and the solves each keep one core busy and share the machine with the other targets, and with four cells that saved SAVED against the sum of the stages. The stage budgets below are set from this benchmark and keep the release within the limit only with that overlap, so the single-event study must keep to its 15 minutes, and the block must stop at global routing on two cores if it takes longer than its 8. The release's two-core time stays open in signoff/pending until every stage is built and measured.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 25 25
+
+   * - Stage
+     - Budget on two cores
+     - Plan's estimate
+   * - Solve the library
+     - 7 min
+     - 2 min
+   * - Characterise both corners
+     - 13 min
+     - 12 min
+   * - Single-event study
+     - 15 min
+     - 15 min
+   * - ``signoff run``
+     - 6 min
+     - 15 min
+   * - Everything else, the block included
+     - 19 min
+     - 10 min

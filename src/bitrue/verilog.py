@@ -53,7 +53,7 @@ def module_text(cell_group, library_name):
         prefix = f"if ({condition(text(when))}) " if when is not None else ""
         paths.append((pin, prefix, rise, fall))
     conditional = {pin for pin, prefix, _, _ in paths if prefix}
-    lines = [f"`celldefine", f"module {cell} ({name}, {', '.join(entry.pins)});",
+    lines = ["`celldefine", f"module {cell} ({name}, {', '.join(entry.pins)});",
              f"  output {name};", f"  input {', '.join(entry.pins)};", "",
              f"  assign {name} = {expression(text(output.get('function')))};", "", "  specify"]
     for pin, prefix, rise, fall in paths:
