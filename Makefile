@@ -17,9 +17,8 @@ VIEWS := $(DRAWN:%=lef/%.lef) $(LIBERTY) $(DRAWN:%=verilog/%.v)
 	check-envelope clean
 
 # One CP-SAT worker solves each cell and pytest runs on one core, so
-# independent targets run side by side, two for each core the build is
-# given, which keeps a core busy while a long single-threaded target runs.
-MAKEFLAGS += --jobs=$(shell echo $$((2 * $$(nproc))))
+# independent targets run side by side on every core the build is given.
+MAKEFLAGS += --jobs=$(shell nproc)
 .DELETE_ON_ERROR:
 .SECONDARY:
 

@@ -500,7 +500,7 @@ Characterisation
    * - Other attributes
      - area from the LEF; max_capacitance and max_transition are the largest grid values
    * - Verilog model
-     - a continuous assignment of the function and one specify path a Liberty arc, with ``if`` for a side state and ``ifnone`` for the default arc; each delay is the table value at the reference point, interpolated linearly in both indices
+     - a continuous assignment of the function and one specify path for each Liberty arc, with ``if`` for a side state and ``ifnone`` for the default arc; each delay is the table value at the reference point, interpolated linearly in both indices
 
 Each input edge is simulated in a run of its own that starts from the DC operating point, because the inner nodes of a series stack settle far more slowly than the output (row K1 of the design review). Each edge is given time to settle (0.4 ns plus 40 ns a pF of load after the input ramp), and a point fails unless the output ends within 2% of its rail. The longest time step is 1/100 of that window and at most 10 ps plus 250 ps a pF of load, because a fixed 20 ps step put the output transition 3 ps high under 1 fF. On three arcs (bt_o21ai_1 from B1 at ss, bt_nor4_1 from B and bt_a21oi_1 from A1 at tt) these settings gave delays within 0.8%, transitions within 2.1% (1.2 ps) and energies within 0.9 fJ of runs whose steps were a quarter to a third as long, and took 20% less time than the finer steps of commit 62457be. Any failed measure, ngspice error or missing point stops the build with the cell's name.
 
@@ -620,7 +620,7 @@ The kit's Liberty comes from its own characterisation, so this comparison mixes 
 Build time
 ----------
 
-CI must finish within 60 minutes on a two-core machine. The table gives the time of each stage of ``make test`` at commit 04a33b4, each target run by itself on a clean clone with an empty HOME, held to two cores of an 8-core machine with ``taskset -c 0,1``. Every target runs its independent parts side by side on the cores it is given (the four solves two at a time, the characterisation's ngspice runs two at a time). The whole ``make test``, in which independent targets also run side by side, took PARALLEL on a second clean clone under the same limit.
+CI must finish within 60 minutes on a two-core machine. The table gives the time of each stage of ``make test`` at commit 04a33b4, each target run by itself on a clean clone with an empty HOME, held to two cores of an 8-core machine with ``taskset -c 0,1``. Every target runs its independent parts side by side on the cores it is given (the four solves two at a time, the characterisation's ngspice runs two at a time). The whole ``make test``, in which independent targets also run side by side, took 834 s (13 min 54 s) on a second clean clone under the same limit. The host is a virtual machine whose speed varies: the same ``make test`` took 678 s at commit 10d2425, with benches that ran both edges in one transient, and 865 s with two make jobs a core at commit 0855164, which is why the build keeps one job a core.
 
 .. list-table::
    :header-rows: 1
@@ -673,7 +673,7 @@ CI must finish within 60 minutes on a two-core machine. The table gives the time
 
 The characterisation took 81 s of one core for bt_a21oi_1, 84 s for bt_o21ai_1, 62 s for bt_nand4_1 and 83 s for bt_nor4_1, both corners together, which is about 0.52 s of one core for each transistor of the extracted netlist and each input and side state at one corner. The release figures assume about 34 transistors for bt_a21oi_2, 14 each for the staged bt_a22oi_1 and bt_o22ai_1, 24 for bt_a221oi_1, 18 for bt_nand3_2 and 24 for bt_nor3_2, none of which is sized yet.
 
-The stages in sequence add up to the 60-minute limit in release 1. Run as ``make test`` runs them, the unit tests and the solves each keep one core busy and share the machine with the other targets, and with four cells that saved SAVED against the sum of the stages. The stage budgets below are set from this benchmark and keep the release within the limit only with that overlap, so the single-event study must keep to its 15 minutes, and the block must stop at global routing on two cores if it takes longer than its 8. The release's two-core time stays open in signoff/pending until every stage is built and measured.
+The stages of release 1 add up to about 60 minutes, the limit itself. Running independent targets side by side saved only 34 s against the sum of the stages with four cells, because most stages already keep both cores busy. Characterisation, the slowest stage that is built, was made a fifth faster in this work by longer time steps where the load allows them (Characterisation, above), and it still gets one ngspice process for every input and side state over the whole grid. The budgets below are set from this benchmark. They leave no margin, so the single-event study must keep to its 15 minutes and the block to its 8, or another stage must be made faster. The release's two-core time stays open in signoff/pending until every stage is built and measured.
 
 .. list-table::
    :header-rows: 1
@@ -694,6 +694,9 @@ The stages in sequence add up to the 60-minute limit in release 1. Run as ``make
    * - ``signoff run``
      - 6 min
      - 15 min
-   * - Everything else, the block included
-     - 19 min
-     - 10 min
+   * - Unit tests, sizing, views, pin access and cross-checks
+     - 11 min
+     - 10 min, the block included
+   * - Block and its sign-off
+     - 8 min
+     - none of its own

@@ -15,7 +15,7 @@ make library
 make test
 ```
 
-`make library` solves and draws every drawn cell into build/gds, writes its LEF into build/lef and extracts it with `signoff extract`. It then characterises each extracted netlist at tt and ss on the kit's Liberty grid and writes the Liberty files into build/lib and a Verilog model of each cell into build/verilog. `make test` runs the unit tests, checks the kit edge envelope, runs the pre-layout sizing bench, builds the library, checks the pin access of every abstract with OpenROAD, compares the extracted cells with the extracted kit cells, checks the mismatch bench against a hand-built deck and then runs `signoff run signoff/bitrue.toml`.
+Both run their independent targets side by side on every core that the machine gives them. `make library` solves and draws every drawn cell into build/gds, writes its LEF into build/lef and extracts it with `signoff extract`. It then characterises each extracted netlist at tt and ss on the kit's Liberty grid and writes the Liberty files into build/lib and a Verilog model of each cell into build/verilog. `make test` runs the unit tests, checks the kit edge envelope, runs the pre-layout sizing bench, builds the library, checks the pin access of every abstract with OpenROAD, compares the extracted cells with the extracted kit cells, checks the mismatch bench against a hand-built deck and then runs `signoff run signoff/bitrue.toml`.
 
 ## Sign-off
 
