@@ -91,7 +91,7 @@ pins: library
 unit: | $(VENV)
 	$(PYTHON) -m pytest -m "not extracted"
 
-# the mismatch bench against a hand-built deck on extracted netlists
+# the mismatch bench and the Liberty figures against separately written decks
 crosscheck: compare
 	$(PYTHON) -m pytest -m extracted
 

@@ -247,8 +247,8 @@ The changes were: an inner net may use a contact track and a gate track joined b
    * - V3
      - The plan allows 2 minutes to solve the library on two cores. The four drawn cells take 198 s on two cores, and bt_o21ai_1 alone 157 to 198 s. The count that CP-SAT reports can pass the limit (687,491 at 500,000).
      - costs hours
-     - doc/spec.rst gives the measured times (268 s for the four solves in sequence in ``.ci/run`` on two cores) and says that the count is CP-SAT's own. The release's two-core time stays pending.
-     - doc/spec.rst (Cells); *open* (release1:study:ci_benchmark).
+     - doc/spec.rst gives the measured times (135 s for the four solves on two cores, two at a time, at commit 04a33b4) and says that the count is CP-SAT's own. The release's two-core time stays pending.
+     - doc/spec.rst (Cells, Build time); *open* (release1:study:ci_benchmark).
    * - V4
      - The specification still described one trunk per net, one island per row, a limit of 200,000 conflicts and a 21-site bt_o21ai_1, and did not say that joins share the lane between the rings with the pins.
      - costs hours
@@ -273,7 +273,7 @@ The changes were: an inner net may use a contact track and a gate track joined b
 Findings of characterisation
 ----------------------------
 
-These were found while the characteriser was built and checked against hand-built decks and signoff's own simulations.
+These were found while the characteriser was built and checked against separately written decks and signoff's own simulations.
 
 .. list-table::
    :header-rows: 1
@@ -288,7 +288,7 @@ These were found while the characteriser was built and checked against hand-buil
      - The mismatch bench switched the input up and, 1.5 ns later in the same run, down again. The inner nodes of a series stack had not settled by then, so the second edge was fast. The rising output of bt_nor4_1 from input B came out 11% fast at tt and 10 fF, and its worst mismatch read 5.9% where it is 11.6%, over the 10% limit. Characterised the same way, its Liberty delays were up to 30% low.
      - blocks a central cell
      - Every bench and the characteriser simulate each edge in a run of its own from the DC operating point. bt_nor4_1 was resized to 0.32 um NMOS and 0.50 um PMOS fingers and meets the limit with 7.8% at tt.
-     - tests/test_crosscheck.py (bt_nor4_1 input B against decks written by hand, one for each edge); tests/test_delay.py checks the two runs of the deck; the row mismatch_bt_nor4_1 of ``signoff run``.
+     - tests/test_crosscheck.py (bt_nor4_1 input B against separately written decks, one for each edge); tests/test_delay.py checks the two runs of the deck; the row mismatch_bt_nor4_1 of ``signoff run``.
    * - K2
      - With a fixed longest time step of 20 ps, the output transition at a slow input edge and a light load came out 3 ps (5%) high against a 2 ps step, at the edge of the 5% that signoff allows.
      - costs hours

@@ -227,7 +227,7 @@ Reference point and mismatch
 
 The limit holds at the reference point. A fanout-one net in a block is lighter than 10 fF (3 to 6 fF with its wire), so every cell is also sized for the worst of the three loads, and ``signoff run`` prints the rows mismatch_loads_CELL at half and twice the reference load and spread_CELL at the reference point on every run. Those rows are marked stretch in the locked limits, so a miss there is reported in this document and gates nothing.
 
-The mismatch bench (``python -m bitrue.mismatch CELL``) is a [[bench]] command of signoff/bitrue.toml. Signoff runs it at each corner on the netlist that ``signoff extract`` writes, with the load it sets in SIGNOFF_CLOAD or, without one, the reference load. It prints worst_pct, spread_pct and slowest_ps. The input transition is a linear ramp whose 20% to 80% part lasts 0.1 ns, as in the kit's Liberty, and delays run from 50% to 50%. Each input edge is simulated in a run of its own from the DC operating point. The same code drives the sizing bench and ``make compare``. ``make crosscheck`` runs decks written by hand with a PWL source and .measure cards, one for each edge, and the bench must agree with them within 0.5% on each edge: on the extracted bt_nand4_1 and sg13g2_nand4_1 with input A at tt and 5 fF, and on the extracted bt_nor4_1 with input B at tt and 10 fF. At commit 62457be they agreed within 0.01 ps (tpLH and tpHL of 114.10 and 102.40 ps for bt_nand4_1, 70.72 and 113.75 ps for sg13g2_nand4_1, 182.51 and 168.79 ps for bt_nor4_1).
+The mismatch bench (``python -m bitrue.mismatch CELL``) is a [[bench]] command of signoff/bitrue.toml. Signoff runs it at each corner on the netlist that ``signoff extract`` writes, with the load it sets in SIGNOFF_CLOAD or, without one, the reference load. It prints worst_pct, spread_pct and slowest_ps. The input transition is a linear ramp whose 20% to 80% part lasts 0.1 ns, as in the kit's Liberty, and delays run from 50% to 50%. Each input edge is simulated in a run of its own from the DC operating point. The same code drives the sizing bench and ``make compare``. ``make crosscheck`` runs separately written decks with a PWL source and .measure cards, one for each edge, and the bench must agree with them within 0.5% on each edge: on the extracted bt_nand4_1 and sg13g2_nand4_1 with input A at tt and 5 fF, and on the extracted bt_nor4_1 with input B at tt and 10 fF. At commit 62457be they agreed within 0.01 ps (tpLH and tpHL of 114.10 and 102.40 ps for bt_nand4_1, 70.72 and 113.75 ps for sg13g2_nand4_1, 182.51 and 168.79 ps for bt_nor4_1).
 
 Cell form
 ~~~~~~~~~

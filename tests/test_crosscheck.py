@@ -1,4 +1,4 @@
-# Mismatch bench against a hand-built deck on an extracted netlist
+# Mismatch bench against separately written decks on extracted netlists
 
 import os
 import re
@@ -23,7 +23,7 @@ TOLERANCE = 0.005
 # where an edge that followed the other in one run came out 11 % fast. The
 # decks are written here line by line with a PWL source and .measure cards,
 # and share no code with the bench.
-HAND_DECK = """* {cell} input {pin} {edge}, written by hand
+HAND_DECK = """* {cell} input {pin} {edge}, written out card by card
 .lib {models} mos_tt
 .include {netlist}
 .temp 25
@@ -70,9 +70,9 @@ def hand_delays(folder, cell, pin, side, load, netlist):
 def test_bench_matches_hand_decks_on_extracted_cells(tmp_path, cell, function, pin, side, load):
     netlist = EXTRACTED / f"{cell}.spice"
     assert netlist.is_file(), f"{netlist} is missing; run make compare first"
-    print(f"crosscheck: hand-built decks on {netlist.name}, input {pin}, at tt, {load}F")
+    print(f"crosscheck: separate decks on {netlist.name}, input {pin}, at tt, {load}F")
     rise, fall = hand_delays(tmp_path / "hand", cell, pin, side, load, netlist)
-    print(f"crosscheck: hand tpLH {rise * 1e12:.2f} ps, tpHL {fall * 1e12:.2f} ps")
+    print(f"crosscheck: separate decks tpLH {rise * 1e12:.2f} ps, tpHL {fall * 1e12:.2f} ps")
 
     # the edges must differ by more than the tolerance, or a swapped edge would pass
     assert abs(rise - fall) / min(rise, fall) > 4 * TOLERANCE

@@ -1,4 +1,4 @@
-# Liberty figures against hand-built decks on an extracted netlist
+# Liberty figures against separately written decks on an extracted netlist
 
 import os
 import re
@@ -20,7 +20,7 @@ CELL = "bt_a21oi_1"
 # B1 with A1=1 and A2=0 is the arc whose two edges differ most at tt, so a
 # swapped edge can't pass. Every deck below is written here card by card
 # and shares no code with the characteriser.
-PREAMBLE = """* {title}, written by hand
+PREAMBLE = """* {title}, written out card by card
 .lib {models} mos_tt
 .include {netlist}
 .temp 25
@@ -123,13 +123,13 @@ def test_delay_and_slew_at_one_grid_point(cell, tmp_path):
     fall, rise, fall_slew, rise_slew, _ = transient(tmp_path, 0.174, 0.039)
     table = {name: grid_value(timing, name, 2, 2) * 1e-9
              for name in ("cell_rise", "cell_fall", "rise_transition", "fall_transition")}
-    print(f"liberty crosscheck: hand {rise * 1e12:.1f}/{fall * 1e12:.1f} ps, slews "
+    print(f"liberty crosscheck: separate deck {rise * 1e12:.1f}/{fall * 1e12:.1f} ps, slews "
           f"{rise_slew * 1e12:.1f}/{fall_slew * 1e12:.1f} ps; table {table}")
     assert abs(rise - fall) / min(rise, fall) > 0.04
     assert abs(rise_slew - fall_slew) / min(rise_slew, fall_slew) > 0.04
-    for name, hand in (("cell_rise", rise), ("cell_fall", fall), ("rise_transition", rise_slew),
-                       ("fall_transition", fall_slew)):
-        assert table[name] == pytest.approx(hand, rel=0.01, abs=0.5e-12), name
+    for name, second in (("cell_rise", rise), ("cell_fall", fall), ("rise_transition", rise_slew),
+                         ("fall_transition", fall_slew)):
+        assert table[name] == pytest.approx(second, rel=0.01, abs=0.5e-12), name
 
 
 def test_rise_energy_against_the_load_and_a_second_run(cell, tmp_path):

@@ -15,7 +15,7 @@ make library
 make test
 ```
 
-Both run their independent targets side by side on every core that the machine gives them. `make library` solves and draws every drawn cell into build/gds, writes its LEF into build/lef and extracts it with `signoff extract`. It then characterises each extracted netlist at tt and ss on the kit's Liberty grid and writes the Liberty files into build/lib and a Verilog model of each cell into build/verilog. `make test` runs the unit tests, checks the kit edge envelope, runs the pre-layout sizing bench, builds the library, checks the pin access of every abstract with OpenROAD, compares the extracted cells with the extracted kit cells, checks the mismatch bench against a hand-built deck and then runs `signoff run signoff/bitrue.toml`.
+Both run their independent targets side by side on every core that the machine gives them. `make library` solves and draws every drawn cell into build/gds, writes its LEF into build/lef and extracts it with `signoff extract`. It then characterises each extracted netlist at tt and ss on the kit's Liberty grid and writes the Liberty files into build/lib and a Verilog model of each cell into build/verilog. `make test` runs the unit tests, checks the kit edge envelope, runs the pre-layout sizing bench, builds the library, checks the pin access of every abstract with OpenROAD, compares the extracted cells with the extracted kit cells, checks the mismatch bench and the Liberty figures against separately written decks and then runs `signoff run signoff/bitrue.toml`.
 
 ## Sign-off
 
@@ -27,11 +27,11 @@ Both run their independent targets side by side on every core that the machine g
 |---|---|
 | `make sizing` | prints the pre-layout mismatch, spread and drive of the central cells at tt and ss, at half, once and twice the reference load |
 | `make compare` | prints the same figures for the extracted cells beside the extracted kit cells, and each cell's slowest Liberty delays at the reference point beside its kit cell's |
-| `make crosscheck` | compares the mismatch bench and the Liberty figures with hand-built ngspice decks on extracted netlists |
+| `make crosscheck` | compares the mismatch bench and the Liberty figures with separately written ngspice decks on extracted netlists |
 | `make pins` | places each drawn cell in both row orientations and counts OpenROAD's access points on every pin |
 | `make views` | copies the rebuilt LEF, Liberty and Verilog files into lef/, lib/ and verilog/, which `signoff` compares with fresh ones |
 | `make solve`, `make extract`, `make characterise` | run the stages of `make library` up to that point |
 | `make envelope` | measures the kit edge envelope again into rules/kit_envelope.toml |
 | `make unit` | runs the unit tests only |
 
-One cell can be built by hand with `.venv/bin/python -m bitrue.cli solve bt_a21oi_1` and `.venv/bin/python -m bitrue.cli lef bt_a21oi_1`.
+One cell can be built on its own with `.venv/bin/python -m bitrue.cli solve bt_a21oi_1` and `.venv/bin/python -m bitrue.cli lef bt_a21oi_1`.
