@@ -7,7 +7,7 @@ CENTRAL := bt_a21oi_1 bt_o21ai_1 bt_nand4_1 bt_nor4_1
 KIT_CELLS := sg13g2_a21oi_1 sg13g2_o21ai_1 sg13g2_nand4_1 sg13g2_nor4_1
 LAYOUT_SOURCES := src/bitrue/cli.py src/bitrue/netlist.py src/bitrue/rules.py src/bitrue/template.py \
 	src/bitrue/draw.py $(wildcard src/bitrue/solve/*.py)
-CHARACTERISE_SOURCES := src/bitrue/characterise.py src/bitrue/delay.py src/bitrue/catalogue.py \
+CHARACTERISE_SOURCES := src/bitrue/characterise.py src/bitrue/delay.py src/bitrue/catalogue.py src/bitrue/mismatch.py \
 	src/bitrue/liberty.py
 EXTRACTED := $(DRAWN:%=build/extracted/%.spice)
 LIBERTY := lib/bitrue_typ_1p20V_25C.lib lib/bitrue_slow_1p08V_125C.lib

@@ -4,7 +4,7 @@ from pathlib import Path
 
 import pytest
 
-from bitrue import characterise, delay
+from bitrue import characterise, delay, mismatch
 from bitrue.characterise import Point
 from bitrue.delay import BenchError, Case
 
@@ -95,7 +95,7 @@ def test_point_fails_on_a_delay_that_is_no_delay():
     with pytest.raises(BenchError, match="delay of the fall"):
         characterise.point_figures(CELL, "B1", B1_CASE, point, raw_point(delay_a=-1e-12), 1.2)
     with pytest.raises(BenchError, match="slew of the rise"):
-        characterise.point_figures(CELL, "B1", B1_CASE, point, raw_point(slew_b=point.half * 1.01), 1.2)
+        characterise.point_figures(CELL, "B1", B1_CASE, point, raw_point(slew_b=point.window * 1.01), 1.2)
 
 
 def test_leakage_comes_off_in_the_state_after_the_edge():
@@ -108,11 +108,11 @@ def test_leakage_comes_off_in_the_state_after_the_edge():
                         "tables": {"energy_rise": [[10e-15]], "energy_fall": [[2e-15]]},
                         "reference": {"energy_rise": 10e-15, "energy_fall": 2e-15}}]}
     characterise.take_leakage(record)
-    half = Point(0.1e-9, 10e-15).half
+    window = Point(0.1e-9, 10e-15).window
     arc = record["arcs"][0]
     rise, fall = arc["tables"]["energy_rise"][0][0], arc["tables"]["energy_fall"][0][0]
-    assert rise == pytest.approx(10e-15 - 5e-9 * half, rel=1e-9, abs=0)
-    assert fall == pytest.approx(2e-15 - 6e-9 * half, rel=1e-9, abs=0)
+    assert rise == pytest.approx(10e-15 - 5e-9 * window, rel=1e-9, abs=0)
+    assert fall == pytest.approx(2e-15 - 6e-9 * window, rel=1e-9, abs=0)
 
 
 def test_missing_netlist_fails_with_the_cell(tmp_path):
@@ -126,7 +126,7 @@ def test_netlist_with_other_ports_fails(tmp_path):
     netlist = tmp_path / f"{CELL}.spice"
     netlist.write_text(f".subckt {CELL} Y A1 A2 VDD VSS\n.ends\n")
     with pytest.raises(BenchError, match="bt_a21oi_1: .* has ports"):
-        characterise.cell_ports(CELL, netlist)
+        mismatch.cell_ports(CELL, netlist)
 
 
 @pytest.mark.parametrize("case, message", [("mismatch_broken.spice", "models don't exist"),
@@ -135,7 +135,7 @@ def test_failed_simulation_fails_with_the_cell(tmp_path, case, message):
     print(f"characterise: one arc on a netlist whose {message}")
     netlist = tmp_path / f"{CELL}.spice"
     netlist.write_text((CASES / case).read_text())
-    ports = characterise.cell_ports(CELL, netlist)
+    ports = mismatch.cell_ports(CELL, netlist)
     header = delay.corner_header(TT, tmp_path)
     with pytest.raises(BenchError, match="bt_a21oi_1 arc B1_A1=1_A2=0: "):
         characterise.characterise_arc(CELL, ports, B1_CASE, TT, header, netlist, [0.1e-9], [10e-15],
@@ -162,4 +162,4 @@ def test_leakage_deck_visits_every_state():
 
 def test_unknown_corner_fails():
     with pytest.raises(BenchError, match="no corner nokit"):
-        characterise.corner_of("nokit")
+        delay.corner_of("nokit")

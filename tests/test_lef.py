@@ -10,7 +10,7 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
-from bitrue.lef import LefError, main, write_lef
+from bitrue.lef import LefError, macro_size, main, write_lef
 
 ROOT = Path(__file__).resolve().parents[1]
 CDL = ROOT / "tests" / "cases" / "lef_cell.cdl"
@@ -418,3 +418,16 @@ def test_openroad_reads_lef(tmp_path):
     assert f"macro {NAME} pins 4 size 1440 3780" in done.stdout
     assert "[ERROR" not in done.stdout + done.stderr
     assert "[WARNING" not in done.stdout + done.stderr
+
+
+def test_macro_size_of_one_macro(tmp_path):
+    print("lef: size of bt_a21oi_1 in a file with a site and one macro")
+    path = tmp_path / "cell.lef"
+    path.write_text("SITE CoreSite\n  SIZE 0.48 BY 3.78 ;\nEND CoreSite\n\nMACRO bt_a21oi_1\n  CLASS CORE ;\n"
+                    "  SIZE 8.64 BY 3.78 ;\nEND bt_a21oi_1\n")
+    width, height = macro_size(path, "bt_a21oi_1")
+    assert width * height == pytest.approx(8.64 * 3.78)
+    with pytest.raises(LefError, match="0 macros bt_nand4_1"):
+        macro_size(path, "bt_nand4_1")
+    with pytest.raises(LefError, match="no LEF"):
+        macro_size(tmp_path / "none.lef", "bt_a21oi_1")

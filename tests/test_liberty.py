@@ -193,17 +193,6 @@ def test_library_of_the_wrong_kit_voltage_fails():
         liberty.library_text("ss", header(), [record_of(CELL, grid)], {CELL: 1.0})
 
 
-def test_lef_area_of_the_macro(tmp_path):
-    path = tmp_path / "cell.lef"
-    path.write_text("SITE CoreSite\n  SIZE 0.48 BY 3.78 ;\nEND CoreSite\n\nMACRO bt_a21oi_1\n  CLASS CORE ;\n"
-                    "  SIZE 8.64 BY 3.78 ;\nEND bt_a21oi_1\n")
-    assert liberty.lef_area(path, CELL) == pytest.approx(8.64 * 3.78)
-    with pytest.raises(LibertyError, match="0 macros bt_nand4_1"):
-        liberty.lef_area(path, "bt_nand4_1")
-    with pytest.raises(LibertyError, match="no LEF"):
-        liberty.lef_area(tmp_path / "none.lef", CELL)
-
-
 def test_interpolation_at_grid_points_and_between():
     print("liberty: bilinear table value")
     values = [[1.0, 2.0], [3.0, 5.0]]

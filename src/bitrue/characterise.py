@@ -12,13 +12,14 @@ from pathlib import Path
 
 from bitrue import catalogue, delay, liberty
 from bitrue.delay import BenchError
+from bitrue.mismatch import cell_ports
 
 PROJECT_ROOT = Path(__file__).resolve().parents[2]
 EXTRACTED = PROJECT_ROOT / "build" / "extracted"
 BUILD_DIR = PROJECT_ROOT / "build" / "characterise"
 
-# The first edge starts at EDGE_START, and each later one once the output
-# has had time to settle under its load.
+# Each edge starts at EDGE_START and its run lasts until the output has had
+# time to settle under its load.
 EDGE_START = 0.1e-9
 SETTLE_BASE = 0.4e-9
 SETTLE_PER_FARAD = 40e-9 / 1e-12
@@ -28,7 +29,7 @@ SETTLE_PER_FARAD = 40e-9 / 1e-12
 # under 1 fF against a 2 ps step. On three arcs these steps keep delays
 # within 0.8 % and slews within 2.1 % (1.2 ps) of a run with steps of at
 # most 3 ps plus 100 ps a pF and 1/400 of the window.
-STEPS_PER_HALF = 100
+STEPS_PER_WINDOW = 100
 STEP_BASE = 10e-12
 STEP_PER_FARAD = 250e-12 / 1e-12
 SETTLED = 0.02
@@ -49,31 +50,18 @@ class Point:
         return self.slew / (delay.SLEW_UPPER - delay.SLEW_LOWER)
 
     @property
-    def half(self):
-        """Time from one input edge to the next."""
+    def window(self):
+        """Length of the run of one edge after the edge starts."""
         return self.ramp + SETTLE_BASE + SETTLE_PER_FARAD * self.load
 
     @property
     def step(self):
-        return min(self.half / STEPS_PER_HALF, STEP_BASE + STEP_PER_FARAD * self.load)
+        return min(self.window / STEPS_PER_WINDOW, STEP_BASE + STEP_PER_FARAD * self.load)
 
 
 def arc_label(case):
     side = "_".join(f"{pin}={int(value)}" for pin, value in case.side)
     return f"{case.pin}_{side}" if side else case.pin
-
-
-def cell_ports(cell, netlist_path):
-    from bitrue.mismatch import subckt_ports
-    try:
-        ports = subckt_ports(netlist_path, cell)
-    except BenchError as error:
-        raise BenchError(f"{cell}: {error}") from None
-    entry = catalogue.entry(cell)
-    expected = {*entry.pins, delay.OUTPUT, *delay.SUPPLIES}
-    if set(ports) != expected or len(ports) != len(expected):
-        raise BenchError(f"{cell}: {netlist_path} has ports {' '.join(ports)}, not {' '.join(sorted(expected))}")
-    return ports
 
 
 # arc deck
@@ -101,25 +89,25 @@ def point_lines(tag, case, point, vdd):
     The settled level is read just before each window ends.
     """
     pin = case.pin.lower()
-    half, ramp = point.half, point.ramp
-    start, stop = EDGE_START, EDGE_START + half
-    quiet = stop - QUIET * half
+    length, ramp = point.window, point.ramp
+    start, stop = EDGE_START, EDGE_START + length
+    quiet = stop - QUIET * length
     low, mid, high = delay.SLEW_LOWER * vdd, vdd / 2, delay.SLEW_UPPER * vdd
     lines = [f"alter cl {point.load:.6e}"]
-    for window, (before, after) in (("a", (0, vdd)), ("b", (vdd, 0))):
+    for run, (before, after) in (("a", (0, vdd)), ("b", (vdd, 0))):
         edge = "rise" if (after > before) != case.inverting else "fall"
         first_level, second_level = (low, high) if edge == "rise" else (high, low)
         lines += [
-            f"alter @v_{pin}[pulse] = [ {before} {after} {start:.6e} {ramp:.6e} {ramp:.6e} {2 * half:.6e} "
-            f"{4 * half:.6e} ]",
+            f"alter @v_{pin}[pulse] = [ {before} {after} {start:.6e} {ramp:.6e} {ramp:.6e} {2 * length:.6e} "
+            f"{4 * length:.6e} ]",
             f"tran {point.step:.4e} {stop + point.step:.6e}",
-            f"meas tran delay_{window}_{tag} trig v(in_{pin}) val={mid:.6g} {'rise' if after else 'fall'}=1 "
+            f"meas tran delay_{run}_{tag} trig v(in_{pin}) val={mid:.6g} {'rise' if after else 'fall'}=1 "
             f"targ v(y) val={mid:.6g} {edge}=1",
-            f"meas tran slew_{window}_{tag} trig v(y) val={first_level:.6g} {edge}=1 "
+            f"meas tran slew_{run}_{tag} trig v(y) val={first_level:.6g} {edge}=1 "
             f"targ v(y) val={second_level:.6g} {edge}=1",
-            f"meas tran charge_{window}_{tag} integ i(vdd) from={start:.6e} to={stop:.6e}",
-            f"meas tran level_{window}_{tag} find v(y) at={quiet:.6e}",
-            f"meas tran input_{window}_{tag} integ i(v_{pin}) from={start:.6e} to={stop:.6e}",
+            f"meas tran charge_{run}_{tag} integ i(vdd) from={start:.6e} to={stop:.6e}",
+            f"meas tran level_{run}_{tag} find v(y) at={quiet:.6e}",
+            f"meas tran input_{run}_{tag} integ i(v_{pin}) from={start:.6e} to={stop:.6e}",
             "destroy all",
         ]
     return lines
@@ -157,19 +145,19 @@ def point_figures(cell, label, case, point, raw, vdd):
     second = "rise" if case.inverting else "fall"
     where = f"{cell} arc {label} at {point.slew * 1e9:g} ns, {point.load * 1e12:g} pF"
     result = {}
-    for window, edge in (("a", first), ("b", second)):
+    for run, edge in (("a", first), ("b", second)):
         rail = vdd if edge == "rise" else 0.0
-        if abs(raw[f"level_{window}"] - rail) > SETTLED * vdd:
-            raise BenchError(f"{where}: the output ends the {edge} at {raw[f'level_{window}']:.4g} V, not settled")
+        if abs(raw[f"level_{run}"] - rail) > SETTLED * vdd:
+            raise BenchError(f"{where}: the output ends the {edge} at {raw[f'level_{run}']:.4g} V, not settled")
         for figure in ("delay", "slew"):
-            value = raw[f"{figure}_{window}"]
-            if not 0 < value < point.half:
+            value = raw[f"{figure}_{run}"]
+            if not 0 < value < point.window:
                 raise BenchError(f"{where}: {figure} of the {edge} is {value!r}")
             result[f"{figure}_{edge}"] = value
 
         # the supply gives the load C V^2 on a rising output only; leakage
         # comes off later, from the operating points
-        supplied = -vdd * raw[f"charge_{window}"]
+        supplied = -vdd * raw[f"charge_{run}"]
         load_energy = point.load * vdd * vdd if edge == "rise" else 0.0
         result[f"energy_{edge}"] = supplied - load_energy
 
@@ -271,13 +259,6 @@ def state_text(state):
 
 # one corner of one library
 
-def corner_of(name):
-    for corner in delay.CORNERS:
-        if corner.name == name:
-            return corner
-    raise BenchError(f"no corner {name}; the corners are {', '.join(c.name for c in delay.CORNERS)}")
-
-
 def jobs_of(cells, corner, header, slews, loads, extracted, root):
     jobs = []
     for cell in cells:
@@ -339,8 +320,8 @@ def take_leakage(record):
             table = arc["tables"][f"energy_{edge}"]
             for i, row in enumerate(table):
                 for j in range(len(row)):
-                    row[j] -= leakage * points[f"p{i}_{j}"].half
-            arc["reference"][f"energy_{edge}"] -= leakage * points["ref"].half
+                    row[j] -= leakage * points[f"p{i}_{j}"].window
+            arc["reference"][f"energy_{edge}"] -= leakage * points["ref"].window
 
 
 def record_path(root, corner_name, cell):
@@ -356,7 +337,7 @@ def main(argv=None):
     parser.add_argument("--workers", type=int, default=len(os.sched_getaffinity(0)))
     args = parser.parse_args(argv)
     try:
-        corners = [corner_of(name) for name in dict.fromkeys(args.corner)]
+        corners = [delay.corner_of(name) for name in dict.fromkeys(args.corner)]
         started = time.monotonic()
         records = characterise(args.cells, corners, args.workers)
         for (corner_name, cell), record in records.items():

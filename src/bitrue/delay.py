@@ -68,6 +68,13 @@ class Worst:
     delay: Delay
 
 
+def corner_of(name):
+    for corner in CORNERS:
+        if corner.name == name:
+            return corner
+    raise BenchError(f"no corner {name}; the corners are {', '.join(c.name for c in CORNERS)}")
+
+
 def pdk_root():
     root = os.environ.get("PDK_ROOT")
     if not root or not (Path(root) / KIT_MODELS).is_file():

@@ -1,6 +1,7 @@
 # LEF writer
 
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -21,6 +22,21 @@ SITE = "CoreSite"
 
 class LefError(Exception):
     pass
+
+
+def macro_size(path, cell):
+    """Width and height of one macro of a LEF file, in um."""
+    path = Path(path)
+    if not path.is_file():
+        raise LefError(f"{cell}: no LEF {path}")
+    macro = re.findall(rf"^\s*MACRO\s+{re.escape(cell)}\s*$(.*?)^\s*END\s+{re.escape(cell)}\s*$",
+                       path.read_text(), re.M | re.S)
+    if len(macro) != 1:
+        raise LefError(f"{cell}: {path} has {len(macro)} macros {cell}, need one")
+    found = re.findall(r"^\s*SIZE\s+([0-9.]+)\s+BY\s+([0-9.]+)\s*;", macro[0], re.M)
+    if len(found) != 1:
+        raise LefError(f"{cell}: the macro in {path} has {len(found)} SIZE lines, need one")
+    return float(found[0][0]), float(found[0][1])
 
 
 def um(nm):

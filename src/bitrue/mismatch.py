@@ -52,13 +52,20 @@ def subckt_ports(path, cell):
     return [word for word in found[0].split() if "=" not in word]
 
 
+def cell_ports(cell, netlist_path, function_of=None):
+    """The cell's port order, which must hold its catalogue pins, the output and the supplies."""
+    ports = subckt_ports(netlist_path, cell)
+    entry = catalogue.entry(function_of or cell)
+    expected = {*entry.pins, delay.OUTPUT, *delay.SUPPLIES}
+    if set(ports) != expected or len(ports) != len(expected):
+        raise BenchError(f"{cell}: {netlist_path} has ports {' '.join(ports)}, not {' '.join(sorted(expected))}")
+    return ports
+
+
 def run(cell, netlist_path, header_path, vdd, load, folder, function_of=None, title=None):
     """Delays of every case of one cell at one load, from its netlist and a corner header."""
     entry = catalogue.entry(function_of or cell)
-    ports = subckt_ports(netlist_path, cell)
-    expected = {*entry.pins, delay.OUTPUT, *delay.SUPPLIES}
-    if set(ports) != expected or len(ports) != len(expected):
-        raise BenchError(f"{netlist_path}: ports {' '.join(ports)} are not {' '.join(sorted(expected))}")
+    ports = cell_ports(cell, netlist_path, function_of)
     header_path = Path(header_path)
     if not header_path.is_file():
         raise BenchError(f"no corner header {header_path}")

@@ -8,6 +8,7 @@ import subprocess
 import sys
 from pathlib import Path
 
+from bitrue.lef import LefError, macro_size
 from bitrue.netlist import SUPPLIES, NetlistError, read_cell
 from bitrue.rules import PROJECT_ROOT, RuleError, load_rules
 
@@ -20,14 +21,6 @@ SUMMARY = ("stdCellPinCnt", "stdCellPinNoAp", "stdCellValidViaAp")
 
 class PinAccessError(Exception):
     pass
-
-
-def lef_size(lef_path, cell):
-    text = Path(lef_path).read_text()
-    match = re.search(rf"MACRO {re.escape(cell)}\b.*?SIZE ([0-9.]+) BY ([0-9.]+) ;", text, re.S)
-    if not match:
-        raise PinAccessError(f"{lef_path}: no SIZE for macro {cell}")
-    return float(match[1]), float(match[2])
 
 
 def placement(cell, width, height, orientation, pin, metal1_pitch, metal2_pitch):
@@ -63,7 +56,10 @@ def count(lef_path, cell, pin, orientation, folder, pdk_root=None):
     if not lef_path.is_file():
         raise PinAccessError(f"{lef_path}: no such LEF")
     rules = load_rules(pdk_root)
-    width, height = lef_size(lef_path, cell)
+    try:
+        width, height = macro_size(lef_path, cell)
+    except LefError as error:
+        raise PinAccessError(str(error)) from None
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "place.def").write_text(placement(cell, width, height, orientation, pin,
