@@ -14,7 +14,7 @@ LIBERTY := lib/bitrue_typ_1p20V_25C.lib lib/bitrue_slow_1p08V_125C.lib
 VIEWS := $(DRAWN:%=lef/%.lef) $(LIBERTY) $(DRAWN:%=verilog/%.v)
 
 .PHONY: library solve extract characterise test unit sizing pins crosscheck compare views envelope \
-	check-envelope clean
+	check-envelope hardening hardening-check hardening-deck clean
 
 # One CP-SAT worker solves each cell and pytest runs on one core, so
 # independent targets run side by side on every core the build is given.
@@ -89,13 +89,27 @@ pins: library
 	$(PYTHON) -m bitrue.pins $(DRAWN)
 
 unit: | $(VENV)
-	$(PYTHON) -m pytest -m "not extracted"
+	$(PYTHON) -m pytest -m "not extracted and not drawn"
 
 # the mismatch bench and the Liberty figures against separately written decks
 crosscheck: compare
 	$(PYTHON) -m pytest -m extracted
 
-test: unit check-envelope sizing library pins crosscheck compare
+# every drawn cell abutted with the kit's cells, never committed
+build/hardening/mixed_row.gds: $(DRAWN:%=build/gds/%.gds) src/bitrue/mixedrow.py rules/kit_envelope.toml | $(VENV)
+	$(PYTHON) -m bitrue.mixedrow $(DRAWN:%=build/gds/%.gds) --out $@
+
+# the independent checker and the hardening deck on every drawn cell and the mixed row
+hardening-check: build/hardening/mixed_row.gds
+	$(PYTHON) -m bitrue.check $(DRAWN:%=build/gds/%.gds) $< --figures build/hardening/check.json
+
+hardening-deck: build/hardening/mixed_row.gds
+	$(PYTHON) -m bitrue.deck $(DRAWN:%=build/gds/%.gds) $< --out build/hardening/deck
+
+hardening: hardening-check hardening-deck
+	$(PYTHON) -m pytest -m drawn
+
+test: unit check-envelope sizing library pins crosscheck compare hardening
 	signoff run signoff/bitrue.toml
 
 clean:

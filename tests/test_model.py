@@ -6,9 +6,11 @@ import klayout.db as db
 import pytest
 from ortools.sat.python import cp_model
 
+from bitrue.check import check, kit_layers, load_limits
+from bitrue.draw import draw
 from bitrue.netlist import read_cell
 from bitrue.rules import load_rules
-from bitrue.solve.model import CellModel, SolveError, extract, solve_cell
+from bitrue.solve.model import CellModel, SolveError, VerticalModel, extract, solve_cell
 from bitrue.template import LAYERS, geometry
 
 CASES = Path(__file__).resolve().parent / "cases"
@@ -44,13 +46,30 @@ def test_vertical_template_fills_the_budget(g):
     assert v["yw"] >= 1.75
 
 
-def test_spacing_rule_refuses_fingers_that_leave_198(g):
-    # 0.37 + 0.47 um fingers leave 2.82 - 0.84 = 1.98 um, 0.02 um under the rule
-    print("model: 1.98 um case with and without the spacing rule")
-    with pytest.raises(SolveError, match="model_np198: no vertical template fits"):
-        solve_cell(cell("model_np198"), g, report=print)
-    loose = solve_cell(cell("model_np198"), g, spacing_rule=False, report=print)
-    assert g.um(loose.vertical["yp0"] - loose.vertical["yn1"]) == 1.98
+def test_np198_case_is_refused(g, tmp_path):
+    # 0.37 + 0.47 um fingers leave 2.82 - 0.84 = 1.98 um, 0.02 um under the rule. The planted
+    # fault np_spacing_deleted runs this test: there the model draws the case, and the checker
+    # must fail the layout.
+    case = cell("model_np198")
+    print("model: vertical template of the 1.98 um case")
+    solver, status = VerticalModel(case, g).solve()
+    name = solver.StatusName(status)
+    print(f"model: model_np198 vertical template {name} after {solver.NumConflicts()} conflicts")
+    if status == cp_model.INFEASIBLE:
+        return
+    assert status in (cp_model.OPTIMAL, cp_model.FEASIBLE), f"model_np198: the vertical model ended {name}"
+
+    # draw the case under the library prefix, which the checker judges
+    solution = solve_cell(case, g, report=print)
+    drawing = draw(solution, g)
+    drawing.cell.name = "bt_model_np198"
+    gds = tmp_path / "bt_model_np198.gds"
+    drawing.write(gds)
+    result = check(gds, load_limits(), kit_layers())
+    for violation in result.violations:
+        print(f"check: {violation}")
+    pytest.fail(f"model_np198: the model drew the case with {g.um(solution.vertical['yp0'] - solution.vertical['yn1'])} um "
+                f"between the diffusions, and the checker found {len(result.violations)} violations")
 
 
 def test_limited_out_solve_fails_with_name_and_status(g):

@@ -68,12 +68,11 @@ def fingers_of(cell, geometry):
 class CellModel:
     """One CP-SAT model of one cell at a fixed width in sites."""
 
-    def __init__(self, cell, geometry, sites, spacing_rule=True):
+    def __init__(self, cell, geometry, sites):
         self.cell, self.g, self.sites = cell, geometry, sites
         self.width = sites * geometry.site
         self.model = cp_model.CpModel()
         self.fingers = fingers_of(cell, geometry)
-        self.spacing_rule = spacing_rule
         self.inputs = cell.inputs()
         self.outputs = cell.outputs()
         self.pin_nets = [p for p in cell.ports if p not in SUPPLIES]
@@ -151,8 +150,9 @@ class CellModel:
         m.Add(v["yt0"] >= v["yw"] + g.nwell_over_ntap)
         m.Add(v["yp0"] >= v["yt1"] + band)
         m.Add(v["yp0"] >= v["yw"] + g.nwell_over_pactive)
-        if self.spacing_rule:
-            m.Add(v["yp0"] - v["yn1"] >= g.np_spacing)
+
+        # keep the NMOS-to-PMOS spacing
+        m.Add(v["yp0"] - v["yn1"] >= g.np_spacing)
 
         # place gate contact rows
         m.Add(v["nb"] == v["yn1"] + g.poly_contact_to_active + half_contact)
@@ -826,24 +826,23 @@ def lower_bound(cell, geometry):
 class VerticalModel(CellModel):
     """The vertical template alone, which no width can change."""
 
-    def __init__(self, cell, geometry, spacing_rule=True):
+    def __init__(self, cell, geometry):
         self.cell, self.g, self.sites, self.width = cell, geometry, 0, 0
         self.model = cp_model.CpModel()
         self.fingers = fingers_of(cell, geometry)
-        self.spacing_rule = spacing_rule
         self.vertical()
 
 
 def solve_cell(cell, geometry, max_sites=40, conflict_limit=CONFLICT_LIMIT, seed=SEED,
-               spacing_rule=True, report=print):
-    solver, status = VerticalModel(cell, geometry, spacing_rule).solve(conflict_limit, seed)
+               report=print):
+    solver, status = VerticalModel(cell, geometry).solve(conflict_limit, seed)
     if status != cp_model.OPTIMAL:
         report(f"{cell.name}: vertical template: {solver.StatusName(status)}")
         raise SolveError(f"{cell.name}: no vertical template fits the fingers "
                          f"(model status {solver.StatusName(status)})")
     start = lower_bound(cell, geometry)
     for sites in range(start, max_sites + 1):
-        cm = CellModel(cell, geometry, sites, spacing_rule=spacing_rule)
+        cm = CellModel(cell, geometry, sites)
         solver, status = cm.solve(conflict_limit, seed)
         name = solver.StatusName(status)
         report(f"{cell.name}: {sites} sites: {name}, {solver.NumConflicts()} conflicts, "
