@@ -24,7 +24,7 @@ Review of the plan
      - A strap over the whole ring forces a 2.04 um gap, so the 2.00 um NMOS-to-PMOS rule never binds and its planted fault can't fail.
      - blocks a planted fault
      - The strap covers only the ring's contact row (0.16 um wide, 0.07 um inside the Activ), which brings the forced gap to 1.96 um. The objective was later changed (rows S2 and R1 below).
-     - tests/test_model.py (the 1.98 um case); the fault itself is *open* (release1:fault:np_spacing_deleted).
+     - The [[fault]] np_spacing_deleted of ``signoff run`` (row C5).
    * - 3
      - The platform's track file puts Metal1 on 0.48 um and Metal2 on 0.42 um, so in-cell jumpers and pin access miss the router's tracks.
      - costs days
@@ -34,7 +34,7 @@ Review of the plan
      - The kit edge envelope is wider than first measured (pSD 0.16 um and NWell 0.30 um beyond the edge), and signoff's default abutment uses only three kit cells.
      - costs days
      - python -m bitrue.envelope measures every kit cell into rules/kit_envelope.toml. The ring insets come from that report, and library.abuts lists all 47 cells that set it with the three defaults.
-     - ``signoff run`` abutment with 47 kit cells; ``make check-envelope``; the mixed row of the hardening deck is *open*.
+     - ``signoff run`` abutment with 47 kit cells; ``make check-envelope``; ``make hardening`` on the mixed row with every fill and decap cell.
    * - 5
      - With kit proportions no single fall delay brings every side state of an AOI within 10%.
      - blocks the mismatch limit
@@ -77,7 +77,7 @@ Second review of the plan
      - Minimising the NMOS-to-PMOS gap after width gives away separation that costs nothing, which weakens the design so that a fault can be caught.
      - blocks a planted fault
      - The objective maximises the gap after width. The fault is shown on a test-case netlist whose fingers leave 1.98 um: the sound model refuses it and the model without the rule draws a 1.98 um gap.
-     - tests/test_model.py::test_spacing_rule_refuses_fingers_that_leave_198
+     - tests/test_model.py::test_np198_case_is_refused and the [[fault]] np_spacing_deleted
 
 Review of the changed objective
 -------------------------------
@@ -95,7 +95,7 @@ Review of the changed objective
      - With the gap maximised and the fingers filling the 0.82 um budget, the pSD bounds alone set a 2.00 um gap, so deleting the rule from the model changes no central cell.
      - blocks a planted fault
      - No change to the objective. The rule can't bind under an objective that pushes away from it. The planted fault is a command fault on the 1.98 um test case, and doc/spec.rst says that in the central cells the rule coincides with the pSD bounds.
-     - tests/test_model.py; *open*: the checker that must fail the faulty layout (release1:fault:np_spacing_deleted).
+     - The [[fault]] np_spacing_deleted of ``signoff run``, on which the checker fails the 1.98 um layout.
    * - R2
      - The 1.98 um case is infeasible at every width, so a search that widens on infeasibility never ends.
      - costs hours
@@ -160,7 +160,7 @@ The changes were: pin access points at Metal2 tracks on the pin bar's centre lin
      - The guard contact bound holds for a pitch measured between contact centres, not along the ring.
      - note
      - The spec states that the pitch is the centre distance.
-     - the checker and the deck are *open*
+     - ``make hardening``; both judges measure centre distances (tests/test_check.py)
 
 Findings of the first layouts
 -----------------------------
@@ -193,7 +193,7 @@ Findings of the first layouts
 Review of the changed plan
 --------------------------
 
-The changes were the staged cell form, the maximised gap and its fault, the Liberty arcs with ``when``, the mismatch bench under signoff and the block's skew report. Rows C1, C2 and C4 are the findings that the work so far covers. C3 waits for the block and C5 for the independent checker.
+The changes were the staged cell form, the maximised gap and its fault, the Liberty arcs with ``when``, the mismatch bench under signoff and the block's skew report. Rows C1, C2, C4 and C5 are the findings that the work so far covers. C3 waits for the block.
 
 .. list-table::
    :header-rows: 1
@@ -219,6 +219,11 @@ The changes were the staged cell form, the maximised gap and its fault, the Libe
      - costs hours
      - ``make test`` was benchmarked on two cores and the stage budgets were set from it (Build time in doc/spec.rst). Independent make targets now run side by side, so a single-threaded solve or test run no longer leaves a core idle. The release's time is an extrapolation until the single-event study and the block are built.
      - Build time in doc/spec.rst; *open* for the release (release1:study:ci_benchmark).
+   * - C5
+     - On a clean copy the sound model refuses the 1.98 um test case, so a fault command that solves the case and then runs the checker fails on the clean copy, where a fault's command must pass.
+     - costs hours
+     - The command is tests/test_model.py::test_np198_case_is_refused. It passes only when the vertical model proves tests/cases/model_np198.cdl infeasible, and fails on any other status. When the model finds the case feasible, as on the patched copy, the test draws it, prints what the checker finds and fails.
+     - The [[fault]] np_spacing_deleted of ``signoff run``, which prints the checker's np_spacing violation at 1.980 um.
 
 Review of split nets and the stepwise objective
 -----------------------------------------------
@@ -299,3 +304,34 @@ These were found while the characteriser was built and checked against separatel
      - note
      - Leakage is the power of every source in a DC operating point.
      - tests/test_liberty_crosscheck.py (a DC operating point of every source within 1%); signoff's arcs check.
+
+Findings of the hardening checks
+--------------------------------
+
+These were found while the checker, the deck and the mixed row were built, and by the seeded fault draw (``python -m bitrue.mutate``).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 30 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - H1
+     - Across a junction in the mixed row, a kit diffusion of the other type comes within 2.00 um of a diffusion of bt_a21oi_1, bt_o21ai_1 or bt_nor4_1 beside 42 kit cells, down to 1.606 um (the NMOS of sg13g2_and3_2 and of sg13g2_nor4_2 beside the PMOS of bt_nor4_1). Only bt_nand4_1 keeps 2.00 um everywhere. The NMOS-to-PMOS rule is stated for library diffusions, so this breaks no rule, but the spacing between a library cell and an unhardened neighbour is less than the library's own.
+     - note
+     - None now. Holding 2.00 um to any kit diffusion would set library diffusions up to about 1.55 um (NMOS) and 1.34 um (PMOS) from the cell edge instead of at least 1.05 and 0.70 um, measured on the bounding boxes of the kit diffusions, so a row whose diffusion now comes to its least inset would grow by about 1 um. Whether a library cell must keep its spacing to unhardened neighbours is a question for the next review of the plan.
+     - junction_np_least_um of ``make hardening``, printed by both judges.
+   * - H2
+     - A cut in a ring's Metal1 strap that removes no contact survives both judges, because the strap is a closed loop and every contact stays joined to its rail the other way round.
+     - note
+     - None. The rule asks that every guard contact be joined to its rail, which still holds. A second cut in the same loop floats the contacts between the cuts, and ring_connection fails it.
+     - tests/test_check.py (floating ring); the survivors of ``python -m bitrue.mutate``.
+   * - H3
+     - A rail tap pulled 5 nm in from the cell edge breaks no hardening rule, so the deck passes it. Only the checker's template rules see it.
+     - note
+     - None. The rail taps belong to the row template, which the checker holds on every drawn cell, and the kit's deck checks the merged taps of abutted cells.
+     - template_rail_tap of ``make hardening``; ``signoff run`` abutment.
+

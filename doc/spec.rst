@@ -94,7 +94,80 @@ These rules are the project's own. They live in rules/hardening.toml, which the 
      - every guard contact under a Metal1 strap joined to its rail
      - a floating ring collects no charge
 
-The model draws every ring at exactly 0.30 um and places its contacts at spacings between 0.34 um (Cont plus Cnt.b) and 0.48 um, so both rules bind in every cell. After the width, the model maximises the NMOS-to-PMOS spacing, because a larger spacing is the better design. In the central cells the NMOS and PMOS fingers fill the height budget, so the pSD rules alone (pSD.j under the NMOS gate, pSD.i above the PMOS gate) set the spacing to 2.00 um, equal to the rule. The rule therefore coincides with the pSD bounds there and cuts nothing off. It refuses any netlist whose fingers need more height: tests/cases/model_np198.cdl has fingers of 0.37 and 0.47 um, which leave 1.98 um, and the model refuses it. Without the rule the same model draws the 1.98 um layout (tests/test_model.py).
+The model draws every ring at exactly 0.30 um and places its contacts at spacings between 0.34 um (Cont plus Cnt.b) and 0.48 um, so both rules bind in every cell. After the width, the model maximises the NMOS-to-PMOS spacing, because a larger spacing is the better design. In the central cells the NMOS and PMOS fingers fill the height budget, so the pSD rules alone (pSD.j under the NMOS gate, pSD.i above the PMOS gate) set the spacing to 2.00 um, equal to the rule. The rule therefore coincides with the pSD bounds there and cuts nothing off. It refuses any netlist whose fingers need more height: tests/cases/model_np198.cdl has fingers of 0.37 and 0.47 um, which leave 1.98 um, and the model refuses it. With the constraint deleted (the planted fault np_spacing_deleted, below) the same model draws the 1.98 um layout, and the checker fails it.
+
+Checking the hardening rules
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Two judges check the rules on the drawn GDS, and neither shares code with the model or the drawing code. The independent checker (``python -m bitrue.check``) is Python on KLayout's database module. It reads the layer numbers from the kit's sg13g2.lyp and the values from rules/hardening.toml, the kit's rule table and the kit edge envelope. The hardening deck (rules/hardening.drc) is a KLayout DRC deck in Ruby. It takes rules/hardening.toml and the kit's rule table on its command line and writes a report database and a file of figures. ``make hardening`` runs both on every drawn cell and on the mixed row (below), and ``make test`` runs ``make hardening``.
+
+Both judge the shapes inside the PR boundary of every cell whose name begins with bt\_, widened by half the rail tap above and below. A diffusion is an Activ shape that GatPoly crosses. Activ without GatPoly is a tap. A substrate ring is tap under pSD outside NWell, and an NWell ring is tap in NWell without pSD, so a kit shape that puts NWell over a substrate ring or pSD over an NWell ring breaks that ring.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 52 24
+
+   * - Rule
+     - What is measured
+     - Judge
+   * - ring_closure, ring_own
+     - Every NMOS diffusion lies in a hole of a substrate ring and every PMOS diffusion in a hole of an NWell ring, alone.
+     - both
+   * - ring_width
+     - The width of every ring, measured as the kit's deck measures width (Euclidean), is at least 0.30 um.
+     - both
+   * - guard_contact_pitch, guard_contact_missing
+     - The step between the centres of neighbouring guard contacts along every side, at most 0.48 um (below).
+     - both
+   * - ring_connection
+     - Every guard contact lies wholly under a Metal1 shape that carries the label of its rail (VSS for a substrate ring, VDD for an NWell ring).
+     - both
+   * - np_spacing
+     - Every NMOS diffusion is at least 2.00 um from every PMOS diffusion of the library cells, abutted library cells included.
+     - both
+   * - island_well
+     - No diffusion crosses the NWell edge.
+     - both
+   * - junction_activ, junction_nwell, junction_psd, junction_poly
+     - No other Activ comes within Act.b (0.21 um) of a ring, no NWell within NW.f (0.24 um) of a substrate ring, no pSD within pSD.d1 (0.03 um) of an NWell ring and no GatPoly within Gat.d (0.07 um) of a ring. These are the rules from which the leg insets were derived, applied to whatever stands beside the ring.
+     - deck
+   * - template_outline, template_rail, template_rail_tap, template_tap_phase, template_psd, template_nwell, template_pin
+     - The row template of a drawn cell: height 3.78 um and a width of whole sites, full-width rails and rail taps, tap contacts at x = 0.24 + 0.48 k um and nowhere else on the rails, pSD beyond the edges only in the band of the VSS tap, NWell one rectangle 0.24 um beyond each edge and 0.39 um above the top with its bottom at 1.75 um or higher, and every pin a labelled Metal1.pin shape on Metal1 with no pin shape on another layer.
+     - checker, on single cells
+
+Each violation is printed with the cell, the rule, the place in um and the measured value. A layout that can't be read, a cell without exactly one PR boundary box, a rule file that can't be read, a deck that ends with an error and a report that lacks a rule's section all fail the run.
+
+The guard contact step is measured along the sides of each ring. The sides are found from the ring's shape: removing every part narrower than 1.2 um in x leaves the horizontal sides (the rail tap and the inner strip), and removing every part narrower than 1.2 um in y leaves the legs. The contacts whose centres lie in a side, in order along it, form its chain. Where a side ends inside another side and the chain's last contact is not shared with it, the chain runs on to the nearest contact of that side, which is how a leg's first contact is measured to the nearest rail contact. Where a side ends at the edge of the library cell, its last contact must lie within half the pitch of that edge (0.24 um), so that the step to the neighbour's first tap contact stays within the pitch.
+
+The mixed row is built in build/hardening by ``python -m bitrue.mixedrow`` and never committed. Each drawn cell stands in rows of its own in each of the flips N, FN, FS and S, alternating with 50 kit cells so that each kit cell abuts it once on the left and once on the right: every fill and decap cell of sg13g2_stdcell (sg13g2_fill_1, fill_2, fill_4, fill_8, decap_4 and decap_8), every cell that sets the edge envelope, sg13g2_nand2_1 and sg13g2_dfrbpq_1. The kit cells take N in the rows of N and FN and FS in the rows of FS and S, so every edge of a kit cell meets every edge of the library cell. Four more rows abut every ordered pair of drawn cells, one row for each flip. The rows stand 5 um apart and share no rail.
+
+``make hardening`` at commit 0f4e206 passed both judges on the four drawn cells and on the mixed row. The checker's and the deck's figures agree with each other and with the solve reports to the last digit of the solve reports (tests/test_hardening.py): the NMOS-to-PMOS spacing is 2.00 um in every cell, and the widest guard contact steps are those of the template table below. The least ring width is 0.30 um.
+
+The NMOS-to-PMOS rule is stated for the diffusions of library cells. In the mixed row a kit diffusion of the other type comes to 1.606 um of a library diffusion across a junction (the NMOS of sg13g2_and3_2 and of sg13g2_nor4_2 beside the PMOS of bt_nor4_1), which both judges print as junction_np_least_um. Keeping 2.00 um there would move library diffusions up to about 0.6 um further from the cell edge (row H1 of the design review).
+
+Planted faults
+~~~~~~~~~~~~~~
+
+Each planted fault is a patch in tests/faults/ and a [[fault]] entry of signoff/bitrue.toml. ``signoff run`` applies each patch to a copy of the project, runs its build and its command there, and requires the command to fail with the named rule where it passes on the unpatched copy.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 44 32
+
+   * - Fault
+     - Patch
+     - Caught by
+   * - guard_contact_dropped
+     - The drawing code leaves the fourth contact of the substrate strip of bt_a21oi_1 out.
+     - the hardening deck on the redrawn bt_a21oi_1 (guard_contact_pitch)
+   * - ring_width_under
+     - The drawing code draws every ring leg one 5 nm grid step narrower than ring_width.
+     - the checker on the redrawn bt_a21oi_1 (ring_width)
+   * - np_spacing_deleted
+     - The model loses its NMOS-to-PMOS spacing constraint.
+     - tests/test_model.py::test_np198_case_is_refused, which passes only when the vertical model proves tests/cases/model_np198.cdl infeasible. On the patched copy the model draws the case with 1.98 um, and the checker fails it (np_spacing).
+
+The commands set PYTHONPATH=src, so that the copy's own sources run and not those from which the virtual environment was installed. No rule can be switched off in the product: a fault exists only as its patch.
 
 Vertical template
 ~~~~~~~~~~~~~~~~~
