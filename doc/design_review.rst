@@ -328,10 +328,14 @@ These were found while the checker, the deck and the mixed row were built, and b
      - A cut in a ring's Metal1 strap that removes no contact survives both judges, because the strap is a closed loop and every contact stays joined to its rail the other way round.
      - note
      - None. The rule asks that every guard contact be joined to its rail, which still holds. A second cut in the same loop floats the contacts between the cuts, and ring_connection fails it.
-     - tests/test_check.py (floating ring); the survivors of ``python -m bitrue.mutate``.
+     - tests/test_check.py (floating ring); ``python -m bitrue.mutate --seed 2026 --count 40`` at commit 0f4e206, in which 8 of 13 strap cuts survived, all of this kind.
    * - H3
      - A rail tap pulled 5 nm in from the cell edge breaks no hardening rule, so the deck passes it. Only the checker's template rules see it.
      - note
-     - None. The rail taps belong to the row template, which the checker holds on every drawn cell, and the kit's deck checks the merged taps of abutted cells.
+     - None. The rail taps belong to the row template, which the checker holds on every drawn cell, and signoff's abutment check runs the kit's deck on abutted cells.
      - template_rail_tap of ``make hardening``; ``signoff run`` abutment.
-
+   * - H4
+     - A PMOS diffusion of bt_nor4_1 that lies beyond the ends of the NMOS row, moved 5 nm toward it, survives both judges.
+     - note
+     - None. The moved diffusion still keeps 2.003 um from the nearest NMOS diffusion, across the corner, so no rule is broken.
+     - ``python -m bitrue.mutate --seed 2026 --count 40`` at commit 0f4e206, in which 5 of 11 moved diffusions survived, all of this kind.

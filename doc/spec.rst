@@ -114,7 +114,7 @@ Both judge the shapes inside the PR boundary of every cell whose name begins wit
      - Every NMOS diffusion lies in a hole of a substrate ring and every PMOS diffusion in a hole of an NWell ring, alone.
      - both
    * - ring_width
-     - The width of every ring, measured as the kit's deck measures width (Euclidean), is at least 0.30 um.
+     - The width of every ring, measured by KLayout's width check with Euclidean distances, is at least 0.30 um.
      - both
    * - guard_contact_pitch, guard_contact_missing
      - The step between the centres of neighbouring guard contacts along every side, at most 0.48 um (below).
@@ -693,7 +693,7 @@ The kit's Liberty comes from its own characterisation, so this comparison mixes 
 Build time
 ----------
 
-CI must finish within 60 minutes on a two-core machine. The table gives the time of each stage of ``make test`` at commit 04a33b4, each target run by itself on a clean clone with an empty HOME, held to two cores of an 8-core machine with ``taskset -c 0,1``. Every target runs its independent parts side by side on the cores it is given (the four solves two at a time, the characterisation's ngspice runs two at a time). The whole ``make test``, in which independent targets also run side by side, took 834 s (13 min 54 s) on a second clean clone under the same limit. The host is a virtual machine whose speed varies: the same ``make test`` took 678 s at commit 10d2425, with benches that ran both edges in one transient, and 865 s with two make jobs a core at commit 0855164, which is why the build keeps one job a core.
+CI must finish within 60 minutes on a two-core machine. The table gives the time of each stage of ``make test`` at commit 04a33b4, each target run by itself on a clean clone with an empty HOME, held to two cores of an 8-core machine with ``taskset -c 0,1``. Every target runs its independent parts side by side on the cores it is given (the four solves two at a time, the characterisation's ngspice runs two at a time). The whole ``make test``, in which independent targets also run side by side, took 834 s (13 min 54 s) on a second clean clone under the same limit. The host is a virtual machine whose speed varies: the same ``make test`` took 678 s at commit 10d2425, with benches that ran both edges in one transient, and 865 s with two make jobs a core at commit 0855164, which is why the build keeps one job a core. The unit tests and the hardening checks were measured again at commit 4e34a14 in the same way, after the checker, the deck and their tests were added, and the whole ``.ci/run`` of that commit, which also builds the virtual environment, took 1016 s (16 min 56 s) on a clean clone under the same limit. The other stages are those of commit 04a33b4.
 
 .. list-table::
    :header-rows: 1
@@ -704,8 +704,8 @@ CI must finish within 60 minutes on a two-core machine. The table gives the time
      - Release 1
      - Basis of the release figure
    * - Unit tests, with the virtual environment
-     - 317 s
-     - 5.5 min
+     - 380 s
+     - 6.5 min
      - about the same; 4 min of it is the staged a22oi case that is held as a listed miss
    * - Sizing bench and kit edge envelope
      - 18 s
@@ -727,10 +727,14 @@ CI must finish within 60 minutes on a two-core machine. The table gives the time
      - 116 s
      - 5 min
      - by cell count
+   * - Hardening checks (``make hardening``)
+     - 49 s
+     - 2 min
+     - by cell count, because the mixed row grows with the cells
    * - ``signoff run``
      - 116 s
      - 6 min
-     - by arcs for its arcs check and by cells for the rest
+     - by arcs for its arcs check and by cells for the rest; the planted faults added 18 s at commit 4e34a14
    * - Single-event study
      - not built
      - 15 min
@@ -740,13 +744,13 @@ CI must finish within 60 minutes on a two-core machine. The table gives the time
      - 8 min
      - an estimate from the flow's 1 to 3 minutes for a small block on 8 cores
    * - Sum of the stages
-     - 868 s
-     - 60 min
+     - 980 s
+     - 63 min
      -
 
 The characterisation took 81 s of one core for bt_a21oi_1, 84 s for bt_o21ai_1, 62 s for bt_nand4_1 and 83 s for bt_nor4_1, both corners together, which is about 0.52 s of one core for each transistor of the extracted netlist and each input and side state at one corner. The release figures assume about 34 transistors for bt_a21oi_2, 14 each for the staged bt_a22oi_1 and bt_o22ai_1, 24 for bt_a221oi_1, 18 for bt_nand3_2 and 24 for bt_nor3_2, none of which is sized yet.
 
-The stages of release 1 add up to about 60 minutes, the limit itself. Running independent targets side by side saved only 34 s against the sum of the stages with four cells, because most stages already keep both cores busy. Characterisation, the slowest stage that is built, was made a fifth faster in this work by longer time steps where the load allows them (Characterisation, above), and it still gets one ngspice process for every input and side state over the whole grid. The budgets below are set from this benchmark. They leave no margin, so the single-event study must keep to its 15 minutes and the block to its 8, or another stage must be made faster. The release's two-core time stays open in signoff/pending until every stage is built and measured.
+The stages of release 1 add up to about 63 minutes, 3 minutes over the limit, since the hardening checks and their tests were added. Running independent targets side by side saved only 34 s against the sum of the stages with four cells, because most stages already keep both cores busy. Characterisation, the slowest stage that is built, was made a fifth faster in this work by longer time steps where the load allows them (Characterisation, above), and it still gets one ngspice process for every input and side state over the whole grid. The budgets below are set from this benchmark, and they add up to 63 minutes, so a stage must be made faster before the single-event study and the block are built. The largest single item is the staged a22oi case in the unit tests (4 min), a listed miss that solves the same model as the cell's own solve will once bt_a22oi_1 can be drawn. The release's two-core time stays open in signoff/pending until every stage is built and measured.
 
 .. list-table::
    :header-rows: 1
@@ -768,8 +772,11 @@ The stages of release 1 add up to about 60 minutes, the limit itself. Running in
      - 6 min
      - 15 min
    * - Unit tests, sizing, views, pin access and cross-checks
-     - 11 min
+     - 12 min
      - 10 min, the block included
+   * - Hardening checks
+     - 2 min
+     - none of its own
    * - Block and its sign-off
      - 8 min
      - none of its own
