@@ -2,6 +2,8 @@
 
 import random
 
+import pytest
+
 from bitrue.check import kit_layers, load_limits
 from bitrue.mutate import DRAWN, Cell, delete_contact, draw, judge, main, write
 from bitrue.rules import PROJECT_ROOT
@@ -9,6 +11,7 @@ from bitrue.rules import PROJECT_ROOT
 GDS = [PROJECT_ROOT / path for path in DRAWN]
 
 
+@pytest.mark.drawn
 def test_same_seed_draws_same_plan():
     layers, limits = kit_layers(), load_limits()
     print("mutate: drawing seed 5, count 12 twice")
@@ -19,6 +22,7 @@ def test_same_seed_draws_same_plan():
     assert first == second
 
 
+@pytest.mark.drawn
 def test_deleted_contact_is_caught(tmp_path):
     layers, limits = kit_layers(), load_limits()
     cell = Cell(PROJECT_ROOT / "build/gds/bt_a21oi_1.gds", layers, limits)
