@@ -52,8 +52,7 @@ def judged(tmp_path_factory):
 
 
 def rules_of(result):
-    items = result.violations if hasattr(result, "violations") else result.findings
-    return sorted({item.rule for item in items})
+    return sorted({item.rule for item in result.violations})
 
 
 @pytest.mark.parametrize("name, rules", [
@@ -80,14 +79,14 @@ def test_each_limit_and_broken_ring(judged, name, rules):
 ])
 def test_deck_junction_spacing_just_past_each_limit(judged, name, rule, value):
     _, drc = judged[name]
-    print(f"hardening: {name}: deck {[str(f) for f in drc.findings]}")
-    assert [(f.rule, f.value) for f in drc.findings] == [(rule, value)]
+    print(f"hardening: {name}: deck {[str(f) for f in drc.violations]}")
+    assert [(f.rule, f.value) for f in drc.violations] == [(rule, value)]
 
 
 def test_deck_junction_spacing_at_each_limit(judged):
     _, drc = judged["junction_limits"]
-    print(f"hardening: junction_limits: deck {[str(f) for f in drc.findings]}")
-    assert drc.findings == []
+    print(f"hardening: junction_limits: deck {[str(f) for f in drc.violations]}")
+    assert drc.violations == []
 
 
 def test_values_just_past_each_limit(judged):
@@ -96,7 +95,7 @@ def test_values_just_past_each_limit(judged):
                               ("gap_1995", "np_spacing", "1.995 um")):
         checker, drc = judged[name]
         assert all(v.value.startswith(value) for v in checker.violations if v.rule == rule), name
-        assert all(f.value == value for f in drc.findings if f.rule == rule), name
+        assert all(f.value == value for f in drc.violations if f.rule == rule), name
     assert judged["step_485"][0].violations[0].x == pytest.approx(0.9325, abs=0.001)
 
 
@@ -108,7 +107,7 @@ def test_least_ring_width_in_both_orders(judged):
             assert figures["ring_width_least_um"]["ptap"] == 0.29
         narrowest = [v for v in checker.violations if v.value.startswith("0.290")]
         assert [round(v.x, 3) for v in narrowest] == [narrow_x]
-        assert [round(f.x, 3) for f in drc.findings if f.value == "0.290 um"] == [narrow_x]
+        assert [round(f.x, 3) for f in drc.violations if f.value == "0.290 um"] == [narrow_x]
 
 
 def test_least_np_spacing_in_both_orders(judged):

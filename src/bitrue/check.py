@@ -5,16 +5,14 @@ import json
 import os
 import re
 import sys
-import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
 
 import klayout.db as db
 
-from bitrue.rules import PROJECT_ROOT, RuleError, load_rules
+from bitrue.rules import ENVELOPE, HARDENING, RuleError, load_envelope, load_rules
 
 KIT_LAYER_FILE = "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp"
-ENVELOPE = PROJECT_ROOT / "rules" / "kit_envelope.toml"
 LIBRARY_PREFIX = "bt_"
 LAYER_NAMES = {
     "active": "Activ.drawing",
@@ -94,7 +92,7 @@ def kit_layers(pdk_root=None):
 
 def load_limits(pdk_root=None, project_file=None, envelope=ENVELOPE):
     try:
-        rules = load_rules(pdk_root) if project_file is None else load_rules(pdk_root, project_file)
+        rules = load_rules(pdk_root, project_file or HARDENING)
         own, kit = rules.own, rules.kit
         values = {
             "ring_width": own("ring_width"),
@@ -109,14 +107,12 @@ def load_limits(pdk_root=None, project_file=None, envelope=ENVELOPE):
             "psd_over_ptap": kit("pSD_c1"),
             "nwell_beyond_edge": kit("NW_e"),
         }
+        report = load_envelope(envelope)
     except RuleError as error:
         raise CheckError(str(error)) from None
-    envelope = Path(envelope)
-    if not envelope.is_file():
-        raise CheckError(f"{envelope}: the kit edge envelope is missing")
     try:
-        values["nwell_lowest"] = float(tomllib.loads(envelope.read_text())["nwell_bottom"]["highest"])
-    except (KeyError, TypeError, ValueError, tomllib.TOMLDecodeError) as error:
+        values["nwell_lowest"] = float(report["nwell_bottom"]["highest"])
+    except (KeyError, TypeError, ValueError) as error:
         raise CheckError(f"{envelope}: no nwell_bottom.highest ({error!r})") from None
     return Limits(**values)
 
@@ -489,6 +485,20 @@ def check(path, limits, layers):
     return result
 
 
+def print_result(prefix, result):
+    for violation in result.violations:
+        print(f"{prefix}: {violation}", flush=True)
+    print(f"{prefix}: {result.name}: {len(result.violations)} violations, "
+          f"{json.dumps(result.figures, sort_keys=True)}", flush=True)
+
+
+def print_summary(prefix, results):
+    failed = [r.name for r in results if r.violations]
+    print(f"{prefix}: {len(results) - len(failed)} of {len(results)} layouts pass"
+          + (f"; failing: {' '.join(failed)}" if failed else ""), flush=True)
+    return 1 if failed else 0
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="bitrue.check", description="check drawn cells against the hardening rules")
     parser.add_argument("gds", nargs="+")
@@ -502,10 +512,7 @@ def main(argv=None):
         for path in args.gds:
             print(f"check: {path}", flush=True)
             result = check(path, limits, layers)
-            for violation in result.violations:
-                print(f"check: {violation}", flush=True)
-            print(f"check: {result.name}: {len(result.violations)} violations, "
-                  f"{json.dumps(result.figures, sort_keys=True)}", flush=True)
+            print_result("check", result)
             results.append(result)
     except CheckError as error:
         print(f"check: {error}", file=sys.stderr)
@@ -513,10 +520,7 @@ def main(argv=None):
     if args.figures:
         Path(args.figures).parent.mkdir(parents=True, exist_ok=True)
         Path(args.figures).write_text(json.dumps({r.name: r.figures for r in results}, indent=1, sort_keys=True) + "\n")
-    failed = [r.name for r in results if r.violations]
-    print(f"check: {len(results) - len(failed)} of {len(results)} layouts pass"
-          + (f"; failing: {' '.join(failed)}" if failed else ""), flush=True)
-    return 1 if failed else 0
+    return print_summary("check", results)
 
 
 if __name__ == "__main__":

@@ -3,16 +3,15 @@
 import argparse
 import json
 import math
-import os
 import re
 import shutil
 import subprocess
 import sys
 import xml.etree.ElementTree as ElementTree
-from dataclasses import dataclass, field
 from pathlib import Path
 
-from bitrue.rules import HARDENING, KIT_RULES, PROJECT_ROOT
+from bitrue.check import Result, Violation, print_result, print_summary
+from bitrue.rules import HARDENING, PROJECT_ROOT, RuleError, kit_rule_file
 
 DECK = PROJECT_ROOT / "rules" / "hardening.drc"
 RULES = ("island_well", "ring_closure", "ring_own", "ring_width", "np_spacing", "ring_connection",
@@ -25,25 +24,6 @@ POINT = rf"({NUMBER}),({NUMBER})"
 
 class DeckError(Exception):
     pass
-
-
-@dataclass
-class Finding:
-    cell: str
-    rule: str
-    x: float
-    y: float
-    value: str
-
-    def __str__(self):
-        return f"{self.cell}: {self.rule} at ({self.x:.3f}, {self.y:.3f}) um: {self.value}"
-
-
-@dataclass
-class Result:
-    name: str
-    findings: list = field(default_factory=list)
-    figures: dict = field(default_factory=dict)
 
 
 def points(text):
@@ -100,7 +80,7 @@ def read_report(path, name):
         if rule not in RULES or len(values) != 1:
             raise DeckError(f"{path}: can't read an item of {rule or 'no category'}")
         x, y, value = read_value(values[0])
-        findings.append(Finding(item.findtext("cell", name), rule, x, y, value))
+        findings.append(Violation(item.findtext("cell", name), rule, x, y, value))
     return findings
 
 
@@ -118,13 +98,6 @@ def read_figures(path):
     return figures
 
 
-def kit_rule_file():
-    pdk_root = os.environ.get("PDK_ROOT")
-    if not pdk_root:
-        raise DeckError(f"PDK_ROOT is not set, so the kit's rule table (<PDK_ROOT>/{KIT_RULES}) can't be found")
-    return Path(pdk_root) / KIT_RULES
-
-
 def run(gds, out, rules=HARDENING, deck=DECK):
     """Run the deck on one layout, and read its report and figures."""
     klayout = shutil.which("klayout")
@@ -137,8 +110,12 @@ def run(gds, out, rules=HARDENING, deck=DECK):
     report, figures = out / f"{gds.stem}.lyrdb", out / f"{gds.stem}.json"
     for stale in (report, figures):
         stale.unlink(missing_ok=True)
+    try:
+        kit_rules = kit_rule_file()
+    except RuleError as error:
+        raise DeckError(str(error)) from None
     command = [klayout, "-b", "-r", str(Path(deck).resolve()), "-rd", f"input={gds}",
-               "-rd", f"rules={Path(rules).resolve()}", "-rd", f"kit_rules={kit_rule_file()}",
+               "-rd", f"rules={Path(rules).resolve()}", "-rd", f"kit_rules={kit_rules}",
                "-rd", f"report={report}", "-rd", f"figures={figures}"]
     done = subprocess.run(command, capture_output=True, text=True)
     log = done.stdout + done.stderr
@@ -160,18 +137,12 @@ def main(argv=None):
         for path in args.gds:
             print(f"deck: {path}", flush=True)
             result = run(path, args.out, args.rules)
-            for finding in result.findings:
-                print(f"deck: {finding}", flush=True)
-            print(f"deck: {result.name}: {len(result.findings)} violations, "
-                  f"{json.dumps(result.figures, sort_keys=True)}", flush=True)
+            print_result("deck", result)
             results.append(result)
     except DeckError as error:
         print(f"deck: {error}", file=sys.stderr)
         return 2
-    failed = [r.name for r in results if r.findings]
-    print(f"deck: {len(results) - len(failed)} of {len(results)} layouts pass"
-          + (f"; failing: {' '.join(failed)}" if failed else ""), flush=True)
-    return 1 if failed else 0
+    return print_summary("deck", results)
 
 
 if __name__ == "__main__":

@@ -8,11 +8,10 @@ from pathlib import Path
 
 import klayout.db as db
 
-from bitrue.rules import PROJECT_ROOT
+from bitrue.rules import ENVELOPE
 from bitrue.template import LAYERS as KIT_LAYERS
 
 KIT_GDS = "ihp-sg13g2/libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds"
-REPORT = PROJECT_ROOT / "rules" / "kit_envelope.toml"
 LAYERS = {name: KIT_LAYERS[name] for name in
           ("Activ", "GatPoly", "Cont", "pSD", "NWell", "Metal1", "Via1", "Metal2")}
 BOUNDARY = KIT_LAYERS["prBoundary"]
@@ -392,7 +391,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m bitrue.envelope",
                                      description="Measure the kit's edge envelope.")
     parser.add_argument("--gds", type=Path, help="kit standard cell GDS")
-    parser.add_argument("--out", type=Path, default=REPORT, help="report to write")
+    parser.add_argument("--out", type=Path, default=ENVELOPE, help="report to write")
     args = parser.parse_args(argv)
 
     try:

@@ -3,15 +3,12 @@
 import argparse
 import os
 import sys
-import tomllib
 from pathlib import Path
 
 import klayout.db as db
 
-from bitrue.rules import PROJECT_ROOT
-
-KIT_GDS = "ihp-sg13g2/libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds"
-ENVELOPE = PROJECT_ROOT / "rules" / "kit_envelope.toml"
+from bitrue.envelope import KIT_GDS
+from bitrue.rules import ENVELOPE, RuleError, load_envelope
 KIT_REFERENCE = ("sg13g2_nand2_1", "sg13g2_dfrbpq_1")
 BOUNDARY = (189, 4)
 ROW_GAP = 5000
@@ -28,9 +25,11 @@ class RowError(Exception):
 def kit_neighbours(kit, envelope=ENVELOPE):
     """Every fill and decap cell, every cell that sets the edge envelope, and the reference cells."""
     try:
-        abuts = tomllib.loads(Path(envelope).read_text())["abuts"]
-    except (OSError, KeyError, tomllib.TOMLDecodeError) as error:
-        raise RowError(f"{envelope}: no list of envelope-setting cells ({error!r})") from None
+        abuts = load_envelope(envelope)["abuts"]
+    except RuleError as error:
+        raise RowError(str(error)) from None
+    except KeyError:
+        raise RowError(f"{envelope}: no list of envelope-setting cells") from None
     fills = [c.name for c in kit.each_cell() if c.name.startswith(("sg13g2_fill_", "sg13g2_decap_"))]
     if not fills:
         raise RowError("the kit library holds no fill or decap cell")

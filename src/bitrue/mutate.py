@@ -239,7 +239,7 @@ class Verdict:
 
 
 def judge(path, out, layers, limits):
-    return Verdict(check(path, limits, layers).violations, deck.run(path, out).findings)
+    return Verdict(check(path, limits, layers).violations, deck.run(path, out).violations)
 
 
 def run(paths, seed, count, out):

@@ -9,6 +9,7 @@ from pathlib import Path
 KIT_RULES = "ihp-sg13g2/libs.tech/klayout/tech/drc/rule_decks/sg13g2_tech_default.json"
 PROJECT_ROOT = Path(__file__).resolve().parents[2]
 HARDENING = PROJECT_ROOT / "rules" / "hardening.toml"
+ENVELOPE = PROJECT_ROOT / "rules" / "kit_envelope.toml"
 
 HARDENING_KEYS = {
     "hardening": ("ring_width", "guard_contact_pitch", "np_spacing"),
@@ -98,6 +99,17 @@ def load_project(path):
                 raise RuleError(f"{path}: {section}.{key} is not a positive number ({value!r})")
             values[key] = float(value)
     return values
+
+
+def load_envelope(path=ENVELOPE):
+    """The kit edge envelope that python -m bitrue.envelope writes."""
+    path = Path(path)
+    if not path.is_file():
+        raise RuleError(f"{path}: the kit edge envelope is missing; run python -m bitrue.envelope")
+    try:
+        return tomllib.loads(path.read_text())
+    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
+        raise RuleError(f"{path}: not readable as TOML ({error})") from None
 
 
 def load_rules(pdk_root=None, project_file=HARDENING):

@@ -1,12 +1,8 @@
 # Row template
 
-import tomllib
 from dataclasses import dataclass
-from pathlib import Path
 
-from bitrue.rules import PROJECT_ROOT, RuleError, Rules
-
-ENVELOPE = PROJECT_ROOT / "rules" / "kit_envelope.toml"
+from bitrue.rules import ENVELOPE, RuleError, Rules, load_envelope
 
 LAYERS = {
     "Activ": (1, 0),
@@ -86,11 +82,8 @@ class Geometry:
 
 def edge_insets(rules: Rules, path=ENVELOPE):
     """Insets from the cell edge that keep the rings clear of any kit neighbour."""
-    path = Path(path)
-    if not path.is_file():
-        raise RuleError(f"{path}: the kit edge envelope is missing; run python -m bitrue.envelope")
+    report = load_envelope(path)
     try:
-        report = tomllib.loads(path.read_text())
         layers = report["layers"]
 
         def least(layer):
@@ -99,7 +92,7 @@ def edge_insets(rules: Rules, path=ENVELOPE):
         nwell_reach, psd_reach = -least("NWell"), -least("pSD")
         activ_inside, metal1_inside = least("Activ"), least("Metal1")
         kit_nwell_bottom = report["nwell_bottom"]["highest"]
-    except (KeyError, TypeError, tomllib.TOMLDecodeError) as error:
+    except (KeyError, TypeError) as error:
         raise RuleError(f"{path}: can't read the envelope ({error!r})") from None
     return {
         "ptap_leg_inset": nwell_reach + rules.kit("NW_f"),
