@@ -14,7 +14,7 @@ LIBERTY := lib/bitrue_typ_1p20V_25C.lib lib/bitrue_slow_1p08V_125C.lib
 VIEWS := $(DRAWN:%=lef/%.lef) $(LIBERTY) $(DRAWN:%=verilog/%.v)
 
 .PHONY: library solve extract characterise test unit sizing pins crosscheck compare views envelope \
-	check-envelope hardening hardening-check hardening-deck clean
+	check-envelope hardening hardening-check hardening-deck block tracks clean
 
 # One CP-SAT worker solves each cell and pytest runs on one core, so
 # independent targets run side by side on every core the build is given.
@@ -89,7 +89,7 @@ pins: library
 	$(PYTHON) -m bitrue.pins $(DRAWN)
 
 unit: | $(VENV)
-	$(PYTHON) -m pytest -m "not extracted and not drawn"
+	$(PYTHON) -m pytest -m "not extracted and not drawn and not block"
 
 # the mismatch bench and the Liberty figures against separately written decks
 crosscheck: compare
@@ -109,7 +109,36 @@ hardening-deck: build/hardening/mixed_row.gds
 hardening: hardening-check hardening-deck
 	$(PYTHON) -m pytest -m drawn
 
-test: unit check-envelope sizing library pins crosscheck compare hardening
+# the frame-word detector through OpenROAD-flow-scripts, one flow step at a time
+BLOCK_RESULTS := build/block/results/ihp-sg13g2/frame_word_detector/base
+BLOCK_LOGS := build/block/logs/ihp-sg13g2/frame_word_detector/base
+BLOCK_SOURCES := block/config.mk block/frame_word_detector.sdc block/frame_word_detector.v \
+	block/make_tracks.tcl block/dont_touch.tcl
+ORFS = $(MAKE) --no-print-directory --jobs=1 -C build/block -f $(FLOW_HOME)/Makefile \
+	DESIGN_CONFIG=$(CURDIR)/block/config.mk WORK_HOME=$(CURDIR)/build/block
+
+build/block/6_final.odb build/block/6_final.gds &: $(DRAWN:%=build/lef/%.lef) $(DRAWN:%=build/gds/%.gds) \
+		$(LIBERTY:%=build/%) $(BLOCK_SOURCES) src/bitrue/block.py | $(VENV)
+	rm -rf build/block
+	mkdir -p build/block
+	$(ORFS) floorplan
+	$(PYTHON) -m bitrue.block floorplan $(BLOCK_RESULTS)/2_floorplan.odb
+	$(ORFS) finish
+	$(PYTHON) -m bitrue.block final $(BLOCK_RESULTS)/6_final.odb --summary build/block/summary.json \
+		--route-metrics $(BLOCK_LOGS)/5_2_route.json
+	cp $(BLOCK_RESULTS)/6_final.odb $(BLOCK_RESULTS)/6_final.gds build/block/
+
+build/block/skew/tt.json build/block/skew/ss.json &: build/block/6_final.odb src/bitrue/skew.py
+	$(PYTHON) -m bitrue.skew
+
+block: build/block/skew/tt.json build/block/skew/ss.json
+	$(PYTHON) -m pytest -m block
+
+# rewrite the block's track file from the rule table
+tracks: | $(VENV)
+	$(PYTHON) -m bitrue.block tracks
+
+test: unit check-envelope sizing library pins crosscheck compare hardening block
 	signoff run signoff/bitrue.toml
 
 clean:
