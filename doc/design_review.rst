@@ -29,7 +29,7 @@ Review of the plan
      - The platform's track file puts Metal1 on 0.48 um and Metal2 on 0.42 um, so in-cell jumpers and pin access miss the router's tracks.
      - costs days
      - The track pitches (Metal1 0.42 um in y, Metal2 0.48 um in x) live in rules/hardening.toml, and every trunk and pin access point lies on a Metal2 track. The block's own MAKE_TRACKS comes with the block.
-     - tests/test_rules.py, tests/test_model.py; the block is *open* (release1:block:frame_word_detector).
+     - tests/test_rules.py, tests/test_model.py; in ``make block``, ``python -m bitrue.block floorplan`` compares every track, row and the core origin of the floorplan with the rule table before placement, and the block routes without a DRC violation (``signoff run`` routed).
    * - 4
      - The kit edge envelope is wider than first measured (pSD 0.16 um and NWell 0.30 um beyond the edge), and signoff's default abutment uses only three kit cells.
      - costs days
@@ -49,12 +49,12 @@ Review of the plan
      - Multi-finger stacks in bt_nor4_1 and bt_nand4_1 need more Metal1 runs than one ring holds.
      - blocks two central cells
      - The model joins all gates of one input with a poly bar in the contact band, joins diffusion contacts with in-cell Metal2 or with Metal1 stubs into the band, and breaks a row with a ring leg where no finger order shares every diffusion.
-     - ``signoff run`` drc, lvs and abutment on bt_nand4_1 and bt_nor4_1; routing in the block is *open* (release1:block:frame_word_detector).
+     - ``signoff run`` drc, lvs and abutment on bt_nand4_1 and bt_nor4_1; ``signoff run`` routed on the frame-word detector, which uses 80 of each.
    * - 8
      - Characterisation and the single-event study take CI past 60 minutes on two cores.
      - costs days
      - Stage budgets on two cores, measured by a benchmark of ``make test``.
-     - Build time in doc/spec.rst, for the four drawn cells with their characterisation; *open* for the single-event study and the block, which are not built (release1:study:ci_benchmark).
+     - Build time in doc/spec.rst, for the four drawn cells with their characterisation and the block; *open* for the single-event study, which is not built (release1:study:ci_benchmark).
 
 Second review of the plan
 -------------------------
@@ -193,7 +193,7 @@ Findings of the first layouts
 Review of the changed plan
 --------------------------
 
-The changes were the staged cell form, the maximised gap and its fault, the Liberty arcs with ``when``, the mismatch bench under signoff and the block's skew report. Rows C1, C2, C4 and C5 are the findings that the work so far covers. C3 waits for the block.
+The changes were the staged cell form, the maximised gap and its fault, the Liberty arcs with ``when``, the mismatch bench under signoff and the block's skew report. Rows C1 to C5 are the findings that the work so far covers.
 
 .. list-table::
    :header-rows: 1
@@ -208,12 +208,17 @@ The changes were the staged cell form, the maximised gap and its fault, the Libe
      - The 10% limit holds only at the 10 fF reference load, while a fanout-one net in a block is 3 to 6 fF. The reviewer found every central cell over 10% at 3 fF before layout (bt_o21ai_1 13.7% at tt and 14.2% at ss), and bt_a21oi_1 at 10.6% at ss and 20 fF.
      - costs days
      - Every cell is sized for the worst of half, once and twice the reference load at tt and ss. The limit stays at the reference point, and the locked limits gain the stretch rows mismatch_loads_CELL at half and twice the load, printed on every run.
-     - The mismatch_loads rows of ``signoff run`` (three points miss, listed in doc/spec.rst) and ``python -m bitrue.sizing search`` over the three loads. The block's per-instance figures are *open* (release1:block:frame_word_detector).
+     - The mismatch_loads rows of ``signoff run`` (three points miss, listed in doc/spec.rst) and ``python -m bitrue.sizing search`` over the three loads. ``make block`` gives each cell's worst rise/fall mismatch at its routed load and slew (doc/block.rst).
    * - C2
      - With an output inverter only where the polarity needs it, B1 of a staged bt_o21ai_1 passes one stage and A1 and A2 three, which gave a 64% per-input spread against 19% with three stages on every input. Wider one-stage NMOS pairs made the one-stage mismatch worse.
      - costs days
      - Every input of a staged cell passes the same number of stages. bt_o21ai_1 is built as NOR2(A1, A2) and INV(B1), then NOR2, then INV, and doc/spec.rst states its delay against sg13g2_o21ai_1.
      - The rows mismatch_bt_o21ai_1 (7.8% at tt, 8.5% at ss) and spread_bt_o21ai_1 (6.7%, 6.3%) of ``signoff run``; tests/test_sizing.py checks three stages on every input.
+   * - C3
+     - Parallel compare paths start at Q or Q_N of sg13g2_dfrbp_1, whose CLK-to-Q and CLK-to-Q_N differ by 31 to 83 ps in the kit's Liberty, so the block's skew would measure the kit flip-flop. OpenSTA's worst arrival also takes the slowest ``when`` arc, which for bt_a21oi_1 B1 at ss shows +13.1 ps (A1 = 1, A2 = 0) and hides -13.4 ps (A1 = A2 = 0).
+     - costs hours
+     - Skew is measured from each path's first bitrue input pin, paths are grouped by launch pin, and each side state of the gate that ends a path is also timed under set_case_analysis with OpenSTA's default arcs disabled, so both signs appear.
+     - ``make block`` (python -m bitrue.skew, summary in doc/block.rst); tests/test_block.py checks one path against its cells' Liberty tables at the loads the SPEF gives and that the side states time different arcs; tests/test_skew.py covers the report reader.
    * - C4
      - One ngspice process for one input and side state over the 7 by 7 grid took 8.9 s at tt and 11.4 s at ss on the schematic of bt_a21oi_1. Release 1 has 74 such combinations, so characterisation alone is about 12.5 minutes on two cores before parasitics, past its 12-minute budget, and the four central cells already take 90 s to solve against 2 minutes for ten.
      - costs hours

@@ -690,10 +690,44 @@ The table gives each cell's slowest delay over every arc at the reference point,
 
 The kit's Liberty comes from its own characterisation, so this comparison mixes two benches. ``make compare`` also prints the comparison on one bench, the mismatch bench on both extracted netlists (After extraction, above).
 
+Frame-word detector
+-------------------
+
+The frame-word detector in block/ places and routes the central cells beside the kit's flip-flops, so that the library is seen in a real block (doc/block.rst). Its constraints are stated here, in block/frame_word_detector.sdc and in block/config.mk. At ss its compare paths miss the period (doc/block.rst), and signoff/pending lists the miss.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 24 52
+
+   * - Item
+     - Value
+     - Reason
+   * - Clock period
+     - 1.6075 ns (622.08 MHz)
+     - the word clock of a 1:16 demultiplexer on a 9.95328 Gb/s OC-192 stream
+   * - Input budget
+     - 0.40 ns after the clock edge
+     - the demultiplexer's clock-to-output time and its wires
+   * - Output budget
+     - 0.40 ns before the next edge
+     - the framer logic that reads the detection register
+   * - Clock uncertainty
+     - 0.05 ns
+     - jitter of the word clock
+   * - Corners
+     - tt and ss of the specification
+     - the flow places, sizes and routes at ss, where the compare paths are longest
+   * - Loads on a flip-flop output
+     - at most 4 input pins
+     - at the kit Liberty's own limit of 8, the CLK-to-Q of sg13g2_dfrbp_1 at ss grows to 0.52 ns with a 0.34 ns edge
+   * - Cells of the compare logic
+     - bitrue cells only, marked dont_touch with their nets
+     - the resizer may not swap a bitrue cell for a kit cell or put a buffer into a compare path
+
 Build time
 ----------
 
-CI must finish within 60 minutes on a two-core machine. The table gives the time of each stage of ``make test`` at commit 04a33b4, each target run by itself on a clean clone with an empty HOME, held to two cores of an 8-core machine with ``taskset -c 0,1``. Every target runs its independent parts side by side on the cores it is given (the four solves two at a time, the characterisation's ngspice runs two at a time). The whole ``make test``, in which independent targets also run side by side, took 834 s (13 min 54 s) on a second clean clone under the same limit. The host is a virtual machine whose speed varies: the same ``make test`` took 678 s at commit 10d2425, with benches that ran both edges in one transient, and 865 s with two make jobs a core at commit 0855164, which is why the build keeps one job a core. The unit tests and the hardening checks were measured again at commit 4e34a14 in the same way, after the checker, the deck and their tests were added, and the whole ``.ci/run`` of that commit, which also builds the virtual environment, took 1016 s (16 min 56 s) on a clean clone under the same limit. The other stages are those of commit 04a33b4.
+CI must finish within 60 minutes on a two-core machine. The table gives the time of each stage of ``make test`` at commit 04a33b4, each target run by itself on a clean clone with an empty HOME, held to two cores of an 8-core machine with ``taskset -c 0,1``. Every target runs its independent parts side by side on the cores it is given (the four solves two at a time, the characterisation's ngspice runs two at a time). The whole ``make test``, in which independent targets also run side by side, took 834 s (13 min 54 s) on a second clean clone under the same limit. The host is a virtual machine whose speed varies: the same ``make test`` took 678 s at commit 10d2425, with benches that ran both edges in one transient, and 865 s with two make jobs a core at commit 0855164, which is why the build keeps one job a core. The unit tests and the hardening checks were measured again at commit 4e34a14 in the same way, after the checker, the deck and their tests were added, and the whole ``.ci/run`` of that commit, which also builds the virtual environment, took 1016 s (16 min 56 s) on a clean clone under the same limit. The other stages are those of commit 04a33b4. The frame-word detector was measured at commit e5aae30 in the same way: ``make block`` took 303 s and ``signoff run --only routed`` 147 s, and the whole ``.ci/run`` of that commit took 1107 s (18 min 27 s) on a clean clone under the same limit.
 
 .. list-table::
    :header-rows: 1
@@ -740,17 +774,17 @@ CI must finish within 60 minutes on a two-core machine. The table gives the time
      - 15 min
      - the plan's budget
    * - Frame-word detector block and its sign-off
-     - not built
-     - 8 min
-     - an estimate from the flow's 1 to 3 minutes for a small block on 8 cores
+     - 450 s
+     - 10 min
+     - by the block's cell count, 558 now; the estimate assumes that the six new cells add a third detector form, about 35 % more cells
    * - Sum of the stages
-     - 980 s
-     - 63 min
+     - 1430 s
+     - 65 min
      -
 
 The characterisation took 81 s of one core for bt_a21oi_1, 84 s for bt_o21ai_1, 62 s for bt_nand4_1 and 83 s for bt_nor4_1, both corners together, which is about 0.52 s of one core for each transistor of the extracted netlist and each input and side state at one corner. The release figures assume about 34 transistors for bt_a21oi_2, 14 each for the staged bt_a22oi_1 and bt_o22ai_1, 24 for bt_a221oi_1, 18 for bt_nand3_2 and 24 for bt_nor3_2, none of which is sized yet.
 
-The stages of release 1 add up to about 63 minutes, 3 minutes over the limit, since the hardening checks and their tests were added. Running independent targets side by side saved only 34 s against the sum of the stages with four cells, because most stages already keep both cores busy. Characterisation, the slowest stage that is built, was made a fifth faster in this work by longer time steps where the load allows them (Characterisation, above), and it still gets one ngspice process for every input and side state over the whole grid. The budgets below are set from this benchmark, and they add up to 63 minutes, so a stage must be made faster before the single-event study and the block are built. The largest single item is the staged a22oi case in the unit tests (4 min), a listed miss that solves the same model as the cell's own solve will once bt_a22oi_1 can be drawn. The release's two-core time stays open in signoff/pending until every stage is built and measured.
+The stages of release 1 add up to about 65 minutes, 5 minutes over the limit, since the hardening checks and the block were added. Running independent targets side by side saved only 34 s against the sum of the stages with four cells, because most stages already keep both cores busy. Characterisation, the slowest stage that is built, was made a fifth faster in this work by longer time steps where the load allows them (Characterisation, above), and it still gets one ngspice process for every input and side state over the whole grid. The budgets below were set from this benchmark before the block was built, and they add up to 63 minutes, so a stage must be made faster before the single-event study is built and the last cells are drawn. The largest single item is the staged a22oi case in the unit tests (4 min), a listed miss that solves the same model as the cell's own solve will once bt_a22oi_1 can be drawn. The release's two-core time stays open in signoff/pending until every stage is built and measured.
 
 .. list-table::
    :header-rows: 1
