@@ -109,7 +109,7 @@ hardening-deck: build/hardening/mixed_row.gds
 hardening: hardening-check hardening-deck
 	$(PYTHON) -m pytest -m drawn
 
-# the frame-word detector through OpenROAD-flow-scripts, one flow step at a time
+# the frame-word detector through OpenROAD-flow-scripts, with the track check after the floorplan
 BLOCK_RESULTS := build/block/results/ihp-sg13g2/frame_word_detector/base
 BLOCK_LOGS := build/block/logs/ihp-sg13g2/frame_word_detector/base
 BLOCK_SOURCES := block/config.mk block/frame_word_detector.sdc block/frame_word_detector.v \
