@@ -26,7 +26,6 @@ def dump_text(tracks=None, core="20160 22680 195840 204120", rows=("20160 22680 
     lines.append("inst u2 sg13g2_dfrbp_1 0 10560 0 23040 3780")
     lines.append("inst extra sg13g2_buf_1 0 23040 0 24960 3780")
     lines.append("inst FILLER_1 sg13g2_fill_1 0 24960 0 25440 3780")
-    lines.append("net n1 1")
     return "\n".join(lines) + "\n" + DONE
 
 
@@ -112,9 +111,9 @@ def read_spef(path):
 
 
 def cell_group(library, name):
-    found = [group for group in library.get_groups("cell") if liberty.text(group.args[0]) == name]
-    assert len(found) == 1, name
-    return found[0]
+    group = liberty.group_of(library, "cell", name)
+    assert group is not None, name
+    return group
 
 
 def pin_capacitance(library, cell, pin, edge):
@@ -136,10 +135,6 @@ def arc(library, cell, pin, when=None):
     return found[0]
 
 
-def opposite(edge):
-    return "fall" if edge == "rise" else "rise"
-
-
 def hand_delay(path, edge, slews, when, library, loads):
     """Sum of the path's Liberty delays at each stage's load and input slew."""
     total = 0.0
@@ -147,8 +142,8 @@ def hand_delay(path, edge, slews, when, library, loads):
         instance, name = pin.split("/")
         timing = arc(library, cell, name, when if pin == path.pins[-1] else None)
         table = "cell_rise" if edge == "fall" else "cell_fall"
-        total += liberty.table_value(timing, table, slew, loads[(instance, opposite(edge))])
-        edge = opposite(edge)
+        total += liberty.table_value(timing, table, slew, loads[(instance, skew.opposite(edge))])
+        edge = skew.opposite(edge)
     return total * 1e3
 
 
@@ -161,15 +156,14 @@ def test_one_path_by_hand_from_liberty_and_spef(corner):
     """
     report = json.loads((SKEW / f"{corner}.json").read_text())
     records = [r for r in report["paths"] if r["state"] == "hunt"]
-    rows = [row for row in skew.analyse(records)]
-    chosen = skew.largest(rows, "rise_fall_ps")["path"]
+    chosen = skew.largest(skew.analyse(records), "rise_fall_ps")["path"]
     by_edge = {r["edge"]: r for r in records if r["path"] == chosen}
     print(f"block: checking {chosen} at {corner} by hand")
 
     routed = skew.read_verilog((RESULTS / "6_final.v").read_text())
     path = next(p for p in skew.compare_paths(routed) if p.name == chosen)
     kit = liberty.kit_library(corner)
-    ours = liberty.read_library(PROJECT_ROOT / skew.CORNERS[corner][1])
+    ours = liberty.read_library(skew.bitrue_liberty(corner))
     wires = read_spef(RESULTS / "6_final.spef")
 
     # each stage's load for each output edge: the SPEF's wire and the Liberty capacitance of every pin on the net
@@ -187,10 +181,10 @@ def test_one_path_by_hand_from_liberty_and_spef(corner):
 
     # the reported loads are the same sums
     for edge in skew.EDGES:
-        stage_edge = opposite(edge)
+        stage_edge = skew.opposite(edge)
         for pin, reported in zip(path.pins, by_edge[edge]["loads_ff"]):
             assert loads[(pin.split("/")[0], stage_edge)] * 1e3 == pytest.approx(reported, rel=0.01, abs=0.02)
-            stage_edge = opposite(stage_edge)
+            stage_edge = skew.opposite(stage_edge)
 
     gate = routed[path.gate][0]
     state = skew.GATE_STATES["B1"]["hunt"][gate]
@@ -199,7 +193,7 @@ def test_one_path_by_hand_from_liberty_and_spef(corner):
         reported = by_edge[edge]["delay_ps"]
         slews = [slew / 1e3 for slew in by_edge[edge]["slews_ps"]]
         by_hand = hand_delay(path, edge, slews, when, ours, loads)
-        swapped = hand_delay(path, opposite(edge), slews, when, ours, loads)
+        swapped = hand_delay(path, skew.opposite(edge), slews, when, ours, loads)
         print(f"block: {corner} {edge}: reported {reported:.1f} ps, by hand {by_hand:.1f} ps, "
               f"with the edges swapped {swapped:.1f} ps")
         # the hand sum leaves out the wire delays between the stages, a few ps at most

@@ -10,24 +10,17 @@ from pathlib import Path
 
 import pytest
 
-from bitrue import detector
+from bitrue import detector, skew
 from bitrue.rules import PROJECT_ROOT
 
 KIT_VERILOG = Path(os.environ.get("PDK_ROOT", "/nokit")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog"
 CENTRAL = ("bt_a21oi_1", "bt_o21ai_1", "bt_nand4_1", "bt_nor4_1")
 INPUT_PINS = {"A", "B", "C", "D", "A1", "A2", "B1", "CLK", "RESET_B"}
-INSTANCE = re.compile(r"^\s*(\w+)\s+(\w+)\s*\((.*)\);\s*$")
-CONNECTION = re.compile(r"\.(\w+)\(([^)]*)\)")
 
 
 def read_netlist(text):
     """Instances of the structural Verilog as (cell, name, {pin: net})."""
-    instances = []
-    for line in text.splitlines():
-        match = INSTANCE.match(line)
-        if match and match.group(1) not in ("module", "input", "output", "wire"):
-            instances.append((match.group(1), match.group(2), dict(CONNECTION.findall(match.group(3)))))
-    return instances
+    return [(cell, name, pins) for name, (cell, pins) in skew.read_verilog(text).items()]
 
 
 def test_committed_netlist_is_the_generators():

@@ -62,7 +62,7 @@ def test_a_netlist_without_detection_flops_fails():
 def test_script_sets_side_states_only_on_the_gate_pins():
     instances = skew.read_verilog((CASES / "skew_netlist.v").read_text())
     files = {"kit_lib": "kit.lib", "bitrue_lib": "bitrue.lib", "netlist": "n.v", "sdc": "n.sdc", "spef": "n.spef"}
-    script = skew.sta_script("tt", skew.compare_paths(instances), instances, files)
+    script = skew.sta_script(skew.compare_paths(instances), instances, files)
     assert "set_case_analysis 1 [get_pins g/A1]\nset_case_analysis 0 [get_pins g/A2]" in script
     assert "set_case_analysis 0 [get_pins g/A1]\nset_case_analysis 1 [get_pins g/A2]" in script
     assert "-rise_through [get_pins n/C] -through [get_pins g/B1] -to [get_pins found_oai0/D]" in script

@@ -2,7 +2,6 @@
 
 import argparse
 import json
-import re
 import shutil
 import subprocess
 import sys
@@ -36,11 +35,6 @@ foreach inst [$block getInsts] {{
   set box [$inst getBBox]
   puts "inst [$inst getName] [[$inst getMaster] getName] [$inst isDoNotTouch] [$box xMin] [$box yMin] [$box xMax] [$box yMax]"
 }}
-foreach net [$block getNets] {{
-  if {{ [$net getSigType] == "SIGNAL" }} {{
-    puts "net [$net getName] [$net isDoNotTouch]"
-  }}
-}}
 puts "{done}"
 """
 
@@ -70,7 +64,7 @@ def parse_dump(text):
     lines = text.splitlines()
     if DONE not in (line.strip() for line in lines):
         raise BlockError("the OpenROAD dump did not finish")
-    dump = {"tracks": {}, "rows": [], "insts": [], "nets": {}}
+    dump = {"tracks": {}, "rows": [], "insts": []}
     for line in lines:
         words = line.split()
         if not words:
@@ -88,8 +82,6 @@ def parse_dump(text):
                 name, master, keep = words[1:4]
                 dump["insts"].append({"name": name, "master": master, "dont_touch": keep == "1",
                                       "box": tuple(int(word) for word in words[4:8])})
-            elif words[0] == "net":
-                dump["nets"][words[1]] = words[2] == "1"
         except (ValueError, IndexError):
             raise BlockError(f"unreadable dump line: {line!r}") from None
     for key in ("dbu", "core"):
@@ -146,13 +138,8 @@ def run_dump(odb, folder):
 
 
 def netlist_instances(path=detector.OUTPUT):
-    names = {}
-    pattern = re.compile(r"^\s*(\w+)\s+(\w+)\s*\(")
-    for line in Path(path).read_text().splitlines():
-        match = pattern.match(line)
-        if match and match.group(1) not in ("module", "input", "output", "wire"):
-            names[match.group(2)] = match.group(1)
-    return names
+    """The cell of every instance of the written netlist."""
+    return {name: cell for name, (cell, _) in read_verilog(Path(path).read_text()).items()}
 
 
 def final_faults(dump, instances):

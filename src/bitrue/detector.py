@@ -161,7 +161,7 @@ def build():
             pins = {"A1": f"{hunt.name}_{side}", "A2": f"{lock.name}_{side}", "B1": match,
                     "Y": f"{name}_y"}
             cells.append((gate, name, pins))
-            flops.append(Flop(f"found_{form}{k}", d=pins["Y"]))
+            add(f"found_{form}{k}", pins["Y"])
 
     return flops, cells
 
@@ -185,8 +185,7 @@ def verilog(flops, cells):
             wires += [f"{flop.name}_q", f"{flop.name}_qn"]
     for _, _, pins in cells:
         wires.append(pins["Y"])
-    wires += [f"found_{flop.name.removeprefix('found_')}_unused" for flop in flops
-              if flop.name.startswith("found_")]
+    wires += [f"{flop.name}_unused" for flop in flops if flop.name.startswith("found_")]
     lines += [f"  wire {wire};" for wire in wires]
     lines.append("")
 

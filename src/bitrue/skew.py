@@ -11,13 +11,10 @@ from collections import defaultdict
 from dataclasses import dataclass
 from pathlib import Path
 
+from bitrue import liberty
 from bitrue.rules import PROJECT_ROOT
 
-KIT_LIBERTY = "ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_{}.lib"
-CORNERS = {
-    "tt": ("typ_1p20V_25C", "build/lib/bitrue_typ_1p20V_25C.lib"),
-    "ss": ("slow_1p08V_125C", "build/lib/bitrue_slow_1p08V_125C.lib"),
-}
+CORNERS = tuple(liberty.SUFFIXES)
 RESULTS = "build/block/results/ihp-sg13g2/frame_word_detector/base"
 SDC = "block/frame_word_detector.sdc"
 DESIGN = "frame_word_detector"
@@ -72,6 +69,15 @@ class ComparePath:
     @property
     def name(self):
         return f"{self.first}>{self.endpoint}"
+
+
+def opposite(edge):
+    return "fall" if edge == "rise" else "rise"
+
+
+def bitrue_liberty(corner, root=PROJECT_ROOT):
+    """The Liberty file of one corner that make library builds."""
+    return root / "build" / "lib" / f"{liberty.library_name(corner)}.lib"
 
 
 # reading the routed netlist
@@ -134,7 +140,7 @@ def states_of(path):
 
 # the OpenSTA script
 
-def sta_script(corner, paths, instances, files):
+def sta_script(paths, instances, files):
     kit, ours = files["kit_lib"], files["bitrue_lib"]
     lines = [f"read_liberty {kit}", f"read_liberty {ours}", f"read_verilog {files['netlist']}",
              f"link_design {DESIGN}", f"read_sdc {files['sdc']}", "set_propagated_clock [all_clocks]",
@@ -256,7 +262,8 @@ def path_record(path, state, edge, body):
             "delay_ps": (arrival - points[path.first]) * 1e12, "stages_ps": [s * 1e12 for s in stages],
             "slack_ps": slack * 1e12,
             "slews_ps": [slews[pin] * 1e12 if pin in slews else None for pin in path.pins],
-            "loads_ff": [loads.get(f"{pin.split('/')[0]}/{BITRUE_OUTPUT}", 0) * 1e15 or None for pin in path.pins]}
+            "loads_ff": [loads[output] * 1e15 if output in loads else None
+                         for output in (f"{pin.split('/')[0]}/{BITRUE_OUTPUT}" for pin in path.pins)]}
 
 
 # figures
@@ -271,8 +278,7 @@ def analyse(records):
     means = {key: sum(values) / len(values) for key, values in groups.items()}
     rows = []
     for (path, state, edge), value in sorted(delay.items()):
-        other = delay.get((path, state, "fall" if edge == "rise" else "rise"))
-        if other is None:
+        if (path, state, opposite(edge)) not in delay:
             raise SkewError(f"{path} {state}: only the {edge} edge was timed")
         rows.append({"path": path, "launch": launch_of[path], "state": state, "edge": edge,
                      "delay_ps": value, "skew_ps": value - means[(launch_of[path], state, edge)],
@@ -335,8 +341,8 @@ def corner_files(corner, results=RESULTS, root=PROJECT_ROOT):
     pdk_root = os.environ.get("PDK_ROOT")
     if not pdk_root:
         raise SkewError("PDK_ROOT is not set")
-    suffix, ours = CORNERS[corner]
-    files = {"kit_lib": Path(pdk_root) / KIT_LIBERTY.format(suffix), "bitrue_lib": root / ours,
+    files = {"kit_lib": Path(pdk_root) / liberty.KIT_LIBERTY.format(suffix=liberty.SUFFIXES[corner]),
+             "bitrue_lib": bitrue_liberty(corner, root),
              "netlist": root / results / "6_final.v", "spef": root / results / "6_final.spef",
              "sdc": root / SDC}
     for kind, path in files.items():
@@ -352,7 +358,7 @@ def run_corner(corner, paths, instances, folder):
     folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     script = folder / f"{corner}.tcl"
-    script.write_text(sta_script(corner, paths, instances, files))
+    script.write_text(sta_script(paths, instances, files))
     log = folder / f"{corner}.log"
     with log.open("w") as output:
         result = subprocess.run(["sta", "-no_init", "-no_splash", "-threads", "1", "-exit", str(script)],
@@ -392,9 +398,8 @@ def print_summary(summary):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Per-path skew of the routed frame-word detector.")
-    parser.add_argument("--corner", action="append", choices=sorted(CORNERS))
+    parser.add_argument("--corner", action="append", choices=CORNERS)
     parser.add_argument("--out", type=Path, default=Path("build/block/skew"))
-    parser.add_argument("--report", type=Path, help="read this STA log instead of running sta")
     args = parser.parse_args(argv)
     corners = args.corner or list(CORNERS)
     failures = []
@@ -407,10 +412,7 @@ def main(argv=None):
         args.out.mkdir(parents=True, exist_ok=True)
         for corner in corners:
             print(f"skew {corner}: timing {len(paths)} paths in every side state")
-            if args.report:
-                report = read_report(args.report.read_text(), paths)
-            else:
-                report = run_corner(corner, paths, instances, args.out)
+            report = run_corner(corner, paths, instances, args.out)
             summary = summarise(corner, report)
             (args.out / f"{corner}.json").write_text(json.dumps({"summary": summary, **report}, indent=1) + "\n")
             print_summary(summary)
