@@ -10,11 +10,13 @@ LAYOUT_SOURCES := src/bitrue/cli.py src/bitrue/netlist.py src/bitrue/rules.py sr
 CHARACTERISE_SOURCES := src/bitrue/characterise.py src/bitrue/delay.py src/bitrue/catalogue.py src/bitrue/mismatch.py \
 	src/bitrue/liberty.py
 EXTRACTED := $(DRAWN:%=build/extracted/%.spice)
+KIT_EXTRACTED := $(KIT_CELLS:%=build/extracted/%.spice)
+SET_SOURCES := src/bitrue/set.py src/bitrue/extracted.py src/bitrue/characterise.py src/bitrue/delay.py
 LIBERTY := lib/bitrue_typ_1p20V_25C.lib lib/bitrue_slow_1p08V_125C.lib
 VIEWS := $(DRAWN:%=lef/%.lef) $(LIBERTY) $(DRAWN:%=verilog/%.v)
 
 .PHONY: library solve extract characterise test unit sizing pins crosscheck compare views envelope \
-	check-envelope hardening hardening-check hardening-deck block tracks clean
+	check-envelope hardening hardening-check hardening-deck block tracks set set-kit harder clean
 
 # One CP-SAT worker solves each cell and pytest runs on one core, so
 # independent targets run side by side on every core the build is given.
@@ -61,9 +63,11 @@ characterise: build/characterise/records
 
 library: $(VIEWS:%=build/%)
 
-# post-layout mismatch and slower edge beside the extracted kit cells
-compare: library
+$(KIT_EXTRACTED) &: signoff/bitrue.toml
 	signoff extract signoff/bitrue.toml $(KIT_CELLS)
+
+# post-layout mismatch and slower edge beside the extracted kit cells
+compare: library $(KIT_EXTRACTED)
 	$(PYTHON) -m bitrue.postlayout $(CENTRAL)
 	$(PYTHON) -m bitrue.liberty --against-kit $(CENTRAL)
 
@@ -134,12 +138,34 @@ build/block/skew/tt.json build/block/skew/ss.json &: build/block/6_final.odb src
 block: build/block/skew/tt.json build/block/skew/ss.json
 	$(PYTHON) -m pytest -m block
 
+# the single-event study of the kit counterparts, which the library's stands beside
+build/set/kit.done: $(KIT_EXTRACTED) $(SET_SOURCES) | $(VENV)
+	$(PYTHON) -m bitrue.set $(KIT_CELLS) --corner tt --corner ss
+	touch $@
+
+set-kit: build/set/kit.done
+
+# By hand this runs the whole study. Within make test the library's study has
+# run in signoff's benches, so only its records are read from there.
+set: build/set/kit.done $(EXTRACTED) $(DRAWN:%=build/gds/%.gds) src/bitrue/set_report.py src/bitrue/spacing.py
+ifeq ($(SET_FROM),signoff)
+	$(PYTHON) -m bitrue.set_report $(CENTRAL) --signoff build/signoff/bitrue
+else
+	$(PYTHON) -m bitrue.set $(CENTRAL) --corner tt --corner ss
+	$(PYTHON) -m bitrue.set_report $(CENTRAL)
+endif
+
+# critical charge, mismatch and slower edge with the output stage as drawn and doubled
+harder: | $(VENV)
+	$(PYTHON) -m bitrue.harder $(CENTRAL)
+
 # rewrite the block's track file from the rule table
 tracks: | $(VENV)
 	$(PYTHON) -m bitrue.block tracks
 
-test: unit check-envelope sizing library pins crosscheck compare hardening block
+test: unit check-envelope sizing library pins crosscheck compare hardening block set-kit
 	signoff run signoff/bitrue.toml
+	$(MAKE) --no-print-directory set SET_FROM=signoff
 
 clean:
 	rm -rf build
