@@ -54,7 +54,7 @@ Review of the plan
      - Characterisation and the single-event study take CI past 60 minutes on two cores.
      - costs days
      - Stage budgets on two cores, measured by a benchmark of ``make test``.
-     - Build time in doc/spec.rst, for the four drawn cells with their characterisation and the block; *open* for the single-event study, which is not built (release1:study:ci_benchmark).
+     - Build time in doc/spec.rst, for the four drawn cells with their characterisation, the single-event study and the block; *open* for release 1 (release1:study:ci_benchmark).
 
 Second review of the plan
 -------------------------
@@ -229,6 +229,41 @@ The changes were the staged cell form, the maximised gap and its fault, the Libe
      - costs hours
      - The command is tests/test_model.py::test_np198_case_is_refused. It passes only when the vertical model proves tests/cases/model_np198.cdl infeasible, and fails on any other status. When the model finds the case feasible, as on the patched copy, the test draws it, prints what the checker finds and fails.
      - The [[fault]] np_spacing_deleted of ``signoff run``, which prints the checker's np_spacing violation at 1.980 um.
+
+Review of the third plan
+------------------------
+
+The changes were the two-level model for staged cells, the scope of the NMOS-to-PMOS rule beside kit cells, the single-event study and the CI stage budgets. The reviewer reran the output-node critical charges and bt_o21ai_1's slower-edge ratio on the extracted netlists before working each case, and found no fault in the scope of the NMOS-to-PMOS rule.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 30 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - T1
+     - The study as first planned (one process for each node, state and kind, every state bisected, 10 steps) took 196 s at tt and 182 s at ss on two cores for the four central cells at a 1 ps step, and signoff would run the library's study a second time. With the cross-check it came to about 19 minutes of CI.
+     - blocks the CI limit
+     - Every state is screened at a fixed charge in one process for each node, and only the two weakest states of each node and kind are bisected, at 2 ps. The 1 ps bisection repeats the weakest state of every node and kind at tt and the weakest node of each cell at ss. The library's study runs in CI only inside signoff's set_CELL benches, and ``make set`` adds the kit counterparts and the spacings. Budget: 3 minutes on two cores for the central cells and their kit counterparts.
+     - ``make set`` at commit badfba1 took 171 s on two cores for the four central cells and their kit counterparts, and the set_CELL benches took 129 s of ``signoff run --only spec`` (Build time in doc/spec.rst). *Open* for release 1, whose study is projected at about 7.4 minutes against 6 (release1:study:ci_benchmark).
+   * - T2
+     - The second bisection shares the pulse builder, the charge conversion, the kinds of strike and the state list with the first, so it can't catch an error in them. A reversed current source gave "no upset" at both steps and a halved amplitude doubled both results, and a hand-picked state had put sg13g2_o21ai_1 at 17.3 fC where the least over states is 13.0 fC.
+     - blocks a requirement
+     - The study's own code runs on cases with known answers: a bare 10 fF node (C x VDD/2 = 6.0 fC for either kind), an R-C node whose width and critical charge are worked out in closed form, and a small layout with known spacings. Every state is screened, so the least is taken over all of them.
+     - tests/test_set.py on tests/cases/set_bare_high.spice, set_bare_low.spice and set_rc.spice; tests/test_spacing.py; the [[fault]] entries set_strike_reversed and set_charge_halved of ``signoff run``, whose patches reverse the nmos strike and halve the amplitude and must fail the bare-node case; tests/test_set.py also checks one critical charge and one width of bt_nand4_1 against separately written decks (``make crosscheck``).
+   * - T3
+     - Sizing can't bring a staged cell to 1.5 times the kit's slower edge while its inner wiring grows with it. On the extracted bt_o21ai_1 the slower edge is 1.83 (tt) and 1.99 (ss) times the kit's as drawn, 1.19 and 1.27 with no inner wiring and 1.53 and 1.65 with every stage quadrupled and its wiring too.
+     - costs days
+     - Each inner net of a staged cell gets a wiring budget in the cell-level problem of the two-level model, and the sizing bench includes the budgeted wiring.
+     - *open*: the staged cells are not drawn with the two-level model yet (release1:cell:bt_a22oi_1, release1:cell:bt_o22ai_1).
+   * - T4
+     - The characterisation budget assumed 14-transistor staged a22oi and o22ai cells and a 24-transistor a221oi, but the drawn staged bt_o21ai_1 has 17 devices where its one-finger form has 12, so release 1 has about 1,790 transistor-arcs a corner (15.5 minutes on two cores). The plan had also dropped the 4 minutes of the flat-model a22oi case, which stays as a listed miss.
+     - costs hours
+     - The projection counts staged cells at their drawn density and keeps the flat-model case, and characterisation is made a third faster before the last cells are drawn.
+     - *open*: the release projection (release1:study:ci_benchmark).
 
 Review of split nets and the stepwise objective
 -----------------------------------------------

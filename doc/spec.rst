@@ -690,6 +690,156 @@ The table gives each cell's slowest delay over every arc at the reference point,
 
 The kit's Liberty comes from its own characterisation, so this comparison mixes two benches. ``make compare`` also prints the comparison on one bench, the mismatch bench on both extracted netlists (After extraction, above).
 
+Single-event transient study
+----------------------------
+
+A particle that crosses a drain diffusion leaves a charge that the junction collects as a short current pulse. If the pulse moves the output Y past VDD/2, a transient reaches the next gate, and in the matched paths of the output driver it shows up as jitter. The single-event study (``python -m bitrue.set``) finds, for every node of a cell, the least charge that upsets Y and the width of the transient that a fixed charge leaves at Y. It runs on the netlist that ``signoff extract`` writes, and the same code runs on the extracted kit counterparts, so every figure stands beside the kit's. Results are in doc/set_study.rst.
+
+Strike and search
+~~~~~~~~~~~~~~~~~
+
+Every inner net and Y is a node. A node gets a strike of each kind of drain diffusion that the netlist gives it. An nmos strike draws the pulse from the node to VSS and is applied in every input state in which the node is high. A pmos strike drives the pulse from VDD into the node and is applied in every state in which the node is low. A node's DC level in each state comes from an operating point, and Y's level must match the cell's function. The critical charge of a node, kind and state is the least charge for which Y crosses VDD/2 away from its DC level. Only the least over states is reported.
+
+For each node, one ngspice process screens every state that a strike applies to at the screening charge and ranks the states by Y's excursion. The two states with the largest excursion are bisected, and so is every other state in which Y already crossed VDD/2 at the screening charge, because the excursion can't rank states that all upset. Each bisection runs in one ngspice process with its steps in the control loop, so the models load once. Its upper end starts at the node's capacitance times VDD and doubles until Y upsets or the cap is reached. A node whose strike does not upset Y at the cap is reported as "no upset below the cap". The bracket is then halved a fixed number of times, and the critical charge is the middle of the last bracket. The node's capacitance is the imaginary part of its small-signal admittance at 10 GHz, divided by 2 pi f.
+
+A second bisection repeats the weakest state of every node and kind at tt, and the weakest node and kind of each cell at ss, with a 1 ps step and a bracket from 0.8 to 1.25 times the first result. If that bracket does not hold the crossing, its lower end halves until Y does not upset (at most 8 times, else the study fails) and its upper end doubles as in the first bisection. The two results must agree within the tolerance. The transient width is the time that Y spends beyond VDD/2 after a strike of the reference charge, for every node and kind in its weakest state. Each process runs with one thread in its own folder, and as many run side by side as the build has cores.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 20 56
+
+   * - Setting
+     - Value
+     - Reason
+   * - Strike current
+     - I0 (exp(-t/50 ps) - exp(-t/5 ps)), carrying I0 x 45 ps
+     - the double exponential of a junction's collection current, with a drift component of a few picoseconds and a diffusion tail of tens of picoseconds in a bulk process of this node
+   * - Strike time
+     - 50 ps after the operating point
+     - every run starts from the DC levels of its state
+   * - Run length
+     - 450 ps after the strike
+     - the shortest run in which Y is not still moving away at the end in any run of the central cells or their kit counterparts. A run that does not upset Y and ends with Y's deviation more than 1 % of VDD above its deviation at three quarters of the run fails the study. 350 ps failed on bt_o21ai_1's inner node xa at ss.
+   * - Width run length
+     - 1.5 ns after the strike
+     - more than twice the longest width seen (671 ps, sg13g2_nor4_1 at ss). A run whose Y has not come back fails the study.
+   * - Cap
+     - 200 fC
+     - more than twice the largest critical charge found (85.8 fC, sg13g2_nor4_1's inner net3 at tt) and ten times the least charges of the cells (12 to 21 fC). It is about the charge that an ion of 20 MeV cm2/mg leaves along 1 um of silicon.
+   * - Screening charge
+     - 5 fC
+     - below the least critical charge of every node of the central cells and their kit counterparts (12.0 fC, sg13g2_nor4_1 at ss), so Y's excursion grows with the weakness of the state without reaching the rail
+   * - Reference charge for the width
+     - 50 fC
+     - above the critical charge of all but one node (sg13g2_nor4_1's inner net3), so the widths of most nodes can be compared at one charge
+   * - Load on Y
+     - the reference load (10 fF for drive 1, 20 fF for drive 2)
+     - the load of the mismatch limit's reference point
+   * - Bisection steps
+     - 8, in both bisections
+     - the first bracket is a factor of 2 wide, so its last bracket is 0.4 % of the charge, and the second bracket's last is 0.18 %
+   * - Simulator steps
+     - 2 ps in the screening, the first bisection and the widths, 1 ps in the second bisection
+     - a step well below the strike's 5 ps rise and the cells' edges, and half that for the check
+   * - Tolerance of the second bisection
+     - 1 %
+     - more than three times the largest difference that the two bisections' resolution allows (0.2 % and 0.09 %, half of each last bracket), so a larger difference comes from the step or the bracket
+
+``signoff run`` runs the study of each drawn cell as the bench set_CELL (``python -m bitrue.set CELL``) on its own extracted netlist at tt and at ss. The bench prints the least critical charge of each kind and over both (least_nmos_fc, least_pmos_fc, least_fc), the width of the weakest node at the reference charge (width_ps) and the largest difference between the two bisections (disagreement_pct), and writes the whole record to set.json in its folder. A kind that does not upset Y below the cap is printed in words, and a difference where only one bisection upsets Y is printed as 100 %. The rows set_agreement_CELL of signoff/bitrue.toml hold disagreement_pct to the tolerance. In CI the library's study runs only there. ``make test`` builds the kit counterparts' study with ``make set-kit`` beside the other targets, and after ``signoff run`` it runs ``make set SET_FROM=signoff``, which reads the library's records from signoff's run, checks them against signoff's spec/values.csv and writes the report (build/set/report.txt) with the node spacings. Run by hand, ``make set`` runs the whole study into build/set and writes the same report.
+
+Node spacings
+~~~~~~~~~~~~~
+
+``python -m bitrue.spacing CELL`` measures three distances for each node and kind from the drawn GDS. KLayout's LayoutToNetlist extracts the layout with the kit's MOS devices (sg13_lv_nmos, sg13_lv_pmos), and the source and drain regions of each device give the node's diffusions, so the solver's own record of the layout is never used. Labelled nets are matched to the extracted netlist by name and inner nets by the devices around them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 80
+
+   * - Spacing
+     - Least edge-to-edge distance from the node's diffusions of one kind to
+   * - Ring
+     - the inner edge of the guard ring that encloses them
+   * - Opposite
+     - any transistor diffusion of the other kind
+   * - Same
+     - a transistor diffusion of the same kind that belongs to another node (VDD and VSS are not nodes); "none" where there is none
+
+Cost of a harder cell
+~~~~~~~~~~~~~~~~~~~~~
+
+The cells are sized for equal rise and fall delay, not for charge. ``make harder`` (``python -m bitrue.harder``) shows what a harder output would cost. On each central cell's schematic it finds the least critical charge of Y, the worst mismatch and the slower edge at the reference point, with the output stage as drawn and with the m of every output-stage transistor doubled, beside the kit counterpart's schematic. The output stage is every transistor that reaches Y through source and drain without passing a supply, which is the whole cell in a one-stage cell and the last inverter of bt_o21ai_1. The width of the doubled form is an estimate: the drawn width times the fingers of the fuller row after doubling over those as drawn, in whole sites. The scale at which Y's critical charge reaches 1.5 times the kit's weaker kind is found on the line through the two points. The figures below are from ``make harder`` at commit e542eab.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 8 14 14 16 16 18
+
+   * - Cell
+     - Corner
+     - Y as drawn, kit's
+     - Y doubled, kit's
+     - Scale for 1.5 times
+     - Width at that scale
+     - Slower edge, kit's, drawn and there
+   * - bt_a21oi_1
+     - tt
+     - 1.03
+     - 1.60
+     - 1.82
+     - 15.84 um (8.64 um)
+     - 0.87, 0.72
+   * -
+     - ss
+     - 1.01
+     - 1.51
+     - 1.98
+     - 17.28 um
+     - 0.88, 0.70
+   * - bt_o21ai_1
+     - tt
+     - 1.10
+     - 1.72
+     - 1.64
+     - 13.44 um (12.00 um)
+     - 1.21, 1.23
+   * -
+     - ss
+     - 1.05
+     - 1.56
+     - 1.88
+     - 14.40 um
+     - 1.27, 1.29
+   * - bt_nand4_1
+     - tt
+     - 0.86
+     - 1.29
+     - 2.49, beyond the doubled form
+     - 26.40 um (10.56 um)
+     - 0.94, 0.63
+   * -
+     - ss
+     - 0.86
+     - 1.25
+     - 2.65, beyond the doubled form
+     - 28.32 um
+     - 0.89, 0.53
+   * - bt_nor4_1
+     - tt
+     - 1.21
+     - 1.89
+     - 1.43
+     - 20.16 um (13.92 um)
+     - 0.68, 0.63
+   * -
+     - ss
+     - 1.10
+     - 1.66
+     - 1.71
+     - 24.00 um
+     - 0.67, 0.58
+
+A critical charge of 1.5 times the kit's at Y therefore costs about 1.8 to 2 times the width of bt_a21oi_1, 1.4 to 1.7 times that of bt_nor4_1 and 2.5 to 2.7 times that of bt_nand4_1, whose four-transistor stack must grow past the doubled form. bt_o21ai_1 gets there for 1.1 to 1.2 times its width, because only its output inverter grows, but the larger inverter loads the middle stage, so the slower edge gets 2 to 3 % slower, and its inner nodes xa, xb and z keep their critical charges of 13.1 to 16.6 fC, so the cell's least charge does not move. In the one-stage cells the larger stage drives the reference load faster, so the slower edge improves, but the mismatch at the reference point grows to 10.3 to 11.4 % in the doubled forms of bt_nand4_1 (tt), bt_nor4_1 and bt_o21ai_1 (ss), past the 10 % limit, so a harder cell must be sized again and is not a doubled copy.
+
 Frame-word detector
 -------------------
 

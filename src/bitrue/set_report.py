@@ -145,10 +145,20 @@ def summary_table(cells, library, kit):
     return rst_table(header, rows)
 
 
+def kit_line(name, kit):
+    """The kit counterpart's least critical charge of each kind at both corners, in words."""
+    parts = []
+    for kind in set_study.KINDS:
+        charges = [least_of_kind(kit[(name, corner)], kind) for corner in CORNERS]
+        parts.append(f"{kind} {charge_cell(charges[0])} fC at tt and {charge_cell(charges[1])} fC at ss")
+    return f"{name}, least critical charge: {', '.join(parts)}."
+
+
 def report(cells, library, kit, spacings):
     lines = ["Least critical charge of each polarity beside the kit counterpart", "", *summary_table(cells, library, kit)]
     for cell in cells:
-        lines += ["", f"{cell} beside {catalogue.entry(cell).kit}", "", *cell_table(cell, library, spacings[cell])]
+        name = catalogue.entry(cell).kit
+        lines += ["", f"{cell} beside {name}", "", kit_line(name, kit), "", *cell_table(cell, library, spacings[cell])]
     return "\n".join(lines) + "\n"
 
 

@@ -1,0 +1,115 @@
+Single-event transient study
+============================
+
+A particle strike on a drain diffusion of a bitrue cell must disturb its path of the output driver as little as the cell allows. This study gives, for every node of each drawn cell, the least charge that upsets the output Y and the width of the transient that a fixed charge leaves at Y, beside the same figures of the kit cell that a user would otherwise place. The strike, the search and every setting with its reason are given in doc/spec.rst (Single-event transient study).
+
+Every figure below is from ``make set`` at commit badfba1, which ran the whole study on the netlists that ``signoff extract`` writes, and ``python -m bitrue.set_report`` on its records. ``signoff run`` gives the same library figures in its set_CELL benches. To run the study of one cell yourself, use::
+
+   .venv/bin/python -m bitrue.set bt_nand4_1 --corner tt --corner ss
+
+The records go to build/set/CELL/CORNER.json, and ``.venv/bin/python -m bitrue.set_report`` prints the tables from them.
+
+Beside the kit
+--------------
+
+The table gives each cell's least critical charge over every node and state for each kind of strike, the kit counterpart's beside it, the weaker kind's ratio to the kit's weaker kind, and the width at the reference charge (50 fC) of the node with the least critical charge. The last column is the largest difference between the 2 ps and the 1 ps bisection (the tolerance is 1 %).
+
+==========  ======  ========  ============  ========  ============  ==============  =========  =============  ===============
+Cell        Corner  nmos, fC  Kit nmos, fC  pmos, fC  Kit pmos, fC  Weaker / kit's  Width, ps  Kit width, ps  Disagreement, %
+==========  ======  ========  ============  ========  ============  ==============  =========  =============  ===============
+bt_a21oi_1  tt      19.5      17.7          20.7      21.6          1.10            259        276            0.13
+bt_a21oi_1  ss      14.6      13.4          14.9      15.3          1.09            369        387            0.05
+bt_o21ai_1  tt      16.1      16.9          22.4      21.4          0.95            258        344            0.13
+bt_o21ai_1  ss      13.1      12.9          15.7      15.2          1.02            347        485            0.05
+bt_nand4_1  tt      16.4      26.0          17.6      17.4          0.94            338        354            0.13
+bt_nand4_1  ss      12.6      18.9          13.2      13.3          0.95            483        522            0.05
+bt_nor4_1   tt      21.2      15.0          21.2      30.9          1.41            345        465            0.22
+bt_nor4_1   ss      16.4      12.0          15.8      21.1          1.31            434        671            0.22
+==========  ======  ========  ============  ========  ============  ==============  =========  =============  ===============
+
+The library is not yet harder than the kit by its circuits. The weaker kind of bt_a21oi_1 and bt_nor4_1 takes 1.09 to 1.41 times the kit's charge, that of bt_o21ai_1 0.95 to 1.02 times and that of bt_nand4_1 0.94 to 0.95 times. Sizing for equal rise and fall delay gives up the kit's strong edge. The kit's sg13g2_nand4_1 has a 1.12 um PMOS for each input, which restores its output after an nmos strike with 26.0 fC at tt, while bt_nand4_1's 0.42 um PMOS lets 16.4 fC upset it. The same holds for the nmos side of sg13g2_nor4_1 against bt_nor4_1. In exchange, the two kinds of bt_a21oi_1, bt_nand4_1 and bt_nor4_1 lie closer together than the kit's, and every bitrue cell leaves a shorter transient at the reference charge than its kit counterpart at the weakest node (258 to 483 ps against 276 to 671 ps).
+
+The staged bt_o21ai_1 has inner nodes that are weaker than its output. At tt its least critical charge is that of the inner net xb (16.1 fC, nmos), and the inner nets xa and z come within 0.5 fC of it, while Y needs 19.8 fC. A harder output stage alone therefore does not make this cell harder (doc/spec.rst, Cost of a harder cell).
+
+Node spacings
+-------------
+
+Every drain diffusion lies 0.21 to 0.33 um from the inner edge of its own guard ring and at least 2.00 um from the nearest diffusion of the other kind, which is the library's NMOS-to-PMOS rule. Within one island, diffusions of two nodes are separated only by a gate (0.13 um), so a strike between them can be collected by both. Only bt_o21ai_1 places some of its nodes in separate islands (0.64 to 2.62 um apart). The spacings come from the drawn GDS and KLayout's own extraction (``python -m bitrue.spacing``).
+
+Each cell
+---------
+
+Each table gives, for every node and kind of strike, the least critical charge at tt and at ss with the input state in which it occurs, the width at the reference charge in that state, and the node's three spacings. A width of "no crossing" means that the reference charge does not upset Y.
+
+bt_a21oi_1
+~~~~~~~~~~
+
+sg13g2_a21oi_1 (kit counterpart), least critical charge: nmos 17.7 fC at tt and 13.4 fC at ss, pmos 21.6 fC at tt and 15.3 fC at ss.
+
+====  ======  =====================  =====================  ===============  ========  ============  ========
+Node  Strike  Qcrit tt, fC (state)   Qcrit ss, fC (state)   Width tt/ss, ps  Ring, um  Opposite, um  Same, um
+====  ======  =====================  =====================  ===============  ========  ============  ========
+Y     nmos    19.5 (A1=0 A2=1 B1=0)  14.6 (A1=0 A2=1 B1=0)  259 / 369        0.330     2.000         0.130
+Y     pmos    20.7 (A1=0 A2=0 B1=1)  14.9 (A1=0 A2=0 B1=1)  245 / 365        0.330     2.000         0.130
+net2  pmos    25.3 (A1=1 A2=1 B1=0)  18.7 (A1=1 A2=1 B1=0)  210 / 335        0.330     2.000         0.130
+net1  nmos    20.6 (A1=1 A2=0 B1=0)  15.5 (A1=1 A2=0 B1=0)  266 / 384        0.330     2.000         0.130
+====  ======  =====================  =====================  ===============  ========  ============  ========
+
+bt_o21ai_1
+~~~~~~~~~~
+
+sg13g2_o21ai_1 (kit counterpart), least critical charge: nmos 16.9 fC at tt and 12.9 fC at ss, pmos 21.4 fC at tt and 15.2 fC at ss.
+
+====  ======  =====================  =====================  ===============  ========  ============  ========
+Node  Strike  Qcrit tt, fC (state)   Qcrit ss, fC (state)   Width tt/ss, ps  Ring, um  Opposite, um  Same, um
+====  ======  =====================  =====================  ===============  ========  ============  ========
+Y     nmos    19.8 (A1=0 A2=0 B1=0)  14.4 (A1=0 A2=0 B1=0)  231 / 327        0.330     2.000         2.620
+Y     pmos    22.4 (A1=0 A2=1 B1=1)  15.7 (A1=0 A2=1 B1=1)  211 / 318        0.330     2.000         1.450
+xa    nmos    16.6 (A1=0 A2=0 B1=1)  13.9 (A1=0 A2=0 B1=1)  251 / 336        0.330     2.000         1.165
+xa    pmos    23.8 (A1=0 A2=1 B1=1)  17.1 (A1=0 A2=1 B1=1)  272 / 419        0.330     2.000         0.130
+net2  pmos    28.9 (A1=0 A2=0 B1=1)  22.0 (A1=0 A2=0 B1=1)  216 / 325        0.320     2.000         0.130
+xb    nmos    16.1 (A1=0 A2=1 B1=0)  13.1 (A1=0 A2=1 B1=0)  258 / 347        0.330     2.066         0.640
+xb    pmos    23.6 (A1=0 A2=1 B1=1)  16.8 (A1=0 A2=1 B1=1)  271 / 416        0.210     2.195         1.450
+z     nmos    16.4 (A1=0 A2=1 B1=1)  13.2 (A1=1 A2=1 B1=1)  372 / 555        0.330     2.000         0.640
+z     pmos    27.9 (A1=0 A2=1 B1=0)  20.7 (A1=0 A2=1 B1=0)  245 / 375        0.330     2.000         0.130
+net1  pmos    25.8 (A1=1 A2=0 B1=1)  19.1 (A1=1 A2=0 B1=1)  261 / 402        0.295     2.000         0.130
+====  ======  =====================  =====================  ===============  ========  ============  ========
+
+bt_nand4_1
+~~~~~~~~~~
+
+sg13g2_nand4_1 (kit counterpart), least critical charge: nmos 26.0 fC at tt and 18.9 fC at ss, pmos 17.4 fC at tt and 13.3 fC at ss.
+
+====  ======  ======================  ======================  ===============  ========  ============  ========
+Node  Strike  Qcrit tt, fC (state)    Qcrit ss, fC (state)    Width tt/ss, ps  Ring, um  Opposite, um  Same, um
+====  ======  ======================  ======================  ===============  ========  ============  ========
+Y     nmos    16.4 (A=0 B=1 C=1 D=1)  12.6 (A=0 B=1 C=1 D=1)  338 / 483        0.330     2.149         0.130
+Y     pmos    17.6 (A=1 B=1 C=1 D=1)  13.2 (A=1 B=1 C=1 D=1)  353 / 531        0.330     2.000         none
+net1  nmos    17.7 (A=1 B=0 C=1 D=1)  13.9 (A=1 B=0 C=1 D=1)  360 / 523        0.330     2.000         0.130
+net3  nmos    20.7 (A=1 B=1 C=1 D=0)  16.7 (A=1 B=1 C=1 D=0)  350 / 493        0.330     2.000         0.130
+net2  nmos    18.9 (A=1 B=1 C=0 D=1)  15.0 (A=1 B=1 C=0 D=1)  363 / 532        0.330     2.000         0.130
+====  ======  ======================  ======================  ===============  ========  ============  ========
+
+bt_nor4_1
+~~~~~~~~~
+
+sg13g2_nor4_1 (kit counterpart), least critical charge: nmos 15.0 fC at tt and 12.0 fC at ss, pmos 30.9 fC at tt and 21.1 fC at ss.
+
+====  ======  ======================  ======================  ===============  ========  ============  ========
+Node  Strike  Qcrit tt, fC (state)    Qcrit ss, fC (state)    Width tt/ss, ps  Ring, um  Opposite, um  Same, um
+====  ======  ======================  ======================  ===============  ========  ============  ========
+Y     nmos    21.2 (A=0 B=0 C=0 D=0)  16.4 (A=0 B=0 C=0 D=0)  345 / 511        0.330     2.000         none
+Y     pmos    21.2 (A=0 B=0 C=0 D=1)  15.8 (A=0 B=0 C=0 D=1)  284 / 434        0.330     2.117         0.130
+net2  pmos    26.2 (A=0 B=1 C=0 D=0)  20.2 (A=0 B=1 C=0 D=0)  279 / 481        0.330     2.000         0.130
+net3  pmos    23.3 (A=0 B=0 C=1 D=0)  17.7 (A=0 B=0 C=1 D=0)  295 / 483        0.235     2.000         0.130
+net1  pmos    28.9 (A=1 B=0 C=0 D=0)  22.7 (A=1 B=0 C=0 D=0)  244 / 420        0.330     2.000         0.130
+====  ======  ======================  ======================  ===============  ========  ============  ========
+
+Checks of the study
+-------------------
+
+The study's own code runs on cases with a known answer in the unit tests (tests/test_set.py). A bare 10 fF node with no restoring device must take C x VDD/2 = 6.0 fC for either kind of strike, so a reversed strike source ("no upset") or a halved amplitude (12.0 fC) fails it. ``signoff run`` plants both errors as the faults set_strike_reversed and set_charge_halved and requires the test to fail. An R-C node (10 kohm, 10 fF) must give the width and the critical charge that its closed-form response gives. At commit badfba1 the bare node took 5.98 fC, and the R-C node's width was 268.55 ps in the study and 268.51 ps in closed form.
+
+``make crosscheck`` checks the output node of the extracted bt_nand4_1 (nmos strike, A = 0, B = C = D = 1, tt) with a separately written ngspice deck. The study gives 16.36 fC. In the separate deck Y falls to 0.616 V at 2 % below that charge and to 0.585 V at 2 % above it, on either side of VDD/2 (0.6 V). The deck's own ``.measure`` gives a width of 337.65 ps at 50 fC, where the study gives 337.66 ps.
+
+``make hardening`` checks the spacings of bt_a21oi_1's node net1 against distances worked out from its drawn coordinates (tests/test_spacing.py): 0.330 um to its ring, 2.000 um to the nearest PMOS diffusion and 0.130 um to the diffusion of Y. A small drawn layout with known distances is checked in the unit tests.

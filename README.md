@@ -6,7 +6,7 @@ Each cell starts from a hand-written CDL netlist in cells/. A CP-SAT model choos
 
 ## Setting up a fresh machine
 
-You need the IHP SG13G2 kit under `$PDK_ROOT` (`$PDK_ROOT/ihp-sg13g2`), ngspice, KLayout, Magic, Netgen, OpenROAD with OpenSTA and Yosys, OpenROAD-flow-scripts with its ihp-sg13g2 platform under `$FLOW_HOME`, and `signoff`, the sign-off command of this workplace. Icarus Verilog compiles the models in the tests. Python 3.11 or newer is needed for the project's own virtual environment, which the Makefile creates in .venv with OR-Tools, klayout, liberty-parser and pytest.
+You need the IHP SG13G2 kit under `$PDK_ROOT` (`$PDK_ROOT/ihp-sg13g2`), ngspice, KLayout, Magic, Netgen, OpenROAD with OpenSTA and Yosys, OpenROAD-flow-scripts with its ihp-sg13g2 platform under `$FLOW_HOME`, and `signoff`, the sign-off command installed on the machine. Icarus Verilog compiles the models in the tests. Python 3.11 or newer is needed for the project's own virtual environment, which the Makefile creates in .venv with OR-Tools, klayout, liberty-parser and pytest.
 
 Two commands build and test everything:
 
@@ -15,11 +15,11 @@ make library
 make test
 ```
 
-Both run their independent targets side by side on every core that the machine gives them. `make library` solves and draws every drawn cell into build/gds, writes its LEF into build/lef and extracts it with `signoff extract`. It then characterises each extracted netlist at tt and ss on the kit's Liberty grid and writes the Liberty files into build/lib and a Verilog model of each cell into build/verilog. `make test` runs the unit tests, checks the kit edge envelope, runs the pre-layout sizing bench, builds the library, checks the pin access of every abstract with OpenROAD, compares the extracted cells with the extracted kit cells, checks the mismatch bench and the Liberty figures against separately written decks, runs the hardening checks, places and routes the frame-word detector and then runs `signoff run signoff/bitrue.toml`.
+Both run their independent targets side by side on every core that the machine gives them. `make library` solves and draws every drawn cell into build/gds, writes its LEF into build/lef and extracts it with `signoff extract`. It then characterises each extracted netlist at tt and ss on the kit's Liberty grid and writes the Liberty files into build/lib and a Verilog model of each cell into build/verilog. `make test` runs the unit tests, checks the kit edge envelope, runs the pre-layout sizing bench, builds the library, checks the pin access of every abstract with OpenROAD, compares the extracted cells with the extracted kit cells, checks the mismatch bench and the Liberty figures against separately written decks, runs the hardening checks, places and routes the frame-word detector, runs the single-event study of the kit counterparts and then runs `signoff run signoff/bitrue.toml`. Last, it writes the single-event report from signoff's run (`make set SET_FROM=signoff`).
 
 ## Sign-off
 
-`signoff` judges the library: the kit's DRC on each cell and on abutted cells, LVS against the CDL, the extraction, the LEF against the layout, originality against the kit's cells, the Verilog models and Liberty files against fresh ngspice runs of the extracted netlists, and the committed views against rebuilt ones. It also plants each fault of tests/faults/ in a copy of the project and requires the hardening checks to catch it. It holds the routed frame-word detector to the kit's DRC and to LVS. It also runs the project's mismatch bench (`python -m bitrue.mismatch CELL`) on each extracted netlist at tt and ss, at the reference load and at half and twice that load, and holds the worst rise/fall mismatch to the specification's limit. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in signoff/pending with its reason, and the library is not signed off.
+`signoff` judges the library: the kit's DRC on each cell and on abutted cells, LVS against the CDL, the extraction, the LEF against the layout, originality against the kit's cells, the Verilog models and Liberty files against fresh ngspice runs of the extracted netlists, and the committed views against rebuilt ones. It also plants each fault of tests/faults/ in a copy of the project and requires the hardening checks, or for the faults of the single-event study its known-answer test, to catch it. It holds the routed frame-word detector to the kit's DRC and to LVS. It also runs the project's mismatch bench (`python -m bitrue.mismatch CELL`) on each extracted netlist at tt and ss, at the reference load and at half and twice that load, and holds the worst rise/fall mismatch to the specification's limit. Its set_CELL benches run the single-event study (`python -m bitrue.set CELL`) on each extracted netlist at tt and ss, which is the only place where CI runs the library's study, and hold the agreement of its two bisections to the specification's tolerance. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in signoff/pending with its reason, and the library is not signed off.
 
 ## Other targets
 
@@ -31,6 +31,9 @@ Both run their independent targets side by side on every core that the machine g
 | `make hardening` | runs the independent checker (`python -m bitrue.check`) and the hardening deck (rules/hardening.drc) on every drawn cell and on a mixed row of drawn and kit cells, which it builds in build/hardening |
 | `make block` | places and routes the frame-word detector of block/ with OpenROAD-flow-scripts in build/block, checks its tracks and cells, and writes its per-path skew report at tt and ss (doc/block.rst) |
 | `make tracks` | writes the block's track file, block/make_tracks.tcl, from the rule table again |
+| `make set` | runs the single-event study of the drawn cells and of their kit counterparts at tt and ss into build/set, measures the node spacings from the drawn layouts and writes the report, build/set/report.txt (doc/set_study.rst) |
+| `make set-kit` | runs the single-event study of the kit counterparts only |
+| `make harder` | finds the critical charge of Y, the mismatch and the slower edge of each central cell's schematic with its output stage as drawn and doubled, beside the kit cell (doc/spec.rst, Cost of a harder cell) |
 | `make pins` | places each drawn cell in both row orientations and counts OpenROAD's access points on every pin |
 | `make views` | copies the rebuilt LEF, Liberty and Verilog files into lef/, lib/ and verilog/, which `signoff` compares with fresh ones |
 | `make solve`, `make extract`, `make characterise` | run the stages of `make library` up to that point |
