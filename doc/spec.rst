@@ -920,21 +920,21 @@ CI must finish within 60 minutes on a two-core machine. The table gives the time
      - 6 min
      - by arcs for its arcs check and by cells for the rest; the planted faults added 18 s at commit 4e34a14
    * - Single-event study
-     - not built
-     - 15 min
-     - the plan's budget
+     - 171 s
+     - 7.4 min
+     - by nodes and kinds of strike, 42 now (24 in the library's cells, 18 in their kit counterparts) and about 109 in release 1
    * - Frame-word detector block and its sign-off
      - 450 s
      - 10 min
      - by the block's cell count, 558 now; the estimate assumes that the six new cells add a third detector form, about 35 % more cells
    * - Sum of the stages
-     - 1430 s
-     - 65 min
+     - 1601 s
+     - 57.5 min
      -
 
 The characterisation took 81 s of one core for bt_a21oi_1, 84 s for bt_o21ai_1, 62 s for bt_nand4_1 and 83 s for bt_nor4_1, both corners together, which is about 0.52 s of one core for each transistor of the extracted netlist and each input and side state at one corner. The release figures assume about 34 transistors for bt_a21oi_2, 14 each for the staged bt_a22oi_1 and bt_o22ai_1, 24 for bt_a221oi_1, 18 for bt_nand3_2 and 24 for bt_nor3_2, none of which is sized yet.
 
-The stages of release 1 add up to about 65 minutes, 5 minutes over the limit, since the hardening checks and the block were added. Running independent targets side by side saved only 34 s against the sum of the stages with four cells, because most stages already keep both cores busy. Characterisation, the slowest stage that is built, was made a fifth faster in this work by longer time steps where the load allows them (Characterisation, above), and it still gets one ngspice process for every input and side state over the whole grid. The budgets below were set from this benchmark before the block was built, and they add up to 63 minutes, so a stage must be made faster before the single-event study is built and the last cells are drawn. The largest single item is the staged a22oi case in the unit tests (4 min), a listed miss that solves the same model as the cell's own solve will once bt_a22oi_1 can be drawn. The release's two-core time stays open in signoff/pending until every stage is built and measured.
+The stages of release 1 add up to about 57.5 minutes, within the limit by only 2.5 minutes. The single-event study is measured now and replaces the plan's 15 minutes with 7.4. That is still over its own budget of 6 minutes, because the library's study repeats the weakest state of every node and kind at 1 ps at tt, which is about a third of its time, and because the staged cells of release 1 bring many more inner nodes. Running independent targets side by side saved only 34 s against the sum of the stages with four cells, because most stages already keep both cores busy. Characterisation, the slowest stage, was made a fifth faster by longer time steps where the load allows them (Characterisation, above), and it still gets one ngspice process for every input and side state over the whole grid. It is the stage to make faster before the last cells are drawn. The budgets below add up to 54 minutes. The largest single test is the staged a22oi case in the unit tests (4 min), a listed miss that solves the same model as the cell's own solve will once bt_a22oi_1 can be drawn. The release's two-core time stays open in signoff/pending until every stage is built and measured.
 
 .. list-table::
    :header-rows: 1
@@ -950,8 +950,8 @@ The stages of release 1 add up to about 65 minutes, 5 minutes over the limit, si
      - 13 min
      - 12 min
    * - Single-event study
-     - 15 min
-     - 15 min
+     - 6 min
+     - 6 min, after the screening was added
    * - ``signoff run``
      - 6 min
      - 15 min

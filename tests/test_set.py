@@ -64,7 +64,10 @@ def test_pulse_constants_are_the_specified_ones():
 def test_bare_node_takes_c_times_half_vdd(tmp_path, name, kind):
     print(f"{name}: {kind} strike at tt")
     setup = case_setup(tmp_path, name)
-    result = first_bisection(setup, kind)
+    try:
+        result = first_bisection(setup, kind)
+    except StudyError as error:
+        pytest.fail(f"critical charge of the bare node: {error}")
     assert result.charge is not None, f"critical charge of the bare node: {set_study.NO_UPSET}"
     assert result.charge == pytest.approx(6.0e-15, rel=0.01, abs=0), \
         f"critical charge of the bare node is {result.charge * 1e15:.3f} fC, not 6.0 fC"

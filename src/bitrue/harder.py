@@ -3,6 +3,7 @@
 import argparse
 import json
 import math
+import os
 import sys
 import threading
 import time
@@ -24,7 +25,6 @@ BUILD_DIR = PROJECT_ROOT / "build" / "harder"
 
 SITE_WIDTH = 0.48
 TARGET = 1.5
-WORKERS = 3
 FORMS = ("kit", "drawn", "doubled")
 SCALES = {"drawn": 1.0, "doubled": 2.0}
 ESTIMATE = "(estimate)"
@@ -158,8 +158,8 @@ class InlinePool:
     """An executor that runs each job at once in the calling thread.
 
     set.study runs its DC levels in the calling thread and only the rest
-    in its pool, so the studies themselves are the tasks of the three
-    workers and each study runs its jobs one after another.
+    in its pool, so the studies themselves are the tasks of the workers
+    and each study runs its jobs one after another.
     """
 
     def submit(self, function, *args, **kwargs):
@@ -219,7 +219,7 @@ def task(what, design, corner, form, root):
     return result
 
 
-def measure(designs, root, workers=WORKERS):
+def measure(designs, root, workers):
     """Every task of every cell, corner and form; the first failure cancels the rest."""
     results = {}
     with ThreadPoolExecutor(workers) as pool:
@@ -353,7 +353,7 @@ def main(argv=None):
             say(f"{name}: kit {design.kit.name}, output stage {' '.join(design.stage)}, width {design.width:g} um")
             designs.append(design)
         out.mkdir(parents=True, exist_ok=True)
-        measured = measure(designs, out)
+        measured = measure(designs, out, len(os.sched_getaffinity(0)))
         data = report_data(designs, measured, time.monotonic() - started)
         print()
         print_table(data)
