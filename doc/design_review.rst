@@ -248,7 +248,7 @@ The changes were the two-level model for staged cells, the scope of the NMOS-to-
      - The study as first planned (one process for each node, state and kind, every state bisected, 10 steps) took 196 s at tt and 182 s at ss on two cores for the four central cells at a 1 ps step, and signoff would run the library's study a second time. With the cross-check it came to about 19 minutes of CI.
      - blocks the CI limit
      - Every state is screened at a fixed charge in one process for each node, and only the two weakest states of each node and kind are bisected, at 2 ps. The 1 ps bisection repeats the weakest state of every node and kind at tt and the weakest node of each cell at ss. The library's study runs in CI only inside signoff's set_CELL benches, and ``make set`` adds the kit counterparts and the spacings. Budget: 3 minutes on two cores for the central cells and their kit counterparts.
-     - ``make set`` at commit badfba1 took 171 s on two cores for the four central cells and their kit counterparts, and the set_CELL benches took 129 s of ``signoff run --only spec`` (Build time in doc/spec.rst). *Open* for release 1, whose study is projected at about 7.4 minutes against 6 (release1:study:ci_benchmark).
+     - ``make set`` at commit badfba1 took 171 s on two cores for the four central cells and their kit counterparts, and the set_CELL benches took 129 s of ``signoff run --only spec``. The whole ``.ci/run`` of commit 9201a0c took 1273 s on two cores (Build time in doc/spec.rst). *Open* for release 1, whose study is projected at about 7.4 minutes against 6 (release1:study:ci_benchmark).
    * - T2
      - The second bisection shares the pulse builder, the charge conversion, the kinds of strike and the state list with the first, so it can't catch an error in them. A reversed current source gave "no upset" at both steps and a halved amplitude doubled both results, and a hand-picked state had put sg13g2_o21ai_1 at 17.3 fC where the least over states is 13.0 fC.
      - blocks a requirement

@@ -27,6 +27,8 @@ bt_nor4_1   tt      21.2      15.0          21.2      30.9          1.41        
 bt_nor4_1   ss      16.4      12.0          15.8      21.1          1.31            434        671            0.22
 ==========  ======  ========  ============  ========  ============  ==============  =========  =============  ===============
 
+Every difference between the two bisections lies within their own resolution (0.29 %, half of each last bracket), so the 1 ps step moves no critical charge measurably. The second bisection's bracket is set from the first result, so its last bracket can only fall on a few points near it, and the differences take only the values 0.05, 0.13 and 0.22 %.
+
 The library is not yet harder than the kit by its circuits. The weaker kind of bt_a21oi_1 and bt_nor4_1 takes 1.09 to 1.41 times the kit's charge, that of bt_o21ai_1 0.95 to 1.02 times and that of bt_nand4_1 0.94 to 0.95 times. Sizing for equal rise and fall delay gives up the kit's strong edge. The kit's sg13g2_nand4_1 has a 1.12 um PMOS for each input, which restores its output after an nmos strike with 26.0 fC at tt, while bt_nand4_1's 0.42 um PMOS lets 16.4 fC upset it. The same holds for the nmos side of sg13g2_nor4_1 against bt_nor4_1. In exchange, the two kinds of bt_a21oi_1, bt_nand4_1 and bt_nor4_1 lie closer together than the kit's, and every bitrue cell leaves a shorter transient at the reference charge than its kit counterpart at the weakest node (258 to 483 ps against 276 to 671 ps).
 
 The staged bt_o21ai_1 has inner nodes that are weaker than its output. At tt its least critical charge is that of the inner net xb (16.1 fC, nmos), and the inner nets xa and z come within 0.5 fC of it, while Y needs 19.8 fC. A harder output stage alone therefore does not make this cell harder (doc/spec.rst, Cost of a harder cell).
