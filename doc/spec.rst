@@ -763,7 +763,7 @@ Node spacings
    * - Opposite
      - any transistor diffusion of the other kind
    * - Same
-     - a transistor diffusion of the same kind that belongs to another node (VDD and VSS are not nodes); "none" where there is none
+     - a transistor diffusion of the same kind that belongs to another node (VDD and VSS are not nodes), or "none" where there is none
 
 Cost of a harder cell
 ~~~~~~~~~~~~~~~~~~~~~
