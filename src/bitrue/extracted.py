@@ -4,6 +4,7 @@ import re
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from bitrue import delay
 from bitrue.netlist import DEVICES, SUPPLIES, logical_lines
 
 SCALE = {"": 1.0, "a": 1e-18, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6,
@@ -49,7 +50,7 @@ class Netlist:
 
     @property
     def inputs(self):
-        return [p for p in self.ports if p not in SUPPLIES and p != "Y"]
+        return delay.input_pins(self.ports)
 
     def nets(self):
         found = []

@@ -11,7 +11,7 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from bitrue import catalogue, delay, extracted
+from bitrue import catalogue, delay, extracted, mismatch
 from bitrue.characterise import input_states, state_text
 from bitrue.delay import BenchError
 from bitrue.extracted import ExtractedError
@@ -415,11 +415,11 @@ def widths(setup, picks, charge=REFERENCE_CHARGE):
 
 # the study of one cell at one corner
 
-def second_seed(strike, capacitance, vdd):
+def second_seed(strike, vdd):
     """A bracket unlike the first one: around its result, or above its seed where it found no upset."""
     first = strike.least
     if first.charge is None:
-        return 0.0, SECOND_BRACKET[1] * capacitance * vdd
+        return 0.0, SECOND_BRACKET[1] * strike.capacitance * vdd
     return SECOND_BRACKET[0] * first.charge, SECOND_BRACKET[1] * first.charge
 
 
@@ -446,6 +446,8 @@ def study(setup, pool, second="all", cap=CAP, only=None):
         capacitance, screened = screens[node].result()
         for kind in kinds_of[node]:
             strikes.append(Strike(node, kind, capacitance, screened[kind]))
+    if not strikes:
+        raise StudyError(f"{setup.cell}: no node is ever in a state that a strike applies to")
     say(f"screened {len(nodes)} nodes, {sum(len(s.screened) for s in strikes)} strikes")
 
     # bisect the weakest states
@@ -460,8 +462,6 @@ def study(setup, pool, second="all", cap=CAP, only=None):
     say(f"bisected {sum(len(s.bisected) for s in strikes)} states at {FIRST_STEP * 1e12:g} ps")
 
     # repeat the weakest state at the finer step, and measure widths meanwhile
-    if not strikes:
-        raise StudyError(f"{setup.cell}: no node is ever in a state that a strike applies to")
     repeated = strikes if second == "all" else [weakest(strikes)] if second == "weakest" else []
     picks = [(s.node, s.kind, s.least.state) for s in strikes]
     width_job = pool.submit(widths, setup, picks)
@@ -469,7 +469,7 @@ def study(setup, pool, second="all", cap=CAP, only=None):
     for strike in repeated:
         folder = setup.folder / f"second_{strike.node}_{strike.kind}"
         jobs.append(pool.submit(bisect, setup, strike.node, strike.kind, [strike.least.state],
-                                [second_seed(strike, strike.capacitance, setup.vdd)], SECOND_STEP, folder, cap))
+                                [second_seed(strike, setup.vdd)], SECOND_STEP, folder, cap))
     for strike, job in zip(repeated, jobs):
         strike.second = job.result()[0]
     for (node, kind), width in width_job.result().items():
@@ -482,13 +482,6 @@ def weakest(strikes):
     """The strike with the least critical charge over nodes and kinds."""
     chosen = least_of([s.least for s in strikes])
     return next(s for s in strikes if s.least is chosen)
-
-
-def largest_disagreement(strikes):
-    values = [disagreement(s.least, s.second) for s in strikes if s.second]
-    if not values:
-        raise StudyError("no second bisection to compare")
-    return max(values)
 
 
 # records and figures
@@ -607,17 +600,16 @@ def workers():
 
 def bench(cell):
     """One cell at the corner and on the netlist that signoff gives."""
-    names = ("SIGNOFF_NETLIST", "SIGNOFF_HEADER", "SIGNOFF_VDD", "SIGNOFF_CORNER", "SIGNOFF_DIR")
-    missing = [name for name in names if not os.environ.get(name)]
-    if missing:
-        raise StudyError(f"{cell}: {missing[0]} is not set; give --corner to run outside signoff")
-    header = Path(os.environ["SIGNOFF_HEADER"])
+    try:
+        netlist, header, corner, folder = (mismatch.environment(name) for name in
+                                           ("SIGNOFF_NETLIST", "SIGNOFF_HEADER", "SIGNOFF_CORNER", "SIGNOFF_DIR"))
+        vdd = mismatch.supply_value(mismatch.environment("SIGNOFF_VDD"))
+    except BenchError as error:
+        raise StudyError(f"{cell}: {error}; give --corner to run outside signoff") from None
+    header, folder = Path(header), Path(folder)
     if not header.is_file():
         raise StudyError(f"{cell}: no corner header {header}")
-    corner, folder = os.environ["SIGNOFF_CORNER"], Path(os.environ["SIGNOFF_DIR"])
-    vdd = float(os.environ["SIGNOFF_VDD"])
-    setup = setup_of(cell, os.environ["SIGNOFF_NETLIST"], [f".include {header.resolve()}"], vdd, corner,
-                     folder / "set")
+    setup = setup_of(cell, netlist, [f".include {header.resolve()}"], vdd, corner, folder / "set")
     started = time.monotonic()
     with ThreadPoolExecutor(workers()) as pool:
         strikes = study(setup, pool, second_for(corner))
