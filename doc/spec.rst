@@ -569,7 +569,7 @@ Characterisation
    * - Leakage
      - a DC operating point in every input state; the power of every source, so the gate current of a high input counts; cell_leakage_power is the mean over the states
    * - Internal energy
-     - the energy that VDD gives in the window of one output edge, less the leakage of the state after the edge over the window and, on a rising output, less the load's C V\ :sup:`2`
+     - the energy that VDD gives in the window of one output edge, less the leakage of the state after the edge over the window and, on a rising output, less the charge that the load takes up to the level the output reaches, times VDD
    * - Other attributes
      - area from the LEF; max_capacitance and max_transition are the largest grid values
    * - Verilog model

@@ -79,6 +79,14 @@ def test_point_gives_figures_by_output_edge():
     assert figures["input_fall"] == pytest.approx(4e-15 / 1.2, rel=1e-9, abs=0)
 
 
+def test_rise_takes_the_load_charge_up_to_the_level_reached():
+    print("characterise: a rise that ends 1 % short of the rail leaves the load's missing charge in the energy")
+    point = Point(0.1e-9, 10e-15)
+    figures = characterise.point_figures(CELL, "B1", B1_CASE, point, raw_point(level_b=1.188), 1.2)
+    # 24 fJ from the supply, less 10 fF x 1.2 V x 1.188 V
+    assert figures["energy_rise"] == pytest.approx(24e-15 - 14.256e-15, rel=1e-9, abs=0)
+
+
 def test_point_settles_within_two_percent():
     point = Point(0.1e-9, 10e-15)
     print("characterise: output 1.9 % short of the rail passes, 2.1 % fails")

@@ -33,7 +33,6 @@ STEPS_PER_WINDOW = 100
 STEP_BASE = 10e-12
 STEP_PER_FARAD = 250e-12 / 1e-12
 SETTLED = 0.02
-QUIET = 0.01
 
 # figures of one point, in the order the deck measures them
 FIGURES = ("delay_a", "delay_b", "slew_a", "slew_b", "charge_a", "charge_b", "level_a", "level_b", "input_a",
@@ -86,12 +85,11 @@ def point_lines(tag, case, point, vdd):
     inner nodes of a stack that the other edge left behind settle far more
     slowly than the output: the rising output of bt_nor4_1 came out up to
     30 % fast when the falling input followed the rising one in one run.
-    The settled level is read just before each window ends.
+    The output level is read where the window ends.
     """
     pin = case.pin.lower()
     length, ramp = point.window, point.ramp
     start, stop = EDGE_START, EDGE_START + length
-    quiet = stop - QUIET * length
     low, mid, high = delay.SLEW_LOWER * vdd, vdd / 2, delay.SLEW_UPPER * vdd
     lines = [f"alter cl {point.load:.6e}"]
     for run, (before, after) in (("a", (0, vdd)), ("b", (vdd, 0))):
@@ -106,7 +104,7 @@ def point_lines(tag, case, point, vdd):
             f"meas tran slew_{run}_{tag} trig v(y) val={first_level:.6g} {edge}=1 "
             f"targ v(y) val={second_level:.6g} {edge}=1",
             f"meas tran charge_{run}_{tag} integ i(vdd) from={start:.6e} to={stop:.6e}",
-            f"meas tran level_{run}_{tag} find v(y) at={quiet:.6e}",
+            f"meas tran level_{run}_{tag} find v(y) at={stop:.6e}",
             f"meas tran input_{run}_{tag} integ i(v_{pin}) from={start:.6e} to={stop:.6e}",
             "destroy all",
         ]
@@ -155,10 +153,10 @@ def point_figures(cell, label, case, point, raw, vdd):
                 raise BenchError(f"{where}: {figure} of the {edge} is {value!r}")
             result[f"{figure}_{edge}"] = value
 
-        # the supply gives the load C V^2 on a rising output only; leakage
-        # comes off later, from the operating points
+        # the supply charges the load on a rising output only, up to the
+        # level it ends at; leakage comes off later, from the operating points
         supplied = -vdd * raw[f"charge_{run}"]
-        load_energy = point.load * vdd * vdd if edge == "rise" else 0.0
+        load_energy = point.load * vdd * raw[f"level_{run}"] if edge == "rise" else 0.0
         result[f"energy_{edge}"] = supplied - load_energy
 
     # the input source charges the pin on its rise
