@@ -16,7 +16,7 @@ LIBERTY := lib/bitrue_typ_1p20V_25C.lib lib/bitrue_slow_1p08V_125C.lib
 VIEWS := $(DRAWN:%=lef/%.lef) $(LIBERTY) $(DRAWN:%=verilog/%.v)
 
 .PHONY: library solve extract characterise test unit sizing pins crosscheck compare views envelope \
-	check-envelope hardening hardening-check hardening-deck block tracks set set-kit harder clean
+	check-envelope hardening hardening-check hardening-deck block tracks set set-kit harder libdiff clean
 
 # One CP-SAT worker solves each cell and pytest runs on one core, so
 # independent targets run side by side on every core the build is given.
@@ -70,6 +70,10 @@ $(KIT_EXTRACTED) &: signoff/bitrue.toml
 compare: library $(KIT_EXTRACTED)
 	$(PYTHON) -m bitrue.postlayout $(CENTRAL)
 	$(PYTHON) -m bitrue.liberty --against-kit $(CENTRAL)
+
+# each committed Liberty table at every grid point against an earlier commit's (make libdiff BEFORE=commit)
+libdiff: | $(VENV)
+	$(PYTHON) -m bitrue.libdiff $(BEFORE) $(LIBERTY)
 
 # copy the rebuilt views into the committed ones
 views: library

@@ -18,11 +18,16 @@ PROJECT_ROOT = Path(__file__).resolve().parents[2]
 EXTRACTED = PROJECT_ROOT / "build" / "extracted"
 BUILD_DIR = PROJECT_ROOT / "build" / "characterise"
 
-# Each edge starts at EDGE_START and its run lasts until the output has had
-# time to settle under its load.
+# Each edge starts at EDGE_START, and its run lasts at most until the output
+# has had time to settle under its load. A run ends earlier once the input
+# edge is over, the output has passed STOP_LEVEL of its swing and the
+# cell's own supply current, which leaves out the load's, is below
+# QUIET_CURRENT.
 EDGE_START = 0.1e-9
 SETTLE_BASE = 0.4e-9
 SETTLE_PER_FARAD = 40e-9 / 1e-12
+STOP_LEVEL = 0.9
+QUIET_CURRENT = 1e-6
 
 # The output edge is slower under a larger load, so the longest time step
 # grows with the load. A fixed 20 ps step put the output slew 3 ps high
@@ -35,8 +40,8 @@ STEP_PER_FARAD = 250e-12 / 1e-12
 SETTLED = 0.02
 
 # figures of one point, in the order the deck measures them
-FIGURES = ("delay_a", "delay_b", "slew_a", "slew_b", "charge_a", "charge_b", "level_a", "level_b", "input_a",
-           "input_b")
+FIGURES = ("delay_a", "delay_b", "slew_a", "slew_b", "charge_a", "charge_b", "input_a", "input_b", "end_a", "end_b",
+           "level_a", "level_b")
 
 
 @dataclass(frozen=True)
@@ -78,6 +83,15 @@ def instance_lines(cell, ports, vdd, levels):
     return lines
 
 
+def load_lines():
+    """The load behind a current probe, and the cell's own supply current on a rising output.
+
+    The probe and the monitor carry no current of the cell, so they change
+    no figure; the monitor only lets a run end once the cell is quiet.
+    """
+    return ["vload y load 0", "cl load 0 1e-15", "bown own 0 v = -i(vdd) - i(vload)"]
+
+
 def point_lines(tag, case, point, vdd):
     """Both input edges at one point, with every figure measured once under tag.
 
@@ -85,44 +99,72 @@ def point_lines(tag, case, point, vdd):
     inner nodes of a stack that the other edge left behind settle far more
     slowly than the output: the rising output of bt_nor4_1 came out up to
     30 % fast when the falling input followed the rising one in one run.
-    The output level is read where the window ends.
+    The charges are taken up to the run's last time point, and the output
+    level there.
     """
     pin = case.pin.lower()
     length, ramp = point.window, point.ramp
     start, stop = EDGE_START, EDGE_START + length
     low, mid, high = delay.SLEW_LOWER * vdd, vdd / 2, delay.SLEW_UPPER * vdd
+    run_line = f"tran {point.step:.4e} {stop + point.step:.6e}"
     lines = [f"alter cl {point.load:.6e}"]
     for run, (before, after) in (("a", (0, vdd)), ("b", (vdd, 0))):
         edge = "rise" if (after > before) != case.inverting else "fall"
         first_level, second_level = (low, high) if edge == "rise" else (high, low)
+
+        # the supply charges the load only while the output rises
+        if edge == "rise":
+            passed, own = f"v(y) gt {STOP_LEVEL * vdd:.6g}", "v(own)"
+        else:
+            passed, own = f"v(y) lt {(1 - STOP_LEVEL) * vdd:.6g}", "i(vdd)"
         lines += [
             f"alter @v_{pin}[pulse] = [ {before} {after} {start:.6e} {ramp:.6e} {ramp:.6e} {2 * length:.6e} "
             f"{4 * length:.6e} ]",
-            f"tran {point.step:.4e} {stop + point.step:.6e}",
+            f"stop when time gt {start + ramp:.6e} when {passed} when {own} lt {QUIET_CURRENT:g} "
+            f"when {own} gt {-QUIET_CURRENT:g}",
+            run_line,
+            "delete all",
+
+            # a stop that comes before the input edge is over is spurious (it
+            # follows gmin stepping at the operating point), so such a run is
+            # made again with no stop
+            f"if vecmax(time) lt {start + ramp:.6e}",
+            "destroy all",
+            run_line,
+            "end",
             f"meas tran delay_{run}_{tag} trig v(in_{pin}) val={mid:.6g} {'rise' if after else 'fall'}=1 "
             f"targ v(y) val={mid:.6g} {edge}=1",
             f"meas tran slew_{run}_{tag} trig v(y) val={first_level:.6g} {edge}=1 "
             f"targ v(y) val={second_level:.6g} {edge}=1",
-            f"meas tran charge_{run}_{tag} integ i(vdd) from={start:.6e} to={stop:.6e}",
-            f"meas tran level_{run}_{tag} find v(y) at={stop:.6e}",
-            f"meas tran input_{run}_{tag} integ i(v_{pin}) from={start:.6e} to={stop:.6e}",
+            f"meas tran charge_{run}_{tag} integ i(vdd) from={start:.6e}",
+            f"meas tran input_{run}_{tag} integ i(v_{pin}) from={start:.6e}",
+            f"let end_{run}_{tag} = time[length(time) - 1]",
+            f"let level_{run}_{tag} = v(y)[length(time) - 1]",
+            f"print end_{run}_{tag} level_{run}_{tag}",
             "destroy all",
         ]
     return lines
 
 
-def arc_deck(cell, ports, case, corner, preamble, points):
-    """One arc over the grid, with the points tagged p{i}_{j} and the reference point tagged ref."""
-    levels = {pin: value for pin, value in case.side}
-    levels[case.pin] = None
+def arc_deck(cell, ports, cases, corner, preamble, points):
+    """Arcs over the grid, with the points of arc k tagged a{k}_p{i}_{j} and its reference point a{k}_ref.
 
-    # every point alters the pulse and the load before its run
-    lines = [f"* {cell} arc {case.pin} with {case.side_text()} at {corner.name}", *preamble,
-             *instance_lines(cell, ports, corner.vdd, levels),
-             f"v_{case.pin.lower()} in_{case.pin.lower()} 0 pulse(0 {corner.vdd} 1e-10 1e-10 1e-10 1e-9 2.2e-9)",
-             "cl y 0 1e-15", ".control", "set num_threads=1"]
-    for tag, point in points.items():
-        lines += point_lines(tag, case, point, corner.vdd)
+    Every input has a pulse source, which an arc holds at its side levels
+    or alters for each run, so one process with its models loaded once
+    runs every arc.
+    """
+    lines = [f"* {cell} arcs at {corner.name}", *preamble,
+             *instance_lines(cell, ports, corner.vdd, {}),
+             *(f"v_{pin.lower()} in_{pin.lower()} 0 pulse(0 {corner.vdd} 1e-10 1e-10 1e-10 1e-9 2.2e-9)"
+               for pin in delay.input_pins(ports)),
+             *load_lines(), ".control", "set num_threads=1"]
+    for k, case in enumerate(cases):
+        lines.append(f"echo arc {arc_label(case)}")
+        for pin, value in case.side:
+            level = corner.vdd if value else 0
+            lines.append(f"alter @v_{pin.lower()}[pulse] = [ {level} {level} 0 1e-10 1e-10 1 2 ]")
+        for tag, point in points.items():
+            lines += point_lines(f"a{k}_{tag}", case, point, corner.vdd)
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -138,18 +180,26 @@ def read_points(text, cell, label, tags):
 
 
 def point_figures(cell, label, case, point, raw, vdd):
-    """Delays, slews, energies and input charge of one point, by output edge."""
+    """Delays, slews, energies, run lengths and input charge of one point, by output edge."""
     first = "fall" if case.inverting else "rise"
     second = "rise" if case.inverting else "fall"
     where = f"{cell} arc {label} at {point.slew * 1e9:g} ns, {point.load * 1e12:g} pF"
     result = {}
     for run, edge in (("a", first), ("b", second)):
         rail = vdd if edge == "rise" else 0.0
-        if abs(raw[f"level_{run}"] - rail) > SETTLED * vdd:
+        length = raw[f"end_{run}"] - EDGE_START
+        if not point.ramp - point.step < length < point.window + 2 * point.step:
+            raise BenchError(f"{where}: the run of the {edge} ends at {raw[f'end_{run}']!r} s")
+        result[f"length_{edge}"] = length
+
+        # a run that ended early has passed STOP_LEVEL, and one that ran its
+        # whole window must have settled
+        band = 1 - STOP_LEVEL if length < point.window - point.step else SETTLED
+        if abs(raw[f"level_{run}"] - rail) > band * vdd:
             raise BenchError(f"{where}: the output ends the {edge} at {raw[f'level_{run}']:.4g} V, not settled")
         for figure in ("delay", "slew"):
             value = raw[f"{figure}_{run}"]
-            if not 0 < value < point.window:
+            if not 0 < value < length:
                 raise BenchError(f"{where}: {figure} of the {edge} is {value!r}")
             result[f"{figure}_{edge}"] = value
 
@@ -173,26 +223,36 @@ def grid_points(slews, loads):
             itertools.product(enumerate(slews), enumerate(loads))}
 
 
-def characterise_arc(cell, ports, case, corner, header, netlist_path, slews, loads, folder):
-    """Tables of one input and side state, plus its figures at the reference point."""
-    label = arc_label(case)
+def characterise_arcs(cell, ports, cases, corner, header, netlist_path, slews, loads, folder):
+    """Tables of each input and side state, plus its figures at the reference point, from one process."""
+    labels = [arc_label(case) for case in cases]
     entry = catalogue.entry(cell)
     points = grid_points(slews, loads)
     points["ref"] = Point(delay.TRANSITION, entry.reference_load)
     preamble = [f".include {Path(header).resolve()}", f".include {Path(netlist_path).resolve()}"]
     started = time.monotonic()
     try:
-        log = delay.run_ngspice(folder, arc_deck(cell, ports, case, corner, preamble, points))
+        log = delay.run_ngspice(folder, arc_deck(cell, ports, cases, corner, preamble, points))
     except BenchError as error:
-        raise BenchError(f"{cell} arc {label}: {error}") from None
-    raw = read_points(log, cell, label, points)
-    figures = {tag: point_figures(cell, label, case, point, raw[tag], corner.vdd) for tag, point in points.items()}
-    tables = {}
-    for name in ("delay_rise", "delay_fall", "slew_rise", "slew_fall", "energy_rise", "energy_fall"):
-        tables[name] = [[figures[f"p{i}_{j}"][name] for j in range(len(loads))] for i in range(len(slews))]
-    print(f"{cell}: {corner.name} arc {label} done in {time.monotonic() - started:.1f} s", flush=True)
-    return {"pin": case.pin, "side": dict((pin, int(value)) for pin, value in case.side),
-            "inverting": case.inverting, "tables": tables, "reference": figures["ref"]}
+        raise BenchError(f"{cell} arc {', '.join(labels)}: {error}") from None
+    arcs = []
+    for k, (case, label) in enumerate(zip(cases, labels)):
+        raw = read_points(log, cell, label, [f"a{k}_{tag}" for tag in points])
+        figures = {tag: point_figures(cell, label, case, point, raw[f"a{k}_{tag}"], corner.vdd)
+                   for tag, point in points.items()}
+        tables = {}
+        for name in ("delay_rise", "delay_fall", "slew_rise", "slew_fall", "energy_rise", "energy_fall",
+                     "length_rise", "length_fall"):
+            tables[name] = [[figures[f"p{i}_{j}"][name] for j in range(len(loads))] for i in range(len(slews))]
+        arcs.append({"pin": case.pin, "side": dict((pin, int(value)) for pin, value in case.side),
+                     "inverting": case.inverting, "tables": tables, "reference": figures["ref"]})
+    print(f"{cell}: {corner.name} arcs {', '.join(labels)} done in {time.monotonic() - started:.1f} s", flush=True)
+    return arcs
+
+
+def characterise_arc(cell, ports, case, corner, header, netlist_path, slews, loads, folder):
+    """Tables of one input and side state, plus its figures at the reference point."""
+    return characterise_arcs(cell, ports, [case], corner, header, netlist_path, slews, loads, folder)[0]
 
 
 # leakage
@@ -257,7 +317,12 @@ def state_text(state):
 
 # one corner of one library
 
+def device_count(netlist_path):
+    return sum(1 for line in Path(netlist_path).read_text().splitlines() if line[:1].upper() in ("X", "M"))
+
+
 def jobs_of(cells, corner, header, slews, loads, extracted, root):
+    """One job for the arcs of each cell and one for its leakage, with a cost to order them by."""
     jobs = []
     for cell in cells:
         netlist_path = Path(extracted) / f"{cell}.spice"
@@ -265,11 +330,12 @@ def jobs_of(cells, corner, header, slews, loads, extracted, root):
             raise BenchError(f"{cell}: no extracted netlist {netlist_path}")
         ports = cell_ports(cell, netlist_path)
         entry = catalogue.entry(cell)
-        for case in delay.cases_of(list(entry.pins), entry.function):
-            folder = Path(root) / corner.name / cell / arc_label(case)
-            jobs.append((cell, "arc", (cell, ports, case, corner, header, netlist_path, slews, loads, folder)))
+        cases = delay.cases_of(list(entry.pins), entry.function)
+        folder = Path(root) / corner.name / cell / "arcs"
+        jobs.append((len(cases) * device_count(netlist_path), cell, "arcs",
+                     (cell, ports, cases, corner, header, netlist_path, slews, loads, folder)))
         folder = Path(root) / corner.name / cell / "leakage"
-        jobs.append((cell, "leakage", (cell, ports, corner, header, netlist_path, folder)))
+        jobs.append((0, cell, "leakage", (cell, ports, corner, header, netlist_path, folder)))
     return jobs
 
 
@@ -277,23 +343,27 @@ def characterise(cells, corners, workers, extracted=EXTRACTED, root=BUILD_DIR):
     """Arcs and leakage of every cell at each corner, as one record a cell and corner."""
     jobs, records = [], {}
     for corner in corners:
-        grid = liberty.kit_grid(liberty.kit_library(corner.name))
+        grid = liberty.kit_grid(liberty.kit_header(corner.name))
         slews = [value * liberty.TIME_UNIT for value in grid.slews]
         loads = [value * liberty.LOAD_UNIT for value in grid.loads]
         header = delay.corner_header(corner, Path(root) / corner.name)
-        jobs += [(corner.name, *job) for job in jobs_of(cells, corner, header, slews, loads, extracted, root)]
+        jobs += [(cost, corner.name, *job) for cost, *job in jobs_of(cells, corner, header, slews, loads,
+                                                                      extracted, root)]
         for cell in cells:
             records[corner.name, cell] = {"cell": cell, "corner": corner.name, "vdd": corner.vdd,
                                           "temperature": corner.temperature, "slews": slews, "loads": loads,
                                           "arcs": [], "leakage": None}
+
+    # start the costliest jobs first, so that no worker is left with a long one at the end
+    jobs.sort(key=lambda job: job[0], reverse=True)
     with ThreadPoolExecutor(workers) as pool:
         futures = [(corner_name, cell, kind,
-                    pool.submit(characterise_arc if kind == "arc" else characterise_leakage, *args))
-                   for corner_name, cell, kind, args in jobs]
+                    pool.submit(characterise_arcs if kind == "arcs" else characterise_leakage, *args))
+                   for _, corner_name, cell, kind, args in jobs]
         try:
             for corner_name, cell, kind, future in futures:
-                if kind == "arc":
-                    records[corner_name, cell]["arcs"].append(future.result())
+                if kind == "arcs":
+                    records[corner_name, cell]["arcs"] = future.result()
                 else:
                     records[corner_name, cell]["leakage"] = future.result()
         except BaseException:
@@ -306,20 +376,18 @@ def characterise(cells, corners, workers, extracted=EXTRACTED, root=BUILD_DIR):
 
 
 def take_leakage(record):
-    """Take each window's leakage, in the state after the edge, off its energy."""
+    """Take each run's leakage, in the state after the edge, off its energy."""
     entry = catalogue.entry(record["cell"])
     power = {tuple(state["state"][pin] for pin in entry.pins): state["power"] for state in record["leakage"]}
-    points = grid_points(record["slews"], record["loads"])
-    points["ref"] = Point(delay.TRANSITION, entry.reference_load)
     for arc in record["arcs"]:
         for edge in ("rise", "fall"):
             after = dict(arc["side"], **{arc["pin"]: int((edge == "rise") != arc["inverting"])})
             leakage = power[tuple(after[pin] for pin in entry.pins)]
-            table = arc["tables"][f"energy_{edge}"]
-            for i, row in enumerate(table):
+            energies, lengths = arc["tables"][f"energy_{edge}"], arc["tables"][f"length_{edge}"]
+            for i, row in enumerate(energies):
                 for j in range(len(row)):
-                    row[j] -= leakage * points[f"p{i}_{j}"].window
-            arc["reference"][f"energy_{edge}"] -= leakage * points["ref"].window
+                    row[j] -= leakage * lengths[i][j]
+            arc["reference"][f"energy_{edge}"] -= leakage * arc["reference"][f"length_{edge}"]
 
 
 def record_path(root, corner_name, cell):

@@ -3,6 +3,7 @@
 import argparse
 import bisect
 import json
+import re
 import sys
 from dataclasses import dataclass
 from pathlib import Path
@@ -63,13 +64,26 @@ def kit_library(corner_name):
     return read_library(delay.pdk_root() / KIT_LIBERTY.format(suffix=SUFFIXES[corner_name]))
 
 
-def read_library(path):
+def kit_header(corner_name):
+    """The kit's Liberty of one corner up to its first cell, parsed, which holds its units and templates."""
+    if corner_name not in SUFFIXES:
+        raise LibertyError(f"no Liberty corner {corner_name}")
+    return read_library(delay.pdk_root() / KIT_LIBERTY.format(suffix=SUFFIXES[corner_name]), header_only=True)
+
+
+def read_library(path, header_only=False):
     from liberty.parser import parse_liberty
     path = Path(path)
     if not path.is_file():
         raise LibertyError(f"no Liberty file {path}")
+    content = path.read_text()
+    if header_only:
+        first_cell = re.search(r"^\s*cell\s*\(", content, re.M)
+        if first_cell is None:
+            raise LibertyError(f"{path}: holds no cell")
+        content = content[:first_cell.start()] + "\n}\n"
     try:
-        library = parse_liberty(path.read_text())
+        library = parse_liberty(content)
     except Exception as error:
         first = str(error).splitlines()[0] if str(error) else repr(error)
         raise LibertyError(f"{path}: can't parse: {first}") from None
