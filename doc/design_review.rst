@@ -262,8 +262,8 @@ The changes were the two-level model for staged cells, the scope of the NMOS-to-
    * - T4
      - The characterisation budget assumed 14-transistor staged a22oi and o22ai cells and a 24-transistor a221oi, but the drawn staged bt_o21ai_1 has 17 devices where its one-finger form has 12, so release 1 has about 1,790 transistor-arcs a corner (15.5 minutes on two cores). The plan had also dropped the 4 minutes of the flat-model a22oi case, which stays as a listed miss.
      - costs hours
-     - The projection counts staged cells at their drawn density and keeps the flat-model case, and characterisation is made a third faster before the last cells are drawn.
-     - *open*: the release projection (release1:study:ci_benchmark).
+     - The projection counts staged cells at their drawn density and keeps the flat-model case. Each characterisation run ends once the cell is quiet, and a cell's arcs share one ngspice process, so the four cells take 31% less time (1.44 times as fast) with delays and transitions within 0.09 ps of the whole windows.
+     - ``python -m bitrue.characterise`` on two cores took 159.8 s at commit a59041c and 110.8 s at commit 4910ff8, and ``make libdiff BEFORE=a59041c`` at 4910ff8 passed (Run length and Build time in doc/spec.rst). *Open*: the release projection comes to 56.1 minutes against the 55 it aims for, with the single-event study and the block over their budgets (release1:study:ci_benchmark).
 
 Review of split nets and the stepwise objective
 -----------------------------------------------

@@ -548,7 +548,7 @@ In bt_o21ai_1 all three inner nets (xa, xb and z) use two tracks. The largest si
 Characterisation
 ----------------
 
-``make library`` characterises every drawn cell after extraction. The netlist is the one that ``signoff extract`` writes (build/extracted/CELL.spice), because signoff simulates that netlist again, and it is simulated with the kit's MOS models and .spiceinit at tt and at ss. ``python -m bitrue.characterise`` runs one ngspice process for every input and side state at each corner. The process sweeps the whole grid in its control block, so the models load once, and it runs with one thread in its own folder under build/characterise. As many processes run at once as the machine gives the build cores. ``python -m bitrue.liberty`` then writes lib/bitrue_typ_1p20V_25C.lib and lib/bitrue_slow_1p08V_125C.lib, and ``python -m bitrue.verilog`` writes verilog/CELL.v from the typical file. ``make views`` copies the Liberty and Verilog files into the committed folders with the LEF files, and signoff's rebuilt check compares the committed views with fresh ones.
+``make library`` characterises every drawn cell after extraction. The netlist is the one that ``signoff extract`` writes (build/extracted/CELL.spice), because signoff simulates that netlist again, and it is simulated with the kit's MOS models and .spiceinit at tt and at ss. ``python -m bitrue.characterise`` runs one ngspice process for the arcs of each cell at each corner and one for its leakage. The process sweeps every input and side state over the whole grid in its control block, so the models load once, and it runs with one thread in its own folder under build/characterise. As many processes run at once as the machine gives the build cores, and the processes with the most transistors times arcs start first. ``python -m bitrue.liberty`` then writes lib/bitrue_typ_1p20V_25C.lib and lib/bitrue_slow_1p08V_125C.lib, and ``python -m bitrue.verilog`` writes verilog/CELL.v from the typical file. ``make views`` copies the Liberty and Verilog files into the committed folders with the LEF files, and signoff's rebuilt check compares the committed views with fresh ones.
 
 .. list-table::
    :header-rows: 1
@@ -569,13 +569,78 @@ Characterisation
    * - Leakage
      - a DC operating point in every input state; the power of every source, so the gate current of a high input counts; cell_leakage_power is the mean over the states
    * - Internal energy
-     - the energy that VDD gives in the window of one output edge, less the leakage of the state after the edge over the window and, on a rising output, less the charge that the load takes up to the level the output reaches, times VDD
+     - the energy that VDD gives in the run of one output edge, less the leakage of the state after the edge over the run and, on a rising output, less the charge that the load takes up to the level the output reaches, times VDD
    * - Other attributes
      - area from the LEF; max_capacitance and max_transition are the largest grid values
    * - Verilog model
      - a continuous assignment of the function and one specify path for each Liberty arc, with ``if`` for a side state and ``ifnone`` for the default arc; each delay is the table value at the reference point, interpolated linearly in both indices
 
-Each input edge is simulated in a run of its own that starts from the DC operating point, because the inner nodes of a series stack settle far more slowly than the output (row K1 of the design review). Each edge is given time to settle (0.4 ns plus 40 ns a pF of load after the input ramp), and a point fails unless the output ends within 2% of its rail. The longest time step is 1/100 of that window and at most 10 ps plus 250 ps a pF of load, because a fixed 20 ps step put the output transition 3 ps high under 1 fF. On three arcs (bt_o21ai_1 from B1 at ss, bt_nor4_1 from B and bt_a21oi_1 from A1 at tt) these settings gave delays within 0.8%, transitions within 2.1% (1.2 ps) and energies within 0.9 fJ of runs whose steps were a quarter to a third as long, and took 20% less time than the finer steps of commit 62457be. Any failed measure, ngspice error or missing point stops the build with the cell's name.
+Each input edge is simulated in a run of its own that starts from the DC operating point, because the inner nodes of a series stack settle far more slowly than the output (row K1 of the design review). A run ends as soon as three conditions hold together: the input ramp is over, the output has passed 90% of its swing, and the cell's own supply current is below 1 uA. On a rising output the cell's own current is the supply's less the load's, which a zero-volt source in series with the load measures. A run that never meets the conditions lasts its whole window (0.4 ns plus 40 ns a pF of load after the input ramp), and a point then fails unless the output ends within 2% of its rail. The longest time step is 1/100 of that window and at most 10 ps plus 250 ps a pF of load, because a fixed 20 ps step put the output transition 3 ps high under 1 fF. On three arcs (bt_o21ai_1 from B1 at ss, bt_nor4_1 from B and bt_a21oi_1 from A1 at tt) these steps gave delays within 0.8%, transitions within 2.1% (1.2 ps) and energies within 0.9 fJ of runs whose steps were a quarter to a third as long. Any failed measure, ngspice error, missing point or run that ends before its input ramp stops the build with the cell's name.
+
+Run length
+~~~~~~~~~~
+
+Before commit 4910ff8 every run lasted its whole window. The time went as follows, read with ngspice's rusage on one arc each of bt_nor4_1 and bt_o21ai_1 at tt and ss:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - Part
+     - Share of an arc's time
+   * - ngspice start, deck and model loading
+     - 0.3 s a process, 3 to 4% of an 8 to 12 s arc
+   * - 100 DC operating points
+     - about 0.6 s, 5 to 7%
+   * - the 100 transients
+     - about 85%, of which 90% is loading the devices (the PSP model); about 2.7 Newton iterations a time point
+   * - meas, alter and destroy, and reading the results
+     - the rest; Python reads a log in a few ms
+
+A run takes its window divided by its longest step, plus a few points at each corner of the input ramp: 120 to 475 time points, and as many for the rising as for the falling edge, because the step limit and not the truncation error sets the step. The slowest input transitions cost most, because their ramp alone is up to 4.2 ns at a 10 ps step under 1 fF. The three candidate methods measured as follows:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 72
+
+   * - Method
+     - Result
+   * - End each run once the cell is quiet
+     - chosen. Delays and transitions are those of the whole window within 0.09 ps, and the four cells took 31% less time on two cores.
+   * - Seven loads in one transient
+     - rejected. Seven instances of bt_nor4_1 cost 6.1 times one instance for the same 475 time points, and a shared run must take the smallest load's step over the largest load's window.
+   * - Tighter windows and longer steps
+     - rejected as a fixed rule. Four times the longest step made an arc 2.5 times slower (the truncation error then forces many short steps) and put transitions up to 22% off, and 1/70 of the window instead of 1/100 was slower too. Ending a run early gives the tight window of each point without a rule.
+
+The conditions for the end were chosen by measurement. A run may not end before the input ramp is over, because the ramp keeps drawing charge through the gate capacitance to VDD after the output has switched (about 0.6 uA on bt_a21oi_1 at tt under a 2.5 ns transition), and ending at the output's settling alone lost up to 1.1 fJ of that. Below the 1 uA limit the inner nodes of a stack still draw a slow tail of charge, so a run that ends earlier loses some of it. A whole window of today's length does not hold all of that tail either: a window three times as long gave bt_nor4_1 about 12% more fall energy. A limit of 0.1 uA still lost 0.83 fJ and cost more time, and ending at 85% of the swing lost up to 1.6 fJ, so the limit is 1 uA at 90%. The figures below are from ``make views`` and ``make libdiff BEFORE=a59041c`` at commit 4910ff8, which compare every grid point of both Liberty files with those of the whole windows.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 34 44
+
+   * - Table kind
+     - Tolerance
+     - Largest difference, tt and ss
+   * - cell_rise
+     - 0.5% or 0.5 ps
+     - 0.054 ps, 0.079 ps
+   * - cell_fall
+     - 0.5% or 0.5 ps
+     - 0.030 ps, 0.038 ps
+   * - rise_transition
+     - 0.5% or 0.5 ps
+     - 0.046 ps, 0.090 ps
+   * - fall_transition
+     - 0.5% or 0.5 ps
+     - 0.047 ps, 0.053 ps
+   * - rise_power
+     - 10% or 1 fJ
+     - 1.13 fJ (9.7%), 0.92 fJ (9.5%), both bt_nor4_1 at 0.3 or 0.18 pF
+   * - fall_power
+     - 10% or 1 fJ
+     - 0.59 fJ, 0.48 fJ, both bt_nor4_1 from A under the slowest transitions
+
+A grid point agrees when it is within either bound of its kind. ``python -m bitrue.libdiff`` applies these tolerances, and ``signoff run --only arcs,liberty,rebuilt`` passed on the rebuilt files, with every energy within 4% of signoff's. The characterisation of the four cells at both corners (``python -m bitrue.characterise``, as ``make library`` runs it) took 159.8 s at commit a59041c and 110.8 s at commit 4910ff8 on two cores of the same host, held with ``taskset -c 0,1``. That is 31% less time, so the characteriser runs 1.44 times as fast. Sharing one process among the arcs of a cell and reading only the header of the kit's Liberty file (which had taken 5 s) are part of the saving. A limit of 85% of the swing made the same run 3% shorter, at the energy cost above.
 
 Cross-checks
 ~~~~~~~~~~~~
@@ -904,9 +969,9 @@ CI must finish within 60 minutes on a two-core machine. The table gives the time
      - 0.1 min
      - by cell count
    * - Characterisation
-     - 164 s
-     - 12.5 min
-     - by transistors times inputs and side states, 298 at each corner now and about 1,434 in release 1
+     - 111 s
+     - 11.1 min
+     - by transistors times arcs, 298 at each corner now and about 1,788 in release 1, with the staged cells at the density of the drawn bt_o21ai_1
    * - Liberty, Verilog, pin access, post-layout comparison and cross-checks
      - 116 s
      - 5 min
@@ -928,13 +993,13 @@ CI must finish within 60 minutes on a two-core machine. The table gives the time
      - 10 min
      - by the block's cell count, 558 now; the estimate assumes that the six new cells add a third detector form, about 35 % more cells
    * - Sum of the stages
-     - 1601 s
-     - 57.5 min
+     - 1548 s
+     - 56.1 min
      -
 
-The characterisation took 81 s of one core for bt_a21oi_1, 84 s for bt_o21ai_1, 62 s for bt_nand4_1 and 83 s for bt_nor4_1, both corners together, which is about 0.52 s of one core for each transistor of the extracted netlist and each input and side state at one corner. The release figures assume about 34 transistors for bt_a21oi_2, 14 each for the staged bt_a22oi_1 and bt_o22ai_1, 24 for bt_a221oi_1, 18 for bt_nand3_2 and 24 for bt_nor3_2, none of which is sized yet.
+Characterisation was measured again at commit 4910ff8 in the same way: ``python -m bitrue.characterise`` took 110.8 s for the four cells at both corners, against 159.8 s at commit a59041c (Run length, above). That is about 0.19 s on two cores for each transistor of the extracted netlist and each arc at one corner. The release figures count 34 transistors for bt_a21oi_2, 18 for bt_nand3_2 and 24 for bt_nor3_2, and count the staged cells at the density of the drawn bt_o21ai_1, which has 17 devices where its one-finger form has 12: 20 each for bt_a22oi_1 and bt_o22ai_1 with 12 arcs each, and 34 for a staged bt_a221oi_1 with 21 arcs. None of these cells is sized yet.
 
-The stages of release 1 add up to about 57.5 minutes, within the limit by only 2.5 minutes. The single-event study is measured now and replaces the plan's 15 minutes with 7.4. That is still over its own budget of 6 minutes, because the library's study repeats the weakest state of every node and kind at 1 ps at tt, which is about a third of its time, and because the staged cells of release 1 bring many more inner nodes. Running independent targets side by side saved only 34 s against the sum of the stages with four cells, because most stages already keep both cores busy. Characterisation, the slowest stage, was made a fifth faster by longer time steps where the load allows them (Characterisation, above), and it still gets one ngspice process for every input and side state over the whole grid. It is the stage to make faster before the last cells are drawn. The budgets below add up to 54 minutes. The largest single test is the staged a22oi case in the unit tests (4 min), a listed miss that solves the same model as the cell's own solve will once bt_a22oi_1 can be drawn. The release's two-core time stays open in signoff/pending until every stage is built and measured.
+The stages of release 1 add up to about 56.1 minutes, within the 60-minute limit but 1.1 minutes over the 55 minutes that the release aims for. Characterisation at 11.1 minutes is within its budget of 13. The stages over their budgets are the single-event study (7.4 minutes against 6) and the frame-word detector with its sign-off (10 against 8), which together hold 3.4 minutes more than their budgets. The single-event study replaces the plan's 15 minutes with 7.4, and it is over its own budget because the library's study repeats the weakest state of every node and kind at 1 ps at tt, which is about a third of its time, and because the staged cells of release 1 bring many more inner nodes. Running independent targets side by side saved only 34 s against the sum of the stages with four cells, because most stages already keep both cores busy. The budgets below add up to 54 minutes. The largest single test is the staged a22oi case in the unit tests (4 min), a listed miss that solves the same model as the cell's own solve will once bt_a22oi_1 can be drawn. The release's two-core time stays open in signoff/pending until every stage is built and measured.
 
 .. list-table::
    :header-rows: 1
