@@ -82,7 +82,7 @@ def test_other_arcs_fail(tmp_path):
 
 def test_extra_table_fails(tmp_path):
     print("libdiff: a second cell_rise in one timing group")
-    with pytest.raises(LibertyError, match="2 cell_rise tables"):
+    with pytest.raises(LibertyError, match="2 cell_rise groups"):
         compare(tmp_path, library(), library(extra=table("cell_rise", [(0.1, 0.2), (0.3, 0.4)])))
 
 

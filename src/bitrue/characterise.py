@@ -55,7 +55,7 @@ class Point:
 
     @property
     def window(self):
-        """Length of the run of one edge after the edge starts."""
+        """Longest run of one edge after the edge starts."""
         return self.ramp + SETTLE_BASE + SETTLE_PER_FARAD * self.load
 
     @property

@@ -6,7 +6,7 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-from bitrue.liberty import ENERGY_UNIT, TIME_UNIT, LibertyError, numbers, read_library, text
+from bitrue.liberty import ENERGY_UNIT, TIME_UNIT, LibertyError, read_library, table_of, text
 
 PROJECT_ROOT = Path(__file__).resolve().parents[2]
 TIMING_TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
@@ -43,20 +43,10 @@ class Difference:
 
 
 def table_values(group, name, where):
-    """The values of one table, checked against its indices."""
-    tables = group.get_groups(name)
-    if len(tables) != 1:
-        raise LibertyError(f"{where}: {len(tables)} {name} tables, need one")
-    table = tables[0]
     try:
-        rows = len(numbers(table["index_1"], f"{where} {name} index_1"))
-        columns = len(numbers(table["index_2"], f"{where} {name} index_2"))
-        values = [[float(v) for v in row] for row in table.get_array("values")]
-    except (KeyError, TypeError, ValueError):
-        raise LibertyError(f"{where}: can't read {name}") from None
-    if len(values) != rows or any(len(row) != columns for row in values):
-        raise LibertyError(f"{where}: {name} is not {rows} by {columns}")
-    return values
+        return table_of(group, name)[2]
+    except LibertyError as error:
+        raise LibertyError(f"{where}: {error}") from None
 
 
 def arc_key(group):

@@ -229,16 +229,24 @@ def interpolate(index_1, index_2, values, x, y):
             + (1 - u) * v * values[i][j + 1] + u * v * values[i + 1][j + 1])
 
 
-def table_value(group, name, slew, load):
+def table_of(group, name):
+    """The indices and values of a group's one table of a name, checked against each other."""
     table = group_of(group, name)
     if table is None:
         raise LibertyError(f"no {name} table")
-    index_1 = numbers(table["index_1"], f"{name} index_1")
-    index_2 = numbers(table["index_2"], f"{name} index_2")
-    values = [[float(v) for v in row] for row in table.get_array("values")]
+    try:
+        index_1 = numbers(table["index_1"], f"{name} index_1")
+        index_2 = numbers(table["index_2"], f"{name} index_2")
+        values = [[float(v) for v in row] for row in table.get_array("values")]
+    except (KeyError, TypeError, ValueError):
+        raise LibertyError(f"can't read {name}") from None
     if len(values) != len(index_1) or any(len(row) != len(index_2) for row in values):
         raise LibertyError(f"{name} has {len(values)} rows for {len(index_1)} by {len(index_2)} indices")
-    return interpolate(index_1, index_2, values, slew, load)
+    return index_1, index_2, values
+
+
+def table_value(group, name, slew, load):
+    return interpolate(*table_of(group, name), slew, load)
 
 
 def reference_delays(cell_group, load):

@@ -37,6 +37,7 @@ Both run their independent targets side by side on every core that the machine g
 | `make pins` | places each drawn cell in both row orientations and counts OpenROAD's access points on every pin |
 | `make views` | copies the rebuilt LEF, Liberty and Verilog files into lef/, lib/ and verilog/, which `signoff` compares with fresh ones |
 | `make solve`, `make extract`, `make characterise` | run the stages of `make library` up to that point |
+| `make libdiff BEFORE=commit` | compares every grid point of the committed Liberty tables with those of an earlier commit, within the tolerances of doc/spec.rst (Run length), after a change to the characteriser |
 | `make envelope` | measures the kit edge envelope again into rules/kit_envelope.toml |
 | `make unit` | runs the unit tests only |
 
