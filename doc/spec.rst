@@ -664,9 +664,9 @@ Cross-checks
      - 299.7 ps rise, 266.4 ps fall
      - 299.3 ps, 266.1 ps
    * - Internal rise energy at 0.0966 ns and 23.4 fF
-     - supply energy of the same edge less C V\ :sup:`2` (33.70 fJ) (within 5%)
-     - 8.01 fJ
-     - 8.14 fJ
+     - supply energy over the characteriser's run of that point (0.588 ns, read from its record) less the load's charge up to the level reached, times VDD (within 5%); run at commit 212c63e with the new run length
+     - 7.87 fJ
+     - 7.90 fJ
    * - Pin capacitance of B1 (rise)
      - the time that 10 uA takes to charge B1 to VDD (within 10%)
      - 3.793 fF

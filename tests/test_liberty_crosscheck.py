@@ -1,5 +1,6 @@
 # Liberty figures against separately written decks on an extracted netlist
 
+import json
 import os
 import re
 import shutil
@@ -38,7 +39,8 @@ cl y 0 {load}p
 .measure tran tplh trig v(b1) val=0.6 fall=1 targ v(y) val=0.6 rise=1
 .measure tran tf trig v(y) val=0.96 fall=1 targ v(y) val=0.24 fall=1
 .measure tran tr trig v(y) val=0.24 rise=1 targ v(y) val=0.96 rise=1
-.measure tran qrise integ i(vdd) from={edge}n to={stop}n
+.measure tran qrise integ i(vdd) from={edge}n to={until}n
+.measure tran yend find v(y) at={until}n
 .control
 set num_threads=1
 run
@@ -110,17 +112,25 @@ def grid_value(group, name, i, j):
     return float(group.get_group(name).get_array("values")[i][j])
 
 
-def transient(folder, slew, load):
+def transient(folder, slew, load, run=7.8):
+    """Delays, slews, and the supply charge and output level of the output rise over run ns from its input edge."""
     ramp = slew / 0.6
     deck = preamble(f"{CELL} B1 at {slew} ns and {load} pF", 1.2, 0) + TRANSIENT.format(
-        ramp=f"{ramp:.6f}", width=f"{4 - ramp:.6f}", load=load, edge=4.2, stop=12)
-    return values(run_deck(folder, deck), ["tphl", "tplh", "tf", "tr", "qrise"])
+        ramp=f"{ramp:.6f}", width=f"{4 - ramp:.6f}", load=load, edge=4.2, until=f"{4.2 + run:.6f}", stop=12)
+    return values(run_deck(folder, deck), ["tphl", "tplh", "tf", "tr", "qrise", "yend"])
+
+
+def run_length(i, j):
+    """How long the characteriser ran the output rise of B1 with A1=1 A2=0 at one grid point, from its record."""
+    record = json.loads((ROOT / "build" / "characterise" / "tt" / f"{CELL}.json").read_text())
+    arc = next(a for a in record["arcs"] if a["pin"] == "B1" and a["side"] == {"A1": 1, "A2": 0})
+    return arc["tables"]["length_rise"][i][j]
 
 
 def test_delay_and_slew_at_one_grid_point(cell, tmp_path):
     timing = timing_of(cell, "B1", "A1&!A2")
     print("liberty crosscheck: B1 with A1=1 A2=0 at 0.174 ns and 39 fF")
-    fall, rise, fall_slew, rise_slew, _ = transient(tmp_path, 0.174, 0.039)
+    fall, rise, fall_slew, rise_slew, _, _ = transient(tmp_path, 0.174, 0.039)
     table = {name: grid_value(timing, name, 2, 2) * 1e-9
              for name in ("cell_rise", "cell_fall", "rise_transition", "fall_transition")}
     print(f"liberty crosscheck: separate deck {rise * 1e12:.1f}/{fall * 1e12:.1f} ps, slews "
@@ -136,9 +146,13 @@ def test_rise_energy_against_the_load_and_a_second_run(cell, tmp_path):
     power = next(group for group in cell.get_group("pin", "Y").get_groups("internal_power")
                  if liberty.text(group.get("related_pin")) == "B1" and liberty.text(group.get("when")) == "A1&!A2")
     for j, load in ((1, 0.0234), (3, 0.0648)):
-        print(f"liberty crosscheck: supply energy of the output rise at 0.0966 ns and {load} pF")
-        supplied = -1.2 * transient(tmp_path / f"load{j}", 0.0966, load)[4]
-        load_energy = load * 1e-12 * 1.2 ** 2
+        # the same span as the characteriser's run, which ends once the cell is quiet
+        length = run_length(1, j)
+        print(f"liberty crosscheck: supply energy of the output rise at 0.0966 ns and {load} pF over "
+              f"{length * 1e9:.3f} ns")
+        _, _, _, _, charge, level = transient(tmp_path / f"load{j}", 0.0966, load, run=length * 1e9)
+        supplied = -1.2 * charge
+        load_energy = load * 1e-12 * 1.2 * level
         internal = grid_value(power, "rise_power", 1, j) * 1e-12
         print(f"liberty crosscheck: supply {supplied * 1e15:.2f} fJ, load {load_energy * 1e15:.2f} fJ, "
               f"table {internal * 1e15:.2f} fJ")
