@@ -1,17 +1,19 @@
 # bitrue library build
 
 PYTHON := .venv/bin/python
+BITRUE := .venv/bin/bitrue
 VENV := .venv/.installed
 DRAWN := bt_a21oi_1 bt_o21ai_1 bt_nand4_1 bt_nor4_1
 CENTRAL := bt_a21oi_1 bt_o21ai_1 bt_nand4_1 bt_nor4_1
 KIT_CELLS := sg13g2_a21oi_1 sg13g2_o21ai_1 sg13g2_nand4_1 sg13g2_nor4_1
-LAYOUT_SOURCES := src/bitrue/cli.py src/bitrue/netlist.py src/bitrue/rules.py src/bitrue/template.py \
-	src/bitrue/draw.py $(wildcard src/bitrue/solve/*.py)
-CHARACTERISE_SOURCES := src/bitrue/characterise.py src/bitrue/delay.py src/bitrue/catalogue.py src/bitrue/mismatch.py \
-	src/bitrue/liberty.py
+LAYOUT_SOURCES := src/bitrue/cli.py src/bitrue/netlist.py src/bitrue/rules.py src/bitrue/layout/generate.py \
+	src/bitrue/layout/template.py src/bitrue/layout/draw.py $(wildcard src/bitrue/layout/solve/*.py)
+CHARACTERISE_SOURCES := src/bitrue/spice.py src/bitrue/catalogue.py src/bitrue/timing/characterise.py \
+	src/bitrue/timing/delay.py src/bitrue/timing/mismatch.py src/bitrue/timing/liberty.py
 EXTRACTED := $(DRAWN:%=build/extracted/%.spice)
 KIT_EXTRACTED := $(KIT_CELLS:%=build/extracted/%.spice)
-SET_SOURCES := src/bitrue/set.py src/bitrue/extracted.py src/bitrue/characterise.py src/bitrue/delay.py
+SET_SOURCES := src/bitrue/spice.py src/bitrue/single_event/study.py src/bitrue/timing/extracted.py \
+	src/bitrue/timing/characterise.py src/bitrue/timing/delay.py
 LIBERTY := lib/bitrue_typ_1p20V_25C.lib lib/bitrue_slow_1p08V_125C.lib
 VIEWS := $(DRAWN:%=lef/%.lef) $(LIBERTY) $(DRAWN:%=verilog/%.v)
 
@@ -32,10 +34,10 @@ $(VENV): pyproject.toml
 
 # solve, draw and abstract each cell
 build/gds/%.gds: cells/%.cdl rules/hardening.toml rules/kit_envelope.toml $(LAYOUT_SOURCES) | $(VENV)
-	$(PYTHON) -m bitrue.cli solve $*
+	$(BITRUE) solve $*
 
-build/lef/%.lef: build/gds/%.gds cells/%.cdl src/bitrue/lef.py | $(VENV)
-	$(PYTHON) -m bitrue.cli lef $*
+build/lef/%.lef: build/gds/%.gds cells/%.cdl src/bitrue/layout/lef.py | $(VENV)
+	$(BITRUE) lef $*
 
 # the netlists that signoff simulates, which characterisation must use too
 $(EXTRACTED) &: $(DRAWN:%=build/lef/%.lef)
@@ -43,17 +45,17 @@ $(EXTRACTED) &: $(DRAWN:%=build/lef/%.lef)
 
 # every arc of every drawn cell at both corners, in one pool of workers
 build/characterise/records: $(EXTRACTED) $(CHARACTERISE_SOURCES) | $(VENV)
-	$(PYTHON) -m bitrue.characterise $(DRAWN) --corner tt --corner ss
+	$(BITRUE) characterise $(DRAWN) --corner tt --corner ss
 	touch $@
 
 build/lib/bitrue_typ_1p20V_25C.lib: build/characterise/records $(DRAWN:%=build/lef/%.lef)
-	$(PYTHON) -m bitrue.liberty $(DRAWN) --corner tt
+	$(BITRUE) liberty $(DRAWN) --corner tt
 
 build/lib/bitrue_slow_1p08V_125C.lib: build/characterise/records $(DRAWN:%=build/lef/%.lef)
-	$(PYTHON) -m bitrue.liberty $(DRAWN) --corner ss
+	$(BITRUE) liberty $(DRAWN) --corner ss
 
-build/verilog/%.v: build/lib/bitrue_typ_1p20V_25C.lib src/bitrue/verilog.py
-	$(PYTHON) -m bitrue.verilog $*
+build/verilog/%.v: build/lib/bitrue_typ_1p20V_25C.lib src/bitrue/timing/verilog.py
+	$(BITRUE) verilog $*
 
 solve: $(DRAWN:%=build/lef/%.lef)
 
@@ -68,12 +70,12 @@ $(KIT_EXTRACTED) &: signoff/bitrue.toml
 
 # post-layout mismatch and slower edge beside the extracted kit cells
 compare: library $(KIT_EXTRACTED)
-	$(PYTHON) -m bitrue.postlayout $(CENTRAL)
-	$(PYTHON) -m bitrue.liberty --against-kit $(CENTRAL)
+	$(BITRUE) compare $(CENTRAL)
+	$(BITRUE) liberty --against-kit $(CENTRAL)
 
 # each committed Liberty table at every grid point against an earlier commit's (make libdiff BEFORE=commit)
 libdiff: | $(VENV)
-	$(PYTHON) -m bitrue.libdiff $(BEFORE) $(LIBERTY)
+	$(BITRUE) libdiff $(BEFORE) $(LIBERTY)
 
 # copy the rebuilt views into the committed ones
 views: library
@@ -83,18 +85,18 @@ views: library
 	cp $(DRAWN:%=build/verilog/%.v) verilog/
 
 sizing: | $(VENV)
-	$(PYTHON) -m bitrue.sizing report $(CENTRAL)
+	$(BITRUE) sizing report $(CENTRAL)
 
 envelope: | $(VENV)
-	$(PYTHON) -m bitrue.envelope --out rules/kit_envelope.toml
+	$(BITRUE) envelope --out rules/kit_envelope.toml
 
 check-envelope: | $(VENV)
-	$(PYTHON) -m bitrue.envelope --out build/kit_envelope.toml
+	$(BITRUE) envelope --out build/kit_envelope.toml
 	cmp rules/kit_envelope.toml build/kit_envelope.toml
 
 # OpenROAD's pin access on each abstract, in both row orientations
 pins: library
-	$(PYTHON) -m bitrue.pins $(DRAWN)
+	$(BITRUE) pins $(DRAWN)
 
 unit: | $(VENV)
 	$(PYTHON) -m pytest -m "not extracted and not drawn and not block"
@@ -104,15 +106,15 @@ crosscheck: compare
 	$(PYTHON) -m pytest -m extracted
 
 # every drawn cell abutted with the kit's cells, never committed
-build/hardening/mixed_row.gds: $(DRAWN:%=build/gds/%.gds) src/bitrue/mixedrow.py rules/kit_envelope.toml | $(VENV)
-	$(PYTHON) -m bitrue.mixedrow $(DRAWN:%=build/gds/%.gds) --out $@
+build/hardening/mixed_row.gds: $(DRAWN:%=build/gds/%.gds) src/bitrue/hardening/mixedrow.py rules/kit_envelope.toml | $(VENV)
+	$(BITRUE) mixedrow $(DRAWN:%=build/gds/%.gds) --out $@
 
 # the independent checker and the hardening deck on every drawn cell and the mixed row
 hardening-check: build/hardening/mixed_row.gds
-	$(PYTHON) -m bitrue.check $(DRAWN:%=build/gds/%.gds) $< --figures build/hardening/check.json
+	$(BITRUE) check $(DRAWN:%=build/gds/%.gds) $< --figures build/hardening/check.json
 
 hardening-deck: build/hardening/mixed_row.gds
-	$(PYTHON) -m bitrue.deck $(DRAWN:%=build/gds/%.gds) $< --out build/hardening/deck
+	$(BITRUE) deck $(DRAWN:%=build/gds/%.gds) $< --out build/hardening/deck
 
 hardening: hardening-check hardening-deck
 	$(PYTHON) -m pytest -m drawn
@@ -126,46 +128,47 @@ ORFS = $(MAKE) --no-print-directory --jobs=1 -C build/block -f $(FLOW_HOME)/Make
 	DESIGN_CONFIG=$(CURDIR)/block/config.mk WORK_HOME=$(CURDIR)/build/block
 
 build/block/6_final.odb build/block/6_final.gds &: $(DRAWN:%=build/lef/%.lef) $(DRAWN:%=build/gds/%.gds) \
-		$(LIBERTY:%=build/%) $(BLOCK_SOURCES) src/bitrue/block.py | $(VENV)
+		$(LIBERTY:%=build/%) $(BLOCK_SOURCES) src/bitrue/block/flow.py | $(VENV)
 	rm -rf build/block
 	mkdir -p build/block
 	$(ORFS) floorplan
-	$(PYTHON) -m bitrue.block floorplan $(BLOCK_RESULTS)/2_floorplan.odb
+	$(BITRUE) block floorplan $(BLOCK_RESULTS)/2_floorplan.odb
 	$(ORFS) finish
-	$(PYTHON) -m bitrue.block final $(BLOCK_RESULTS)/6_final.odb --summary build/block/summary.json \
+	$(BITRUE) block final $(BLOCK_RESULTS)/6_final.odb --summary build/block/summary.json \
 		--route-metrics $(BLOCK_LOGS)/5_2_route.json
 	cp $(BLOCK_RESULTS)/6_final.odb $(BLOCK_RESULTS)/6_final.gds build/block/
 
-build/block/skew/tt.json build/block/skew/ss.json &: build/block/6_final.odb src/bitrue/skew.py
-	$(PYTHON) -m bitrue.skew
+build/block/skew/tt.json build/block/skew/ss.json &: build/block/6_final.odb src/bitrue/block/skew.py
+	$(BITRUE) skew
 
 block: build/block/skew/tt.json build/block/skew/ss.json
 	$(PYTHON) -m pytest -m block
 
 # the single-event study of the kit counterparts, which the library's stands beside
 build/set/kit.done: $(KIT_EXTRACTED) $(SET_SOURCES) | $(VENV)
-	$(PYTHON) -m bitrue.set $(KIT_CELLS) --corner tt --corner ss
+	$(BITRUE) set $(KIT_CELLS) --corner tt --corner ss
 	touch $@
 
 set-kit: build/set/kit.done
 
 # By hand this runs the whole study. Within make test the library's study has
 # run in signoff's benches, so only its records are read from there.
-set: build/set/kit.done $(EXTRACTED) $(DRAWN:%=build/gds/%.gds) src/bitrue/set_report.py src/bitrue/spacing.py
+set: build/set/kit.done $(EXTRACTED) $(DRAWN:%=build/gds/%.gds) src/bitrue/single_event/report.py \
+		src/bitrue/hardening/spacing.py
 ifeq ($(SET_FROM),signoff)
-	$(PYTHON) -m bitrue.set_report $(CENTRAL) --signoff build/signoff/bitrue
+	$(BITRUE) set-report $(CENTRAL) --signoff build/signoff/bitrue
 else
-	$(PYTHON) -m bitrue.set $(CENTRAL) --corner tt --corner ss
-	$(PYTHON) -m bitrue.set_report $(CENTRAL)
+	$(BITRUE) set $(CENTRAL) --corner tt --corner ss
+	$(BITRUE) set-report $(CENTRAL)
 endif
 
 # critical charge, mismatch and slower edge with the output stage as drawn and doubled
 harder: | $(VENV)
-	$(PYTHON) -m bitrue.harder $(CENTRAL)
+	$(BITRUE) harder $(CENTRAL)
 
 # rewrite the block's track file from the rule table
 tracks: | $(VENV)
-	$(PYTHON) -m bitrue.block tracks
+	$(BITRUE) block tracks
 
 test: unit check-envelope sizing library pins crosscheck compare hardening block set-kit
 	signoff run signoff/bitrue.toml

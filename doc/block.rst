@@ -27,7 +27,7 @@ Each alignment is detected twice, by two detectors of different cell forms, and 
      - bt_nand4_1, low when all 16 bits match
      - bt_a21oi_1, high when the match is enabled
 
-A match is enabled while the framer hunts (hunt high) or when it has locked to that alignment (lock[k] high). Every path from a stored bit into the detection register passes exactly three bitrue cells, and every path from hunt or lock passes one, so each central cell sits in groups of parallel paths of equal depth. The registers are sg13g2_dfrbp_1 flip-flops, whose Q and Q_N give both polarities of a stored bit. A stored bit is held in as many flip-flops as it needs so that no Q or Q_N drives more than four pins. ``python -m bitrue.detector`` writes the structural netlist, block/frame_word_detector.v.
+A match is enabled while the framer hunts (hunt high) or when it has locked to that alignment (lock[k] high). Every path from a stored bit into the detection register passes exactly three bitrue cells, and every path from hunt or lock passes one, so each central cell sits in groups of parallel paths of equal depth. The registers are sg13g2_dfrbp_1 flip-flops, whose Q and Q_N give both polarities of a stored bit. A stored bit is held in as many flip-flops as it needs so that no Q or Q_N drives more than four pins. ``bitrue detector`` writes the structural netlist, block/frame_word_detector.v.
 
 .. list-table::
    :header-rows: 1
@@ -66,12 +66,12 @@ Flow
 * block/dont_touch.tcl connects the supplies and then marks every bitrue instance and every net with a bitrue pin dont_touch, so the resizer can neither swap a bitrue cell for a kit cell nor put a buffer into a compare path.
 * Fill is sg13g2_fill_1 and sg13g2_fill_2 only, because the decap cells' Metal1 breaks M1.b beside the rails.
 
-Two checks run inside ``make block``. After the floorplan, ``python -m bitrue.block floorplan`` reads the database and fails if a track, a row or the core origin lies off the rule table's grid. After the last step, ``python -m bitrue.block final`` fails if an instance of the netlist is missing or has another cell, if a bitrue instance is not dont_touch, or if a cell that the flow added sits on a net with a bitrue pin. It lists every added cell in build/block/summary.json. The flow's own ``make lvs`` does not run as installed, so the block's LVS is signoff's. ``signoff run`` holds build/block/6_final.gds to the kit's KLayout DRC and to LVS against the routed netlist (the routed check).
+Two checks run inside ``make block``. After the floorplan, ``bitrue block floorplan`` reads the database and fails if a track, a row or the core origin lies off the rule table's grid. After the last step, ``bitrue block final`` fails if an instance of the netlist is missing or has another cell, if a bitrue instance is not dont_touch, or if a cell that the flow added sits on a net with a bitrue pin. It lists every added cell in build/block/summary.json. The flow's own ``make lvs`` does not run as installed, so the block's LVS is signoff's. ``signoff run`` holds build/block/6_final.gds to the kit's KLayout DRC and to LVS against the routed netlist (the routed check).
 
 Skew report
 -----------
 
-``python -m bitrue.skew`` (run by ``make block``) times every path into the detection register with OpenSTA at tt and at ss. It reads the kit's and bitrue's Liberty of the corner, the routed netlist, the SPEF that OpenRCX extracted and the block's SDC, with propagated clocks and rst_n held high.
+``bitrue skew`` (run by ``make block``) times every path into the detection register with OpenSTA at tt and at ss. It reads the kit's and bitrue's Liberty of the corner, the routed netlist, the SPEF that OpenRCX extracted and the block's SDC, with propagated clocks and rst_n held high.
 
 * A path starts at its first bitrue input pin, so the difference between the kit flip-flop's CLK-to-Q and CLK-to-Q_N stays out. Its delay is the arrival at the detection flip-flop's D pin less the arrival at that first pin. The edge of a path is the edge at its first pin.
 * Paths are grouped by launch pin (one Q or Q_N). A path's skew is its delay less the mean delay of its group, for the same edge and side state. A group of one path has no skew.

@@ -29,11 +29,11 @@ Review of the plan
      - The platform's track file puts Metal1 on 0.48 um and Metal2 on 0.42 um, so in-cell jumpers and pin access miss the router's tracks.
      - costs days
      - The track pitches (Metal1 0.42 um in y, Metal2 0.48 um in x) live in rules/hardening.toml, and every trunk and pin access point lies on a Metal2 track. The block's own MAKE_TRACKS comes with the block.
-     - tests/test_rules.py, tests/test_model.py; in ``make block``, ``python -m bitrue.block floorplan`` compares every track, row and the core origin of the floorplan with the rule table before placement, and the block routes without a DRC violation (``signoff run`` routed).
+     - tests/test_rules.py, tests/test_model.py; in ``make block``, ``bitrue block floorplan`` compares every track, row and the core origin of the floorplan with the rule table before placement, and the block routes without a DRC violation (``signoff run`` routed).
    * - 4
      - The kit edge envelope is wider than first measured (pSD 0.16 um and NWell 0.30 um beyond the edge), and signoff's default abutment uses only three kit cells.
      - costs days
-     - python -m bitrue.envelope measures every kit cell into rules/kit_envelope.toml. The ring insets come from that report, and library.abuts lists all 47 cells that set it with the three defaults.
+     - ``bitrue envelope`` measures every kit cell into rules/kit_envelope.toml. The ring insets come from that report, and library.abuts lists all 47 cells that set it with the three defaults.
      - ``signoff run`` abutment with 47 kit cells; ``make check-envelope``; ``make hardening`` on the mixed row with every fill and decap cell.
    * - 5
      - With kit proportions no single fall delay brings every side state of an AOI within 10%.
@@ -72,7 +72,7 @@ Second review of the plan
      - bt_a22oi_1 and bt_o22ai_1 have two parallel pairs in series, so the branch-ratio rule can't hold for both and a single-stage gate may not meet 10%.
      - blocks the mismatch limit
      - Confirmed: the best single-stage sets tried leave 17.5% (a22oi) and 30.1% (o22ai). The two-stage forms meet 10% (6.4% and 3.0% worst), so both cells will be built that way (doc/spec.rst).
-     - ``python -m bitrue.sizing search`` on both forms; the cells themselves are *open* (release1:cell).
+     - ``bitrue sizing search`` on both forms; the cells themselves are *open* (release1:cell).
    * - S2
      - Minimising the NMOS-to-PMOS gap after width gives away separation that costs nothing, which weakens the design so that a fault can be caught.
      - blocks a planted fault
@@ -208,7 +208,7 @@ The changes were the staged cell form, the maximised gap and its fault, the Libe
      - The 10% limit holds only at the 10 fF reference load, while a fanout-one net in a block is 3 to 6 fF. The reviewer found every central cell over 10% at 3 fF before layout (bt_o21ai_1 13.7% at tt and 14.2% at ss), and bt_a21oi_1 at 10.6% at ss and 20 fF.
      - costs days
      - Every cell is sized for the worst of half, once and twice the reference load at tt and ss. The limit stays at the reference point, and the locked limits gain the stretch rows mismatch_loads_CELL at half and twice the load, printed on every run.
-     - The mismatch_loads rows of ``signoff run`` (three points miss, listed in doc/spec.rst) and ``python -m bitrue.sizing search`` over the three loads. ``make block`` gives each cell's worst rise/fall mismatch at its routed load and slew (doc/block.rst).
+     - The mismatch_loads rows of ``signoff run`` (three points miss, listed in doc/spec.rst) and ``bitrue sizing search`` over the three loads. ``make block`` gives each cell's worst rise/fall mismatch at its routed load and slew (doc/block.rst).
    * - C2
      - With an output inverter only where the polarity needs it, B1 of a staged bt_o21ai_1 passes one stage and A1 and A2 three, which gave a 64% per-input spread against 19% with three stages on every input. Wider one-stage NMOS pairs made the one-stage mismatch worse.
      - costs days
@@ -218,7 +218,7 @@ The changes were the staged cell form, the maximised gap and its fault, the Libe
      - Parallel compare paths start at Q or Q_N of sg13g2_dfrbp_1, whose CLK-to-Q and CLK-to-Q_N differ by 31 to 83 ps in the kit's Liberty, so the block's skew would measure the kit flip-flop. OpenSTA's worst arrival also takes the slowest ``when`` arc, which for bt_a21oi_1 B1 at ss shows +13.1 ps (A1 = 1, A2 = 0) and hides -13.4 ps (A1 = A2 = 0).
      - costs hours
      - Skew is measured from each path's first bitrue input pin, paths are grouped by launch pin, and each side state of the gate that ends a path is also timed under set_case_analysis with OpenSTA's default arcs disabled, so both signs appear.
-     - ``make block`` (python -m bitrue.skew, summary in doc/block.rst); tests/test_block.py checks one path against its cells' Liberty tables at the loads the SPEF gives and that the side states time different arcs; tests/test_skew.py covers the report reader.
+     - ``make block`` (``bitrue skew``, summary in doc/block.rst); tests/test_block.py checks one path against its cells' Liberty tables at the loads the SPEF gives and that the side states time different arcs; tests/test_skew.py covers the report reader.
    * - C4
      - One ngspice process for one input and side state over the 7 by 7 grid took 8.9 s at tt and 11.4 s at ss on the schematic of bt_a21oi_1. Release 1 has 74 such combinations, so characterisation alone is about 12.5 minutes on two cores before parasitics, past its 12-minute budget, and the four central cells already take 90 s to solve against 2 minutes for ten.
      - costs hours
@@ -348,7 +348,7 @@ These were found while the characteriser was built and checked against separatel
 Findings of the hardening checks
 --------------------------------
 
-These were found while the checker, the deck and the mixed row were built, and by the seeded fault draw (``python -m bitrue.mutate``).
+These were found while the checker, the deck and the mixed row were built, and by the seeded fault draw (``bitrue mutate``).
 
 .. list-table::
    :header-rows: 1

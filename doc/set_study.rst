@@ -5,9 +5,9 @@ A particle strike on a drain diffusion of a bitrue cell must disturb its path of
 
 Every figure below is from ``make set`` at commit badfba1, which ran the whole study on the netlists that ``signoff extract`` writes, and ``python -m bitrue.set_report`` on its records. ``signoff run`` gives the same library figures in its set_CELL benches. To run the study of one cell yourself, use::
 
-   .venv/bin/python -m bitrue.set bt_nand4_1 --corner tt --corner ss
+   .venv/bin/bitrue set bt_nand4_1 --corner tt --corner ss
 
-The records go to build/set/CELL/CORNER.json, and ``.venv/bin/python -m bitrue.set_report`` prints the tables from them.
+The records go to build/set/CELL/CORNER.json, and ``.venv/bin/bitrue set-report`` prints the tables from them.
 
 Beside the kit
 --------------
@@ -36,7 +36,7 @@ The staged bt_o21ai_1 has inner nodes that are weaker than its output. At tt its
 Node spacings
 -------------
 
-Every drain diffusion lies 0.21 to 0.33 um from the inner edge of its own guard ring and at least 2.00 um from the nearest diffusion of the other kind, which is the library's NMOS-to-PMOS rule. Within one island, diffusions of two nodes are separated only by a gate (0.13 um), so a strike between them can be collected by both. Only bt_o21ai_1 places some of its nodes in separate islands (0.64 to 2.62 um apart). The spacings come from the drawn GDS and KLayout's own extraction (``python -m bitrue.spacing``).
+Every drain diffusion lies 0.21 to 0.33 um from the inner edge of its own guard ring and at least 2.00 um from the nearest diffusion of the other kind, which is the library's NMOS-to-PMOS rule. Within one island, diffusions of two nodes are separated only by a gate (0.13 um), so a strike between them can be collected by both. Only bt_o21ai_1 places some of its nodes in separate islands (0.64 to 2.62 um apart). The spacings come from the drawn GDS and KLayout's own extraction (``bitrue spacing``).
 
 Each cell
 ---------

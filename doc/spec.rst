@@ -99,7 +99,7 @@ The model draws every ring at exactly 0.30 um and places its contacts at spacing
 Checking the hardening rules
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-Two judges check the rules on the drawn GDS, and neither shares code with the model or the drawing code. The independent checker (``python -m bitrue.check``) is Python on KLayout's database module. It reads the layer numbers from the kit's sg13g2.lyp and the values from rules/hardening.toml, the kit's rule table and the kit edge envelope. The hardening deck (rules/hardening.drc) is a KLayout DRC deck in Ruby. It takes rules/hardening.toml and the kit's rule table on its command line and writes a report database and a file of figures. ``make hardening`` runs both on every drawn cell and on the mixed row (below), and ``make test`` runs ``make hardening``.
+Two judges check the rules on the drawn GDS, and neither shares code with the model or the drawing code. The independent checker (``bitrue check``) is Python on KLayout's database module. It reads the layer numbers from the kit's sg13g2.lyp and the values from rules/hardening.toml, the kit's rule table and the kit edge envelope. The hardening deck (rules/hardening.drc) is a KLayout DRC deck in Ruby. It takes rules/hardening.toml and the kit's rule table on its command line and writes a report database and a file of figures. ``make hardening`` runs both on every drawn cell and on the mixed row (below), and ``make test`` runs ``make hardening``.
 
 Both judge the shapes inside the PR boundary of every cell whose name begins with bt\_, widened by half the rail tap above and below. A diffusion is an Activ shape that GatPoly crosses. Activ without GatPoly is a tap. A substrate ring is tap under pSD outside NWell, and an NWell ring is tap in NWell without pSD, so a kit shape that puts NWell over a substrate ring or pSD over an NWell ring breaks that ring.
 
@@ -139,7 +139,7 @@ Each violation is printed with the cell, the rule, the place in um and the measu
 
 The guard contact step is measured along the sides of each ring. The sides are found from the ring's shape: removing every part narrower than 1.2 um in x leaves the horizontal sides (the rail tap and the inner strip), and removing every part narrower than 1.2 um in y leaves the legs. The contacts whose centres lie in a side, in order along it, form its chain. Where a side ends inside another side and the chain's last contact is not shared with it, the chain runs on to the nearest contact of that side, which is how a leg's first contact is measured to the nearest rail contact. Where a side ends at the edge of the library cell, its last contact must lie within half the pitch of that edge (0.24 um), so that the step to the neighbour's first tap contact stays within the pitch.
 
-The mixed row is built in build/hardening by ``python -m bitrue.mixedrow`` and never committed. Each drawn cell stands in rows of its own in each of the flips N, FN, FS and S, alternating with 50 kit cells so that each kit cell abuts it once on the left and once on the right: every fill and decap cell of sg13g2_stdcell (sg13g2_fill_1, fill_2, fill_4, fill_8, decap_4 and decap_8), every cell that sets the edge envelope, sg13g2_nand2_1 and sg13g2_dfrbpq_1. The kit cells take N in the rows of N and FN and FS in the rows of FS and S, so every edge of a kit cell meets every edge of the library cell. Four more rows abut every ordered pair of drawn cells, one row for each flip. The rows stand 5 um apart and share no rail.
+The mixed row is built in build/hardening by ``bitrue mixedrow`` and never committed. Each drawn cell stands in rows of its own in each of the flips N, FN, FS and S, alternating with 50 kit cells so that each kit cell abuts it once on the left and once on the right: every fill and decap cell of sg13g2_stdcell (sg13g2_fill_1, fill_2, fill_4, fill_8, decap_4 and decap_8), every cell that sets the edge envelope, sg13g2_nand2_1 and sg13g2_dfrbpq_1. The kit cells take N in the rows of N and FN and FS in the rows of FS and S, so every edge of a kit cell meets every edge of the library cell. Four more rows abut every ordered pair of drawn cells, one row for each flip. The rows stand 5 um apart and share no rail.
 
 ``make hardening`` at commit 0f4e206 passed both judges on the four drawn cells and on the mixed row. The checker's and the deck's figures agree with each other and with the solve reports to the last digit of the solve reports (tests/test_hardening.py): the NMOS-to-PMOS spacing is 2.00 um in every cell, and the widest guard contact steps are those of the template table below. The least ring width is 0.30 um.
 
@@ -300,7 +300,7 @@ Reference point and mismatch
 
 The limit holds at the reference point. A fanout-one net in a block is lighter than 10 fF (3 to 6 fF with its wire), so every cell is also sized for the worst of the three loads, and ``signoff run`` prints the rows mismatch_loads_CELL at half and twice the reference load and spread_CELL at the reference point on every run. Those rows are marked stretch in the locked limits, so a miss there is reported in this document and gates nothing.
 
-The mismatch bench (``python -m bitrue.mismatch CELL``) is a [[bench]] command of signoff/bitrue.toml. Signoff runs it at each corner on the netlist that ``signoff extract`` writes, with the load it sets in SIGNOFF_CLOAD or, without one, the reference load. It prints worst_pct, spread_pct and slowest_ps. The input transition is a linear ramp whose 20% to 80% part lasts 0.1 ns, as in the kit's Liberty, and delays run from 50% to 50%. Each input edge is simulated in a run of its own from the DC operating point. The same code drives the sizing bench and ``make compare``. ``make crosscheck`` runs separately written decks with a PWL source and .measure cards, one for each edge, and the bench must agree with them within 0.5% on each edge: on the extracted bt_nand4_1 and sg13g2_nand4_1 with input A at tt and 5 fF, and on the extracted bt_nor4_1 with input B at tt and 10 fF. At commit 62457be they agreed within 0.01 ps (tpLH and tpHL of 114.10 and 102.40 ps for bt_nand4_1, 70.72 and 113.75 ps for sg13g2_nand4_1, 182.51 and 168.79 ps for bt_nor4_1).
+The mismatch bench (``bitrue mismatch CELL``) is a [[bench]] command of signoff/bitrue.toml. Signoff runs it at each corner on the netlist that ``signoff extract`` writes, with the load it sets in SIGNOFF_CLOAD or, without one, the reference load. It prints worst_pct, spread_pct and slowest_ps. The input transition is a linear ramp whose 20% to 80% part lasts 0.1 ns, as in the kit's Liberty, and delays run from 50% to 50%. Each input edge is simulated in a run of its own from the DC operating point. The same code drives the sizing bench and ``make compare``. ``make crosscheck`` runs separately written decks with a PWL source and .measure cards, one for each edge, and the bench must agree with them within 0.5% on each edge: on the extracted bt_nand4_1 and sg13g2_nand4_1 with input A at tt and 5 fF, and on the extracted bt_nor4_1 with input B at tt and 10 fF. At commit 62457be they agreed within 0.01 ps (tpLH and tpHL of 114.10 and 102.40 ps for bt_nand4_1, 70.72 and 113.75 ps for sg13g2_nand4_1, 182.51 and 168.79 ps for bt_nor4_1).
 
 Cell form
 ~~~~~~~~~
@@ -332,7 +332,7 @@ The one-stage bt_o21ai_1 (NMOS A1 x3 and A2 x3 at Y, B1 x1 at VSS, PMOS A1 x4, A
 Sizes
 ~~~~~
 
-Every NMOS finger of a cell has one width and every PMOS finger another, and the two add up to 0.82 um. Drive comes from parallel fingers (the CDL's m). The sizing bench (``make sizing``) simulates the hand-written CDL at both corners and at the three loads for every input and side state with the kit's models, and ``python -m bitrue.sizing search CELL`` sweeps finger counts and the split of the 0.82 um, scoring each set by its worst mismatch over both corners and the three loads. A parallel pair in series with another input is sized about three times its partner, and each cell is balanced at the geometric mean of its tt and ss rise/fall ratios at its worst input and side state.
+Every NMOS finger of a cell has one width and every PMOS finger another, and the two add up to 0.82 um. Drive comes from parallel fingers (the CDL's m). The sizing bench (``make sizing``) simulates the hand-written CDL at both corners and at the three loads for every input and side state with the kit's models, and ``bitrue sizing search CELL`` sweeps finger counts and the split of the 0.82 um, scoring each set by its worst mismatch over both corners and the three loads. A parallel pair in series with another input is sized about three times its partner, and each cell is balanced at the geometric mean of its tt and ss rise/fall ratios at its worst input and side state.
 
 The search was run again with the three loads while commit 0fa6c72 was prepared. For bt_a21oi_1 and bt_nand4_1 the committed finger sets and widths stayed the best, at 10.6% and 10.3% worst over the six points. No one-stage set of bt_a21oi_1 meets 10% at all six points. For the staged bt_o21ai_1 the cheapest set that met the limit (one finger per device but two in the NOR2 PMOS of both stages, 8.6% worst) was passed over for the next (also two output PMOS fingers, 3.7% worst), which leaves more room for the parasitics and drives harder.
 
@@ -548,7 +548,7 @@ In bt_o21ai_1 all three inner nets (xa, xb and z) use two tracks. The largest si
 Characterisation
 ----------------
 
-``make library`` characterises every drawn cell after extraction. The netlist is the one that ``signoff extract`` writes (build/extracted/CELL.spice), because signoff simulates that netlist again, and it is simulated with the kit's MOS models and .spiceinit at tt and at ss. ``python -m bitrue.characterise`` runs one ngspice process for the arcs of each cell at each corner and one for its leakage. The process sweeps every input and side state over the whole grid in its control block, so the models load once, and it runs with one thread in its own folder under build/characterise. As many processes run at once as the machine gives the build cores, and the processes with the most transistors times arcs start first. ``python -m bitrue.liberty`` then writes lib/bitrue_typ_1p20V_25C.lib and lib/bitrue_slow_1p08V_125C.lib, and ``python -m bitrue.verilog`` writes verilog/CELL.v from the typical file. ``make views`` copies the Liberty and Verilog files into the committed folders with the LEF files, and signoff's rebuilt check compares the committed views with fresh ones.
+``make library`` characterises every drawn cell after extraction. The netlist is the one that ``signoff extract`` writes (build/extracted/CELL.spice), because signoff simulates that netlist again, and it is simulated with the kit's MOS models and .spiceinit at tt and at ss. ``bitrue characterise`` runs one ngspice process for the arcs of each cell at each corner and one for its leakage. The process sweeps every input and side state over the whole grid in its control block, so the models load once, and it runs with one thread in its own folder under build/characterise. As many processes run at once as the machine gives the build cores, and the processes with the most transistors times arcs start first. ``bitrue liberty`` then writes lib/bitrue_typ_1p20V_25C.lib and lib/bitrue_slow_1p08V_125C.lib, and ``bitrue verilog`` writes verilog/CELL.v from the typical file. ``make views`` copies the Liberty and Verilog files into the committed folders with the LEF files, and signoff's rebuilt check compares the committed views with fresh ones.
 
 .. list-table::
    :header-rows: 1
@@ -640,7 +640,7 @@ The conditions for the end were chosen by measurement. A run may not end before 
      - 10% or 1 fJ
      - 0.59 fJ, 0.48 fJ, both bt_nor4_1 from A under the slowest transitions
 
-A grid point agrees when it is within either bound of its kind. ``python -m bitrue.libdiff`` applies these tolerances, and ``signoff run --only arcs,liberty,rebuilt`` passed on the rebuilt files, with every energy within 4% of signoff's. The characterisation of the four cells at both corners (``python -m bitrue.characterise``, as ``make library`` runs it) took 159.8 s at commit a59041c and 110.8 s at commit 4910ff8 on two cores of the same host, held with ``taskset -c 0,1``. That is 31% less time, so the characteriser runs 1.44 times as fast. Sharing one process among the arcs of a cell and reading only the header of the kit's Liberty file (which had taken 5 s) are part of the saving. A limit of 85% of the swing made the same run 3% shorter, at the energy cost above.
+A grid point agrees when it is within either bound of its kind. ``bitrue libdiff`` applies these tolerances, and ``signoff run --only arcs,liberty,rebuilt`` passed on the rebuilt files, with every energy within 4% of signoff's. The characterisation of the four cells at both corners (``python -m bitrue.characterise``, as ``make library`` runs it) took 159.8 s at commit a59041c and 110.8 s at commit 4910ff8 on two cores of the same host, held with ``taskset -c 0,1``. That is 31% less time, so the characteriser runs 1.44 times as fast. Sharing one process among the arcs of a cell and reading only the header of the kit's Liberty file (which had taken 5 s) are part of the saving. A limit of 85% of the swing made the same run 3% shorter, at the energy cost above.
 
 Cross-checks
 ~~~~~~~~~~~~
@@ -758,7 +758,7 @@ The kit's Liberty comes from its own characterisation, so this comparison mixes 
 Single-event transient study
 ----------------------------
 
-A particle that crosses a drain diffusion leaves a charge that the junction collects as a short current pulse. If the pulse moves the output Y past VDD/2, a transient reaches the next gate, and in the matched paths of the output driver it shows up as jitter. The single-event study (``python -m bitrue.set``) finds, for every node of a cell, the least charge that upsets Y and the width of the transient that a fixed charge leaves at Y. It runs on the netlist that ``signoff extract`` writes, and the same code runs on the extracted kit counterparts, so every figure stands beside the kit's. Results are in doc/set_study.rst.
+A particle that crosses a drain diffusion leaves a charge that the junction collects as a short current pulse. If the pulse moves the output Y past VDD/2, a transient reaches the next gate, and in the matched paths of the output driver it shows up as jitter. The single-event study (``bitrue set``) finds, for every node of a cell, the least charge that upsets Y and the width of the transient that a fixed charge leaves at Y. It runs on the netlist that ``signoff extract`` writes, and the same code runs on the extracted kit counterparts, so every figure stands beside the kit's. Results are in doc/set_study.rst.
 
 Strike and search
 ~~~~~~~~~~~~~~~~~
@@ -810,12 +810,12 @@ A second bisection repeats the weakest state of every node and kind at tt, and t
      - 1 %
      - more than three times the largest difference that the two bisections' resolution allows (0.2 % and 0.09 %, half of each last bracket), so a larger difference comes from the step or the bracket
 
-``signoff run`` runs the study of each drawn cell as the bench set_CELL (``python -m bitrue.set CELL``) on its own extracted netlist at tt and at ss. The bench prints the least critical charge of each kind and over both (least_nmos_fc, least_pmos_fc, least_fc), the width of the weakest node at the reference charge (width_ps) and the largest difference between the two bisections (disagreement_pct), and writes the whole record to set.json in its folder. A kind that does not upset Y below the cap is printed in words, and a difference where only one bisection upsets Y is printed as 100 %. The rows set_agreement_CELL of signoff/bitrue.toml hold disagreement_pct to the tolerance. In CI the library's study runs only there. ``make test`` builds the kit counterparts' study with ``make set-kit`` beside the other targets, and after ``signoff run`` it runs ``make set SET_FROM=signoff``, which reads the library's records from signoff's run, checks them against signoff's spec/values.csv and writes the report (build/set/report.txt) with the node spacings. Run by hand, ``make set`` runs the whole study into build/set and writes the same report.
+``signoff run`` runs the study of each drawn cell as the bench set_CELL (``bitrue set CELL``) on its own extracted netlist at tt and at ss. The bench prints the least critical charge of each kind and over both (least_nmos_fc, least_pmos_fc, least_fc), the width of the weakest node at the reference charge (width_ps) and the largest difference between the two bisections (disagreement_pct), and writes the whole record to set.json in its folder. A kind that does not upset Y below the cap is printed in words, and a difference where only one bisection upsets Y is printed as 100 %. The rows set_agreement_CELL of signoff/bitrue.toml hold disagreement_pct to the tolerance. In CI the library's study runs only there. ``make test`` builds the kit counterparts' study with ``make set-kit`` beside the other targets, and after ``signoff run`` it runs ``make set SET_FROM=signoff``, which reads the library's records from signoff's run, checks them against signoff's spec/values.csv and writes the report (build/set/report.txt) with the node spacings. Run by hand, ``make set`` runs the whole study into build/set and writes the same report.
 
 Node spacings
 ~~~~~~~~~~~~~
 
-``python -m bitrue.spacing CELL`` measures three distances for each node and kind from the drawn GDS. KLayout's LayoutToNetlist extracts the layout with the kit's MOS devices (sg13_lv_nmos, sg13_lv_pmos), and the source and drain regions of each device give the node's diffusions, so the solver's own record of the layout is never used. Labelled nets are matched to the extracted netlist by name and inner nets by the devices around them.
+``bitrue spacing CELL`` measures three distances for each node and kind from the drawn GDS. KLayout's LayoutToNetlist extracts the layout with the kit's MOS devices (sg13_lv_nmos, sg13_lv_pmos), and the source and drain regions of each device give the node's diffusions, so the solver's own record of the layout is never used. Labelled nets are matched to the extracted netlist by name and inner nets by the devices around them.
 
 .. list-table::
    :header-rows: 1
@@ -833,7 +833,7 @@ Node spacings
 Cost of a harder cell
 ~~~~~~~~~~~~~~~~~~~~~
 
-The cells are sized for equal rise and fall delay, not for charge. ``make harder`` (``python -m bitrue.harder``) shows what a harder output would cost. On each central cell's schematic it finds the least critical charge of Y, the worst mismatch and the slower edge at the reference point, with the output stage as drawn and with the m of every output-stage transistor doubled, beside the kit counterpart's schematic. The output stage is every transistor that reaches Y through source and drain without passing a supply, which is the whole cell in a one-stage cell and the last inverter of bt_o21ai_1. The width of the doubled form is an estimate: the drawn width times the fingers of the fuller row after doubling over those as drawn, in whole sites. The scale at which Y's critical charge reaches 1.5 times the kit's weaker kind is found on the line through the two points. The figures below are from ``make harder`` at commit e542eab.
+The cells are sized for equal rise and fall delay, not for charge. ``make harder`` (``bitrue harder``) shows what a harder output would cost. On each central cell's schematic it finds the least critical charge of Y, the worst mismatch and the slower edge at the reference point, with the output stage as drawn and with the m of every output-stage transistor doubled, beside the kit counterpart's schematic. The output stage is every transistor that reaches Y through source and drain without passing a supply, which is the whole cell in a one-stage cell and the last inverter of bt_o21ai_1. The width of the doubled form is an estimate: the drawn width times the fingers of the fuller row after doubling over those as drawn, in whole sites. The scale at which Y's critical charge reaches 1.5 times the kit's weaker kind is found on the line through the two points. The figures below are from ``make harder`` at commit e542eab.
 
 .. list-table::
    :header-rows: 1
@@ -938,6 +938,38 @@ The frame-word detector in block/ places and routes the central cells beside the
    * - Cells of the compare logic
      - bitrue cells only, marked dont_touch with their nets
      - the resizer may not swap a bitrue cell for a kit cell or put a buffer into a compare path
+
+Package and command
+-------------------
+
+The Python package (src/bitrue) is grouped by job in the order of the flow. The rule table (rules), the cell catalogue (catalogue), the CDL reader (netlist), the ngspice runner and measure reader (spice) and the command (cli) sit at the top. A group imports only the top-level modules and the groups above it in the table below, and the command imports a group only to run one of its verbs. tests/test_layers.py walks the package and fails on any import that goes the other way.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 52 32
+
+   * - Group
+     - Modules
+     - Verbs of ``bitrue``
+   * - layout
+     - template, solve (the CP-SAT model), generate, draw, lef, pins, envelope
+     - solve, lef, pins, envelope
+   * - timing
+     - delay, sizing, mismatch, extracted, postlayout, characterise, liberty, verilog, libdiff
+     - sizing, mismatch, compare, characterise, liberty, verilog, libdiff
+   * - hardening
+     - check, deck, mixedrow, mutate, spacing
+     - check, deck, mixedrow, mutate, spacing
+   * - single_event
+     - study, report, harder
+     - set, set-report, harder
+   * - block
+     - detector, flow, skew
+     - detector, block, skew
+
+The layout group holds one module more than the plan lists. generate runs the solve verb, which solves a cell, draws it and writes its solve report, so that the command holds no step of the flow itself. The datasheet module is not written yet.
+
+Figures that were recorded before the package was grouped name the command that made them in its old form, ``python -m bitrue.MODULE``. Each such module is now the verb of the same name, except ``python -m bitrue.cli solve`` and ``lef`` (now ``bitrue solve`` and ``bitrue lef``), ``bitrue.postlayout`` (now ``bitrue compare``) and ``bitrue.set_report`` (now ``bitrue set-report``).
 
 Build time
 ----------

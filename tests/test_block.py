@@ -6,18 +6,19 @@ from pathlib import Path
 
 import pytest
 
-from bitrue import block, detector, liberty, skew
+from bitrue.block import detector, flow, skew
 from bitrue.rules import PROJECT_ROOT
+from bitrue.timing import liberty
 
 RESULTS = PROJECT_ROOT / skew.RESULTS
 SKEW = PROJECT_ROOT / "build" / "block" / "skew"
-DONE = f"{block.DONE}\n"
+DONE = f"{flow.DONE}\n"
 
 
 def dump_text(tracks=None, core="20160 22680 195840 204120", rows=("20160 22680 R0", "20160 26460 MX")):
     tracks = tracks or {}
     lines = ["dbu 1000"]
-    for layer in block.ROUTING_LAYERS:
+    for layer in flow.ROUTING_LAYERS:
         lines.append(f"tracks {layer} x " + tracks.get((layer, "x"), " ".join(str(480 * i) for i in range(1, 6))))
         lines.append(f"tracks {layer} y " + tracks.get((layer, "y"), " ".join(str(420 * i) for i in range(1, 6))))
     lines += [f"row {row}" for row in rows]
@@ -30,11 +31,11 @@ def dump_text(tracks=None, core="20160 22680 195840 204120", rows=("20160 22680 
 
 
 def test_committed_track_file_is_the_generators():
-    assert block.TRACKS.read_text() == block.tracks_tcl(*block.pitches())
+    assert flow.TRACKS.read_text() == flow.tracks_tcl(*flow.pitches())
 
 
 def test_clean_floorplan_passes():
-    assert block.track_faults(block.parse_dump(dump_text()), 0.42, 0.48) == []
+    assert flow.track_faults(flow.parse_dump(dump_text()), 0.42, 0.48) == []
 
 
 @pytest.mark.parametrize("tracks, core, rows, message", [
@@ -53,7 +54,7 @@ def test_floorplan_just_off_the_grid_fails(tracks, core, rows, message):
         arguments["core"] = core
     if rows is not None:
         arguments["rows"] = rows
-    faults = block.track_faults(block.parse_dump(dump_text(**arguments)), 0.42, 0.48)
+    faults = flow.track_faults(flow.parse_dump(dump_text(**arguments)), 0.42, 0.48)
     assert any(message in fault for fault in faults), faults
 
 
@@ -64,20 +65,20 @@ def test_floorplan_just_off_the_grid_fails(tracks, core, rows, message):
     (lambda text: text.replace("row 20160 22680 R0", "row 20160"), "unreadable dump line"),
 ])
 def test_garbled_dump_fails(damage, message):
-    with pytest.raises(block.BlockError, match=message):
-        block.parse_dump(damage(dump_text()))
+    with pytest.raises(flow.BlockError, match=message):
+        flow.parse_dump(damage(dump_text()))
 
 
 def test_final_check_finds_swapped_missing_and_touchable_cells():
-    dump = block.parse_dump(dump_text().replace("inst u1 bt_nand4_1 1", "inst u1 bt_nand4_1 0"))
-    faults = block.final_faults(dump, {"u1": "bt_nand4_1", "u2": "sg13g2_dfrbp_2", "u3": "bt_nor4_1"})
+    dump = flow.parse_dump(dump_text().replace("inst u1 bt_nand4_1 1", "inst u1 bt_nand4_1 0"))
+    faults = flow.final_faults(dump, {"u1": "bt_nand4_1", "u2": "sg13g2_dfrbp_2", "u3": "bt_nor4_1"})
     assert faults == ["u1 (bt_nand4_1) is not dont_touch", "u2 is sg13g2_dfrbp_1, not sg13g2_dfrbp_2",
                       "u3 (bt_nor4_1) is missing from the routed block"]
-    assert block.added_cells(dump, {"u1": "bt_nand4_1", "u2": "sg13g2_dfrbp_1"}) == [("extra", "sg13g2_buf_1")]
+    assert flow.added_cells(dump, {"u1": "bt_nand4_1", "u2": "sg13g2_dfrbp_1"}) == [("extra", "sg13g2_buf_1")]
 
 
 def test_summary_counts_cells_without_fill():
-    figures = block.summary(block.parse_dump(dump_text()), {"u1": "bt_nand4_1", "u2": "sg13g2_dfrbp_1"})
+    figures = flow.summary(flow.parse_dump(dump_text()), {"u1": "bt_nand4_1", "u2": "sg13g2_dfrbp_1"})
     assert figures["cells"] == 3 and figures["bitrue_cells"] == 1 and figures["kit_cells"] == 2
     assert figures["cell_area_um2"] == pytest.approx((10.56 + 12.48 + 1.92) * 3.78, abs=0.01)
     assert figures["core_area_um2"] == pytest.approx(175.68 * 181.44)
@@ -87,9 +88,9 @@ def test_summary_counts_cells_without_fill():
 def test_a_buffer_on_a_compare_net_fails_the_final_check():
     routed = skew.read_verilog((Path(__file__).parent / "cases" / "skew_netlist.v").read_text())
     written = {name: cell for name, (cell, _) in routed.items() if not cell.startswith("sg13g2_fill")}
-    assert block.compare_net_faults(routed, written) == []
+    assert flow.compare_net_faults(routed, written) == []
     routed["extra"] = ("sg13g2_buf_1", {"A": "n1", "X": "n1b"})
-    assert block.compare_net_faults(routed, written) == ["extra (sg13g2_buf_1) pin A is on the compare net n1"]
+    assert flow.compare_net_faults(routed, written) == ["extra (sg13g2_buf_1) pin A is on the compare net n1"]
 
 
 # the routed block
@@ -224,7 +225,7 @@ def test_side_states_time_their_own_arcs(corner):
 @pytest.mark.block
 def test_routed_block_summary():
     figures = json.loads((PROJECT_ROOT / "build" / "block" / "summary.json").read_text())
-    written = block.netlist_instances()
+    written = flow.netlist_instances()
     assert figures["bitrue_cells"] == sum(1 for cell in written.values() if cell.startswith("bt_"))
     assert figures["cells"] == len(written) + len(figures["added"])
     assert figures["wire_length_um"] > 0
@@ -235,7 +236,7 @@ def test_routed_block_summary():
 def test_route_wire_length_reads_the_metrics(tmp_path):
     metrics = tmp_path / "5_2_route.json"
     metrics.write_text('{"detailedroute__route__wirelength__iter:0": 10, "detailedroute__route__wirelength": 28062}')
-    assert block.route_wire_length(metrics) == 28062
+    assert flow.route_wire_length(metrics) == 28062
 
 
 @pytest.mark.parametrize("text, message", [
@@ -248,5 +249,5 @@ def test_missing_or_garbled_route_metrics_fail(tmp_path, text, message):
     metrics = tmp_path / "5_2_route.json"
     if text is not None:
         metrics.write_text(text)
-    with pytest.raises(block.BlockError, match=message):
-        block.route_wire_length(metrics)
+    with pytest.raises(flow.BlockError, match=message):
+        flow.route_wire_length(metrics)

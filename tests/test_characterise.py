@@ -4,14 +4,16 @@ from pathlib import Path
 
 import pytest
 
-from bitrue import characterise, delay, libdiff, mismatch
-from bitrue.characterise import Point
-from bitrue.delay import BenchError, Case
+from bitrue import spice
+from bitrue.spice import BenchError
+from bitrue.timing import characterise, delay, libdiff, mismatch
+from bitrue.timing.characterise import Point
+from bitrue.timing.delay import Case
 
 CASES = Path(__file__).parent / "cases"
 EXTRACTED = Path(__file__).resolve().parents[1] / "build" / "extracted"
 CELL = "bt_a21oi_1"
-TT = delay.CORNERS[0]
+TT = spice.CORNERS[0]
 B1_CASE = Case("B1", (("A1", True), ("A2", False)), True)
 
 
@@ -179,7 +181,7 @@ def test_failed_simulation_fails_with_the_cell(tmp_path, case, message):
     netlist = tmp_path / f"{CELL}.spice"
     netlist.write_text((CASES / case).read_text())
     ports = mismatch.cell_ports(CELL, netlist)
-    header = delay.corner_header(TT, tmp_path)
+    header = spice.corner_header(TT, tmp_path)
     with pytest.raises(BenchError, match="bt_a21oi_1 arc B1_A1=1_A2=0: "):
         characterise.characterise_arc(CELL, ports, B1_CASE, TT, header, netlist, [0.1e-9], [10e-15],
                                       tmp_path / "run")
@@ -218,7 +220,7 @@ def test_leakage_deck_visits_every_state():
 
 def test_unknown_corner_fails():
     with pytest.raises(BenchError, match="no corner nokit"):
-        delay.corner_of("nokit")
+        spice.corner_of("nokit")
 
 
 def within(kind, before, after):
@@ -230,7 +232,7 @@ def test_early_end_gives_the_figures_of_the_whole_window(tmp_path, monkeypatch):
     print("characterise: B1 of the extracted bt_a21oi_1 at tt on a 3 by 3 grid, ended early and run whole")
     netlist = EXTRACTED / f"{CELL}.spice"
     ports = mismatch.cell_ports(CELL, netlist)
-    header = delay.corner_header(TT, tmp_path)
+    header = spice.corner_header(TT, tmp_path)
     slews, loads = [0.0186e-9, 0.6408e-9, 2.5074e-9], [1e-15, 64.8e-15, 300e-15]
     early = characterise.characterise_arc(CELL, ports, B1_CASE, TT, header, netlist, slews, loads, tmp_path / "early")
 

@@ -5,7 +5,7 @@ from concurrent.futures import ThreadPoolExecutor
 
 import pytest
 
-from bitrue import check, deck
+from bitrue.hardening import check, deck
 from layout_cases import draw_case
 
 CASES = {

@@ -8,7 +8,8 @@ from pathlib import Path
 
 import pytest
 
-from bitrue import delay, mismatch
+from bitrue import spice
+from bitrue.timing import delay, mismatch
 
 pytestmark = pytest.mark.extracted
 
@@ -46,18 +47,18 @@ POINTS = [("bt_nand4_1", "bt_nand4_1", "A", 1.2, "5f"), ("sg13g2_nand4_1", "bt_n
 
 
 def hand_delays(folder, cell, pin, side, load, netlist):
-    root = delay.pdk_root()
+    root = spice.pdk_root()
     folder.mkdir(parents=True, exist_ok=True)
-    shutil.copy(root / delay.KIT_SPICEINIT, folder / ".spiceinit")
+    shutil.copy(root / spice.KIT_SPICEINIT, folder / ".spiceinit")
     end_time = f"{0.2 + delay.RAMP * 1e9:.6f}"
     found = {}
     for edge, start, end, name, output in (("rise", 0, 1.2, "tphl", "fall"), ("fall", 1.2, 0, "tplh", "rise")):
         sources = "\n".join(f"v{net} {net} 0 pwl(0 {start} 0.2n {start} {end_time}n {end})" if net == pin.lower()
                             else f"v{net} {net} 0 {side}" for net in "abcd")
-        deck = HAND_DECK.format(models=root / delay.KIT_MODELS, netlist=netlist, cell=cell, pin=pin.lower(),
+        deck = HAND_DECK.format(models=root / spice.KIT_MODELS, netlist=netlist, cell=cell, pin=pin.lower(),
                                 edge=edge, sources=sources, load=load, name=name, output=output)
         (folder / f"hand_{edge}.sp").write_text(deck)
-        env = dict(os.environ, PDK=delay.KIT, PDK_ROOT=str(root), OMP_NUM_THREADS="1")
+        env = dict(os.environ, PDK=spice.KIT, PDK_ROOT=str(root), OMP_NUM_THREADS="1")
         result = subprocess.run(["ngspice", "-b", f"hand_{edge}.sp"], cwd=folder, env=env, capture_output=True,
                                 text=True)
         assert result.returncode == 0, result.stdout + result.stderr
@@ -78,7 +79,7 @@ def test_bench_matches_hand_decks_on_extracted_cells(tmp_path, cell, function, p
     assert abs(rise - fall) / min(rise, fall) > 4 * TOLERANCE
 
     header = tmp_path / "header.spice"
-    header.write_text(f"* tt\n.lib {delay.pdk_root() / delay.KIT_MODELS} mos_tt\n.temp 25\n")
+    header.write_text(f"* tt\n.lib {spice.pdk_root() / spice.KIT_MODELS} mos_tt\n.temp 25\n")
     print(f"crosscheck: mismatch bench on {cell} at the same point")
     farads = float(load[:-1]) * 1e-15
     delays = mismatch.run(cell, netlist, header, 1.2, farads, tmp_path / "bench", function_of=function)

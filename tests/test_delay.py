@@ -5,12 +5,14 @@ from pathlib import Path
 
 import pytest
 
-from bitrue import catalogue, delay, netlist, sizing
-from bitrue.delay import BenchError, Case, Delay
+from bitrue import catalogue, netlist, spice
+from bitrue.spice import BenchError
+from bitrue.timing import delay, sizing
+from bitrue.timing.delay import Case, Delay
 
 CASES = Path(__file__).parent / "cases"
 INVERTER = CASES / "sizing_inv.cdl"
-TT = delay.CORNERS[0]
+TT = spice.CORNERS[0]
 
 
 def inverter(v):
@@ -110,7 +112,7 @@ def test_ngspice_error_line_voids_the_run(tmp_path):
     print("delay: deck that names a missing subcircuit")
     deck = "* broken deck\nv1 a 0 1\nx1 a 0 nosuch\n.control\ntran 1n 10n\n.endc\n.end\n"
     with pytest.raises(BenchError, match="ngspice"):
-        delay.run_ngspice(tmp_path / "broken", deck)
+        spice.run_ngspice(tmp_path / "broken", deck)
 
 
 def test_deck_has_one_instance_a_case_and_load():

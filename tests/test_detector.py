@@ -10,7 +10,7 @@ from pathlib import Path
 
 import pytest
 
-from bitrue import detector, skew
+from bitrue.block import detector, skew
 from bitrue.rules import PROJECT_ROOT
 
 KIT_VERILOG = Path(os.environ.get("PDK_ROOT", "/nokit")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog"

@@ -6,8 +6,8 @@ import klayout.db as db
 import pytest
 
 from bitrue.cli import main
-from bitrue.lef import write_lef
-from bitrue.template import LAYERS
+from bitrue.layout.lef import write_lef
+from bitrue.layout.template import LAYERS
 
 CASES = Path(__file__).resolve().parent / "cases"
 
@@ -67,12 +67,12 @@ def test_layout_holds_every_finger_and_labelled_port(drawn):
 
 
 def test_guard_step_matches_the_drawn_contacts(tmp_path):
-    from bitrue.cli import guard_steps
+    from bitrue.layout.draw import write_gds
+    from bitrue.layout.generate import guard_steps
+    from bitrue.layout.solve.model import solve_cell
+    from bitrue.layout.template import geometry
     from bitrue.netlist import read_cell
     from bitrue.rules import load_rules
-    from bitrue.solve.model import solve_cell
-    from bitrue.draw import write_gds
-    from bitrue.template import geometry
 
     print("draw: guard contact steps measured in the GDS")
     g = geometry(load_rules())

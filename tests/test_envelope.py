@@ -6,8 +6,8 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
-from bitrue import envelope
-from bitrue.envelope import EnvelopeError
+from bitrue.layout import envelope
+from bitrue.layout.envelope import EnvelopeError
 
 CASE = Path(__file__).parent / "cases" / "envelope_cell.toml"
 SPEC = tomllib.loads(CASE.read_text())
@@ -202,7 +202,7 @@ def test_report_reads_back(tmp_path):
     print("cells probe, probe_mirror, report")
     result = measure(tmp_path, [("probe", SPEC), ("probe_mirror", mirrored(SPEC))])
     text = envelope.format_report(result, "cells.gds", extra_abuts=("sg13g2_fill_1",))
-    assert "python -m bitrue.envelope" in text.splitlines()[0]
+    assert "bitrue envelope" in text.splitlines()[0]
     report = tomllib.loads(text)
     assert report["abuts"] == ["probe", "probe_mirror", "sg13g2_fill_1"]
     assert report["layers"]["NWell"]["left_least"] == -0.3

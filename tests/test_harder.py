@@ -6,7 +6,8 @@ from pathlib import Path
 
 import pytest
 
-from bitrue import harder, netlist
+from bitrue import netlist
+from bitrue.single_event import harder
 
 CELLS = Path(__file__).resolve().parents[1] / "cells"
 

@@ -10,7 +10,7 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
-from bitrue.lef import LefError, macro_size, main, write_lef
+from bitrue.layout.lef import LefError, macro_size, main, write_lef
 
 ROOT = Path(__file__).resolve().parents[1]
 CDL = ROOT / "tests" / "cases" / "lef_cell.cdl"
@@ -380,19 +380,21 @@ def test_command_line(tmp_path):
     gds = draw(tmp_path / f"{NAME}.gds")
     out = tmp_path / "lef" / f"{NAME}.lef"
     env = dict(os.environ, PYTHONPATH=os.pathsep.join(filter(None, [str(ROOT / "src"), os.environ.get("PYTHONPATH")])))
-    print("running python -m bitrue.lef")
-    done = subprocess.run([sys.executable, "-m", "bitrue.lef", str(gds), str(CDL), str(out)],
-                          capture_output=True, text=True, env=env)
+    print("running bitrue lef")
+    done = subprocess.run([sys.executable, "-m", "bitrue", "lef", NAME, "--gds", str(gds), "--cdl", str(CDL),
+                           "--out", str(out)], capture_output=True, text=True, env=env)
     assert done.returncode == 0, done.stderr
     write_lef(gds, CDL, tmp_path / "again.lef")
     assert out.read_bytes() == (tmp_path / "again.lef").read_bytes()
 
-    print("running python -m bitrue.lef on a missing GDS")
-    done = subprocess.run([sys.executable, "-m", "bitrue.lef", str(tmp_path / "absent.gds"), str(CDL), str(out)],
-                          capture_output=True, text=True, env=env)
+    print("running bitrue lef on a missing GDS")
+    done = subprocess.run([sys.executable, "-m", "bitrue", "lef", NAME, "--gds", str(tmp_path / "absent.gds"),
+                           "--cdl", str(CDL), "--out", str(out)], capture_output=True, text=True, env=env)
     assert done.returncode == 1
-    assert "absent.gds" in done.stderr
-    assert main([]) == 2
+    assert "absent.gds" in done.stderr and NAME in done.stderr
+    with pytest.raises(SystemExit) as usage:
+        main([])
+    assert usage.value.code == 2
 
 
 def test_openroad_reads_lef(tmp_path):

@@ -2,8 +2,8 @@
 
 import pytest
 
-from bitrue import libdiff
-from bitrue.liberty import LibertyError
+from bitrue.timing import libdiff
+from bitrue.timing.liberty import LibertyError
 
 
 def table(name, values):

@@ -9,7 +9,8 @@ from pathlib import Path
 
 import pytest
 
-from bitrue import delay, liberty, mismatch
+from bitrue import spice
+from bitrue.timing import delay, liberty, mismatch
 
 pytestmark = pytest.mark.extracted
 
@@ -71,11 +72,11 @@ print i(vdd) i(va1) i(va2) i(vb1)
 
 
 def run_deck(folder, text):
-    root = delay.pdk_root()
+    root = spice.pdk_root()
     folder.mkdir(parents=True, exist_ok=True)
-    shutil.copy(root / delay.KIT_SPICEINIT, folder / ".spiceinit")
+    shutil.copy(root / spice.KIT_SPICEINIT, folder / ".spiceinit")
     (folder / "hand.sp").write_text(text)
-    env = dict(os.environ, PDK=delay.KIT, PDK_ROOT=str(root), OMP_NUM_THREADS="1")
+    env = dict(os.environ, PDK=spice.KIT, PDK_ROOT=str(root), OMP_NUM_THREADS="1")
     result = subprocess.run(["ngspice", "-b", "hand.sp"], cwd=folder, env=env, capture_output=True, text=True)
     assert result.returncode == 0, result.stdout + result.stderr
     assert not re.search(r"^\s*error", result.stdout + result.stderr, re.M | re.I), result.stdout
@@ -90,7 +91,7 @@ def values(text, names):
 
 
 def preamble(title, a1, a2):
-    return PREAMBLE.format(title=title, models=delay.pdk_root() / delay.KIT_MODELS, netlist=NETLIST, a1=a1, a2=a2)
+    return PREAMBLE.format(title=title, models=spice.pdk_root() / spice.KIT_MODELS, netlist=NETLIST, a1=a1, a2=a2)
 
 
 @pytest.fixture(scope="module")
@@ -185,7 +186,7 @@ def test_leakage_against_an_operating_point(cell, tmp_path):
 
 
 def test_mismatch_bench_against_the_tables_at_the_reference_point(cell, tmp_path):
-    header = delay.corner_header(delay.CORNERS[0], tmp_path)
+    header = spice.corner_header(spice.CORNERS[0], tmp_path)
     print("liberty crosscheck: mismatch bench on bt_a21oi_1 at tt and 10 fF")
     delays = mismatch.run(CELL, NETLIST, header, 1.2, 10e-15, tmp_path / "bench")
     for d in delays:

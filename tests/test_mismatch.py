@@ -5,7 +5,8 @@ from pathlib import Path
 
 import pytest
 
-from bitrue import delay, mismatch
+from bitrue import spice
+from bitrue.timing import delay, mismatch
 
 CASES = Path(__file__).parent / "cases"
 CELL = "bt_a21oi_1"
@@ -19,7 +20,7 @@ ORDER = ["A1 with A2=1 B1=0", "A2 with A1=1 B1=0", "B1 with A1=0 A2=0", "B1 with
 @pytest.fixture
 def signoff_env(tmp_path, monkeypatch):
     header = tmp_path / "header.spice"
-    header.write_text(f"* tt\n.lib {delay.pdk_root() / delay.KIT_MODELS} mos_tt\n.temp 25\n.param vdd=1.2\n")
+    header.write_text(f"* tt\n.lib {spice.pdk_root() / spice.KIT_MODELS} mos_tt\n.temp 25\n.param vdd=1.2\n")
     monkeypatch.setenv("SIGNOFF_NETLIST", str(NETLIST))
     monkeypatch.setenv("SIGNOFF_HEADER", str(header))
     monkeypatch.setenv("SIGNOFF_VDD", "1.2")

@@ -2,7 +2,7 @@
 
 import klayout.db as db
 
-from bitrue import mixedrow
+from bitrue.hardening import mixedrow
 from layout_cases import draw_case
 
 

@@ -6,12 +6,12 @@ import klayout.db as db
 import pytest
 from ortools.sat.python import cp_model
 
-from bitrue.check import check, kit_layers, load_limits
-from bitrue.draw import draw
+from bitrue.hardening.check import check, kit_layers, load_limits
+from bitrue.layout.draw import draw
+from bitrue.layout.solve.model import CellModel, SolveError, VerticalModel, extract, solve_cell
+from bitrue.layout.template import LAYERS, geometry
 from bitrue.netlist import read_cell
 from bitrue.rules import load_rules
-from bitrue.solve.model import CellModel, SolveError, VerticalModel, extract, solve_cell
-from bitrue.template import LAYERS, geometry
 
 CASES = Path(__file__).resolve().parent / "cases"
 
@@ -136,7 +136,7 @@ def test_staged_case_needs_a_split_inner_net(g, tmp_path):
         assert joins[0]["low"] < trunks[0]["x"] < trunks[1]["x"] < joins[0]["high"]
 
     # every trunk of a split net meets the join, with its Via1 drawn there
-    from bitrue.draw import draw
+    from bitrue.layout.draw import draw
     drawing = draw(solution, g)
     layout, top = drawing.layout, drawing.cell
     vias = db.Region(top.begin_shapes_rec(layout.layer(*LAYERS["Via1"])))

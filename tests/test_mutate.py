@@ -4,8 +4,8 @@ import random
 
 import pytest
 
-from bitrue.check import kit_layers, load_limits
-from bitrue.mutate import DRAWN, Cell, delete_contact, draw, judge, main, write
+from bitrue.hardening.check import kit_layers, load_limits
+from bitrue.hardening.mutate import DRAWN, Cell, delete_contact, draw, judge, main, write
 from bitrue.rules import PROJECT_ROOT
 
 GDS = [PROJECT_ROOT / path for path in DRAWN]

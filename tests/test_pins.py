@@ -4,10 +4,10 @@ from pathlib import Path
 
 import pytest
 
-from bitrue import pins
 from bitrue.cli import main
-from bitrue.lef import write_lef
-from bitrue.pins import PinAccessError, check_cell, count
+from bitrue.layout import pins
+from bitrue.layout.lef import write_lef
+from bitrue.layout.pins import PinAccessError, check_cell, count
 
 CASES = Path(__file__).resolve().parent / "cases"
 

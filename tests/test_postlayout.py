@@ -2,8 +2,8 @@
 
 import pytest
 
-from bitrue import postlayout
-from bitrue.delay import Case, Delay
+from bitrue.timing import postlayout
+from bitrue.timing.delay import Case, Delay
 
 
 def fake_run(table):

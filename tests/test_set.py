@@ -8,12 +8,13 @@ from pathlib import Path
 
 import pytest
 
-from bitrue import catalogue, delay, extracted
-from bitrue import set as set_study
-from bitrue.set import Bisection, Strike, StudyError
+from bitrue import catalogue, spice
+from bitrue.timing import extracted
+from bitrue.single_event import study as set_study
+from bitrue.single_event.study import Bisection, Strike, StudyError
 
 CASES = Path(__file__).parent / "cases"
-TT = delay.corner_of("tt")
+TT = spice.corner_of("tt")
 
 # written out here, apart from the study's own constants
 PULSE_RISE = 5e-12
@@ -22,7 +23,7 @@ STRIKE_AT = 50e-12
 
 
 def case_setup(tmp_path, name, function=None, load=0):
-    header = delay.corner_header(TT, tmp_path)
+    header = spice.corner_header(TT, tmp_path)
     netlist = extracted.read(CASES / f"{name}.spice", name)
     setup = set_study.Setup(name, netlist, (f".include {header}",), TT.vdd, load, TT.name, tmp_path / name, function)
     setup.levels = set_study.levels(setup)
@@ -236,10 +237,10 @@ def test_garbled_netlist_fails():
 
 
 def test_garbled_ngspice_output_fails_with_the_cell(tmp_path, monkeypatch):
-    header = delay.corner_header(TT, tmp_path)
+    header = spice.corner_header(TT, tmp_path)
     netlist = extracted.read(CASES / "set_bare_high.spice", "set_bare_high")
     setup = set_study.Setup("set_bare_high", netlist, (f".include {header}",), TT.vdd, 0, "tt", tmp_path)
-    monkeypatch.setattr(delay, "run_ngspice", lambda folder, deck: "level_0_0 = 1.2e+00\nlevel_1_0 = garbage\n")
+    monkeypatch.setattr(spice, "run_ngspice", lambda folder, deck: "level_0_0 = 1.2e+00\nlevel_1_0 = garbage\n")
     with pytest.raises(StudyError, match="set_bare_high levels: measure level_1_0: can't read 'garbage'"):
         set_study.levels(setup)
 
@@ -278,13 +279,13 @@ istrike y 0 exp(0 {amplitude} 50p 5p 50p 50p)
 
 def separate_run(folder, charge, state, measures):
     folder.mkdir(parents=True, exist_ok=True)
-    header = delay.corner_header(TT, folder)
+    header = spice.corner_header(TT, folder)
     levels = {pin: 1.2 if value else 0 for pin, value in state.items()}
     deck = SEPARATE_DECK.format(header=header, netlist=set_study.EXTRACTED / "bt_nand4_1.spice",
                                 amplitude=charge / 45e-12, measures=measures, **{k.lower(): v for k, v in levels.items()})
     (folder / "check.sp").write_text(deck)
-    (folder / ".spiceinit").write_text((delay.pdk_root() / delay.KIT_SPICEINIT).read_text())
-    env = dict(os.environ, PDK=delay.KIT, OMP_NUM_THREADS="1")
+    (folder / ".spiceinit").write_text((spice.pdk_root() / spice.KIT_SPICEINIT).read_text())
+    env = dict(os.environ, PDK=spice.KIT, OMP_NUM_THREADS="1")
     result = subprocess.run(["ngspice", "-b", "check.sp"], cwd=folder, env=env, capture_output=True, text=True)
     assert result.returncode == 0, result.stdout + result.stderr
     return result.stdout
@@ -293,7 +294,7 @@ def separate_run(folder, charge, state, measures):
 @pytest.fixture(scope="module")
 def nand4_output(tmp_path_factory):
     folder = tmp_path_factory.mktemp("set_nand4")
-    header = delay.corner_header(TT, folder)
+    header = spice.corner_header(TT, folder)
     setup = set_study.setup_of("bt_nand4_1", set_study.EXTRACTED / "bt_nand4_1.spice", [f".include {header}"],
                                TT.vdd, "tt", folder)
     with ThreadPoolExecutor(2) as pool:
@@ -310,7 +311,7 @@ def test_critical_charge_against_a_separate_deck(nand4_output, tmp_path):
     measure = ".meas tran ymin min v(y) from=50p to=2n"
     for factor, upsets in ((0.98, False), (1.02, True)):
         log = separate_run(tmp_path / f"at_{factor}", factor * strike.least.charge, state, measure)
-        least = delay.read_values(log, ["ymin"])["ymin"]
+        least = spice.read_values(log, ["ymin"])["ymin"]
         print(f"bt_nand4_1: at {factor:.2f} times the critical charge Y falls to {least:.3f} V")
         assert (least < 0.6) == upsets
 
@@ -320,7 +321,7 @@ def test_width_against_a_separate_deck(nand4_output, tmp_path):
     strike, state = nand4_output
     measure = ".meas tran width trig v(y) val=0.6 fall=1 targ v(y) val=0.6 rise=1"
     log = separate_run(tmp_path / "width", set_study.REFERENCE_CHARGE, state, measure)
-    width = delay.read_values(log, ["width"])["width"]
+    width = spice.read_values(log, ["width"])["width"]
     print(f"bt_nand4_1: width {width * 1e12:.2f} ps in the separate deck, {strike.width * 1e12:.2f} ps in the study")
     assert strike.width == pytest.approx(width, abs=2e-12)
 

@@ -4,9 +4,9 @@ import json
 
 import pytest
 
-from bitrue import set_report
-from bitrue.set import StudyError
-from bitrue.spacing import Spacing
+from bitrue.hardening.spacing import Spacing
+from bitrue.single_event import report as set_report
+from bitrue.single_event.study import StudyError
 
 
 def row(node, kind, least, disagreement=0.001):

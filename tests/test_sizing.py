@@ -7,12 +7,13 @@ from pathlib import Path
 
 import pytest
 
-from bitrue import delay, netlist, sizing
-from bitrue.delay import BenchError
+from bitrue import netlist, spice
+from bitrue.spice import BenchError
+from bitrue.timing import delay, sizing
 
 CASES = Path(__file__).parent / "cases"
 INVERTER = CASES / "sizing_inv.cdl"
-TT = delay.CORNERS[0]
+TT = spice.CORNERS[0]
 LOAD = 10e-15
 GRID_STEP = 0.02
 
@@ -39,8 +40,8 @@ def inverter(v):
 
 def current_table(folder, wn, wp):
     folder.mkdir(parents=True, exist_ok=True)
-    root = delay.pdk_root()
-    shutil.copy(root / delay.KIT_SPICEINIT, folder / ".spiceinit")
+    root = spice.pdk_root()
+    shutil.copy(root / spice.KIT_SPICEINIT, folder / ".spiceinit")
     (folder / "dc.sp").write_text(DC_DECK.format(wn=wn, wp=wp, vdd=TT.vdd, step=GRID_STEP))
     env = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
     subprocess.run(["ngspice", "-b", "dc.sp"], cwd=folder, env=env, check=True, capture_output=True)
@@ -115,7 +116,7 @@ def test_geometry_limits():
 
 def test_listed_miss_passes_and_unlisted_miss_fails():
     print("sizing: verdict on listed and unlisted misses")
-    from bitrue.sizing import miss_verdict
+    from bitrue.timing.sizing import miss_verdict
     names = ["bt_a21oi_1", "bt_o21ai_1"]
     assert miss_verdict(["bt_o21ai_1 ss"], names, ["bt_o21ai_1"])[0] == 0
     assert miss_verdict(["bt_o21ai_1 ss"], names, [])[0] == 2

@@ -4,7 +4,7 @@ from pathlib import Path
 
 import pytest
 
-from bitrue import skew
+from bitrue.block import skew
 
 CASES = Path(__file__).parent / "cases"
 REPORT = CASES / "skew_report.txt"

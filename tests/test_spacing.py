@@ -2,8 +2,8 @@
 
 import pytest
 
+from bitrue.hardening.spacing import Spacing, SpacingError, main, measure
 from bitrue.rules import PROJECT_ROOT
-from bitrue.spacing import Spacing, SpacingError, main, measure
 from layout_cases import draw_spacing_case
 
 NETLIST = """* bt_spacing, written by the test

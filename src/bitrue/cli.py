@@ -1,115 +1,57 @@
 # bitrue command line
 
-import argparse
-import json
-import math
+import importlib
 import sys
-from pathlib import Path
 
-from bitrue.netlist import NetlistError, read_cell
-from bitrue.rules import RuleError, load_rules
-from bitrue.solve.model import CONFLICT_LIMIT, SolveError, solve_cell
-from bitrue.template import geometry
-
-
-def solve_command(args):
-    rules = load_rules()
-    g = geometry(rules)
-    cdl = Path(args.cdl or f"cells/{args.cell}.cdl")
-    cell = read_cell(cdl, args.cell)
-    print(f"{args.cell}: solving from {cdl}", flush=True)
-    solution = solve_cell(cell, g, max_sites=args.max_sites, conflict_limit=args.conflicts,
-                          report=lambda line: print(line, flush=True))
-
-    # write the layout only after a proven solve
-    from bitrue.draw import write_gds
-    gds = Path(args.gds or f"build/gds/{args.cell}.gds")
-    write_gds(solution, g, gds)
-    print(f"{args.cell}: wrote {gds}", flush=True)
-    report = Path(args.report or f"build/solve/{args.cell}.json")
-    report.parent.mkdir(parents=True, exist_ok=True)
-    report.write_text(json.dumps(summary(solution, g, args.conflicts), indent=1, sort_keys=True) + "\n")
-    print(f"{args.cell}: wrote {report}", flush=True)
-
-
-def summary(solution, g, conflict_limit=CONFLICT_LIMIT):
-    um = g.um
-    v = solution.vertical
-    return {
-        "cell": solution.cell,
-        "sites": solution.sites,
-        "width_um": um(solution.width),
-        "status": solution.stats["status"],
-        "conflicts": solution.stats["conflicts"],
-        "branches": solution.stats["branches"],
-        "wall_s": solution.stats["wall_s"],
-        "step_conflicts": solution.stats["step_conflicts"],
-        "conflict_limit": conflict_limit,
-        "vertical_um": {name: um(value) for name, value in sorted(v.items())},
-        "np_gap_um": um(v["yp0"] - v["yn1"]),
-        "guard_widest_step_um": {side: round(step * g.grid, 3)
-                                 for side, step in guard_steps(solution, g).items()},
-        "trunks": {net: [trunk["track"] for trunk in trunks] for net, trunks in sorted(solution.trunks.items())},
-        "pins": solution.pins,
-        "order": {row: [(gate["finger"], gate["net"]) for gate in solution.rows[row]["gates"]]
-                  for row in solution.rows},
-    }
+# verbs in the order of the flow, each with the module whose main runs it
+VERBS = {
+    "solve": ("bitrue.layout.generate", "solve and draw one cell"),
+    "lef": ("bitrue.layout.lef", "write the LEF abstract of one drawn cell"),
+    "pins": ("bitrue.layout.pins", "count OpenROAD's access points on every pin of drawn cells"),
+    "envelope": ("bitrue.layout.envelope", "measure the kit edge envelope"),
+    "sizing": ("bitrue.timing.sizing", "pre-layout mismatch, spread and drive, or a sweep of finger sets"),
+    "mismatch": ("bitrue.timing.mismatch", "the mismatch bench on the netlist and corner that signoff gives"),
+    "compare": ("bitrue.timing.postlayout", "extracted cells beside their extracted kit cells"),
+    "characterise": ("bitrue.timing.characterise", "simulate every arc of extracted cells on the kit's grid"),
+    "liberty": ("bitrue.timing.liberty", "write one corner's Liberty file, or compare it with the kit's"),
+    "verilog": ("bitrue.timing.verilog", "write the Verilog model of cells from the typical Liberty"),
+    "libdiff": ("bitrue.timing.libdiff", "compare committed Liberty tables with an earlier commit's"),
+    "check": ("bitrue.hardening.check", "the independent checker on drawn layouts"),
+    "deck": ("bitrue.hardening.deck", "the hardening deck on drawn layouts"),
+    "mixedrow": ("bitrue.hardening.mixedrow", "abut drawn cells with the kit's cells in a row"),
+    "mutate": ("bitrue.hardening.mutate", "score both hardening judges on seeded single-shape mutants"),
+    "spacing": ("bitrue.hardening.spacing", "node spacings of drawn cells"),
+    "set": ("bitrue.single_event.study", "the single-event study of cells"),
+    "set-report": ("bitrue.single_event.report", "the single-event report beside the kit counterparts"),
+    "harder": ("bitrue.single_event.harder", "the cost of a doubled output stage"),
+    "detector": ("bitrue.block.detector", "write the frame-word detector's Verilog"),
+    "block": ("bitrue.block.flow", "the block's track file and flow checks"),
+    "skew": ("bitrue.block.skew", "per-path skew of the routed frame-word detector"),
+}
 
 
-def guard_steps(solution, g):
-    """Widest step between neighbouring guard contacts along each ring's strip and legs."""
-    v, steps = solution.vertical, {}
-    inset = {"ptap": g.edge_ptap_leg, "ntap": g.edge_ntap_leg}
-    for ring, rail, strip in (("ptap", 0, v["ys0"] + g.ring // 2), ("ntap", g.height, v["yt0"] + g.ring // 2)):
-        guard = solution.guard[ring]
-        row = solution.rows["nmos" if ring == "ptap" else "pmos"]
-        xs = guard["strip"]
-        steps[f"{ring}_strip"] = max(b - a for a, b in zip(xs, xs[1:]))
-        ys = sorted([*guard["legs"], strip])
-        widest = max(b - a for a, b in zip(ys, ys[1:]))
-        nearest = ys[0] if ring == "ptap" else ys[-1]
-        rail_contacts = range(g.site // 2, solution.width, g.site)
-        for left in (inset[ring], solution.width - inset[ring] - g.ring, *row["legs"]):
-            x = left + g.ring // 2
-            aside = min(abs(x - c) for c in rail_contacts)
-            widest = max(widest, math.hypot(aside, nearest - rail))
-        steps[f"{ring}_legs"] = widest
-    return steps
-
-
-def lef_command(args):
-    from bitrue.lef import write_lef
-    gds = Path(args.gds or f"build/gds/{args.cell}.gds")
-    cdl = Path(args.cdl or f"cells/{args.cell}.cdl")
-    out = Path(args.out or f"build/lef/{args.cell}.lef")
-    write_lef(gds, cdl, out)
-    print(f"{args.cell}: wrote {out}", flush=True)
+def usage():
+    width = max(len(verb) for verb in VERBS)
+    lines = ["usage: bitrue VERB [ARGUMENTS]", "", "verbs:"]
+    lines += [f"  {verb:{width}s}  {text}" for verb, (_, text) in VERBS.items()]
+    lines += ["", "bitrue VERB --help describes the arguments of one verb."]
+    return "\n".join(lines)
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="bitrue")
-    commands = parser.add_subparsers(dest="command", required=True)
-    solve = commands.add_parser("solve", help="solve and draw one cell")
-    solve.add_argument("cell")
-    solve.add_argument("--cdl")
-    solve.add_argument("--gds")
-    solve.add_argument("--report")
-    solve.add_argument("--max-sites", type=int, default=40)
-    solve.add_argument("--conflicts", type=int, default=CONFLICT_LIMIT)
-    solve.set_defaults(run=solve_command)
-    lef = commands.add_parser("lef", help="write the LEF abstract of one drawn cell")
-    lef.add_argument("cell")
-    lef.add_argument("--gds")
-    lef.add_argument("--cdl")
-    lef.add_argument("--out")
-    lef.set_defaults(run=lef_command)
-    args = parser.parse_args(argv)
-    try:
-        args.run(args)
-    except (NetlistError, RuleError, SolveError) as error:
-        print(f"bitrue: {error}", file=sys.stderr)
-        return 1
-    return 0
+    argv = sys.argv[1:] if argv is None else list(argv)
+    if not argv:
+        print(usage(), file=sys.stderr)
+        return 2
+    verb, arguments = argv[0], argv[1:]
+    if verb in ("-h", "--help"):
+        print(usage())
+        return 0
+    if verb not in VERBS:
+        print(f"bitrue: unknown verb {verb!r}\n\n{usage()}", file=sys.stderr)
+        return 2
+    module = importlib.import_module(VERBS[verb][0])
+    return module.main(arguments)
 
 
 if __name__ == "__main__":

@@ -102,10 +102,10 @@ def load_project(path):
 
 
 def load_envelope(path=ENVELOPE):
-    """The kit edge envelope that python -m bitrue.envelope writes."""
+    """The kit edge envelope that bitrue envelope writes."""
     path = Path(path)
     if not path.is_file():
-        raise RuleError(f"{path}: the kit edge envelope is missing; run python -m bitrue.envelope")
+        raise RuleError(f"{path}: the kit edge envelope is missing; run bitrue envelope")
     try:
         return tomllib.loads(path.read_text())
     except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:

@@ -1,0 +1,5 @@
+# Row template
+
+from bitrue.rules import PITCH
+
+HEIGHT = 9 * PITCH

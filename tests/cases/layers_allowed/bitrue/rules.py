@@ -1,0 +1,3 @@
+# Rule table
+
+PITCH = 0.48

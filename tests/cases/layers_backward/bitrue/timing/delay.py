@@ -1,0 +1,3 @@
+# Delay bench
+
+LOAD = 10e-15

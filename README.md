@@ -19,7 +19,7 @@ Both run their independent targets side by side on every core that the machine g
 
 ## Sign-off
 
-`signoff` judges the library: the kit's DRC on each cell and on abutted cells, LVS against the CDL, the extraction, the LEF against the layout, originality against the kit's cells, the Verilog models and Liberty files against fresh ngspice runs of the extracted netlists, and the committed views against rebuilt ones. It also plants each fault of tests/faults/ in a copy of the project and requires the hardening checks, or for the faults of the single-event study its known-answer test, to catch it. It holds the routed frame-word detector to the kit's DRC and to LVS. It also runs the project's mismatch bench (`python -m bitrue.mismatch CELL`) on each extracted netlist at tt and ss, at the reference load and at half and twice that load, and holds the worst rise/fall mismatch to the specification's limit. Its set_CELL benches run the single-event study (`python -m bitrue.set CELL`) on each extracted netlist at tt and ss, which is the only place where CI runs the library's study, and hold the agreement of its two bisections to the specification's tolerance. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in signoff/pending with its reason, and the library is not signed off.
+`signoff` judges the library: the kit's DRC on each cell and on abutted cells, LVS against the CDL, the extraction, the LEF against the layout, originality against the kit's cells, the Verilog models and Liberty files against fresh ngspice runs of the extracted netlists, and the committed views against rebuilt ones. It also plants each fault of tests/faults/ in a copy of the project and requires the hardening checks, or for the faults of the single-event study its known-answer test, to catch it. It holds the routed frame-word detector to the kit's DRC and to LVS. It also runs the project's mismatch bench (`bitrue mismatch CELL`) on each extracted netlist at tt and ss, at the reference load and at half and twice that load, and holds the worst rise/fall mismatch to the specification's limit. Its set_CELL benches run the single-event study (`bitrue set CELL`) on each extracted netlist at tt and ss, which is the only place where CI runs the library's study, and hold the agreement of its two bisections to the specification's tolerance. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in signoff/pending with its reason, and the library is not signed off.
 
 ## Other targets
 
@@ -28,7 +28,7 @@ Both run their independent targets side by side on every core that the machine g
 | `make sizing` | prints the pre-layout mismatch, spread and drive of the central cells at tt and ss, at half, once and twice the reference load |
 | `make compare` | prints the same figures for the extracted cells beside the extracted kit cells, and each cell's slowest Liberty delays at the reference point beside its kit cell's |
 | `make crosscheck` | compares the mismatch bench and the Liberty figures with separately written ngspice decks on extracted netlists |
-| `make hardening` | runs the independent checker (`python -m bitrue.check`) and the hardening deck (rules/hardening.drc) on every drawn cell and on a mixed row of drawn and kit cells, which it builds in build/hardening |
+| `make hardening` | runs the independent checker (`bitrue check`) and the hardening deck (rules/hardening.drc) on every drawn cell and on a mixed row of drawn and kit cells, which it builds in build/hardening |
 | `make block` | places and routes the frame-word detector of block/ with OpenROAD-flow-scripts in build/block, checks its tracks and cells, and writes its per-path skew report at tt and ss (doc/block.rst) |
 | `make tracks` | writes the block's track file, block/make_tracks.tcl, from the rule table again |
 | `make set` | runs the single-event study of the drawn cells and of their kit counterparts at tt and ss into build/set, measures the node spacings from the drawn layouts and writes the report, build/set/report.txt (doc/set_study.rst) |
@@ -41,6 +41,33 @@ Both run their independent targets side by side on every core that the machine g
 | `make envelope` | measures the kit edge envelope again into rules/kit_envelope.toml |
 | `make unit` | runs the unit tests only |
 
-`python -m bitrue.mutate --seed N --count K` draws K single-shape mutants of the drawn cells (a guard contact deleted, a ring edge moved in, a diffusion moved toward the other row, a strap cut), runs both hardening judges on each and prints the survivors. It is a score for reviews and is not part of `make test`.
+## The bitrue command
 
-One cell can be built on its own with `.venv/bin/python -m bitrue.cli solve bt_a21oi_1` and `.venv/bin/python -m bitrue.cli lef bt_a21oi_1`.
+Every job of the flow is a verb of one command, `bitrue`, which the project's virtual environment installs as .venv/bin/bitrue. The Makefile and signoff/bitrue.toml call the verbs, and `bitrue VERB --help` gives the arguments of each. The verbs follow the flow:
+
+| Verb | What it does |
+|---|---|
+| `solve CELL` | solves one cell's layout model and draws it into build/gds, with its solve report in build/solve |
+| `lef CELL` | writes the LEF abstract of one drawn cell from its GDS into build/lef |
+| `pins CELL...` | counts OpenROAD's access points on every pin of drawn cells |
+| `envelope` | measures the kit edge envelope from the kit's GDS |
+| `sizing report CELL...`, `sizing search CELL` | the pre-layout sizing bench, or a sweep of finger sets |
+| `mismatch CELL` | the mismatch bench on the netlist and corner that signoff gives |
+| `compare CELL...` | mismatch, spread and slower edge of extracted cells beside their extracted kit cells |
+| `characterise CELL... --corner C` | simulates every arc and input state of extracted cells on the kit's Liberty grid |
+| `liberty CELL... --corner C` | writes one corner's Liberty file, or with `--against-kit` compares it with the kit's |
+| `verilog CELL...` | writes each cell's Verilog model from the typical Liberty file |
+| `libdiff COMMIT LIB...` | compares every grid point of committed Liberty tables with an earlier commit's |
+| `check GDS...` | the independent checker |
+| `deck GDS...` | the hardening deck (rules/hardening.drc) |
+| `mixedrow GDS...` | abuts drawn cells with the kit's cells in every flip |
+| `mutate --seed N --count K` | draws K single-shape mutants of the drawn cells, runs both hardening judges on each and prints the survivors |
+| `spacing CELL...` | node spacings of drawn cells |
+| `set CELL...` | the single-event study, in signoff's bench or with `--corner` at a given corner |
+| `set-report CELL...` | the single-event report beside the kit counterparts |
+| `harder CELL...` | critical charge, mismatch and slower edge with the output stage as drawn and doubled |
+| `detector` | writes the frame-word detector's structural Verilog into block/ |
+| `block tracks`, `block floorplan ODB`, `block final ODB` | the block's track file and its checks after the floorplan and after routing |
+| `skew` | the per-path skew report of the routed frame-word detector |
+
+A verb that takes cells fails with the cell's name when one is missing. One cell can be built on its own with `.venv/bin/bitrue solve bt_a21oi_1` and `.venv/bin/bitrue lef bt_a21oi_1`. The mutants of `bitrue mutate` are a score for reviews and are not part of `make test`.
