@@ -971,10 +971,12 @@ The layout group holds one module more than the plan lists. generate runs the so
 
 Figures that were recorded before the package was grouped name the command that made them in its old form, ``python -m bitrue.MODULE``. Each such module is now the verb of the same name, except ``python -m bitrue.cli solve`` and ``lef`` (now ``bitrue solve`` and ``bitrue lef``), ``bitrue.postlayout`` (now ``bitrue compare``) and ``bitrue.set_report`` (now ``bitrue set-report``).
 
+The grouping changed no figure. A clean ``.ci/run`` of commit 6013b06 drew the same GDS, extracted the same netlists, wrote the same characterisation records and gave the same 25 figures in signoff's report, the same single-event report and the same skew reports as one of commit 25fe37c. The committed LEF files are unchanged, and the Liberty, Verilog, track, detector and envelope files differ only in their first line, which names the new verb.
+
 Build time
 ----------
 
-CI must finish within 60 minutes on a two-core machine. The table gives the time of each stage of ``make test`` at commit 04a33b4, each target run by itself on a clean clone with an empty HOME, held to two cores of an 8-core machine with ``taskset -c 0,1``. Every target runs its independent parts side by side on the cores it is given (the four solves two at a time, the characterisation's ngspice runs two at a time). The whole ``make test``, in which independent targets also run side by side, took 834 s (13 min 54 s) on a second clean clone under the same limit. The host is a virtual machine whose speed varies: the same ``make test`` took 678 s at commit 10d2425, with benches that ran both edges in one transient, and 865 s with two make jobs a core at commit 0855164, which is why the build keeps one job a core. The unit tests and the hardening checks were measured again at commit 4e34a14 in the same way, after the checker, the deck and their tests were added, and the whole ``.ci/run`` of that commit, which also builds the virtual environment, took 1016 s (16 min 56 s) on a clean clone under the same limit. The other stages are those of commit 04a33b4. The frame-word detector was measured at commit e5aae30 in the same way: ``make block`` took 303 s and ``signoff run --only routed`` 147 s, and the whole ``.ci/run`` of that commit took 1107 s (18 min 27 s) on a clean clone under the same limit. The single-event study was measured at commit badfba1 in the same way: ``make set`` (the whole study of the four cells and their kit counterparts, the spacings and the report) took 171 s, and the set_CELL benches took 129 s of the 158 s of ``signoff run --only spec``. The whole ``.ci/run`` of commit 9201a0c, which runs the library's study in signoff and the kit counterparts' in ``make set-kit``, took 1273 s (21 min 13 s) on a clean clone under the same limit.
+CI must finish within 60 minutes on a two-core machine. The table gives the time of each stage of ``make test`` at commit 04a33b4, each target run by itself on a clean clone with an empty HOME, held to two cores of an 8-core machine with ``taskset -c 0,1``. Every target runs its independent parts side by side on the cores it is given (the four solves two at a time, the characterisation's ngspice runs two at a time). The whole ``make test``, in which independent targets also run side by side, took 834 s (13 min 54 s) on a second clean clone under the same limit. The host is a virtual machine whose speed varies: the same ``make test`` took 678 s at commit 10d2425, with benches that ran both edges in one transient, and 865 s with two make jobs a core at commit 0855164, which is why the build keeps one job a core. The unit tests and the hardening checks were measured again at commit 4e34a14 in the same way, after the checker, the deck and their tests were added, and the whole ``.ci/run`` of that commit, which also builds the virtual environment, took 1016 s (16 min 56 s) on a clean clone under the same limit. The other stages are those of commit 04a33b4. The frame-word detector was measured at commit e5aae30 in the same way: ``make block`` took 303 s and ``signoff run --only routed`` 147 s, and the whole ``.ci/run`` of that commit took 1107 s (18 min 27 s) on a clean clone under the same limit. The single-event study was measured at commit badfba1 in the same way: ``make set`` (the whole study of the four cells and their kit counterparts, the spacings and the report) took 171 s, and the set_CELL benches took 129 s of the 158 s of ``signoff run --only spec``. The whole ``.ci/run`` of commit 9201a0c, which runs the library's study in signoff and the kit counterparts' in ``make set-kit``, took 1273 s (21 min 13 s) on a clean clone under the same limit. After the package was grouped by job, the whole ``.ci/run`` of commit 6013b06 took 1302 s (21 min 42 s) on a clean clone under the same limit, while a second clean clone ran on the other six cores for its first 13 minutes.
 
 .. list-table::
    :header-rows: 1
