@@ -10,7 +10,8 @@ from bitrue.rules import PROJECT_ROOT
 
 MISSING = "nokit_a21oi_1"
 
-# each verb that takes cells, with the arguments that reach the cell
+# each verb that takes cells, with the arguments that reach the cell; a verb
+# that clears its old report before it starts writes into the test's folder
 CELL_VERBS = {
     "solve": [MISSING],
     "lef": [MISSING],
@@ -22,8 +23,8 @@ CELL_VERBS = {
     "verilog": [MISSING],
     "spacing": [MISSING],
     "set": [MISSING, "--corner", "tt"],
-    "set-report": [MISSING],
-    "harder": [MISSING],
+    "set-report": [MISSING, "--out", "{folder}/report.txt"],
+    "harder": [MISSING, "--out", "{folder}"],
     "sizing": ["report", MISSING],
 }
 
@@ -58,8 +59,8 @@ def test_each_verb_has_its_own_help(verb, capsys):
 
 
 @pytest.mark.parametrize("verb", list(CELL_VERBS))
-def test_missing_cell_fails_with_its_name(verb):
-    done = run(verb, *CELL_VERBS[verb])
+def test_missing_cell_fails_with_its_name(verb, tmp_path):
+    done = run(verb, *(argument.format(folder=tmp_path) for argument in CELL_VERBS[verb]))
     print(done.stderr)
     assert done.returncode != 0
     assert MISSING in done.stderr
