@@ -3,9 +3,9 @@
 PYTHON := .venv/bin/python
 BITRUE := .venv/bin/bitrue
 VENV := .venv/.installed
-DRAWN := bt_a21oi_1 bt_o21ai_1 bt_nand4_1 bt_nor4_1
+DRAWN := bt_a21oi_1 bt_o21ai_1 bt_nand4_1 bt_nor4_1 bt_a22oi_1 bt_o22ai_1
 CENTRAL := bt_a21oi_1 bt_o21ai_1 bt_nand4_1 bt_nor4_1
-KIT_CELLS := sg13g2_a21oi_1 sg13g2_o21ai_1 sg13g2_nand4_1 sg13g2_nor4_1
+KIT_CELLS := sg13g2_a21oi_1 sg13g2_o21ai_1 sg13g2_nand4_1 sg13g2_nor4_1 sg13g2_a22oi_1
 LAYOUT_SOURCES := src/bitrue/cli.py src/bitrue/netlist.py src/bitrue/rules.py src/bitrue/layout/generate.py \
 	src/bitrue/layout/template.py src/bitrue/layout/draw.py $(wildcard src/bitrue/layout/solve/*.py)
 CHARACTERISE_SOURCES := src/bitrue/spice.py src/bitrue/catalogue.py src/bitrue/timing/characterise.py \
@@ -70,8 +70,8 @@ $(KIT_EXTRACTED) &: signoff/bitrue.toml
 
 # post-layout mismatch and slower edge beside the extracted kit cells
 compare: library $(KIT_EXTRACTED)
-	$(BITRUE) compare $(CENTRAL)
-	$(BITRUE) liberty --against-kit $(CENTRAL)
+	$(BITRUE) compare $(DRAWN)
+	$(BITRUE) liberty --against-kit $(DRAWN)
 
 # each committed Liberty table at every grid point against an earlier commit's (make libdiff BEFORE=commit)
 libdiff: | $(VENV)
@@ -85,7 +85,7 @@ views: library
 	cp $(DRAWN:%=build/verilog/%.v) verilog/
 
 sizing: | $(VENV)
-	$(BITRUE) sizing report $(CENTRAL)
+	$(BITRUE) sizing report $(DRAWN)
 
 envelope: | $(VENV)
 	$(BITRUE) envelope --out rules/kit_envelope.toml
@@ -156,10 +156,10 @@ set-kit: build/set/kit.done
 set: build/set/kit.done $(EXTRACTED) $(DRAWN:%=build/gds/%.gds) src/bitrue/single_event/report.py \
 		src/bitrue/hardening/spacing.py
 ifeq ($(SET_FROM),signoff)
-	$(BITRUE) set-report $(CENTRAL) --signoff build/signoff/bitrue
+	$(BITRUE) set-report $(DRAWN) --signoff build/signoff/bitrue
 else
-	$(BITRUE) set $(CENTRAL) --corner tt --corner ss
-	$(BITRUE) set-report $(CENTRAL)
+	$(BITRUE) set $(DRAWN) --corner tt --corner ss
+	$(BITRUE) set-report $(DRAWN)
 endif
 
 # critical charge, mismatch and slower edge with the output stage as drawn and doubled

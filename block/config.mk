@@ -11,7 +11,7 @@ export SYNTH_NETLIST_FILES = $(VERILOG_FILES)
 export SDC_FILE            = $(BITRUE)/block/frame_word_detector.sdc
 
 # bitrue's views beside the kit's
-BITRUE_CELLS := bt_a21oi_1 bt_o21ai_1 bt_nand4_1 bt_nor4_1
+BITRUE_CELLS := bt_a21oi_1 bt_o21ai_1 bt_nand4_1 bt_nor4_1 bt_a22oi_1 bt_o22ai_1
 export ADDITIONAL_LEFS      = $(foreach cell,$(BITRUE_CELLS),$(BITRUE)/build/lef/$(cell).lef)
 export ADDITIONAL_GDS       = $(foreach cell,$(BITRUE_CELLS),$(BITRUE)/build/gds/$(cell).gds)
 export ADDITIONAL_LIBS      = $(BITRUE)/build/lib/bitrue_slow_1p08V_125C.lib

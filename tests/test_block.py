@@ -2,6 +2,7 @@
 
 import json
 import re
+from collections import defaultdict
 from pathlib import Path
 
 import pytest
@@ -187,9 +188,7 @@ def test_one_path_by_hand_from_liberty_and_spef(corner):
             assert loads[(pin.split("/")[0], stage_edge)] * 1e3 == pytest.approx(reported, rel=0.01, abs=0.02)
             stage_edge = skew.opposite(stage_edge)
 
-    gate = routed[path.gate][0]
-    state = skew.GATE_STATES["B1"]["hunt"][gate]
-    when = "&".join(("" if state[p] else "!") + p for p in ("A1", "A2"))
+    when = liberty.when_text(skew.side_states(routed[path.gate][0], path.gate_pin)["hunt"])
     for edge in skew.EDGES:
         reported = by_edge[edge]["delay_ps"]
         slews = [slew / 1e3 for slew in by_edge[edge]["slews_ps"]]
@@ -206,20 +205,20 @@ def test_one_path_by_hand_from_liberty_and_spef(corner):
 @pytest.mark.block
 @pytest.mark.parametrize("corner", ["tt", "ss"])
 def test_side_states_time_their_own_arcs(corner):
-    """The aoi gate's B1 arc differs between its side states, and the worst state is the slowest."""
+    """No side state is slower than the worst state, and the aoi gate's B1 arc differs between its side states."""
     report = json.loads((SKEW / f"{corner}.json").read_text())
-    stage = {(r["path"], r["state"], r["edge"]): r["stages_ps"][-1] for r in report["paths"]
-             if r["cells"][-1] == "bt_a21oi_1" and r["pins"][-1].endswith("/B1")}
-    assert stage
-    spread = 0.0
-    for (path, state, edge), value in stage.items():
-        if state == skew.WORST:
+    stage = {(r["path"], r["state"], r["edge"]): r["stages_ps"][-1] for r in report["paths"]}
+    spread = defaultdict(float)
+    for r in report["paths"]:
+        if r["state"] == skew.WORST:
             continue
-        assert value <= stage[(path, skew.WORST, edge)] + 0.1
-        states = [stage[(path, s, edge)] for s in skew.GATE_STATES["B1"]]
-        spread = max(spread, max(states) - min(states))
-    print(f"block: {corner}: the aoi gate's B1 stage differs by up to {spread:.1f} ps between side states")
-    assert spread > 2.0
+        gate, pin = r["cells"][-1], r["pins"][-1].split("/")[1]
+        assert stage[(r["path"], r["state"], r["edge"])] <= stage[(r["path"], skew.WORST, r["edge"])] + 0.1
+        states = [stage[(r["path"], state, r["edge"])] for state in skew.side_states(gate, pin)]
+        spread[(gate, pin)] = max(spread[(gate, pin)], max(states) - min(states))
+    for (gate, pin), value in sorted(spread.items()):
+        print(f"block: {corner}: the {gate} {pin} stage differs by up to {value:.1f} ps between side states")
+    assert spread[("bt_a21oi_1", "B1")] > 2.0
 
 
 @pytest.mark.block

@@ -160,11 +160,11 @@ def test_pin_nets_are_never_split(g):
 
 
 @pytest.mark.xfail(strict=True, raises=SolveError,
-                   reason="listed miss: the Metal2 step of the staged a22oi runs past the conflict limit "
-                          "(release1:cell:bt_a22oi_1)")
+                   reason="listed miss: the flat model's Metal2 step of the staged a22oi runs past the "
+                          "conflict limit (layout:flat_model:model_a22oi_staged)")
 def test_staged_a22oi_case_proves_every_step(g):
     # Four inputs into two NAND2 stages, a NAND2 and an inverter, every device x1.
     # 22 sites is the first feasible width, and its Metal2 step has ended
-    # FEASIBLE after the limit, so the next release's staged a22oi can't be built yet.
-    print("model: staged a22oi case")
+    # FEASIBLE after the limit. The two-level model draws the same case (test_staged).
+    print("model: staged a22oi case with the flat model")
     solve_cell(cell("model_a22oi_staged"), g, report=print)

@@ -4,7 +4,7 @@ import json
 
 import pytest
 
-from bitrue.rules import HARDENING, RuleError, load_kit, load_project, load_rules
+from bitrue.rules import HARDENING, RuleError, load_kit, load_project, load_rules, wire_capacitance, wiring_budget
 
 GOOD = HARDENING.read_text()
 
@@ -79,3 +79,32 @@ def test_project_value_must_be_positive_and_on_grid(tmp_path):
     path.write_text(GOOD.replace("ring_width = 0.30", "ring_width = 0.302"))
     with pytest.raises(RuleError, match="off the 0.005 um grid"):
         load_rules(project_file=path)
+
+
+def test_wiring_values_in_farad_and_off_the_length_grid(tmp_path):
+    print("rules: wiring budget and capacitance per um")
+    assert wiring_budget() == pytest.approx(3.6e-15)
+    assert wire_capacitance() == pytest.approx(0.37e-15)
+    path = tmp_path / "hardening.toml"
+    path.write_text(GOOD.replace("inner_net_budget = 3.6", "inner_net_budget = 1.337"))
+    load_rules(project_file=path)
+    assert wiring_budget(path) == pytest.approx(1.337e-15)
+
+
+@pytest.mark.parametrize("what, change, message", [
+    ("no section", lambda text: text.split("[wiring]")[0], r"no section \[wiring\]"),
+    ("no key", lambda text: text.replace("inner_net_budget = 3.6", ""), "no key wiring.inner_net_budget"),
+    ("zero", lambda text: text.replace("inner_net_budget = 3.6", "inner_net_budget = 0"),
+     "wiring.inner_net_budget is not a positive number"),
+    ("a negative value", lambda text: text.replace("inner_net_budget = 3.6", "inner_net_budget = -3.6"),
+     "wiring.inner_net_budget is not a positive number"),
+    ("a word", lambda text: text.replace("capacitance_per_um = 0.37", 'capacitance_per_um = "0.41"'),
+     "wiring.capacitance_per_um is not a positive number"),
+])
+def test_wiring_values_fail_without_a_positive_number(tmp_path, what, change, message):
+    print(f"rules: wiring values with {what}")
+    path = tmp_path / "hardening.toml"
+    path.write_text(change(GOOD))
+    with pytest.raises(RuleError, match=f"{path}: {message}"):
+        wiring_budget(path)
+        wire_capacitance(path)

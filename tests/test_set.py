@@ -332,3 +332,27 @@ def test_still_moving_away_just_past_the_slack():
     assert not set_study.settled(1.2, 1.0, 1.0 - slack - 1e-6, 1.2)
     assert set_study.settled(0.0, 0.2, 0.2 + slack - 1e-6, 1.2)
     assert not set_study.settled(0.0, 0.2, 0.2 + slack + 1e-6, 1.2)
+
+
+def test_runs_grow_with_the_stages_between_node_and_y():
+    print("study: stage depth of the three-inverter chain")
+    chain = extracted.read(CASES / "wiring_chain.spice", "wiring_chain")
+    assert {node: set_study.stage_depth(chain, node) for node in ("Y", "z", "xa")} == {"Y": 1, "z": 2, "xa": 3}
+    assert set_study.run_length(chain, "xa") == pytest.approx(set_study.RUN_LENGTH + 2 * set_study.STAGE_LENGTH)
+    assert set_study.run_length(chain, "Y") == pytest.approx(set_study.RUN_LENGTH)
+
+
+def test_stage_depth_fails_off_the_stages():
+    print("study: stage depth of a gate-only net and of a stage that drives nothing")
+    dangling = extracted.parse("""* an inverter whose output drives nothing, beside the output inverter
+.subckt dangling Y A VDD VSS
+X0 xa A VSS VSS sg13_lv_nmos w=0.46u l=0.13u
+X1 xa A VDD VDD sg13_lv_pmos w=0.36u l=0.13u
+X2 Y A VSS VSS sg13_lv_nmos w=0.46u l=0.13u
+X3 Y A VDD VDD sg13_lv_pmos w=0.36u l=0.13u
+.ends dangling
+""", "dangling")
+    with pytest.raises(StudyError, match="dangling: A is on no diffusion"):
+        set_study.stage_depth(dangling, "A")
+    with pytest.raises(StudyError, match="dangling: no path of stages from xa to Y"):
+        set_study.stage_depth(dangling, "xa")

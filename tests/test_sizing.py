@@ -7,7 +7,8 @@ from pathlib import Path
 
 import pytest
 
-from bitrue import netlist, spice
+from bitrue import catalogue, netlist, spice
+from bitrue.rules import wiring_budget
 from bitrue.spice import BenchError
 from bitrue.timing import delay, sizing
 
@@ -172,3 +173,29 @@ def test_staged_o21ai_topology_has_the_function_and_three_stages_on_every_input(
                 found.setdefault(pin, set()).update(c + 1 for c in counts)
         return found
     assert depth("Y") == {"A1": {3}, "A2": {3}, "B1": {3}}
+
+
+def bench_capacitors(monkeypatch, tmp_path, name, function):
+    decks = []
+
+    def keep(title, name, ports, function, vdd, preamble, folder, loads, files, ramp):
+        decks.append(files["cell.spice"])
+        return {}
+    monkeypatch.setattr(sizing.delay, "measure", keep)
+    cell = netlist.read_cell(CASES / f"{name}.cdl")
+    sizing.simulate(cell, TT, tmp_path, [LOAD], function=function, wiring=wiring_budget())
+    return [line.split() for line in decks[0].splitlines() if line.lower().startswith("c")]
+
+
+def test_staged_bench_holds_the_budget_on_each_inner_stage_net(monkeypatch, tmp_path):
+    print("sizing: bench deck of model_a22oi_staged with the wiring budget")
+    found = bench_capacitors(monkeypatch, tmp_path, "model_a22oi_staged", catalogue.a22oi)
+    assert sorted(words[1] for words in found) == ["xa", "xb", "z"]
+    for words in found:
+        assert words[2] == "VSS"
+        assert float(words[3]) == pytest.approx(wiring_budget())
+
+
+def test_one_stage_bench_holds_no_wiring(monkeypatch, tmp_path):
+    print("sizing: bench deck of model_a21oi with the wiring budget")
+    assert bench_capacitors(monkeypatch, tmp_path, "model_a21oi", catalogue.a21oi) == []

@@ -82,6 +82,14 @@ CELLS = {
 CENTRAL_CELLS = ("bt_a21oi_1", "bt_o21ai_1", "bt_nand4_1", "bt_nor4_1")
 
 
+def kit_function(kit):
+    """The library cell whose function and pins a kit counterpart shares."""
+    for name, item in CELLS.items():
+        if item.kit == kit and name.split("_")[1] == kit.split("_")[1]:
+            return name
+    raise LookupError(f"{kit} is no kit counterpart of the library's functions")
+
+
 def entry(name):
     if name not in CELLS:
         raise LookupError(f"{name} is no cell of the library")

@@ -79,14 +79,19 @@ def load_kit(path):
     return table["drc_rules"]
 
 
-def load_project(path):
+def project_table(path):
     path = Path(path)
     if not path.is_file():
         raise RuleError(f"{path}: the project's rule table is missing")
     try:
-        table = tomllib.loads(path.read_text())
+        return tomllib.loads(path.read_text())
     except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
         raise RuleError(f"{path}: not readable as TOML ({error})") from None
+
+
+def load_project(path):
+    path = Path(path)
+    table = project_table(path)
     values = {}
     for section, keys in HARDENING_KEYS.items():
         if not isinstance(table.get(section), dict):
@@ -99,6 +104,28 @@ def load_project(path):
                 raise RuleError(f"{path}: {section}.{key} is not a positive number ({value!r})")
             values[key] = float(value)
     return values
+
+
+def wiring_value(key, project_file=HARDENING):
+    table = project_table(project_file)
+    if not isinstance(table.get("wiring"), dict):
+        raise RuleError(f"{project_file}: no section [wiring]")
+    value = table["wiring"].get(key)
+    if value is None:
+        raise RuleError(f"{project_file}: no key wiring.{key}")
+    if not isinstance(value, (int, float)) or isinstance(value, bool) or not 0 < value < float("inf"):
+        raise RuleError(f"{project_file}: wiring.{key} is not a positive number ({value!r})")
+    return value
+
+
+def wiring_budget(project_file=HARDENING):
+    """The wiring capacitance allowed on each inner net of a staged cell, in farad."""
+    return wiring_value("inner_net_budget", project_file) * 1e-15
+
+
+def wire_capacitance(project_file=HARDENING):
+    """Extracted wiring capacitance for each um of in-cell wire, in farad."""
+    return wiring_value("capacitance_per_um", project_file) * 1e-15
 
 
 def load_envelope(path=ENVELOPE):

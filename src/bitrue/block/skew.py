@@ -11,8 +11,10 @@ from collections import defaultdict
 from dataclasses import dataclass
 from pathlib import Path
 
+from bitrue import catalogue
+from bitrue.block import detector
 from bitrue.rules import PROJECT_ROOT
-from bitrue.timing import liberty
+from bitrue.timing import delay, liberty
 
 CORNERS = tuple(liberty.SUFFIXES)
 RESULTS = "build/block/results/ihp-sg13g2/frame_word_detector/base"
@@ -26,20 +28,9 @@ DONE = "bitrue skew done"
 MARK = "bitrue path"
 EDGES = ("rise", "fall")
 
-# side states of the gate that ends every path: constants on the gate's pins
-# (oai gate: A1 = hunt, A2 = lock; aoi gate: A1 = !hunt, A2 = !lock;
-# a match is B1 = 1 on the oai gate and B1 = 0 on the aoi gate)
-GATE_STATES = {
-    "B1": {
-        "hunt": {"bt_o21ai_1": {"A1": 1, "A2": 0}, "bt_a21oi_1": {"A1": 0, "A2": 1}},
-        "hunt_lock": {"bt_o21ai_1": {"A1": 1, "A2": 1}, "bt_a21oi_1": {"A1": 0, "A2": 0}},
-        "lock": {"bt_o21ai_1": {"A1": 0, "A2": 1}, "bt_a21oi_1": {"A1": 1, "A2": 0}},
-    },
-    "A1": {"match": {"bt_o21ai_1": {"A2": 0, "B1": 1}, "bt_a21oi_1": {"A2": 1, "B1": 0}}},
-    "A2": {"match": {"bt_o21ai_1": {"A1": 0, "B1": 1}, "bt_a21oi_1": {"A1": 1, "B1": 0}}},
-}
+# the signals on a gate's other pins, in the order that names a side state
+SIGNALS = ("hunt", "lock", "match", "force")
 WORST = "worst"
-CONDITIONAL_PINS = ("B1",)
 
 
 class SkewError(Exception):
@@ -68,7 +59,7 @@ class ComparePath:
 
     @property
     def name(self):
-        return f"{self.first}>{self.endpoint}"
+        return ">".join(self.pins + (self.endpoint,))
 
 
 def opposite(edge):
@@ -131,16 +122,34 @@ def compare_paths(instances):
     return paths
 
 
+def side_states(cell, pin):
+    """The side states of one gate input, as {name: {pin: value}} in the cell's pin order.
+
+    There is one for each input state in which the pin switches the output,
+    as for the `when` arcs of the Liberty, and each is named by the signals
+    asserted on the gate's other pins.
+    """
+    roles = detector.GATE_ROLES.get(cell)
+    if roles is None or pin not in roles:
+        raise SkewError(f"pin {pin} of {cell} is no gate input of the detector")
+    entry = catalogue.entry(cell)
+    states = {}
+    for case in delay.cases_of(list(entry.pins), entry.function):
+        if case.pin != pin:
+            continue
+        side = {other: int(value) for other, value in case.side}
+        asserted = {roles[other][0] for other, value in side.items() if value == roles[other][1]}
+        states["_".join(signal for signal in SIGNALS if signal in asserted)] = side
+    return dict(sorted(states.items()))
+
+
 def states_of(path):
-    gate_pin = path.gate_pin
-    if gate_pin not in GATE_STATES:
-        raise SkewError(f"{path.name} ends in pin {gate_pin}, which has no side states")
-    return [WORST] + list(GATE_STATES[gate_pin])
+    return [WORST] + list(side_states(path.cells[-1], path.gate_pin))
 
 
 # the OpenSTA script
 
-def sta_script(paths, instances, files):
+def sta_script(paths, files):
     kit, ours = files["kit_lib"], files["bitrue_lib"]
     lines = [f"read_liberty {kit}", f"read_liberty {ours}", f"read_verilog {files['netlist']}",
              f"link_design {DESIGN}", f"read_sdc {files['sdc']}", "set_propagated_clock [all_clocks]",
@@ -148,17 +157,18 @@ def sta_script(paths, instances, files):
     by_state = defaultdict(list)
     for path in paths:
         for state in states_of(path):
-            by_state[(path.gate_pin, state)].append(path)
-    for (gate_pin, state), members in sorted(by_state.items()):
-        # only the `when` arc of a B1 state, not the default arc, may time the gate;
-        # A1 and A2 have one arc each, which OpenSTA counts as a default arc
-        conditional = state != WORST and gate_pin in CONDITIONAL_PINS
+            by_state[(path.cells[-1], path.gate_pin, state)].append(path)
+    for (cell, gate_pin, state), members in sorted(by_state.items()):
+        states = side_states(cell, gate_pin)
+        side = states.get(state, {})
+        # only the `when` arc of a side state, not the default arc, may time the gate;
+        # a pin with one side state has one arc, which OpenSTA counts as a default arc
+        conditional = state != WORST and len(states) > 1
         lines.append(f"set sta_cond_default_arcs_enabled {0 if conditional else 1}")
-        if state != WORST:
-            for gate in sorted({path.gate for path in members}):
-                cell = instances[gate][0]
-                for pin, value in sorted(GATE_STATES[gate_pin][state][cell].items()):
-                    lines.append(f"set_case_analysis {value} [get_pins {gate}/{pin}]")
+        gates = sorted({path.gate for path in members})
+        for gate in gates:
+            for pin, value in sorted(side.items()):
+                lines.append(f"set_case_analysis {value} [get_pins {gate}/{pin}]")
         for path in members:
             through = " ".join(f"-through [get_pins {pin}]" for pin in path.pins[1:])
             launch = path.launch.split("/")[0]
@@ -167,11 +177,9 @@ def sta_script(paths, instances, files):
                 lines.append(f"report_checks -path_delay max -from [get_pins {launch}/CLK] "
                              f"-{edge}_through [get_pins {path.first}] {through} -to [get_pins {path.endpoint}] "
                              f"-fields {{slew capacitance}} -format json -digits 6")
-        if state != WORST:
-            for gate in sorted({path.gate for path in members}):
-                cell = instances[gate][0]
-                for pin in sorted(GATE_STATES[gate_pin][state][cell]):
-                    lines.append(f"unset_case_analysis [get_pins {gate}/{pin}]")
+        for gate in gates:
+            for pin in sorted(side):
+                lines.append(f"unset_case_analysis [get_pins {gate}/{pin}]")
     lines += ["set sta_cond_default_arcs_enabled 1", f'puts "{MARK} worst_slack"', "report_worst_slack -max -digits 6",
               f'puts "{MARK} checks"',
               "report_check_types -max_fanout -max_capacitance -max_slew -violators -digits 6",
@@ -211,6 +219,8 @@ def read_report(text, paths):
         name, state, edge = words
         if name not in expected:
             raise SkewError(f"the report names a path {name} that the netlist does not have")
+        if state not in states_of(expected[name]):
+            raise SkewError(f"the report times {name} in the state {state}, which its gate does not have")
         records.append(path_record(expected[name], state, edge, text_body))
     if worst_slack is None or violations is None:
         raise SkewError("the report lacks its worst slack or its check section")
@@ -272,6 +282,7 @@ def analyse(records):
     """Skew to the group mean and the rise/fall difference of every path, edge and state."""
     delay = {(r["path"], r["state"], r["edge"]): r["delay_ps"] for r in records}
     launch_of = {r["path"]: r["launch"] for r in records}
+    cells_of = {r["path"]: r["cells"] for r in records}
     groups = defaultdict(list)
     for r in records:
         groups[(r["launch"], r["state"], r["edge"])].append(r["delay_ps"])
@@ -280,7 +291,7 @@ def analyse(records):
     for (path, state, edge), value in sorted(delay.items()):
         if (path, state, opposite(edge)) not in delay:
             raise SkewError(f"{path} {state}: only the {edge} edge was timed")
-        rows.append({"path": path, "launch": launch_of[path], "state": state, "edge": edge,
+        rows.append({"path": path, "launch": launch_of[path], "cells": cells_of[path], "state": state, "edge": edge,
                      "delay_ps": value, "skew_ps": value - means[(launch_of[path], state, edge)],
                      "group_size": len(groups[(launch_of[path], state, edge)]),
                      "rise_fall_ps": delay[(path, state, "rise")] - delay[(path, state, "fall")]})
@@ -315,22 +326,38 @@ def stage_mismatch(records):
     return worst
 
 
-def summarise(corner, report):
-    rows = analyse(report["paths"])
+def figures(rows, records):
+    """Skew, rise/fall difference and setup slack over one set of paths."""
     skew = largest(rows, "skew_ps")
     rise_fall = largest(rows, "rise_fall_ps")
+    # one rise/fall difference for each path and state
+    differences = [row["rise_fall_ps"] for row in rows if row["edge"] == "rise"]
     return {
-        "corner": corner,
         "paths": len({r["path"] for r in rows}),
         "groups": len({r["launch"] for r in rows}),
         "largest_skew_ps": round(skew["skew_ps"], 2),
         "largest_skew_at": f"{skew['path']} {skew['state']} {skew['edge']}",
         "largest_rise_fall_ps": round(rise_fall["rise_fall_ps"], 2),
         "largest_rise_fall_at": f"{rise_fall['path']} {rise_fall['state']}",
+        "mean_rise_fall_ps": round(sum(differences) / len(differences), 2),
+        "mean_rise_fall_size_ps": round(sum(map(abs, differences)) / len(differences), 2),
+        "least_compare_slack_ps": round(min(r["slack_ps"] for r in records), 1),
+    }
+
+
+def summarise(corner, report):
+    rows = analyse(report["paths"])
+    by_cell = {}
+    for cell in sorted({cell for row in rows for cell in row["cells"]}):
+        by_cell[cell] = figures([row for row in rows if cell in row["cells"]],
+                                [r for r in report["paths"] if cell in r["cells"]])
+    return {
+        "corner": corner,
+        **figures(rows, report["paths"]),
         "worst_slack_ps": round(report["worst_slack"] * 1e3, 1),
-        "least_compare_slack_ps": round(min(r["slack_ps"] for r in report["paths"]), 1),
         "stage_mismatch_pct": {cell: {"pct": round(value, 2), "pin": pin, "state": state}
                                for cell, (value, pin, state) in sorted(stage_mismatch(report["paths"]).items())},
+        "by_cell": by_cell,
         "violations": report["violations"],
     }
 
@@ -351,14 +378,14 @@ def corner_files(corner, results=RESULTS, root=PROJECT_ROOT):
     return files
 
 
-def run_corner(corner, paths, instances, folder):
+def run_corner(corner, paths, folder):
     if shutil.which("sta") is None:
         raise SkewError("sta is not on PATH")
     files = corner_files(corner)
     folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     script = folder / f"{corner}.tcl"
-    script.write_text(sta_script(paths, instances, files))
+    script.write_text(sta_script(paths, files))
     log = folder / f"{corner}.log"
     with log.open("w") as output:
         result = subprocess.run(["sta", "-no_init", "-no_splash", "-threads", "1", "-exit", str(script)],
@@ -387,11 +414,18 @@ def print_summary(summary):
           f"({summary['largest_skew_at']})")
     print(f"skew {corner}: largest rise/fall difference {summary['largest_rise_fall_ps']} ps "
           f"({summary['largest_rise_fall_at']})")
+    print(f"skew {corner}: mean rise/fall difference {summary['mean_rise_fall_ps']} ps, "
+          f"{summary['mean_rise_fall_size_ps']} ps in size")
     print(f"skew {corner}: worst setup slack {summary['worst_slack_ps']} ps, "
           f"least on a compare path {summary['least_compare_slack_ps']} ps")
     for cell, figure in summary["stage_mismatch_pct"].items():
         print(f"skew {corner}: {cell} worst rise/fall mismatch at its routed load {figure['pct']} % "
               f"({figure['pin']}, {figure['state']})")
+    for cell, figure in summary["by_cell"].items():
+        print(f"skew {corner}: through {cell}: {figure['paths']} paths, largest skew {figure['largest_skew_ps']} ps "
+              f"({figure['largest_skew_at']}), largest rise/fall difference {figure['largest_rise_fall_ps']} ps "
+              f"({figure['largest_rise_fall_at']}), mean {figure['mean_rise_fall_ps']} ps, "
+              f"least slack {figure['least_compare_slack_ps']} ps")
     for line in summary["violations"]:
         print(f"skew {corner}: design rule violation: {line}")
 
@@ -412,7 +446,7 @@ def main(argv=None):
         args.out.mkdir(parents=True, exist_ok=True)
         for corner in corners:
             print(f"skew {corner}: timing {len(paths)} paths in every side state")
-            report = run_corner(corner, paths, instances, args.out)
+            report = run_corner(corner, paths, args.out)
             summary = summarise(corner, report)
             (args.out / f"{corner}.json").write_text(json.dumps({"summary": summary, **report}, indent=1) + "\n")
             print_summary(summary)

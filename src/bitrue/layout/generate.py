@@ -8,9 +8,10 @@ from pathlib import Path
 
 from bitrue.layout.draw import write_gds
 from bitrue.layout.solve.model import CONFLICT_LIMIT, SolveError, solve_cell
+from bitrue.layout.solve.staged import solve_staged, stages_of
 from bitrue.layout.template import geometry
 from bitrue.netlist import NetlistError, read_cell
-from bitrue.rules import RuleError, load_rules
+from bitrue.rules import RuleError, load_rules, wire_capacitance, wiring_budget
 
 
 def solve(args):
@@ -18,18 +19,30 @@ def solve(args):
     g = geometry(rules)
     cdl = Path(args.cdl or f"cells/{args.cell}.cdl")
     cell = read_cell(cdl, args.cell)
-    print(f"{args.cell}: solving from {cdl}", flush=True)
-    solution = solve_cell(cell, g, max_sites=args.max_sites, conflict_limit=args.conflicts,
-                          report=lambda line: print(line, flush=True))
+    model = args.model or ("two-level" if len(stages_of(cell)) > 1 else "flat")
+    print(f"{args.cell}: solving from {cdl} with the {model} model", flush=True)
+    report = lambda line: print(line, flush=True)
+    if model == "flat":
+        solution = solve_cell(cell, g, max_sites=args.max_sites, conflict_limit=args.conflicts, report=report)
+        solution.stats.update({"model": "flat",
+                               "largest_step_conflicts": max(solution.stats["step_conflicts"].values())})
+    else:
+        solution = solve_staged(cell, g, max_sites=args.max_sites, conflict_limit=args.conflicts, report=report,
+                                budget=wiring_budget_steps(g))
 
     # write the layout only after a proven solve
     gds = Path(args.gds or f"build/gds/{args.cell}.gds")
     write_gds(solution, g, gds)
     print(f"{args.cell}: wrote {gds}", flush=True)
-    report = Path(args.report or f"build/solve/{args.cell}.json")
-    report.parent.mkdir(parents=True, exist_ok=True)
-    report.write_text(json.dumps(summary(solution, g, args.conflicts), indent=1, sort_keys=True) + "\n")
-    print(f"{args.cell}: wrote {report}", flush=True)
+    path = Path(args.report or f"build/solve/{args.cell}.json")
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(json.dumps(summary(solution, g, args.conflicts), indent=1, sort_keys=True) + "\n")
+    print(f"{args.cell}: wrote {path}", flush=True)
+
+
+def wiring_budget_steps(g):
+    """The wiring budget of an inner net as wire length in grid steps."""
+    return int(wiring_budget() / wire_capacitance() / g.grid)
 
 
 def summary(solution, g, conflict_limit=CONFLICT_LIMIT):
@@ -44,6 +57,10 @@ def summary(solution, g, conflict_limit=CONFLICT_LIMIT):
         "branches": solution.stats["branches"],
         "wall_s": solution.stats["wall_s"],
         "step_conflicts": solution.stats["step_conflicts"],
+        "largest_step_conflicts": solution.stats["largest_step_conflicts"],
+        "model": solution.stats["model"],
+        "stages": solution.stats.get("stages", {}),
+        "inner_wiring_um": {net: um(length) for net, length in sorted(solution.stats["wiring"].items())},
         "conflict_limit": conflict_limit,
         "vertical_um": {name: um(value) for name, value in sorted(v.items())},
         "np_gap_um": um(v["yp0"] - v["yn1"]),
@@ -85,6 +102,8 @@ def main(argv=None):
     parser.add_argument("--report")
     parser.add_argument("--max-sites", type=int, default=40)
     parser.add_argument("--conflicts", type=int, default=CONFLICT_LIMIT)
+    parser.add_argument("--model", choices=("flat", "two-level"),
+                        help="layout model (default: two-level for a cell of more than one stage)")
     args = parser.parse_args(argv)
     try:
         solve(args)

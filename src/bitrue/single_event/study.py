@@ -14,7 +14,7 @@ from pathlib import Path
 from bitrue import catalogue, spice
 from bitrue.rules import PROJECT_ROOT
 from bitrue.spice import BenchError
-from bitrue.timing import extracted, mismatch
+from bitrue.timing import delay, extracted, mismatch
 from bitrue.timing.characterise import input_states, state_text
 from bitrue.timing.extracted import ExtractedError
 
@@ -27,6 +27,9 @@ PULSE_RISE = 5e-12
 PULSE_FALL = 50e-12
 STRIKE_AT = 50e-12
 RUN_LENGTH = 450e-12
+# each stage between a struck node and Y delays the excursion's peak, so the
+# run grows by this much for every stage after the node's own
+STAGE_LENGTH = 225e-12
 WIDTH_RUN_LENGTH = 1.5e-9
 
 CAP = 200e-15
@@ -168,6 +171,47 @@ def pulse_line(source, charge_expression):
             f"alter @{source}[exp] = [ 0 $&amp {STRIKE_AT:.4e} {PULSE_RISE:.4e} {STRIKE_AT:.4e} {PULSE_FALL:.4e} ]"]
 
 
+def stage_depth(netlist, node):
+    """Stages from the one whose diffusion holds the node to the one that drives Y, both counted."""
+    parent = {}
+
+    def root(net):
+        parent.setdefault(net, net)
+        while parent[net] != net:
+            parent[net] = parent[parent[net]]
+            net = parent[net]
+        return net
+
+    # join the diffusion nets of each transistor into channel-connected stages
+    for device in netlist.devices:
+        ends = [net for net in device.diffusions if net not in delay.SUPPLIES]
+        for net in ends:
+            root(net)
+        if len(ends) == 2:
+            parent[root(ends[0])] = root(ends[1])
+    if node not in parent:
+        raise StudyError(f"{netlist.name}: {node} is on no diffusion")
+    driven = {}
+    for device in netlist.devices:
+        if device.gate in parent:
+            driven.setdefault(root(device.gate), set()).update(
+                root(net) for net in device.diffusions if net not in delay.SUPPLIES)
+
+    # follow the stages that each stage's output drives until the one that drives Y
+    depth, frontier, seen = 1, {root(node)}, set()
+    while root("Y") not in frontier:
+        seen |= frontier
+        frontier = set().union(*(driven.get(stage, set()) for stage in frontier)) - seen
+        if not frontier:
+            raise StudyError(f"{netlist.name}: no path of stages from {node} to Y")
+        depth += 1
+    return depth
+
+
+def run_length(netlist, node):
+    return RUN_LENGTH + STAGE_LENGTH * (stage_depth(netlist, node) - 1)
+
+
 def strike_run(kind, high, vdd, step, length=RUN_LENGTH):
     """One transient at the charge in q; leaves upset and Y's extreme, late and end values in the const plot.
 
@@ -255,7 +299,8 @@ def screen(setup, node, kinds):
             if not applies(kind, table[node], vdd):
                 continue
             tag = f"{kind}_{s}"
-            lines += [*state_lines(setup, s), *strike_run(kind, table["Y"] > half, vdd, FIRST_STEP),
+            lines += [*state_lines(setup, s), *strike_run(kind, table["Y"] > half, vdd, FIRST_STEP,
+                                                          run_length(setup.netlist, node)),
                       f"let ext_{tag} = last_ext", f"let late_{tag} = last_late", f"let end_{tag} = last_end",
                       f"print ext_{tag} late_{tag} end_{tag}"]
             lines += pulse_line(f"i_{kind}", "0")
@@ -298,10 +343,10 @@ def ladder(seed, cap):
     return charges + [cap]
 
 
-def bisection_lines(setup, kind, state, y_high, low, seed, step, tag, cap, shrink_limit):
+def bisection_lines(setup, node, kind, state, y_high, low, seed, step, tag, cap, shrink_limit):
     """Find a charge that does not upset, grow to one that does, then halve the bracket a fixed count."""
     vdd = setup.vdd
-    run_lines = strike_run(kind, y_high, vdd, step)
+    run_lines = strike_run(kind, y_high, vdd, step, run_length(setup.netlist, node))
     lines = [*state_lines(setup, state), f"let lo = {low:.6e}", "let hi = 0", "let found = 0", "let clean = 1",
              "let lo_late = 0", "let lo_end = 0", "let runs = 0"]
 
@@ -341,7 +386,8 @@ def bisect(setup, node, kind, states, seeds, step, folder, cap=CAP, shrink_limit
     names = []
     for j, (state, (low, seed)) in enumerate(zip(states, seeds)):
         y_high = setup.levels[state]["Y"] > setup.vdd / 2
-        block, results = bisection_lines(setup, kind, state, y_high, low, seed, step, f"b{j}", cap, shrink_limit)
+        block, results = bisection_lines(setup, node, kind, state, y_high, low, seed, step, f"b{j}", cap,
+                                         shrink_limit)
         lines += block
         names += results
     values = run(setup, folder, lines, names, f"bisection of {node} {kind}")

@@ -13,7 +13,7 @@ from pathlib import Path
 
 from bitrue import catalogue, netlist
 from bitrue.catalogue import a21oi, a22oi, nand4, nor4, o21ai, o22ai
-from bitrue.rules import PROJECT_ROOT
+from bitrue.rules import PROJECT_ROOT, RuleError, wiring_budget
 from bitrue.spice import CORNERS, KIT, KIT_MODELS, BenchError, pdk_root
 from bitrue.timing import delay
 from bitrue.timing.delay import (MISMATCH_LIMIT, RAMP, SLEW_LOWER, SLEW_UPPER, SPREAD_GOAL, TRANSITION, mismatch,
@@ -236,11 +236,22 @@ def cdl_text(name, topology, wn, wp, fingers, title=None):
     return "\n".join(lines) + "\n"
 
 
-def spice_subckt(cell):
+def stage_nets(cell):
+    """Inner nets that one stage drives and the next takes at a gate, in name order."""
+    gates = {t.gate for t in cell.transistors}
+    diffusions = {net for t in cell.transistors for net in (t.drain, t.source)}
+    return sorted((gates & diffusions) - set(cell.ports) - set(netlist.SUPPLIES))
+
+
+def spice_subckt(cell, wiring=0.0):
+    """The cell as a subcircuit, with the wiring budget from each inner stage net to VSS."""
     lines = [f".subckt {cell.name} {' '.join(cell.ports)}"]
     for t in cell.transistors:
         lines.append(f"X{t.name} {t.drain} {t.gate} {t.source} {t.bulk} {t.model} "
                      f"w={t.w}u l={t.l}u ng={t.ng} m={t.m}")
+    if wiring:
+        for net in stage_nets(cell):
+            lines.append(f"Cwiring_{net} {net} VSS {wiring:.4e}")
     lines.append(".ends")
     return "\n".join(lines) + "\n"
 
@@ -272,20 +283,24 @@ def loads_of(name):
     return [factor * catalogue.entry(name).reference_load for factor in LOAD_FACTORS]
 
 
-def simulate(cell, corner, folder, loads, ramp=RAMP, function=None):
+def simulate(cell, corner, folder, loads, ramp=RAMP, function=None, wiring=0.0):
     """Delays of every case at every load, as a list for each load."""
     preamble = [f".lib {Path(KIT_MODELS).name} {corner.section}", ".include cell.spice",
                 f".temp {corner.temperature}"]
     return delay.measure(f"{cell.name} delay bench at {corner.name}", cell.name, cell.ports,
                          function or function_of(cell), corner.vdd, preamble, folder, loads,
-                         {"cell.spice": spice_subckt(cell)}, ramp)
+                         {"cell.spice": spice_subckt(cell, wiring)}, ramp)
 
 
 def cell_path(name):
     return CELLS_DIR / f"{name}.cdl"
 
 
-def report_cell(name):
+def committed_cells():
+    return sorted(path.stem for path in CELLS_DIR.glob("*.cdl") if path.stem in catalogue.CELLS)
+
+
+def report_cell(name, wiring):
     cell = netlist.read_cell(cell_path(name))
     wn, wp = check_geometry(cell)
     kit = kit_cell(catalogue.entry(name).kit)
@@ -293,10 +308,11 @@ def report_cell(name):
     rows = {}
     for corner in CORNERS:
         say(f"{name}: simulating {corner.name}")
-        own = simulate(cell, corner, BUILD_DIR / "report" / name / corner.name, loads)
+        own = simulate(cell, corner, BUILD_DIR / "report" / name / corner.name, loads, wiring=wiring)
         say(f"{name}: simulating kit {kit.name} at {corner.name}")
+        # take the kit cell's own function, as o22ai is compared with o21ai
         reference = simulate(kit, corner, BUILD_DIR / "report" / kit.name / corner.name, loads,
-                             function=catalogue.entry(name).function)
+                             function=function_of(kit))
         rows[corner.name] = (own, reference)
     return cell, wn, wp, rows
 
@@ -323,10 +339,11 @@ def miss_verdict(misses, names, listed):
 
 def report(names, listed=()):
     started = time.monotonic()
+    wiring = wiring_budget()
     failures, misses, stretch = [], [], []
     results = {}
     with ThreadPoolExecutor(WORKERS) as pool:
-        futures = {name: pool.submit(report_cell, name) for name in names}
+        futures = {name: pool.submit(report_cell, name, wiring) for name in names}
         for name, future in futures.items():
             try:
                 results[name] = future.result()
@@ -336,9 +353,12 @@ def report(names, listed=()):
     print()
     print(f"input transition {TRANSITION * 1e9:.2f} ns ({SLEW_LOWER:.0%}-{SLEW_UPPER:.0%}, "
           f"ramp {RAMP * 1e9:.4f} ns rail to rail), delays 50 % to 50 %, loads "
-          f"{', '.join(f'{f:g}' for f in LOAD_FACTORS)} times the reference load")
+          f"{', '.join(f'{f:g}' for f in LOAD_FACTORS)} times the reference load, "
+          f"wiring budget {wiring * 1e15:g} fF on each inner stage net")
     for name, (cell, wn, wp, rows) in results.items():
         print(f"\n{name}  wn={wn:.2f}u wp={wp:.2f}u  {fingers_text(cell)}")
+        if stage_nets(cell):
+            print(f"  {wiring * 1e15:g} fF to VSS on {' '.join(stage_nets(cell))}")
         reference_load = catalogue.entry(name).reference_load
         ratios = []
         for corner in CORNERS:
@@ -392,7 +412,7 @@ def group_cost(topology, fingers):
     return max(count.values()), count["n"] + count["p"]
 
 
-def evaluate(name, topology, fingers, index, folder):
+def evaluate(name, topology, fingers, index, folder, wiring):
     """Worst mismatch over both corners and the three loads of one finger set and split."""
     wn, wp = widths()[index]
     name = topology.cell or name
@@ -403,12 +423,12 @@ def evaluate(name, topology, fingers, index, folder):
     per_corner = {}
     for corner in CORNERS:
         per_corner[corner.name] = simulate(cell, corner, folder / corner.name, loads_of(name),
-                                           function=topology.function)
+                                           function=topology.function, wiring=wiring)
     worst = max(worst_mismatch(delays).value for loads in per_corner.values() for delays in loads.values())
     return worst, per_corner
 
 
-def search_fingers(name, topology, fingers, root):
+def search_fingers(name, topology, fingers, root, wiring):
     tag = "_".join(f"{g}{m}" for g, m in sorted(fingers.items()))
     cache = {}
 
@@ -416,7 +436,7 @@ def search_fingers(name, topology, fingers, root):
         if index not in cache:
             wn, _ = widths()[index]
             try:
-                cache[index] = evaluate(name, topology, fingers, index, root / tag / f"wn{wn:.2f}")
+                cache[index] = evaluate(name, topology, fingers, index, root / tag / f"wn{wn:.2f}", wiring)
             except BenchError as error:
                 # a set too slow for the bench window ranks last instead of ending the search
                 say(f"{name}: {tag} wn={wn:.2f}u failed: {error}")
@@ -464,8 +484,9 @@ def search(name, extra_levels=1, limit=400, fixed=None, workers=WORKERS):
         candidates = [parse_fingers(text, topology) for text in fixed]
     candidates.sort(key=lambda f: group_cost(topology, f))
     candidates = candidates[:limit]
+    wiring = wiring_budget()
     say(f"{name}: {len(candidates)} finger sets, widths wn {NMOS_MIN}..{widths()[-1][0]} um, "
-        f"wp = {WIDTH_SUM_MAX} um - wn")
+        f"wp = {WIDTH_SUM_MAX} um - wn, wiring budget {wiring * 1e15:g} fF on each inner stage net")
     root = BUILD_DIR / "search" / name
     results = []
     stop_cost = None
@@ -474,7 +495,7 @@ def search(name, extra_levels=1, limit=400, fixed=None, workers=WORKERS):
         for cost, level in levels:
             if stop_cost is not None and cost > stop_cost:
                 break
-            futures = [pool.submit(search_fingers, name, topology, f, root) for f in level]
+            futures = [pool.submit(search_fingers, name, topology, f, root, wiring) for f in level]
             for future in futures:
                 if future.result() is not None:
                     results.append(future.result())
@@ -510,7 +531,7 @@ def search(name, extra_levels=1, limit=400, fixed=None, workers=WORKERS):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="bitrue sizing")
     sub = parser.add_subparsers(dest="mode", required=True)
-    report_parser = sub.add_parser("report", help="simulate the committed cells")
+    report_parser = sub.add_parser("report", help="simulate the committed cells (default: the central cells)")
     report_parser.add_argument("cells", nargs="*", default=list(CENTRAL_CELLS))
     report_parser.add_argument("--listed-miss", action="append", default=[], metavar="CELL",
                                help="a cell whose miss of the limit is listed in signoff/pending")
@@ -526,13 +547,13 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         if args.mode == "report":
-            unknown = [c for c in args.cells if c not in CENTRAL_CELLS]
+            unknown = [c for c in args.cells if c not in committed_cells()]
             if unknown:
-                parser.error(f"no committed cell {unknown[0]}")
+                parser.error(f"no committed cell {unknown[0]}; cells/ holds {' '.join(committed_cells())}")
             return report(args.cells, args.listed_miss)
         search(args.cell, args.extra_levels, args.limit, args.fingers, args.workers)
         return 0
-    except (BenchError, netlist.NetlistError) as error:
+    except (BenchError, netlist.NetlistError, RuleError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
 

@@ -43,6 +43,8 @@ class Solution:
     guard: dict
     metal1: dict
     stats: dict = field(default_factory=dict)
+    risers: dict = field(default_factory=dict)
+    banded: set = field(default_factory=set)
 
 
 def fingers_of(cell, geometry):
@@ -68,8 +70,9 @@ def fingers_of(cell, geometry):
 class CellModel:
     """One CP-SAT model of one cell at a fixed width in sites."""
 
-    def __init__(self, cell, geometry, sites):
+    def __init__(self, cell, geometry, sites, fixed_vertical=None, plan=None, budget=None):
         self.cell, self.g, self.sites = cell, geometry, sites
+        self.fixed_vertical, self.plan, self.budget = fixed_vertical, plan, budget
         self.width = sites * geometry.site
         self.model = cp_model.CpModel()
         self.fingers = fingers_of(cell, geometry)
@@ -86,6 +89,8 @@ class CellModel:
 
         self.vertical()
         self.rows = {row: self.row(row) for row in ROWS}
+        if plan is not None:
+            self.place_stages()
         self.routing()
         self.guard_contacts()
         self.objective()
@@ -185,6 +190,10 @@ class CellModel:
         strap_low = (g.ring - g.strap) // 2
         m.Add(v["gap"] - via_half >= v["ys0"] + strap_low + g.strap + g.metal1_space)
         m.Add(v["gap"] + via_half <= v["yt0"] + strap_low - g.metal1_space)
+
+        # share one template among the stages of a staged cell
+        for name, value in (self.fixed_vertical or {}).items():
+            m.Add(v[name] == value)
         self.v = v
 
     def block_height(self):
@@ -212,8 +221,8 @@ class CellModel:
         for k in range(count):
             m.AddExactlyOne(at[i][k] for i in range(count))
 
-        # break symmetry between equal fingers
-        for i in range(count - 1):
+        # break symmetry between equal fingers, unless solved stages fix the order
+        for i in range(count - 1 if self.plan is None else 0):
             a, b = fingers[i], fingers[i + 1]
             if (a.gate, a.drain, a.source) == (b.gate, b.drain, b.source):
                 m.Add(sum(k * at[i][k] for k in range(count)) < sum(k * at[i + 1][k] for k in range(count)))
@@ -299,7 +308,7 @@ class CellModel:
         contacts.append(("end", None, last, {net: right[count - 1, net] for net in nets}))
 
         return {"fingers": fingers, "at": at, "flip": flip, "gx": gx, "contacts": contacts,
-                "contacted": contacted, "gate_at": gate_at, "gates": gates, "nets": nets,
+                "contacted": contacted, "broken": broken, "gate_at": gate_at, "gates": gates, "nets": nets,
                 "inner": (inner_left, inner_right), "inset": inset, "legs": legs}
 
     # routing
@@ -321,8 +330,11 @@ class CellModel:
                 if self.internal(net) and self.terminal_count[("nmos" if row == "pmos" else "pmos", net)]:
                     trunk_nets.append(net)
         trunk_nets = sorted(set(trunk_nets), key=lambda n: (n not in self.pin_nets, n))
+        self.net_wiring = {net: [] for row in ROWS for net in self.rows[row]["nets"]}
+        self.net_wiring.update({net: [] for net in trunk_nets})
         self.trunk_nets = trunk_nets
         self.risers()
+        self.join_lanes()
 
         # join a row's contacts in its via lane or, with stubs, in its gate band
         self.segments, self.band_mode, self.band_bars = {}, {}, {}
@@ -351,6 +363,14 @@ class CellModel:
                     m.Add(high >= x + trunk_half).OnlyEnforceIf(banded.Not())
                     m.Add(bar_low <= x - bar_end).OnlyEnforceIf(banded)
                     m.Add(bar_high >= x + bar_end).OnlyEnforceIf(banded)
+
+                # a split net joined in this lane runs its segment on to its gate riser
+                joined = self.join_lane.get((net, lane))
+                if joined is not None:
+                    x = self.riser[net, row, "g"] * pitch
+                    m.AddImplication(joined, banded.Not())
+                    m.Add(low <= x - trunk_half).OnlyEnforceIf(joined)
+                    m.Add(high >= x + trunk_half).OnlyEnforceIf(joined)
                 m.Add(high - low >= self.metal2_min_length()).OnlyEnforceIf(banded.Not())
                 m.Add(low == 0).OnlyEnforceIf(banded)
                 m.Add(high == 0).OnlyEnforceIf(banded)
@@ -361,6 +381,7 @@ class CellModel:
                 self.band_bars[band_lane, net] = (bar_low, bar_high, banded)
                 self.metal2_terms.append(high - low)
                 self.metal1_terms.append(bar_high - bar_low)
+                self.net_wiring[net] += [high - low, bar_high - bar_low]
 
         # span each riser from its lane to the lane between the rings
         self.riser_span, self.reach = {}, {}
@@ -368,7 +389,12 @@ class CellModel:
             diffusion, band = ("nd", "nb") if row == "nmos" else ("pd", "pb")
             end = self.int(0, g.height, f"riser.{net}.{row}.{kind}.end")
             if kind == "g":
-                m.Add(end == v[band])
+                joined = self.join_lane.get((net, diffusion))
+                if joined is None:
+                    m.Add(end == v[band])
+                else:
+                    m.Add(end == v[diffusion]).OnlyEnforceIf(joined)
+                    m.Add(end == v[band]).OnlyEnforceIf(joined.Not())
             else:
                 banded = self.band_mode[row, net]
                 m.Add(end == v[band]).OnlyEnforceIf(banded)
@@ -383,8 +409,10 @@ class CellModel:
                 m.Add(length == high - low).OnlyEnforceIf(self.split[net])
                 m.Add(length == 0).OnlyEnforceIf(self.split[net].Not())
                 self.metal2_terms.append(length)
+                self.net_wiring[net].append(length)
             else:
                 self.metal2_terms.append(high - low)
+                self.net_wiring[net].append(high - low)
 
         # keep segments apart from each other and from crossing trunks
         for lane in ("nd", "pd"):
@@ -396,12 +424,17 @@ class CellModel:
                     self.apart(la, ha, lb, hb, g.metal2_space, f"m2.{lane}.{names[a]}.{names[b]}", when=[pa, pb_])
                 row = "nmos" if lane == "nd" else "pmos"
                 for net in trunk_nets:
-                    if net == names[a] or (net, lane) not in self.reach:
+                    if net == names[a]:
                         continue
-                    x = self.riser[net, row, "d"] * pitch
-                    when = [pa, self.reach[net, lane].Not()]
-                    self.apart(la, ha, x - trunk_half, x + trunk_half, g.metal2_space,
-                               f"m2.{lane}.{names[a]}.riser.{net}", when=when)
+                    if (net, lane) in self.reach:
+                        x = self.riser[net, row, "d"] * pitch
+                        when = [pa, self.reach[net, lane].Not()]
+                        self.apart(la, ha, x - trunk_half, x + trunk_half, g.metal2_space,
+                                   f"m2.{lane}.{names[a]}.riser.{net}", when=when)
+                    if (net, lane) in self.join_lane:
+                        x = self.riser[net, row, "g"] * pitch
+                        self.apart(la, ha, x - trunk_half, x + trunk_half, g.metal2_space,
+                                   f"m2.{lane}.{names[a]}.gate.{net}", when=[pa, self.join_lane[net, lane]])
 
         # reach each input's gates from a poly pad under its trunk
         poly_pad = g.contact // 2 + g.contact_in_poly
@@ -498,7 +531,7 @@ class CellModel:
         # join the risers of a split net with a bar between the rings
         self.joins = {}
         for net in trunk_nets:
-            split = self.split[net]
+            split = self.join_lane.get((net, "gap"), self.split[net])
             low = self.int(0, self.width, f"join.{net}.low")
             high = self.int(0, self.width, f"join.{net}.high")
             for key, track in self.riser.items():
@@ -509,8 +542,13 @@ class CellModel:
             m.Add(low == 0).OnlyEnforceIf(split.Not())
             m.Add(high == 0).OnlyEnforceIf(split.Not())
             self.metal1_terms.append(high - low)
+            self.net_wiring[net].append(high - low)
             self.joins[net] = (low, high, split)
             objects["gap"].append((f"join.{net}", low, high, split))
+        if self.plan is not None:
+            self.follow_stages()
+        if self.budget is not None:
+            self.hold_budget()
 
         # keep Metal1 objects of a lane apart and inside the rings
         self.metal1_objects = objects
@@ -591,6 +629,103 @@ class CellModel:
             for b in range(a + 1, len(keys)):
                 if keys[a][0] != keys[b][0]:
                     m.Add(self.riser[keys[a]] != self.riser[keys[b]])
+
+    def join_lanes(self):
+        """The lane in which each split inner net of a staged cell joins its two tracks.
+
+        The one lane between the rings can't carry every inter-stage net, because
+        a stage that drives two or more others leaves one net to pass over a third
+        stage. Such a net may join its tracks in Metal2 in a row's via lane instead,
+        with its gate riser run down (or up) to that lane.
+        """
+        m = self.model
+        self.join_lane = {}
+        if self.plan is None:
+            return
+        for net in self.trunk_nets:
+            if net in self.pin_nets or not all((net, row, kind) in self.riser for row in ROWS for kind in "dg"):
+                continue
+            lanes = {lane: self.bool(f"join.{net}.{lane}") for lane in ("gap", "nd", "pd")}
+            m.Add(sum(lanes.values()) == self.split[net])
+            for lane, flag in lanes.items():
+                self.join_lane[net, lane] = flag
+
+    def place_stages(self):
+        """Place the solved stages side by side, each as solved or mirrored."""
+        g, m, stages = self.g, self.model, self.plan
+        count = len(stages)
+        before = {(a, b): self.bool(f"stage.before.{a}.{b}")
+                  for a in range(count) for b in range(count) if a != b}
+        for a in range(count):
+            for b in range(a + 1, count):
+                m.Add(before[a, b] + before[b, a] == 1)
+                for c in range(count):
+                    if c not in (a, b):
+                        m.AddBoolOr([before[a, b].Not(), before[b, c].Not(), before[a, c]])
+                        m.AddBoolOr([before[b, a].Not(), before[a, c].Not(), before[b, c]])
+        self.stage_mirror = [self.bool(f"stage.mirror.{j}") for j in range(count)]
+        self.stage_origin = [self.int(-self.sites, self.sites, f"stage.origin.{j}") for j in range(count)]
+
+        for row in ROWS:
+            info = self.rows[row]
+            at, flip, gx, broken = info["at"], info["flip"], info["gx"], info["broken"]
+            count_row = len(info["fingers"])
+            index = {finger.name: i for i, finger in enumerate(info["fingers"])}
+            position = []
+            for i in range(count_row):
+                where = self.int(0, count_row - 1, f"{row}.position.{i}")
+                m.Add(where == sum(k * at[i][k] for k in range(count_row)))
+                position.append(where)
+
+            for j, stage in enumerate(stages):
+                mirror, order = self.stage_mirror[j], stage.rows[row]
+                size = len(order)
+                start = sum(len(stages[o].rows[row]) * before[o, j] for o in range(count) if o != j)
+
+                # keep the stage's columns, flips and gate pitch, or their mirror image
+                for l, (name, flipped, x) in enumerate(order):
+                    i = index[name]
+                    m.Add(position[i] == start + l + (size - 1 - 2 * l) * mirror)
+                    m.Add(flip[i] == (1 - mirror if flipped else mirror))
+                    gate_x = self.int(0, self.width, f"{row}.stage.x.{i}")
+                    m.AddElement(position[i], gx, gate_x)
+                    m.Add(gate_x == self.stage_origin[j] * g.site + x + (stage.width - 2 * x) * mirror)
+
+                # keep the stage's own breaks; two stages may share a supply diffusion or meet at a leg
+                for l in range(size - 1):
+                    left, right = index[order[l][0]], index[order[size - 1 - l][0]]
+                    cut, mirrored_cut = int(stage.breaks[row][l]), int(stage.breaks[row][size - 2 - l])
+                    for k in range(count_row - 1):
+                        m.Add(broken[k] == cut).OnlyEnforceIf([at[left][k], mirror.Not()])
+                        m.Add(broken[k] == mirrored_cut).OnlyEnforceIf([at[right][k], mirror])
+
+    def follow_stages(self):
+        """Put each net's risers and band choices where its stage solved them."""
+        m, stages = self.model, self.plan
+        owner = {}
+        for j, stage in enumerate(stages):
+            for key, track in stage.risers.items():
+                if key in owner:
+                    raise SolveError(f"{self.cell.name}: net {key[0]} has {key[2]} risers in the {key[1]} row "
+                                     f"of two stages; the two-level model takes one")
+                owner[key] = (j, track)
+        for key, riser in self.riser.items():
+            if key not in owner:
+                raise SolveError(f"{self.cell.name}: no stage solved the {key[2]} riser of {key[0]} "
+                                 f"in the {key[1]} row")
+            j, track = owner[key]
+            m.Add(riser == self.stage_origin[j] + track + (stages[j].sites - 2 * track) * self.stage_mirror[j])
+        for (row, net), banded in self.band_mode.items():
+            found = [stage for stage in stages if net in stage.nets[row]]
+            if len(found) != 1:
+                raise SolveError(f"{self.cell.name}: net {net} has contacts in the {row} row of {len(found)} stages")
+            m.Add(banded == int((row, net) in found[0].banded))
+
+    def hold_budget(self):
+        """Hold the wiring of each inner net between stages within the budget."""
+        for net in self.trunk_nets:
+            if net not in self.pin_nets:
+                self.model.Add(sum(self.net_wiring[net]) <= self.budget)
 
     def pin_riser(self, net, lane):
         """The riser that a pin bar in this lane takes its Via1 from."""
@@ -753,7 +888,7 @@ def extract(cm, solver):
         poly = {net: (value(cm.poly[row, net][0]), value(cm.poly[row, net][1])) for net in info["gates"]}
         pads = {net: value(cm.riser[net, row, "g"]) * g.metal2_pitch for net in info["gates"]}
         rows[row] = {"contacts": contacts, "gates": gates, "poly": poly, "pads": pads, "islands": islands,
-                     "legs": legs}
+                     "legs": legs, "breaks": [bool(value(cut)) for cut in info["broken"].values()]}
 
     # merge the risers of each net on each track into one Metal2 trunk
     trunks = {}
@@ -793,7 +928,14 @@ def extract(cm, solver):
                                                                vertical["yt0"] + g.ring // 2)]
         guard[ring] = {"strip": strip, "legs": legs}
     return Solution(cm.cell.name, cm.sites, cm.width, vertical, rows, trunks, segments,
-                    pins, guard, metal1, {"block_height": cm.block_height()})
+                    pins, guard, metal1, {"block_height": cm.block_height(), "wiring": inner_wiring(cm, value)},
+                    {key: value(track) for key, track in cm.riser.items()}, banded)
+
+
+def inner_wiring(cm, value):
+    """Wire length of each inner net that spans both rows, as the budget counts it."""
+    return {net: sum(value(term) for term in cm.net_wiring[net])
+            for net in cm.trunk_nets if net not in cm.pin_nets}
 
 
 def via_tracks(cm, value, lane, kind, net):
@@ -828,25 +970,32 @@ class VerticalModel(CellModel):
 
     def __init__(self, cell, geometry):
         self.cell, self.g, self.sites, self.width = cell, geometry, 0, 0
+        self.fixed_vertical = None
         self.model = cp_model.CpModel()
         self.fingers = fingers_of(cell, geometry)
         self.vertical()
 
 
 def solve_cell(cell, geometry, max_sites=40, conflict_limit=CONFLICT_LIMIT, seed=SEED,
-               report=print):
+               report=print, start=None, **options):
     solver, status = VerticalModel(cell, geometry).solve(conflict_limit, seed)
     if status != cp_model.OPTIMAL:
         report(f"{cell.name}: vertical template: {solver.StatusName(status)}")
         raise SolveError(f"{cell.name}: no vertical template fits the fingers "
                          f"(model status {solver.StatusName(status)})")
-    start = lower_bound(cell, geometry)
+    start = lower_bound(cell, geometry) if start is None else start
+
+    # count the vertical template and every width tried, the infeasible ones too
+    spent = {"conflicts": solver.NumConflicts(), "branches": solver.NumBranches(), "wall_s": solver.WallTime()}
     for sites in range(start, max_sites + 1):
-        cm = CellModel(cell, geometry, sites)
+        cm = CellModel(cell, geometry, sites, **options)
         solver, status = cm.solve(conflict_limit, seed)
         name = solver.StatusName(status)
         report(f"{cell.name}: {sites} sites: {name}, {solver.NumConflicts()} conflicts, "
                f"{solver.NumBranches()} branches, {solver.WallTime():.2f} s")
+        spent["conflicts"] += solver.NumConflicts()
+        spent["branches"] += solver.NumBranches()
+        spent["wall_s"] += solver.WallTime()
         if status == cp_model.INFEASIBLE:
             continue
         if status != cp_model.OPTIMAL:
@@ -855,8 +1004,9 @@ def solve_cell(cell, geometry, max_sites=40, conflict_limit=CONFLICT_LIMIT, seed
         width_conflicts = solver.NumConflicts()
         solver, totals, values = cm.optimise(conflict_limit, seed, report)
         solution = extract(cm, solver)
-        solution.stats.update({"conflicts": width_conflicts + totals["conflicts"],
-                               "branches": totals["branches"], "wall_s": round(totals["wall_s"], 2),
+        solution.stats.update({"conflicts": spent["conflicts"] + totals["conflicts"],
+                               "branches": spent["branches"] + totals["branches"],
+                               "wall_s": round(spent["wall_s"] + totals["wall_s"], 2),
                                "status": "OPTIMAL", "objective": values,
                                "step_conflicts": {"width": width_conflicts,
                                                   **{name: totals[f"{name}_conflicts"] for name in values}}})

@@ -2,7 +2,7 @@
 
 bitrue generates a radiation-hardened gate library for the IHP SG13G2 process. Its cells sit in the kit's 3.78 um rows beside sg13g2_stdcell cells and use the same pin names. Every diffusion island is enclosed by its own guard ring, and every gate is sized for equal rise and fall delay, because the cells serve the matched parallel paths of an optical-terminal output driver.
 
-Each cell starts from a hand-written CDL netlist in cells/. A CP-SAT model chooses the transistor order, the vertical template, the guard contacts and the Metal1 and Metal2 wiring, and KLayout writes the layout. The LEF abstract is read back from the drawn GDS. The design rules and the template are described in doc/spec.rst.
+Each cell starts from a hand-written CDL netlist in cells/. A CP-SAT model chooses the transistor order, the vertical template, the guard contacts and the Metal1 and Metal2 wiring, and KLayout writes the layout. A staged cell, built from several simple gates, is solved one gate at a time and then as a row of the solved gates (the two-level model). The LEF abstract is read back from the drawn GDS. The design rules and the template are described in doc/spec.rst.
 
 ## Setting up a fresh machine
 
@@ -25,7 +25,7 @@ Both run their independent targets side by side on every core that the machine g
 
 | Target | What it does |
 |---|---|
-| `make sizing` | prints the pre-layout mismatch, spread and drive of the central cells at tt and ss, at half, once and twice the reference load |
+| `make sizing` | prints the pre-layout mismatch, spread and drive of the drawn cells at tt and ss, at half, once and twice the reference load |
 | `make compare` | prints the same figures for the extracted cells beside the extracted kit cells, and each cell's slowest Liberty delays at the reference point beside its kit cell's |
 | `make crosscheck` | compares the mismatch bench and the Liberty figures with separately written ngspice decks on extracted netlists |
 | `make hardening` | runs the independent checker (`bitrue check`) and the hardening deck (rules/hardening.drc) on every drawn cell and on a mixed row of drawn and kit cells, which it builds in build/hardening |
@@ -47,13 +47,13 @@ Every job of the flow is a verb of one command, `bitrue`, which the project's vi
 
 | Verb | What it does |
 |---|---|
-| `solve CELL` | solves one cell's layout model and draws it into build/gds, with its solve report in build/solve |
+| `solve CELL` | solves one cell's layout model and draws it into build/gds, with its solve report in build/solve; `--model flat` draws a staged cell with the flat model |
 | `lef CELL` | writes the LEF abstract of one drawn cell from its GDS into build/lef |
 | `pins CELL...` | counts OpenROAD's access points on every pin of drawn cells |
 | `envelope` | measures the kit edge envelope from the kit's GDS |
 | `sizing report CELL...`, `sizing search CELL` | the pre-layout sizing bench, or a sweep of finger sets |
 | `mismatch CELL` | the mismatch bench on the netlist and corner that signoff gives |
-| `compare CELL...` | mismatch, spread and slower edge of extracted cells beside their extracted kit cells |
+| `compare CELL...` | mismatch, spread and slower edge of extracted cells beside their extracted kit cells; `--inner-wiring` and `--wiring-budget` rescale the wiring of a staged cell's inner nets first (doc/spec.rst, Inner-net wiring) |
 | `characterise CELL... --corner C` | simulates every arc and input state of extracted cells on the kit's Liberty grid |
 | `liberty CELL... --corner C` | writes one corner's Liberty file, or with `--against-kit` compares it with the kit's |
 | `verilog CELL...` | writes each cell's Verilog model from the typical Liberty file |
