@@ -1,7 +1,7 @@
 Frame-word detector
 ===================
 
-The frame-word detector is a small block that places and routes the central cells (bt_a21oi_1, bt_o21ai_1, bt_nand4_1 and bt_nor4_1) beside the kit's flip-flops with OpenROAD-flow-scripts. It shows that the cells work in a real flow, and its skew report shows how well parallel paths built from them match after routing. Its constraints are given in doc/spec.rst (Frame-word detector).
+The frame-word detector is a small block that places and routes every drawn cell (bt_a21oi_1, bt_o21ai_1, bt_nand4_1, bt_nor4_1, bt_a22oi_1 and bt_o22ai_1) beside the kit's flip-flops with OpenROAD-flow-scripts. It shows that the cells work in a real flow, and its skew report shows how well parallel paths built from them match after routing. Its constraints are given in doc/spec.rst (Frame-word detector).
 
 Design
 ------
@@ -12,7 +12,7 @@ Each alignment is detected twice, by two detectors of different cell forms, and 
 
 .. list-table::
    :header-rows: 1
-   :widths: 16 28 28 28
+   :widths: 12 25 25 38
 
    * - Form
      - First level
@@ -21,13 +21,17 @@ Each alignment is detected twice, by two detectors of different cell forms, and 
    * - oai
      - four bt_nand4_1, each low when its four bits match
      - bt_nor4_1, high when all 16 bits match
-     - bt_o21ai_1, low when the match is enabled
+     - bt_o21ai_1 at alignments 0 to 7 and bt_o22ai_1 at alignments 8 to 15, low when the match is enabled
    * - aoi
      - four bt_nor4_1, each high when its four bits match
      - bt_nand4_1, low when all 16 bits match
-     - bt_a21oi_1, high when the match is enabled
+     - bt_a21oi_1 at alignments 0 to 7 and bt_a22oi_1 at alignments 8 to 15, high when the match is enabled
 
-A match is enabled while the framer hunts (hunt high) or when it has locked to that alignment (lock[k] high). Every path from a stored bit into the detection register passes exactly three bitrue cells, and every path from hunt or lock passes one, so each central cell sits in groups of parallel paths of equal depth. The registers are sg13g2_dfrbp_1 flip-flops, whose Q and Q_N give both polarities of a stored bit. A stored bit is held in as many flip-flops as it needs so that no Q or Q_N drives more than four pins. ``bitrue detector`` writes the structural netlist, block/frame_word_detector.v.
+A match is enabled while the framer hunts (hunt high) or when it has locked to that alignment (lock[k] high). At alignments 8 to 15 the gate's fourth input takes force_found, which reports an enabled alignment as found whatever the stream holds. You use it to test a framer's response to a detection without a stream that carries the frame word.
+
+The two-pair gates take the place of the old gates at half of the alignments, because signoff's routed check holds the block to every drawn cell, and the first two levels form a 16-bit AND in which an AND-OR cell has no place. Each form keeps its own family (bt_o22ai_1 beside bt_o21ai_1, bt_a22oi_1 beside bt_a21oi_1), and the match enters both gates at B1, so the launch groups that span alignments 7 and 8 compare the old gate with the new one at the same place in the path. A byte-tolerant lock, in which a locked alignment also accepts the frame word with either byte intact, would need the two-pair cell on the second level as well as at the gate. That puts two staged cells in series on every byte path. In a trial ``make block`` of that design the worst setup slack at ss was -542 ps, against -182 ps for this one (Results, below), and a byte path ran 278 ps at tt behind the mean of its launch group.
+
+Every path from a stored bit into the detection register passes exactly three bitrue cells, and every path from hunt, lock or force_found passes one, so each drawn cell sits in groups of parallel paths of equal depth. The registers are sg13g2_dfrbp_1 flip-flops, whose Q and Q_N give both polarities of a stored bit. A stored bit is held in as many flip-flops as it needs so that no Q or Q_N drives more than four pins. ``bitrue detector`` writes the structural netlist, block/frame_word_detector.v.
 
 .. list-table::
    :header-rows: 1
@@ -51,11 +55,14 @@ A match is enabled while the framer hunts (hunt high) or when it has locked to t
    * - lock[15:0]
      - input
      - report alignment k while lock[k] is high
+   * - force_found
+     - input
+     - report every enabled alignment from 8 to 15 as found, with or without a match
    * - found_oai[15:0], found_aoi[15:0]
      - output
-     - high in the cycle after the frame word was found at alignment k of the two stored words, from the oai and the aoi detector
+     - high in the cycle after the frame word was found or forced at alignment k of the two stored words, from the oai and the aoi detector
 
-The block holds 192 bitrue cells (80 bt_nand4_1, 80 bt_nor4_1, 16 bt_o21ai_1 and 16 bt_a21oi_1) and 184 flip-flops.
+The block holds 192 bitrue cells (80 bt_nand4_1, 80 bt_nor4_1, 8 bt_o21ai_1, 8 bt_o22ai_1, 8 bt_a21oi_1 and 8 bt_a22oi_1) and 188 flip-flops.
 
 Flow
 ----
@@ -73,19 +80,40 @@ Skew report
 
 ``bitrue skew`` (run by ``make block``) times every path into the detection register with OpenSTA at tt and at ss. It reads the kit's and bitrue's Liberty of the corner, the routed netlist, the SPEF that OpenRCX extracted and the block's SDC, with propagated clocks and rst_n held high.
 
-* A path starts at its first bitrue input pin, so the difference between the kit flip-flop's CLK-to-Q and CLK-to-Q_N stays out. Its delay is the arrival at the detection flip-flop's D pin less the arrival at that first pin. The edge of a path is the edge at its first pin.
+* A path starts at its first bitrue input pin, so the difference between the kit flip-flop's CLK-to-Q and CLK-to-Q_N stays out. Its delay is the arrival at the detection flip-flop's D pin less the arrival at that first pin. The edge of a path is the edge at its first pin. A path is named by the bitrue pins it passes and its D pin.
 * Paths are grouped by launch pin (one Q or Q_N). A path's skew is its delay less the mean delay of its group, for the same edge and side state. A group of one path has no skew.
 * A path's rise/fall difference is its delay for a rising first edge less its delay for a falling one.
-* Every path is timed in the worst state, where OpenSTA takes the slowest ``when`` arc, and in each side state of the gate that ends it, set with set_case_analysis on the gate's other pins and with OpenSTA's default arcs disabled. A path through B1 has three side states: hunt (hunt high, lock[k] low), hunt_lock (both high) and lock (hunt low, lock[k] high). A path through A1 or A2 has one, called match (the other enable low and B1 at a match).
+* Every path is timed in the worst state, where OpenSTA takes the slowest ``when`` arc, and in each side state of the gate that ends it, set with set_case_analysis on the gate's other pins. A side state is a state of the gate's other pins in which the path's pin switches the output, and the Liberty has an arc for each. It is named by the signals asserted on those pins. Where a pin has more than one side state, OpenSTA's default arcs are disabled so that only the ``when`` arc times the gate.
 * Each bitrue stage's rise/fall mismatch is |tpLH - tpHL| over the mean for the two input edges of one path, at the load and slew that the routed block gives it.
 * The worst setup slack at the 1.6075 ns period is read for the whole block and for the compare paths.
+* The skew, rise/fall and slack figures are also given over the paths through each drawn cell.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 20 50
+
+   * - Path through
+     - Side states
+     - Other pins
+   * - B1 (match) of every gate
+     - hunt, hunt_lock, lock
+     - hunt, lock[k] or both asserted, and force_found not asserted on the two-pair gates
+   * - B2 (force_found) of bt_o22ai_1 and bt_a22oi_1
+     - hunt, hunt_lock, lock
+     - hunt, lock[k] or both asserted, and B1 at no match
+   * - A1 (hunt) or A2 (lock) of bt_o21ai_1 and bt_a21oi_1
+     - match
+     - the other enable not asserted and B1 at a match
+   * - A1 (hunt) or A2 (lock) of bt_o22ai_1 and bt_a22oi_1
+     - match, force, match_force
+     - the other enable not asserted, and B1 at a match, force_found asserted or both
 
 build/block/skew/tt.json and ss.json hold every path, edge and side state with its stage delays, slews and loads.
 
 Results
 ~~~~~~~
 
-The figures below come from ``make block`` at commit e5aae30, run on six cores of an 8-core host. OpenROAD-flow-scripts runs with the fixed seed OR_SEED = 1, and a run of the same netlist and configuration on all eight cores, as well as the two-core ``.ci/run`` of the same commit, gave the same figures.
+The figures below come from ``make block`` on the tree of commit ba49d20, with the library views that ``make library`` built from it, on an 8-core host shared with other runs. OpenROAD-flow-scripts runs with the fixed seed OR_SEED = 1.
 
 .. list-table::
    :header-rows: 1
@@ -94,15 +122,15 @@ The figures below come from ``make block`` at commit e5aae30, run on six cores o
    * - Figure
      - Value
    * - Cells
-     - 558, of which 192 are bitrue cells and 366 kit cells (fill not counted)
+     - 559, of which 192 are bitrue cells and 367 kit cells (fill not counted)
    * - Cells added by the flow
-     - 49 clock buffers and 8 dummy clock loads, 34 input and 32 output buffers, 41 buffers on rst_n and 18 hold delay cells on the lock and data inputs, none of them on a compare net
+     - 49 clock buffers and 4 dummy clock loads, 35 input and 32 output buffers, 42 buffers on rst_n and 17 hold delay cells on the lock and data inputs, none of them on a compare net
    * - Core area
-     - 34,673 um\ :sup:`2` (187.20 um by 185.22 um), 61.0 % used
+     - 34,673 um\ :sup:`2` (187.20 um by 185.22 um), 61.7 % used
    * - Routed wire length
-     - 28,062 um
+     - 28,777 um
    * - Sign-off
-     - ``signoff run`` routed passes with no DRC violation, and 8,608 devices match in LVS
+     - ``signoff run --only routed`` passes on the same build, with no DRC violation, and 8,816 devices match in LVS
 
 .. list-table::
    :header-rows: 1
@@ -112,37 +140,83 @@ The figures below come from ``make block`` at commit e5aae30, run on six cores o
      - tt
      - ss
    * - Paths, launch groups
-     - 576, 242
-     - 576, 242
+     - 592, 246
+     - 592, 246
    * - Largest skew to the group mean
-     - -96.6 ps (aoi11_g3/D, lock, falling)
-     - -159.7 ps (aoi11_g3/D, lock, falling)
+     - 153.9 ps (aoi13_g0/A through bt_a22oi_1, hunt_lock, falling)
+     - 261.1 ps (aoi13_g0/A through bt_a22oi_1, hunt_lock, falling)
    * - Largest rise/fall difference
-     - 51.9 ps (aoi7_g2/D, hunt_lock)
-     - 86.2 ps (aoi6_g3/D, hunt_lock)
+     - 56.0 ps (aoi4_g3/D through bt_a21oi_1, hunt_lock)
+     - 94.7 ps (aoi4_g3/D through bt_a21oi_1, hunt_lock)
+   * - Mean rise/fall difference, and its mean size
+     - 5.0 ps, 13.9 ps
+     - 10.1 ps, 19.4 ps
    * - Worst setup slack at 1.6075 ns
-     - 470.0 ps
-     - -124.7 ps on the oai form and -62.7 ps on the aoi form
+     - 454.5 ps, and 497.3 ps on the compare paths
+     - -182.0 ps on the aoi form and -173.6 ps on the oai form
    * - Worst stage mismatch, bt_a21oi_1
-     - 26.4 % (B1, hunt_lock)
+     - 26.2 % (B1, hunt_lock)
      - 24.2 % (B1, hunt_lock)
    * - Worst stage mismatch, bt_o21ai_1
-     - 10.3 % (A1, match)
-     - 10.2 % (A2, match)
+     - 5.0 % (A1, match)
+     - 4.4 % (A1, match)
+   * - Worst stage mismatch, bt_a22oi_1
+     - 4.2 % (B1, hunt_lock)
+     - 2.7 % (A2, match_force)
+   * - Worst stage mismatch, bt_o22ai_1
+     - 3.2 % (A1, force)
+     - 3.7 % (A1, force)
    * - Worst stage mismatch, bt_nand4_1
-     - 14.4 % (A, hunt)
-     - 14.2 % (A, hunt)
+     - 13.7 % (A, hunt)
+     - 13.1 % (A, hunt)
    * - Worst stage mismatch, bt_nor4_1
-     - 23.1 % (D, hunt)
-     - 22.1 % (D, hunt)
+     - 21.3 % (D, hunt)
+     - 20.7 % (D, hunt)
 
-Within a launch group the paths enter their first and second cells at different pins, and the position in the series stack moves a stage's delay more than anything else. At tt the first-level bt_nand4_1 takes about 130 ps on average from pin A and 170 ps from pin D, and bt_nor4_1 about 160 ps from A and 120 ps from D. This is the per-input spread that the stretch rows spread_bt_nand4_1 and spread_bt_nor4_1 already miss at the reference point (doc/spec.rst). The other part is the routed load of each first-level output, which lies between 3.5 and 14 fF. The median spread of a group is 43 ps at tt and 75 ps at ss.
+The paths that end in each gate, with every side state, give these figures. The skew is taken against the whole launch group, so a group that spans alignments 7 and 8 holds paths through both gates of its form.
 
-The stage mismatch at routed loads is far above the 10 % that holds at the reference point, because the first stage sees edges of 26 to 167 ps at tt (42 to 254 ps at ss) from a flip-flop that drives up to four pins and their wires, and the stages see loads of 1.7 to 14.4 fF. The side states show both signs, as review row C3 expected. On the aoi form the mean rise/fall difference is 25 ps in hunt, 31 ps in hunt_lock and 15 ps in lock at tt, while the worst state, which takes the lock arcs, shows 14 ps. The oai form's B1 arc is the same in every side state, because in the staged bt_o21ai_1 B1 has a path of its own.
+.. list-table::
+   :header-rows: 1
+   :widths: 16 10 18 18 18 20
 
-The compare paths miss the period at ss. The slowest path (oai_cur15_0 to found_oai3) spends 0.42 ns in the kit flip-flop's CLK-to-Q, 0.33 ns in bt_nand4_1, 0.31 ns in bt_nor4_1 and 0.40 ns in the staged bt_o21ai_1, and the kit flip-flop's setup time is 0.21 ns. The miss is listed in signoff/pending. The flow's clock tree also drives 16 branch buffers from its root buffer, twice the kit Liberty's default_max_fanout of 8, on a net that no compare path uses. That is listed too.
+   * - Gate
+     - Paths
+     - Largest skew, tt and ss
+     - Largest rise/fall difference, tt and ss
+     - Mean rise/fall difference, tt and ss
+     - Least setup slack, tt and ss
+   * - bt_o21ai_1
+     - 144
+     - -91.5 ps, -152.0 ps
+     - -24.3 ps, -33.7 ps
+     - -7.7 ps, -6.5 ps
+     - 560.5 ps, -67.3 ps
+   * - bt_o22ai_1
+     - 152
+     - 89.1 ps, 146.4 ps
+     - -32.3 ps, -37.5 ps
+     - -7.5 ps, -4.4 ps
+     - 497.3 ps, -173.6 ps
+   * - bt_a21oi_1
+     - 144
+     - -108.8 ps, -187.6 ps
+     - 56.0 ps, 94.7 ps
+     - 22.9 ps, 35.7 ps
+     - 616.3 ps, 22.0 ps
+   * - bt_a22oi_1
+     - 152
+     - 153.9 ps, 261.1 ps
+     - 38.2 ps, 59.0 ps
+     - 12.6 ps, 16.6 ps
+     - 504.1 ps, -182.0 ps
+
+Within a launch group the paths enter their first and second cells at different pins, and the position in the series stack moves a stage's delay more than anything else. At tt the first-level bt_nand4_1 takes about 132 ps on average from pin A and 171 ps from pin D, and bt_nor4_1 about 158 ps from A and 120 ps from D. This is the per-input spread that the stretch rows spread_bt_nand4_1 and spread_bt_nor4_1 already miss at the reference point (doc/spec.rst). The other part is the routed load of each first-level output, which lies between 3.9 and 16.1 fF. The median spread of a group is 59 ps at tt and 98 ps at ss.
+
+The stage mismatch at routed loads of bt_nand4_1, bt_nor4_1 and bt_a21oi_1 is far above the 10 % that holds at the reference point, because the first stage sees edges of 24 to 158 ps at tt (38 to 241 ps at ss) from a flip-flop that drives up to four pins and their wires, and the stages see loads of 2.2 to 16.1 fF. The two-pair gates stay within 4.2 % on every arc. The side states show both signs, as review row C3 expected. On bt_a21oi_1 the mean rise/fall difference is 27 ps in hunt, 33 ps in hunt_lock and 17 ps in lock at tt, while the worst state, which takes the lock arcs, shows 17 ps. The B1 arc of bt_o21ai_1 is the same in every side state, because B1 has a first stage of its own. The B1 arcs of bt_o22ai_1 and bt_a22oi_1 change by at most 2 ps at tt and 4 ps at ss between side states, because the side state only sets which transistors of the other first-stage gate hold its output.
+
+The compare paths miss the period at ss, and the two-pair gates set the miss. The slowest path (aoi_cur15_1 to found_aoi13) spends 0.43 ns in the kit flip-flop's CLK-to-Q, 0.28 ns in bt_nor4_1, 0.37 ns in bt_nand4_1 and 0.47 ns in the staged bt_a22oi_1, and the kit flip-flop's setup time is 0.21 ns. In the worst state at ss the gate stage takes 414 ps on average in bt_a22oi_1 against 176 ps in bt_a21oi_1, and 447 ps in bt_o22ai_1 against 337 ps in bt_o21ai_1. B1 of the one-pair gates drives a first stage of its own, while in the two-pair gates it shares a first-stage NAND or NOR with B2. The miss is listed in signoff/pending. The flow's clock tree also drives 16 branch buffers from its root buffer, twice the kit Liberty's default_max_fanout of 8, on a net that no compare path uses. That is listed too.
 
 Hand check
 ~~~~~~~~~~
 
-tests/test_block.py checks one path at each corner by hand, the path of largest rise/fall difference in the hunt state. For each stage it looks up the cell's Liberty table (the ``when`` arc of the hunt state for the gate) at the input slew that the report gives at that pin and at the load of the output net, which is the SPEF's wire capacitance plus the Liberty capacitance of every pin on the net for the edge that reaches it. The loads agree with OpenSTA's within 1 %. The sum of the stage delays must lie within 1 % plus 2 ps of the reported delay, which leaves out only the wire delays between the stages, and the same sum with the edges swapped must lie more than twice that far away. At commit e5aae30 the chosen path, aoi8_g2/D to found_aoi8, gave 386.6 ps by hand against 387.1 ps reported for a rising edge at tt (357.1 ps with the edges swapped) and 639.3 ps against 640.0 ps at ss (595.0 ps swapped). The falling edge gave 339.4 ps against 340.2 ps at tt and 568.5 ps against 569.0 ps at ss.
+tests/test_block.py checks one path at each corner by hand, the path of largest rise/fall difference in the hunt state. For each stage it looks up the cell's Liberty table (the ``when`` arc of the hunt state for the gate) at the input slew that the report gives at that pin and at the load of the output net, which is the SPEF's wire capacitance plus the Liberty capacitance of every pin on the net for the edge that reaches it. The loads agree with OpenSTA's within 1 %. The sum of the stage delays must lie within 1 % plus 2 ps of the reported delay, which leaves out only the wire delays between the stages, and the same sum with the edges swapped must lie more than twice that far away. In the run above the chosen path at tt, aoi7_g3/D through bt_a21oi_1 to found_aoi7, gave 393.6 ps by hand against 394.6 ps reported for a rising edge (359.1 ps with the edges swapped) and 346.1 ps against 346.9 ps for a falling one. At ss the chosen path, aoi6_g3/D through bt_a21oi_1 to found_aoi6, gave 583.7 ps against 584.2 ps for a rising edge (525.5 ps swapped) and 505.4 ps against 506.0 ps for a falling one.

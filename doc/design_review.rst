@@ -257,13 +257,58 @@ The changes were the two-level model for staged cells, the scope of the NMOS-to-
    * - T3
      - Sizing can't bring a staged cell to 1.5 times the kit's slower edge while its inner wiring grows with it. On the extracted bt_o21ai_1 the slower edge is 1.83 (tt) and 1.99 (ss) times the kit's as drawn, 1.19 and 1.27 with no inner wiring and 1.53 and 1.65 with every stage quadrupled and its wiring too.
      - costs days
-     - Each inner net of a staged cell gets a wiring budget in the cell-level problem of the two-level model, and the sizing bench includes the budgeted wiring.
-     - *open*: the staged cells are not drawn with the two-level model yet (release1:cell:bt_a22oi_1, release1:cell:bt_o22ai_1).
+     - Each inner net of a staged cell gets a wiring budget in the cell-level problem of the two-level model, and the sizing bench includes the budgeted wiring. The sweep asked for about 1.4 fF on each inner net, but a net that passes over a third stage can't be held below about 9.3 to 9.7 um of wire, so the budget is 3.6 fF (9.73 um at 0.37 fF/um), the least under which no staged cell grows.
+     - tests/test_staged.py (a budget one grid step under the longest inner net moves that net); tests/test_wiring_budget.py in ``make crosscheck`` (every inner net's extracted wiring against the budget, the bench's capacitor on xa of bt_a22oi_1 against its extraction within 25%); ``make compare`` at commit ba49d20 (doc/spec.rst, Inner-net wiring). *Open*: every staged cell misses the goal of 1.5 and 1.65 times the kit's slower edge, at up to 2.02 and 2.16 (staged:slower_edge:bt_o21ai_1, bt_a22oi_1 and bt_o22ai_1).
    * - T4
      - The characterisation budget assumed 14-transistor staged a22oi and o22ai cells and a 24-transistor a221oi, but the drawn staged bt_o21ai_1 has 17 devices where its one-finger form has 12, so release 1 has about 1,790 transistor-arcs a corner (15.5 minutes on two cores). The plan had also dropped the 4 minutes of the flat-model a22oi case, which stays as a listed miss.
      - costs hours
      - The projection counts staged cells at their drawn density and keeps the flat-model case. Each characterisation run ends once the cell is quiet, and a cell's arcs share one ngspice process, so the four cells take 31% less time (1.44 times as fast) with delays and transitions within 0.09 ps of the whole windows.
-     - ``python -m bitrue.characterise`` on two cores took 159.8 s at commit a59041c and 110.8 s at commit 4910ff8, and ``make libdiff BEFORE=a59041c`` at 4910ff8 passed (Run length and Build time in doc/spec.rst). *Open*: the release projection comes to 56.1 minutes against the 55 it aims for, with the single-event study and the block over their budgets (release1:study:ci_benchmark).
+     - ``python -m bitrue.characterise`` on two cores took 159.8 s at commit a59041c and 110.8 s at commit 4910ff8, and ``make libdiff BEFORE=a59041c`` at 4910ff8 passed (Run length and Build time in doc/spec.rst). tests/test_staged.py solves the staged a22oi case with the two-level model, beside the flat model's listed miss in tests/test_model.py (layout:flat_model:model_a22oi_staged). *Open*: the release's two-core time (release1:study:ci_benchmark).
+
+Review of the two-level model
+-----------------------------
+
+One reviewer with no part in the change read the requirements of the staged-cells work, the plan's sections on cell form, the CP-SAT model and staged cells, and the specification's section on staged cells with the wiring values of rules/hardening.toml. The reviewer worked cases on the drawn bt_o21ai_1, bt_a22oi_1 and bt_o22ai_1 with the project's own model, one worker and seed 7, and found no fault in the checker's verdicts, the reruns of the solves or the extracted delay figures.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 30 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - W1
+     - The budget is not the sweep's. bt_o21ai_1 is infeasible at every width from 12 to 40 sites with a budget of 1.35, 2.0, 2.5 or 2.9 fF, and bt_a22oi_1 at 3.5 fF, so 3.6 fF is where the staged cells can just be drawn, not where the goal is met.
+     - blocks a requirement
+     - None in this change. Every inner net has a riser across the 2.00 um NMOS-to-PMOS spacing in its driving stage and another in its receiving stage, about 4.2 um (1.5 fF) before any bar, so no two-row layout of a staged cell meets the 1.4 fF that the goal needs. A cell level that chose the riser tracks of inter-stage nets itself was tried: its Metal2 step of bt_o22ai_1 ended FEASIBLE after 884,095 conflicts, so it was not kept. The specification states the budget's basis and the miss.
+     - doc/spec.rst (Inner-net wiring); *open* (staged:slower_edge:bt_o21ai_1, bt_a22oi_1 and bt_o22ai_1).
+   * - W2
+     - The two-level bt_o21ai_1 has a per-input spread of 15.7% at tt and 18.5% at ss after extraction, where the flat layout had 6.7% and 7.3%, because xb carries 1.87 fF and xa 3.21 fF. The specification called the cell better matched.
+     - costs hours
+     - The specification now gives the spread beside the other figures and says that input matching is lost. The two-level model still draws bt_o21ai_1 for its faster edge, lower rise/fall mismatch and a solve far inside the limit. Holding the inner nets of one depth to equal wiring is left to the matched-inputs work.
+     - doc/spec.rst (Staged cells, After extraction); *open* (stretch:spec:spread_bt_o21ai_1).
+   * - W3
+     - The conversion from the model's wire length to capacitance is a fit (0.37 fF/um), while single nets extract at 0.29 to 0.47 fF/um. bt_o21ai_1's z extracts at 3.58 fF, 0.02 fF under the budget, with 1.42 um of budget left in the model.
+     - costs hours
+     - None now. The least-squares fit and its spread are stated, and the extracted wiring of every inner net is held to the budget in ``make crosscheck``, so a layout that passes the model and not the extraction fails CI.
+     - tests/test_wiring_budget.py.
+   * - W4
+     - A six-stage bt_a221oi_1 written under the plan's rules (not a sized cell) found no width up to 37 sites under the 3.6 fF budget in 25 minutes, and without it took 1,295 s, because the width search starts at the flat lower bound (12 sites) where the solved stages add up to 51.
+     - blocks a requirement if bt_a221oi_1 is staged
+     - None in this change. The cell's form is chosen by measurement in the release-1 cells work, and a lower bound from the stage widths comes with it if it is staged.
+     - *open* (release1:cell:bt_a221oi_1).
+   * - W5
+     - An inner net that two stages take is refused, and the planned flip-flop's nets each feed several stages.
+     - costs days
+     - None now. The model refuses such a cell with the cell's and the net's name, so nothing is drawn wrong.
+     - tests/test_staged.py (model_fanout_staged); *open* for release 2.
+   * - W6
+     - The solve report left out the infeasible widths and the vertical template, so bt_a22oi_1 read 26,919 conflicts and 54.3 s where 7,694 conflicts and 20.3 s more were spent. The specification said the figures were summed over every width tried.
+     - costs hours
+     - The report now sums the vertical template, every width and every step, and for a staged cell every stage.
+     - tests/test_staged.py (the report's conflicts against the sum of its lines); doc/spec.rst (Cells).
 
 Review of split nets and the stepwise objective
 -----------------------------------------------

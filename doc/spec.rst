@@ -267,12 +267,51 @@ All gates of one net in a row are joined by a poly bar in the band, which carrie
 
 The model is solved in steps, each with one CP-SAT worker, seed 7 and a limit of 500,000 conflicts. The width is searched upward from a lower bound, and each width is a feasibility solve. At the first feasible width the model then maximises the NMOS-to-PMOS spacing, minimises the in-cell Metal2 length, minimises the Metal1 length and minimises the length of the transistor rows, in that order. Each step must end with a proven optimum, which is fixed before the next step. A solve that ends otherwise fails the build with the cell's name and the model's status. A layout and its mirror image score the same, so the model keeps the first riser in the left half of the cell.
 
+Staged cells
+~~~~~~~~~~~~
+
+A cell of more than one stage is drawn by a two-level model. Its stages are the channel-connected groups of its transistors, each a simple gate with one output. Each stage is first solved as a cell of its own, with the same steps, limit and seed as above: its columns, its guard contacts, its risers and the joins of its contacts. All stages share one vertical template, the one with the widest NMOS-to-PMOS spacing and then the shortest risers. The cell-level model then places the solved stages side by side in both rows, each as solved or mirrored, with each stage's columns, flips, gate pitch, riser tracks and band choices fixed relative to its own origin. Where two stages meet, one ring leg separates them, or they share a supply diffusion where their end nets allow it. The cell-level model chooses the order, mirroring and origin of the stages and the legs between them, routes the inter-stage nets and the pins, and places the guard contacts of the merged rings. It is solved in the same steps, from the width upward. The width is therefore proven optimal within the two-level model, not over every layout of the cell.
+
+Each inner net between stages has its contact risers on a track of the driving stage and its gate risers on a track of the receiving stage. The two tracks are joined by a Metal1 bar in the lane between the ring straps, or by Metal2 in one of the rows' via lanes with the gate riser run on to that lane. The second way is needed because a stage that takes two inner nets and drives a third, such as the combining NOR2 of bt_o21ai_1, has three neighbours, and in a row of stages one of its nets must pass over a third stage, where the lane between the straps is already taken.
+
+Each inner net between stages is held to a wiring budget, as a constraint of the cell-level model under which the width is still minimised. The model counts the wire of a net as the length of its risers from lane to lane, of its segments and of its Metal1 bars. The budget is given as a capacitance in rules/hardening.toml, and the model divides it by the extracted wiring capacitance per um of that wire (Inner-net wiring, below).
+
+The flat model stays in the product for one-stage cells, and ``bitrue solve CELL --model flat`` still draws a staged cell with it. The table compares the two on bt_o21ai_1. Both were solved on an 8-core machine with one CP-SAT worker, and the wiring is the sum of the Cw elements on each net in the netlist of ``signoff extract``. The flat figures are those of commit 62da6d5's build, solved again with the same result, and the two-level figures are those of ``make library`` at commit ba49d20. The slower edge is from ``make compare`` at 10 fF, against the extracted sg13g2_o21ai_1.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - bt_o21ai_1
+     - Flat model
+     - Two-level model
+   * - Width
+     - 25 sites (12.00 um)
+     - 26 sites (12.48 um)
+   * - Largest step
+     - Metal2, 179,689 conflicts (36% of the limit)
+     - width, 84 conflicts (under 0.1%)
+   * - CP-SAT time, summed over the steps
+     - 136.8 s
+     - 12.3 s
+   * - Wiring of xa, xb and z
+     - 3.00, 2.95 and 4.07 fF
+     - 3.21, 1.87 and 3.58 fF
+   * - Slower edge against the kit at tt and ss
+     - 1.81 and 1.97
+     - 1.66 and 1.78
+   * - Worst mismatch at 10 fF, tt and ss
+     - 7.8% and 8.5%
+     - 3.2% and 5.6%
+
+The two-level model draws bt_o21ai_1. It costs one site, and it gives 1.4 fF less inner wiring, a faster cell with less rise/fall mismatch, and a solve that uses a small part of the limit, where the flat model's Metal2 step used over a third of it. It loses input matching: the per-input spread at 10 fF is 15.7% at tt and 18.5% at ss, against 6.7% and 7.3% in the flat layout, over the goal of 15% (After extraction, below). The sizing bench, with the same budget on xa and xb, predicts 9.0% and 11.4%.
+
 Pins
 ~~~~
 
 No gate-contact band can sit on a Metal1 track within the height budget, so a pin is a Metal1 bar in one of three lanes: the NMOS band, the PMOS band, or the lane between the two inner ring straps. Its access points are Metal2 tracks at the bar's centre line. Every pin covers at least two tracks that carry no in-cell Metal2 trunk, with 0.145 um of bar beyond each, and each such track is free of in-cell Metal2 either above or below the pin, so a router can reach it from outside the cell. The lane between the ring straps holds one row of Metal1, which the pins placed there share with the joins of split nets. Every Metal1 shape that is not a pin is an obstruction in the LEF.
 
-``make pins`` places each drawn cell in a row of the block's tracks, in both row orientations, and runs OpenROAD's pin access on one pin at a time. Every pin must get at least two Via1 access points. At commit 0fa6c72 every pin got 3 to 5 in bt_a21oi_1, 2 or 3 in bt_o21ai_1, 3 in bt_nand4_1 and 3 to 6 in bt_nor4_1, the same in both orientations.
+``make pins`` places each drawn cell in a row of the block's tracks, in both row orientations, and runs OpenROAD's pin access on one pin at a time. Every pin must get at least two Via1 access points. At commit 0fa6c72 every pin got 3 to 5 in bt_a21oi_1, 2 or 3 in bt_o21ai_1, 3 in bt_nand4_1 and 3 to 6 in bt_nor4_1, the same in both orientations. At commit ba49d20 every pin of the two-level bt_o21ai_1 and bt_a22oi_1 got 2 or 3 and every pin of bt_o22ai_1 got 3, in both orientations.
 
 Reference point and mismatch
 ----------------------------
@@ -326,6 +365,12 @@ A cell is first sized as one stage. An input of a one-stage AOI or OAI gate that
    * - bt_nor4_1
      - one stage
      - meets the limit after extraction
+   * - bt_a22oi_1
+     - three stages: xa = NAND2(A1, A2) and xb = NAND2(B1, B2), z = NAND2(xa, xb), Y = INV(z)
+     - no one-stage set tried meets the limit before layout (Sizing study of bt_a22oi_1 and bt_o22ai_1, below)
+   * - bt_o22ai_1
+     - three stages: xa = NOR2(A1, A2) and xb = NOR2(B1, B2), z = NOR2(xa, xb), Y = INV(z)
+     - no one-stage set tried meets the limit before layout (below)
 
 The one-stage bt_o21ai_1 (NMOS A1 x3 and A2 x3 at Y, B1 x1 at VSS, PMOS A1 x4, A2 x4, B1 x2, fingers 0.49 and 0.33 um) was drawn at commit bfd0c59, and its extracted netlist was simulated with the deck that the mismatch bench now uses. It reached 11.4% at tt and 12.2% at ss at the reference point, and 12.8% and 14.1% at 5 fF. Before layout it reached 10.5% and 11.5% (``make sizing`` at commit 33bcdce), and the search of that commit tried every finger set within the height budget in both stack orders and found none better than 11.5%. In one side state of each series input, the inner node of the opposite network hangs on the output and adds 9 to 12% to one edge only. The staged form has one sensitising side state for each input at each stage, and its stages alternate the edge, so each output edge sees one slow and one fast NOR2 edge.
 
@@ -338,7 +383,7 @@ The search was run again with the three loads while commit 0fa6c72 was prepared.
 
 Every bench measures each edge in a run of its own that starts from the DC operating point. Until commit e368f68 the falling input followed the rising one 1.5 ns later in the same run. The inner nodes of a series stack had not settled by then, so the second edge was fast: the rising output of bt_nor4_1 from input B came out 11% fast at tt and 10 fF after extraction, and its worst mismatch read 5.9% where it is 11.6%. The other three cells moved by at most 0.9 points. bt_nor4_1 kept its fingers and moved its split from 0.33 and 0.49 um to 0.32 and 0.50 um. That set misses 10% before layout at 5 fF (10.9% at tt, 11.4% at ss, the falling output slower), but layout slows the rising output by about 3.5 points, and after extraction it meets the limit with 7.8% at tt. The search was not run again on the corrected bench.
 
-The table gives the pre-layout figures from ``make sizing`` at commit 62457be. The slower edge is compared with that of the kit counterpart's schematic at the same point (below 1 is faster than the kit).
+The sizing bench of a staged cell puts the wiring budget (3.6 fF, Inner-net wiring below) from each inner net between stages to VSS, so that its figures stand for the drawn cell. bt_a22oi_1 and bt_o22ai_1 were sized with ``bitrue sizing search bt_a22oi_2s`` and ``bt_o22ai_2s`` with a budget of 1.35 fF, which chose one finger in every stage at 0.32 and 0.50 um as the cheapest set that meets the limit at every load and corner. That set still meets it with 3.6 fF. The table gives the pre-layout figures from ``make sizing`` at commit 62457be for the one-stage cells and at commit ba49d20, with the budget, for the staged cells. The slower edge is compared with that of the kit counterpart's schematic at the same point (below 1 is faster than the kit). bt_o22ai_1 is compared with sg13g2_o21ai_1, because the kit has no o22ai.
 
 .. list-table::
    :header-rows: 1
@@ -365,15 +410,15 @@ The table gives the pre-layout figures from ``make sizing`` at commit 62457be. T
    * - bt_o21ai_1
      - first stage NMOS x1, NOR2 PMOS x2, inverter PMOS x1; second stage NMOS x1, PMOS x2; output NMOS x1, PMOS x2 (0.46, 0.36)
      - tt
-     - 1.9%, 1.9%, 3.7%
-     - 14.8%
-     - 1.21
+     - 1.7%, 0.7%, 1.1%
+     - 9.0%
+     - 1.69
    * -
      -
      - ss
-     - 2.8%, 2.4%, 1.5%
-     - 16.3%
-     - 1.27
+     - 3.0%, 1.7%, 1.4%
+     - 11.4%
+     - 1.83
    * - bt_nand4_1
      - NMOS A to D x2 each; PMOS x1 each (0.40, 0.42)
      - tt
@@ -398,11 +443,35 @@ The table gives the pre-layout figures from ``make sizing`` at commit 62457be. T
      - 11.4%, 5.3%, 4.7%
      - 38.8%
      - 0.67
+   * - bt_a22oi_1
+     - every device x1 (0.32, 0.50)
+     - tt
+     - 2.4%, 4.1%, 6.1%
+     - 4.2%
+     - 1.96
+   * -
+     -
+     - ss
+     - 1.2%, 2.4%, 3.6%
+     - 4.6%
+     - 2.10
+   * - bt_o22ai_1
+     - every device x1 (0.32, 0.50)
+     - tt
+     - 3.9%, 2.8%, 3.4%
+     - 5.0%
+     - 2.03
+   * -
+     -
+     - ss
+     - 4.6%, 3.0%, 2.7%
+     - 5.3%
+     - 2.21
 
 After extraction
 ~~~~~~~~~~~~~~~~
 
-The table gives the figures that ``make compare`` printed at commit 62457be. The bench is the one that ``signoff run`` calls for its spec rows, on the same extracted netlists, and that run gave the same worst figures at 10 fF (mismatch_CELL.worst_pct in build/signoff/bitrue/spec/values.csv). The slower edge is compared with that of the kit counterpart's netlist extracted by ``signoff extract`` at the same point. The pre-layout worst at 10 fF is repeated from the table above.
+The table gives the figures that ``make compare`` printed at commit 62457be for the one-stage cells and at commit ba49d20 for the staged cells, drawn by the two-level model. The bench is the one that ``signoff run`` calls for its spec rows, on the same extracted netlists, and that run gave the same worst figures at 10 fF (mismatch_CELL.worst_pct in build/signoff/bitrue/spec/values.csv). The slower edge is compared with that of the kit counterpart's netlist extracted by ``signoff extract`` at the same point. The pre-layout worst at 10 fF is repeated from the table above.
 
 .. list-table::
    :header-rows: 1
@@ -431,18 +500,18 @@ The table gives the figures that ``make compare`` printed at commit 62457be. The
      - 0.96
    * - bt_o21ai_1
      - tt
-     - 7.7%, 7.8%, 6.2%
-     - 7.3%, 6.7%, 5.8%
-     - 1.9%
-     - 275.9 ps (152.5 ps)
-     - 1.81
+     - 3.2%, 3.2%, 1.7%
+     - 17.2%, 15.7%, 13.3%
+     - 0.7%
+     - 253.2 ps (152.5 ps)
+     - 1.66
    * -
      - ss
-     - 8.2%, 8.5%, 7.3%
-     - 8.0%, 7.3%, 6.2%
-     - 2.4%
-     - 432.2 ps (219.6 ps)
-     - 1.97
+     - 5.5%, 5.6%, 4.2%
+     - 20.4%, 18.5%, 15.7%
+     - 1.7%
+     - 391.5 ps (219.6 ps)
+     - 1.78
    * - bt_nand4_1
      - tt
      - 10.8% (misses), 7.2%, 3.5%
@@ -471,10 +540,103 @@ The table gives the figures that ``make compare`` printed at commit 62457be. The
      - 5.3%
      - 283.4 ps (358.9 ps)
      - 0.79
+   * - bt_a22oi_1
+     - tt
+     - 5.7%, 7.0%, 8.7%
+     - 4.8%, 4.3%, 3.6%
+     - 4.1%
+     - 292.8 ps (144.8 ps)
+     - 2.02
+   * -
+     - ss
+     - 4.8%, 5.6%, 6.3%
+     - 6.2%, 5.5%, 4.6%
+     - 2.4%
+     - 456.7 ps (211.1 ps)
+     - 2.16
+   * - bt_o22ai_1
+     - tt
+     - 1.2%, 1.3%, 2.9%
+     - 5.3%, 4.8%, 4.0%
+     - 2.8%
+     - 301.5 ps (152.5 ps)
+     - 1.98
+   * -
+     - ss
+     - 1.5%, 1.0%, 1.7%
+     - 6.4%, 5.8%, 4.8%
+     - 3.0%
+     - 474.2 ps (219.6 ps)
+     - 2.16
 
-Every central cell meets the 10% limit at the reference point. Three stretch points miss 10%: bt_a21oi_1 at ss and 20 fF (10.57%), bt_nand4_1 at tt and 5 fF (10.81%) and bt_nor4_1 at tt and 20 fF (10.23%). The spread of bt_nand4_1 and bt_nor4_1 misses its 15% goal at every load, because each input sits at another place in the four-high stack, and bt_a21oi_1 misses it at ss and 5 fF (17.4%). The kit counterparts reach 29% to 114% worst mismatch on the same bench over the same points.
+Every drawn cell meets the 10% limit at the reference point. Three stretch points miss 10%: bt_a21oi_1 at ss and 20 fF (10.57%), bt_nand4_1 at tt and 5 fF (10.81%) and bt_nor4_1 at tt and 20 fF (10.23%). The spread of bt_nand4_1 and bt_nor4_1 misses its 15% goal at every load, because each input sits at another place in the four-high stack, and bt_a21oi_1 misses it at ss and 5 fF (17.4%). The kit counterparts reach 29% to 114% worst mismatch on the same bench over the same points.
 
-The staged bt_o21ai_1 costs delay. After extraction its slower edge is 1.81 times that of sg13g2_o21ai_1 at tt and 1.97 times at ss, at 10 fF, against 1.21 and 1.27 before layout. The sizing bench simulates the schematic, which has no junction or wiring capacitance, and the inner nets of the staged cell carry 3.0 fF (xa), 3.0 fF (xb) and 4.1 fF (z) of wiring capacitance and the junctions of diffusions that the routing stretches. The extracted mismatch of the staged cell, 7.8% at tt and 8.5% at ss, is also higher than before layout for the same reason.
+The staged cells cost delay. After extraction their slower edge is 1.66 to 2.02 times the kit's at tt and 1.78 to 2.16 times at ss, at 10 fF, against the goal of 1.5 and 1.65 (Inner-net wiring, below). The spread of the two-level bt_o21ai_1 misses its goal, because its B1 path passes xb, which carries 1.9 fF of wiring, where the A paths pass xa with 3.2 fF. The flat layout had 6.7% and 7.3%, with 3.0 fF on both nets.
+
+Inner-net wiring
+~~~~~~~~~~~~~~~~
+
+The inner nets of a staged cell carry wiring that its schematic does not have, and a larger stage only brings more of it. ``bitrue compare bt_o21ai_1 --inner-wiring 0,0.3,0.5,0.7,1 --wiring-budget 1.35`` scales every wiring capacitor on the inner nets of the extracted netlist and measures the slower edge against the extracted sg13g2_o21ai_1 at 10 fF. It was run on the flat layout of commit 62da6d5 (xa 3.00, xb 2.95 and z 4.07 fF).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 24 24 24
+
+   * - Inner wiring
+     - xa, xb, z
+     - Slower edge at tt (against kit)
+     - Slower edge at ss (against kit)
+   * - none
+     - 0, 0, 0 fF
+     - 180.7 ps (1.19)
+     - 279.8 ps (1.27)
+   * - 0.3 of the drawn
+     - 0.90, 0.88, 1.22 fF
+     - 210.9 ps (1.38)
+     - 326.7 ps (1.49)
+   * - 0.5 of the drawn
+     - 1.50, 1.47, 2.04 fF
+     - 230.1 ps (1.51)
+     - 357.3 ps (1.63)
+   * - 0.7 of the drawn
+     - 2.10, 2.06, 2.85 fF
+     - 248.7 ps (1.63)
+     - 387.5 ps (1.76)
+   * - as drawn
+     - 3.00, 2.95, 4.07 fF
+     - 275.9 ps (1.81)
+     - 432.2 ps (1.97)
+   * - 1.35 fF on every inner net
+     - 1.35, 1.35, 1.35 fF
+     - 227.6 ps (1.49)
+     - 352.2 ps (1.60)
+
+The goal of 1.5 times the kit's slower edge at tt and 1.65 at ss needs about 1.4 fF or less on every inner net, and tt binds. The two-level model can't hold the longest inner net of a cell near that. Every inner net needs a riser across the 2.00 um between the NMOS and PMOS diffusions in its driving stage and another in its receiving stage, and in a row of stages the net that passes over a third stage also needs a bar across that stage. A separate run of the cell-level model that minimised the longest inner net at each width (not part of the build) found no layout below 7.7 um of wire for bt_o21ai_1 (at 28 sites, 8.31 um at its 26), 9.63 um for bt_a22oi_1 and 9.25 um for bt_o22ai_1 (9.73 um at its 23).
+
+The budget is therefore 3.6 fF, the least under which no staged cell grows. With the extracted wiring capacitance of 0.37 fF for each um of the model's wire, a least-squares fit over the nine inner nets of the three staged cells (0.29 to 0.47 fF/um for single nets), it allows 9.73 um. Without the budget the longest inner nets of bt_a22oi_1 and bt_o22ai_1 took 12.0 um, with it 9.725 um. The extracted wiring of every inner net stays within the budget:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 24 24 24
+
+   * - Cell
+     - xa
+     - xb
+     - z
+   * - bt_o21ai_1
+     - 3.21 fF (6.87 um)
+     - 1.87 fF (6.48 um)
+     - 3.58 fF (8.31 um)
+   * - bt_a22oi_1
+     - 3.06 fF (9.73 um)
+     - 2.52 fF (7.06 um)
+     - 3.25 fF (7.20 um)
+   * - bt_o22ai_1
+     - 2.71 fF (7.33 um)
+     - 2.90 fF (9.73 um)
+     - 3.06 fF (7.20 um)
+
+The sizing bench puts the whole budget on every inner net, so its slower edge is 6% to 10% above the extracted one (275.3 against 253.2 ps for bt_o21ai_1 at tt, 311.9 against 292.8 ps for bt_a22oi_1, 330.5 against 301.5 ps for bt_o22ai_1). The goal is missed by every staged cell, at 1.66 and 1.78 (bt_o21ai_1), 2.02 and 2.16 (bt_a22oi_1) and 1.98 and 2.16 (bt_o22ai_1) times the kit's slower edge at tt and ss, and each miss has a row in signoff/pending. bt_a22oi_1 and bt_o22ai_1 have one finger in every stage. Two output PMOS fingers brought bt_a22oi_1 to 1.47 and 1.54 before layout with 1.35 fF, but they were not drawn. ``make crosscheck`` compares every inner net's extracted wiring with the budget, and the bench's capacitor on xa of bt_a22oi_1 with its extracted value within 25%.
 
 Sizing study of bt_a22oi_1 and bt_o22ai_1
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -506,7 +668,7 @@ A single-stage bt_a22oi_1 or bt_o22ai_1 misses the 10% limit in every set tried,
 Cells
 -----
 
-The drawn cells, from ``make library`` at commit 0fa6c72, solved on an 8-core machine with one CP-SAT worker per cell. bt_nor4_1 was solved again with its new widths at commit 62457be, with the same width and conflict counts in 54.5 s. Every narrower width was proven infeasible. The conflicts and the solve time are summed over every width tried and every step.
+The drawn cells, from ``make library`` at commit 0fa6c72, solved on an 8-core machine with one CP-SAT worker per cell. bt_nor4_1 was solved again with its new widths at commit 62457be, with the same width and conflict counts in 54.5 s. The staged cells were drawn by the two-level model in ``make library`` at commit ba49d20, which solved the one-stage cells again to the same layouts. Every narrower width was proven infeasible. The conflicts and the CP-SAT time are summed over the vertical template, every width tried and every step, and for a staged cell over its stages too. Until the two-level model came, the report left out the vertical template and the infeasible widths, which add no conflicts to the one-stage cells.
 
 .. list-table::
    :header-rows: 1
@@ -526,10 +688,10 @@ The drawn cells, from ``make library`` at commit 0fa6c72, solved on an 8-core ma
      - 4.3 s
    * - bt_o21ai_1
      - Y = !((A1 | A2) & B1)
-     - 25 sites (12.00 um)
+     - 26 sites (12.48 um)
      - sg13g2_o21ai_1, 5 sites
-     - 477,062
-     - 181.0 s
+     - 767
+     - 12.3 s
    * - bt_nand4_1
      - Y = !(A & B & C & D)
      - 22 sites (10.56 um)
@@ -542,8 +704,20 @@ The drawn cells, from ``make library`` at commit 0fa6c72, solved on an 8-core ma
      - sg13g2_nor4_1, 6 sites
      - 90,179
      - 53.5 s
+   * - bt_a22oi_1
+     - Y = !((A1 & A2) | (B1 & B2))
+     - 23 sites (11.04 um)
+     - sg13g2_a22oi_1, 6 sites
+     - 33,397
+     - 65.6 s
+   * - bt_o22ai_1
+     - Y = !((A1 | A2) & (B1 | B2))
+     - 23 sites (11.04 um)
+     - none in the kit; sg13g2_o21ai_1, 5 sites
+     - 32,804
+     - 52.3 s
 
-In bt_o21ai_1 all three inner nets (xa, xb and z) use two tracks. The largest single step of each cell, against the limit of 500,000 conflicts, was the Metal1 step of bt_a21oi_1 (4,989), the Metal2 step of bt_o21ai_1 (179,689), the Metal1 step of bt_nand4_1 (13,558) and the Metal1 step of bt_nor4_1 (43,346). build/solve/NAME.json gives every step's count. The count is the one that CP-SAT reports, which can pass the limit by the work of the last search pass. The count also depends on the net names: a renamed copy of bt_o21ai_1 drew the same layout with up to 294,652 conflicts in its Metal2 step (row V2 of the design review).
+In each staged cell every inner net between stages uses two tracks. The largest single step of each cell, against the limit of 500,000 conflicts, was the Metal1 step of bt_a21oi_1 (4,989), the width step of bt_o21ai_1's cell level (84), the Metal1 step of bt_nand4_1 (13,558), the Metal1 step of bt_nor4_1 (43,346) and the Metal1 steps of the cell levels of bt_a22oi_1 (11,680) and bt_o22ai_1 (12,055). build/solve/NAME.json gives every step's count. The count is the one that CP-SAT reports, which can pass the limit by the work of the last search pass. The count also depends on the net names: a renamed copy of bt_o21ai_1 drew the same layout with up to 294,652 conflicts in its Metal2 step (row V2 of the design review).
 
 Characterisation
 ----------------
@@ -683,7 +857,7 @@ Cross-checks
 Liberty against the kit
 ~~~~~~~~~~~~~~~~~~~~~~~
 
-The table gives each cell's slowest delay over every arc at the reference point, read from the Liberty files by ``make compare`` (``python -m bitrue.liberty --against-kit``) at commit 04a33b4, beside the same figure of its nearest kit cell from sg13g2_stdcell's own Liberty file of that corner. The last column is the slower of the two edges over the kit cell's slower edge.
+The table gives each cell's slowest delay over every arc at the reference point, read from the Liberty files by ``make compare`` (``bitrue liberty --against-kit``) at commit 04a33b4 for the one-stage cells and at commit ba49d20 for the staged cells, beside the same figure of its nearest kit cell from sg13g2_stdcell's own Liberty file of that corner. The last column is the slower of the two edges over the kit cell's slower edge.
 
 .. list-table::
    :header-rows: 1
@@ -713,17 +887,17 @@ The table gives each cell's slowest delay over every arc at the reference point,
    * - bt_o21ai_1
      - sg13g2_o21ai_1
      - tt
-     - 257.0, 268.0 ps
+     - 250.0, 246.8 ps
      - 160.9, 115.7 ps
-     - 268.0 ps
-     - 1.67
+     - 250.0 ps
+     - 1.55
    * -
      -
      - ss
-     - 402.4, 419.9 ps
+     - 388.6, 381.1 ps
      - 229.7, 171.2 ps
-     - 419.9 ps
-     - 1.83
+     - 388.6 ps
+     - 1.69
    * - bt_nand4_1
      - sg13g2_nand4_1
      - tt
@@ -752,6 +926,34 @@ The table gives each cell's slowest delay over every arc at the reference point,
      - 375.8, 125.8 ps
      - 283.1 ps
      - 0.75
+   * - bt_a22oi_1
+     - sg13g2_a22oi_1
+     - tt
+     - 287.9, 273.7 ps
+     - 146.5, 120.7 ps
+     - 287.9 ps
+     - 1.97
+   * -
+     -
+     - ss
+     - 448.6, 440.1 ps
+     - 212.1, 176.6 ps
+     - 448.6 ps
+     - 2.11
+   * - bt_o22ai_1
+     - sg13g2_o21ai_1
+     - tt
+     - 299.4, 292.9 ps
+     - 160.9, 115.7 ps
+     - 299.4 ps
+     - 1.86
+   * -
+     -
+     - ss
+     - 470.8, 460.2 ps
+     - 229.7, 171.2 ps
+     - 470.8 ps
+     - 2.05
 
 The kit's Liberty comes from its own characterisation, so this comparison mixes two benches. ``make compare`` also prints the comparison on one bench, the mismatch bench on both extracted netlists (After extraction, above).
 
@@ -783,17 +985,17 @@ A second bisection repeats the weakest state of every node and kind at tt, and t
      - 50 ps after the operating point
      - every run starts from the DC levels of its state
    * - Run length
-     - 450 ps after the strike
-     - the shortest run in which Y is not still moving away at the end in any run of the central cells or their kit counterparts. A run that does not upset Y and ends with Y's deviation more than 1 % of VDD above its deviation at three quarters of the run fails the study. 350 ps failed on bt_o21ai_1's inner node xa at ss.
+     - 450 ps after the strike, and 225 ps more for each stage between the struck node's own stage and Y
+     - the shortest run in which Y is not still moving away at the end in any run of the one-stage cells or their kit counterparts. A run that does not upset Y and ends with Y's deviation more than 1 % of VDD above its deviation at three quarters of the run fails the study. 350 ps failed on bt_o21ai_1's inner node xa at ss, and 450 ps on the first-stage node xb of bt_o22ai_1 at ss, whose excursion passes two more stages. The stages are the channel-connected groups of the extracted netlist.
    * - Width run length
      - 1.5 ns after the strike
      - more than twice the longest width seen (671 ps, sg13g2_nor4_1 at ss). A run whose Y has not come back fails the study.
    * - Cap
      - 200 fC
-     - more than twice the largest critical charge found (85.8 fC, sg13g2_nor4_1's inner net3 at tt) and ten times the least charges of the cells (12 to 21 fC). It is about the charge that an ion of 20 MeV cm2/mg leaves along 1 um of silicon.
+     - more than twice the largest critical charge found (85.8 fC, sg13g2_nor4_1's inner net3 at tt) and about ten times the least charges of the cells (9 to 21 fC). It is about the charge that an ion of 20 MeV cm2/mg leaves along 1 um of silicon.
    * - Screening charge
      - 5 fC
-     - below the least critical charge of every node of the central cells and their kit counterparts (12.0 fC, sg13g2_nor4_1 at ss), so Y's excursion grows with the weakness of the state without reaching the rail
+     - below the least critical charge of every node of the drawn cells and their kit counterparts (9.1 fC, bt_o22ai_1's inner net z at ss), so Y's excursion grows with the weakness of the state without reaching the rail
    * - Reference charge for the width
      - 50 fC
      - above the critical charge of all but one node (sg13g2_nor4_1's inner net3), so the widths of most nodes can be compared at one charge
@@ -908,7 +1110,7 @@ A critical charge of 1.5 times the kit's at Y therefore costs about 1.8 to 2 tim
 Frame-word detector
 -------------------
 
-The frame-word detector in block/ places and routes the central cells beside the kit's flip-flops, so that the library is seen in a real block (doc/block.rst). Its constraints are stated here, in block/frame_word_detector.sdc and in block/config.mk. At ss its compare paths miss the period (doc/block.rst), and signoff/pending lists the miss.
+The frame-word detector in block/ places and routes every drawn cell beside the kit's flip-flops, so that the library is seen in a real block (doc/block.rst). Its constraints are stated here, in block/frame_word_detector.sdc and in block/config.mk. At ss its compare paths miss the period (doc/block.rst), and signoff/pending lists the miss.
 
 .. list-table::
    :header-rows: 1
@@ -1025,7 +1227,7 @@ CI must finish within 60 minutes on a two-core machine. The table gives the time
    * - Frame-word detector block and its sign-off
      - 450 s
      - 10 min
-     - by the block's cell count, 558 now; the estimate assumes that the six new cells add a third detector form, about 35 % more cells
+     - by the block's cell count, 558 with four cells; bt_a22oi_1 and bt_o22ai_1 took the place of half the gates with four more flip-flops (559 cells), so the last four cells are counted at about 35 % more
    * - Sum of the stages
      - 1548 s
      - 56.1 min
