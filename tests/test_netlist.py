@@ -6,7 +6,7 @@ from pathlib import Path
 
 import pytest
 
-from bitrue.netlist import NetlistError, parse, read_cell
+from bitrue.netlist import NetlistError, channel_groups, parse, read_cell
 
 ROOT = Path(__file__).resolve().parents[1]
 GOOD = """* test cell
@@ -63,3 +63,11 @@ def test_garbled_cdl_writes_no_gds(tmp_path):
     assert result.returncode == 1
     assert f"{cdl}:2: t_inv has no .ENDS" in result.stderr
     assert not gds.exists()
+
+
+def test_channel_groups_join_through_diffusions_and_never_through_supplies():
+    print("netlist: channel-connected groups of a two-stage chain")
+    group = channel_groups([("xa", "VSS"), ("xa", "VDD"), ("Y", "n1"), ("n1", "VSS"), ("Y", "VDD")])
+    assert group["Y"] == group["n1"]
+    assert group["xa"] != group["Y"]
+    assert set(group) == {"xa", "Y", "n1"}

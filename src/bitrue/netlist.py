@@ -46,6 +46,29 @@ class Cell:
         return [p for p in self.ports if p not in SUPPLIES and p not in self.inputs()]
 
 
+def channel_groups(diffusions):
+    """The channel-connected group of every diffusion net, as a map from net to one net of its group.
+
+    diffusions holds the drain and source nets of each transistor; supplies join nothing.
+    """
+    parent = {}
+
+    def root(net):
+        parent.setdefault(net, net)
+        while parent[net] != net:
+            parent[net] = parent[parent[net]]
+            net = parent[net]
+        return net
+
+    for pair in diffusions:
+        ends = [net for net in pair if net not in SUPPLIES]
+        for net in ends:
+            root(net)
+        if len(ends) == 2:
+            parent[root(ends[0])] = root(ends[1])
+    return {net: root(net) for net in list(parent)}
+
+
 def length_um(text, where):
     match = re.fullmatch(r"([0-9]*\.?[0-9]+(?:e[-+]?\d+)?)([munp]?)", text.lower())
     if not match:

@@ -12,9 +12,10 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from bitrue import catalogue, spice
+from bitrue.netlist import channel_groups
 from bitrue.rules import PROJECT_ROOT
 from bitrue.spice import BenchError
-from bitrue.timing import delay, extracted, mismatch
+from bitrue.timing import extracted, mismatch
 from bitrue.timing.characterise import input_states, state_text
 from bitrue.timing.extracted import ExtractedError
 
@@ -173,33 +174,18 @@ def pulse_line(source, charge_expression):
 
 def stage_depth(netlist, node):
     """Stages from the one whose diffusion holds the node to the one that drives Y, both counted."""
-    parent = {}
-
-    def root(net):
-        parent.setdefault(net, net)
-        while parent[net] != net:
-            parent[net] = parent[parent[net]]
-            net = parent[net]
-        return net
-
-    # join the diffusion nets of each transistor into channel-connected stages
-    for device in netlist.devices:
-        ends = [net for net in device.diffusions if net not in delay.SUPPLIES]
-        for net in ends:
-            root(net)
-        if len(ends) == 2:
-            parent[root(ends[0])] = root(ends[1])
-    if node not in parent:
+    group = channel_groups(device.diffusions for device in netlist.devices)
+    if node not in group:
         raise StudyError(f"{netlist.name}: {node} is on no diffusion")
     driven = {}
     for device in netlist.devices:
-        if device.gate in parent:
-            driven.setdefault(root(device.gate), set()).update(
-                root(net) for net in device.diffusions if net not in delay.SUPPLIES)
+        if device.gate in group:
+            driven.setdefault(group[device.gate], set()).update(
+                group[net] for net in device.diffusions if net in group)
 
     # follow the stages that each stage's output drives until the one that drives Y
-    depth, frontier, seen = 1, {root(node)}, set()
-    while root("Y") not in frontier:
+    depth, frontier, seen = 1, {group[node]}, set()
+    while group["Y"] not in frontier:
         seen |= frontier
         frontier = set().union(*(driven.get(stage, set()) for stage in frontier)) - seen
         if not frontier:

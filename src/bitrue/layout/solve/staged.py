@@ -6,7 +6,7 @@ from ortools.sat.python import cp_model
 
 from bitrue.layout.solve.model import (CONFLICT_LIMIT, ROWS, SEED, SolveError, VerticalModel, fingers_of,
                                        solve_cell)
-from bitrue.netlist import SUPPLIES, Cell
+from bitrue.netlist import SUPPLIES, Cell, channel_groups
 
 
 @dataclass(frozen=True)
@@ -33,28 +33,14 @@ class SolvedStage:
 
 def stages_of(cell):
     """The channel-connected groups of transistors, each a simple gate with one output."""
-    parent = {}
-
-    def root(net):
-        parent.setdefault(net, net)
-        while parent[net] != net:
-            parent[net] = parent[parent[net]]
-            net = parent[net]
-        return net
-
-    for t in cell.transistors:
-        ends = [net for net in (t.drain, t.source) if net not in SUPPLIES]
-        for net in ends:
-            root(net)
-        if len(ends) == 2:
-            parent[root(ends[0])] = root(ends[1])
+    group = channel_groups((t.drain, t.source) for t in cell.transistors)
 
     groups = {}
     for t in cell.transistors:
         ends = [net for net in (t.drain, t.source) if net not in SUPPLIES]
         if not ends:
             raise SolveError(f"{cell.name}: {t.name} connects only supplies")
-        groups.setdefault(root(ends[0]), []).append(t)
+        groups.setdefault(group[ends[0]], []).append(t)
 
     gates = {t.gate for t in cell.transistors}
     stages = []
