@@ -1154,7 +1154,7 @@ The Python package (src/bitrue) is grouped by job in the order of the flow. The 
      - Modules
      - Verbs of ``bitrue``
    * - layout
-     - template, solve (the CP-SAT model), generate, draw, lef, pins, envelope
+     - template, solve (the CP-SAT model and its two-level form for staged cells), generate, draw, lef, pins, envelope
      - solve, lef, pins, envelope
    * - timing
      - delay, sizing, mismatch, extracted, postlayout, characterise, liberty, verilog, libdiff
@@ -1178,64 +1178,66 @@ The grouping changed no figure. A clean ``.ci/run`` of commit 6013b06 drew the s
 Build time
 ----------
 
-CI must finish within 60 minutes on a two-core machine. The table gives the time of each stage of ``make test`` at commit 04a33b4, each target run by itself on a clean clone with an empty HOME, held to two cores of an 8-core machine with ``taskset -c 0,1``. Every target runs its independent parts side by side on the cores it is given (the four solves two at a time, the characterisation's ngspice runs two at a time). The whole ``make test``, in which independent targets also run side by side, took 834 s (13 min 54 s) on a second clean clone under the same limit. The host is a virtual machine whose speed varies: the same ``make test`` took 678 s at commit 10d2425, with benches that ran both edges in one transient, and 865 s with two make jobs a core at commit 0855164, which is why the build keeps one job a core. The unit tests and the hardening checks were measured again at commit 4e34a14 in the same way, after the checker, the deck and their tests were added, and the whole ``.ci/run`` of that commit, which also builds the virtual environment, took 1016 s (16 min 56 s) on a clean clone under the same limit. The other stages are those of commit 04a33b4. The frame-word detector was measured at commit e5aae30 in the same way: ``make block`` took 303 s and ``signoff run --only routed`` 147 s, and the whole ``.ci/run`` of that commit took 1107 s (18 min 27 s) on a clean clone under the same limit. The single-event study was measured at commit badfba1 in the same way: ``make set`` (the whole study of the four cells and their kit counterparts, the spacings and the report) took 171 s, and the set_CELL benches took 129 s of the 158 s of ``signoff run --only spec``. The whole ``.ci/run`` of commit 9201a0c, which runs the library's study in signoff and the kit counterparts' in ``make set-kit``, took 1273 s (21 min 13 s) on a clean clone under the same limit. After the package was grouped by job, the whole ``.ci/run`` of commit 6013b06 took 1302 s (21 min 42 s) on a clean clone under the same limit, while a second clean clone ran on the other six cores for its first 13 minutes.
+CI must finish within 60 minutes on a two-core machine. The table gives the time of each stage of ``make test`` at commit a3a2ff3, with the six drawn cells, each target run by itself on a clean clone with an empty HOME and held to two cores of an 8-core machine with ``taskset -c 2,3``. Every target runs its independent parts side by side on the cores it is given. The whole ``.ci/run`` of commit 685d8cd, which has the same sources, took 2025 s (33 min 45 s) on a clean clone held to two cores with ``taskset -c 0,1``, while other runs used the other six cores. The stages add up to 2229 s, so running independent targets side by side saved about 3.4 minutes.
 
 .. list-table::
    :header-rows: 1
    :widths: 26 14 14 46
 
    * - Stage
-     - Four cells
+     - Six cells
      - Release 1
      - Basis of the release figure
    * - Unit tests, with the virtual environment
-     - 380 s
-     - 6.5 min
-     - about the same; 4 min of it is the staged a22oi case that is held as a listed miss
+     - 467 s
+     - 8 min
+     - about the same; 4 min of it is the flat model's staged a22oi case, which is held as a listed miss, and 1.5 min the two-level model's cases
    * - Sizing bench and kit edge envelope
-     - 18 s
-     - 1 min
+     - 72 s
+     - 2 min
      - by cell count
    * - Solve and draw
-     - 135 s
-     - 7 min
-     - by transistor count, 66 now and about 194 in release 1, with two solves at a time
-   * - Extraction
-     - 2 s
-     - 0.1 min
+     - 119 s
+     - 3 min
+     - by cell count for the three one-stage cells still to draw; a staged bt_a221oi_1 is not counted (below)
+   * - Extraction, Liberty and Verilog
+     - 39 s
+     - 1 min
      - by cell count
    * - Characterisation
-     - 111 s
-     - 11.1 min
-     - by transistors times arcs, 298 at each corner now and about 1,788 in release 1, with the staged cells at the density of the drawn bt_o21ai_1
-   * - Liberty, Verilog, pin access, post-layout comparison and cross-checks
-     - 116 s
+     - 267 s
+     - 11.5 min
+     - by transistors times arcs, 634 at each corner now and about 1,640 in release 1 (0.21 s on two cores for each)
+   * - Pin access, post-layout comparison and cross-checks
+     - 183 s
      - 5 min
      - by cell count
    * - Hardening checks (``make hardening``)
-     - 49 s
+     - 69 s
      - 2 min
      - by cell count, because the mixed row grows with the cells
+   * - Frame-word detector block
+     - 317 s
+     - 7 min
+     - by the block's cell count, with about 35 % more cells for the last four
+   * - Single-event study of the kit counterparts (``make set-kit``)
+     - 74 s
+     - 2 min
+     - by kit counterparts, five now and nine in release 1
    * - ``signoff run``
-     - 116 s
-     - 6 min
-     - by arcs for its arcs check and by cells for the rest; the planted faults added 18 s at commit 4e34a14
-   * - Single-event study
-     - 171 s
-     - 7.4 min
-     - by nodes and kinds of strike, 42 now (24 in the library's cells, 18 in their kit counterparts) and about 109 in release 1
-   * - Frame-word detector block and its sign-off
-     - 450 s
-     - 10 min
-     - by the block's cell count, 558 with four cells; bt_a22oi_1 and bt_o22ai_1 took the place of half the gates with four more flip-flops (559 cells), so the last four cells are counted at about 35 % more
+     - 621 s
+     - 16.5 min
+     - its spec check (574 s) runs the mismatch and single-event benches of every cell, about 96 s a cell on two cores, and the other checks run beside it
    * - Sum of the stages
-     - 1548 s
-     - 56.1 min
+     - 2229 s
+     - 58 min
      -
 
-Characterisation was measured again at commit 4910ff8 in the same way: ``python -m bitrue.characterise`` took 110.8 s for the four cells at both corners, against 159.8 s at commit a59041c (Run length, above). That is about 0.19 s on two cores for each transistor of the extracted netlist and each arc at one corner. The release figures count 34 transistors for bt_a21oi_2, 18 for bt_nand3_2 and 24 for bt_nor3_2, and count the staged cells at the density of the drawn bt_o21ai_1, which has 17 devices where its one-finger form has 12: 20 each for bt_a22oi_1 and bt_o22ai_1 with 12 arcs each, and 34 for a staged bt_a221oi_1 with 21 arcs. None of these cells is sized yet.
+The release comes to about 58 minutes by the sum of its stages and about 55 minutes with the saving of running targets side by side, within the 60-minute limit and at the 55 minutes that the release aims for. The figure holds only if bt_a221oi_1 solves quickly. A six-stage bt_a221oi_1 written under the plan's rules took 1,295 s on one core in a review of the two-level model (row W4 of the design review), because the cell level searches every width from the flat lower bound. The two new cells cost more than the plan's projection at every stage that runs benches: the single-event benches of a staged cell strike seven nodes with runs up to twice as long, and its characterisation has 12 arcs. The release's two-core time stays open in signoff/pending until every stage is built and measured.
 
-The stages of release 1 add up to about 56.1 minutes, within the 60-minute limit but 1.1 minutes over the 55 minutes that the release aims for. Characterisation at 11.1 minutes is within its budget of 13. The stages over their budgets are the single-event study (7.4 minutes against 6) and the frame-word detector with its sign-off (10 against 8), which together hold 3.4 minutes more than their budgets. The single-event study replaces the plan's 15 minutes with 7.4, and it is over its own budget because the library's study repeats the weakest state of every node and kind at 1 ps at tt, which is about a third of its time, and because the staged cells of release 1 bring many more inner nodes. Running independent targets side by side saved only 34 s against the sum of the stages with four cells, because most stages already keep both cores busy. The budgets below add up to 54 minutes. The largest single test is the staged a22oi case in the unit tests (4 min), a listed miss that solves the same model as the cell's own solve will once bt_a22oi_1 can be drawn. The release's two-core time stays open in signoff/pending until every stage is built and measured.
+Before the two-level model, the same table gave the time of each stage of ``make test`` with four cells at commit 04a33b4, each target run by itself on a clean clone with an empty HOME, held to two cores of an 8-core machine with ``taskset -c 0,1``. Every target runs its independent parts side by side on the cores it is given (the four solves two at a time, the characterisation's ngspice runs two at a time). The whole ``make test``, in which independent targets also run side by side, took 834 s (13 min 54 s) on a second clean clone under the same limit. The host is a virtual machine whose speed varies: the same ``make test`` took 678 s at commit 10d2425, with benches that ran both edges in one transient, and 865 s with two make jobs a core at commit 0855164, which is why the build keeps one job a core. The unit tests and the hardening checks were measured again at commit 4e34a14 in the same way, after the checker, the deck and their tests were added, and the whole ``.ci/run`` of that commit, which also builds the virtual environment, took 1016 s (16 min 56 s) on a clean clone under the same limit. The other stages are those of commit 04a33b4. The frame-word detector was measured at commit e5aae30 in the same way: ``make block`` took 303 s and ``signoff run --only routed`` 147 s, and the whole ``.ci/run`` of that commit took 1107 s (18 min 27 s) on a clean clone under the same limit. The single-event study was measured at commit badfba1 in the same way: ``make set`` (the whole study of the four cells and their kit counterparts, the spacings and the report) took 171 s, and the set_CELL benches took 129 s of the 158 s of ``signoff run --only spec``. The whole ``.ci/run`` of commit 9201a0c, which runs the library's study in signoff and the kit counterparts' in ``make set-kit``, took 1273 s (21 min 13 s) on a clean clone under the same limit. After the package was grouped by job, the whole ``.ci/run`` of commit 6013b06 took 1302 s (21 min 42 s) on a clean clone under the same limit, while a second clean clone ran on the other six cores for its first 13 minutes.
+
+The stage budgets on two cores below add up to 54 minutes. The projected release is over two of them: ``signoff run`` with the library's single-event study comes to 16.5 minutes against 12, and the unit tests, sizing, views, pin access and cross-checks to 16 minutes against 12.
 
 .. list-table::
    :header-rows: 1

@@ -634,9 +634,10 @@ class CellModel:
         """The lane in which each split inner net of a staged cell joins its two tracks.
 
         The one lane between the rings can't carry every inter-stage net, because
-        a stage that drives two or more others leaves one net to pass over a third
-        stage. Such a net may join its tracks in Metal2 in a row's via lane instead,
-        with its gate riser run down (or up) to that lane.
+        a stage with three neighbours in the net graph (two that drive it and one
+        that it drives) can sit beside only two of them, and the third net must pass
+        over another stage. Such a net may join its tracks in Metal2 in a row's via
+        lane instead, with its gate riser run down (or up) to that lane.
         """
         m = self.model
         self.join_lane = {}

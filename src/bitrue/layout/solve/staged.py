@@ -121,6 +121,7 @@ def solve_staged(cell, geometry, max_sites=40, conflict_limit=CONFLICT_LIMIT, se
                    for stage in solved},
         "conflicts": spent["conflicts"] + solution.stats["conflicts"]
         + sum(stage.stats["conflicts"] for stage in solved),
-        "wall_s": round(spent["wall_s"] + solution.stats["wall_s"] + sum(stage.stats["wall_s"] for stage in solved), 2),
+        "wall_s": round(spent["wall_s"] + solution.stats["wall_s"]
+                        + sum(stage.stats["wall_s"] for stage in solved), 2),
     })
     return solution
