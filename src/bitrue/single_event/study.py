@@ -611,10 +611,11 @@ def print_bench_figures(record_data):
 
 def function_for(name):
     """The logic function and reference load of a library cell or of its kit counterpart."""
-    for cell, entry in catalogue.CELLS.items():
-        if name == cell or (name == entry.kit and cell.split("_")[1] == entry.kit.split("_")[1]):
-            return entry.function, entry.reference_load
-    raise LookupError(f"{name} is no cell of the library and no kit counterpart of one")
+    try:
+        entry = catalogue.entry(name if name in catalogue.CELLS else catalogue.kit_function(name))
+    except LookupError:
+        raise LookupError(f"{name} is no cell of the library and no kit counterpart of one") from None
+    return entry.function, entry.reference_load
 
 
 def second_for(corner):

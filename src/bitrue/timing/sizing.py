@@ -266,17 +266,14 @@ def kit_cell(name):
 
 def function_of(cell):
     """Logic function of a library cell or of its kit counterpart of the same function."""
-    known = {}
-    for name, entry in catalogue.CELLS.items():
-        known[name] = entry
-        if name.split("_")[1] == entry.kit.split("_")[1]:
-            known[entry.kit] = entry
+    try:
+        entry = catalogue.entry(cell.name if cell.name in catalogue.CELLS else catalogue.kit_function(cell.name))
+    except LookupError:
+        raise BenchError(f"{cell.name}: no logic function known") from None
     pins = tuple(delay.input_pins(cell.ports))
-    if cell.name not in known:
-        raise BenchError(f"{cell.name}: no logic function known")
-    if sorted(pins) != sorted(known[cell.name].pins) or delay.OUTPUT not in cell.ports:
-        raise BenchError(f"{cell.name}: pins {' '.join(cell.ports)} differ from Y {' '.join(known[cell.name].pins)}")
-    return known[cell.name].function
+    if sorted(pins) != sorted(entry.pins) or delay.OUTPUT not in cell.ports:
+        raise BenchError(f"{cell.name}: pins {' '.join(cell.ports)} differ from Y {' '.join(entry.pins)}")
+    return entry.function
 
 
 def loads_of(name):
