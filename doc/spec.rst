@@ -263,7 +263,9 @@ Transistor rows and wiring
 
 Each row is one diffusion island in which every neighbouring pair of fingers shares a diffusion, unless no finger order allows it, in which case a ring leg breaks the row. A shared node that joins exactly two series fingers is left without a contact. Every other diffusion is contacted. Supply contacts are strapped to the rail. The others are joined in one of two ways, chosen by the model for each net and row: a Metal2 segment over Via1 in the row's via lane, or Metal1 stubs into the gate-contact band and a bar there.
 
-All gates of one net in a row are joined by a poly bar in the band, which carries one contact under the net's vertical Metal2. Each input, the output and every net that spans both rows has vertical Metal2 on the Metal2 tracks. A port has one trunk on one track. An inner net of a staged cell may instead use two tracks, one for the risers to its diffusion contacts in both rows and one for the risers to its gates in both rows, joined by a Metal1 bar with a Via1 at each track in the lane between the rings. A staged cell needs this, because the series pair of a two-input stage takes both of its inputs from inner nets and drives a third, and one trunk for each net can't reach all three from the two ends of that pair. Without it the model of bt_o21ai_1 was infeasible at every width from 12 to 30 sites and at 34 and 40 sites, the widths that were tried. Risers of different nets never share a track. In-cell Metal2 is an obstruction in the LEF.
+All gates of one net in a row are joined by a poly bar in the band, which carries one contact under the net's vertical Metal2. A net that gates several devices in one row, as each input of a balanced stack does (Stack forms, above), gets a poly bar for each device instead, each with its own contact, Via1 and riser on a track of its own. The risers of such a net are joined by one wire in one of five lanes, chosen by the model: Metal1 in the lane between the ring straps or in either gate-contact band, or Metal2 in either via lane, with every riser of the net run on to that lane. Bars of different nets keep the poly space in the band, and a contact pad needs 0.48 um of pitch where a series stack has 0.31 um between gates, so gates that each carry a bar of their own are spread to the pad pitch. The template has one gate-contact band for each row, because below the NMOS row and above the PMOS row the rail tap leaves 0.33 um, where a gate contact needs 0.44 um from the diffusion to the tap, so the pads can't be staggered into a second band. A cell in which no net gates two devices in one row gets exactly the model that it had before, and its layout is unchanged.
+
+Each input, the output and every net that spans both rows has vertical Metal2 on the Metal2 tracks. A port has one trunk on one track. An inner net of a staged cell may instead use two tracks, one for the risers to its diffusion contacts in both rows and one for the risers to its gates in both rows, joined by a Metal1 bar with a Via1 at each track in the lane between the rings. A staged cell needs this, because the series pair of a two-input stage takes both of its inputs from inner nets and drives a third, and one trunk for each net can't reach all three from the two ends of that pair. Without it the model of bt_o21ai_1 was infeasible at every width from 12 to 30 sites and at 34 and 40 sites, the widths that were tried. Risers of different nets never share a track. In-cell Metal2 is an obstruction in the LEF.
 
 The model is solved in steps, each with one CP-SAT worker, seed 7 and a limit of 500,000 conflicts. The width is searched upward from a lower bound, and each width is a feasibility solve. At the first feasible width the model then maximises the NMOS-to-PMOS spacing, minimises the in-cell Metal2 length, minimises the Metal1 length and minimises the length of the transistor rows, in that order. Each step must end with a proven optimum, which is fixed before the next step. A solve that ends otherwise fails the build with the cell's name and the model's status. A layout and its mirror image score the same, so the model keeps the first riser in the left half of the cell.
 
@@ -373,6 +375,28 @@ A cell is first sized as one stage. An input of a one-stage AOI or OAI gate that
      - no one-stage set tried meets the limit before layout (below)
 
 The one-stage bt_o21ai_1 (NMOS A1 x3 and A2 x3 at Y, B1 x1 at VSS, PMOS A1 x4, A2 x4, B1 x2, fingers 0.49 and 0.33 um) was drawn at commit bfd0c59, and its extracted netlist was simulated with the deck that the mismatch bench now uses. It reached 11.4% at tt and 12.2% at ss at the reference point, and 12.8% and 14.1% at 5 fF. Before layout it reached 10.5% and 11.5% (``make sizing`` at commit 33bcdce), and the search of that commit tried every finger set within the height budget in both stack orders and found none better than 11.5%. In one side state of each series input, the inner node of the opposite network hangs on the output and adds 9 to 12% to one edge only. The staged form has one sensitising side state for each input at each stage, and its stages alternate the edge, so each output edge sees one slow and one fast NOR2 edge.
+
+Stack forms
+~~~~~~~~~~~
+
+A balanced series stack is drawn as single-finger chains, each with inner nets of its own, in place of one stack of multi-finger devices. The gate order of every chain is listed below, read from Y towards the rail, and tests/test_chains.py checks each committed CDL against this table. In a reversed pair the second chain is the first one reversed. In a cyclic set every chain is a cyclic shift of the others, so every input takes every position once.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 10 18 56
+
+   * - Cell
+     - Row
+     - Form
+     - Chain orders from Y
+   * - bt_nand4_1
+     - NMOS
+     - reversed pair
+     - A B C D; D C B A
+   * - bt_a21oi_1
+     - NMOS
+     - reversed pair
+     - A1 A2; A2 A1
 
 Sizes
 ~~~~~

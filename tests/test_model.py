@@ -168,3 +168,50 @@ def test_staged_a22oi_case_proves_every_step(g):
     # FEASIBLE after the limit. The two-level model draws the same case (test_staged).
     print("model: staged a22oi case with the flat model")
     solve_cell(cell("model_a22oi_staged"), g, report=print)
+
+
+def join_of(solution, net):
+    """The lane and span of a split net's join: a Metal1 bar or a Metal2 segment."""
+    found = [(lane, item["low"], item["high"]) for lane, items in solution.metal1.items()
+             for item in items if item["kind"] == "join" and item["net"] == net]
+    found += [(lane, low, high) for (lane, name), (low, high) in solution.segments.items() if name == f"join.{net}"]
+    assert len(found) == 1, (net, found)
+    return found[0]
+
+
+def test_nand4_pair_case_draws_each_chain_device_with_its_own_bar(g):
+    # Two chains that each hold every input interleave the inputs' gates, so
+    # one poly bar per net can't reach them. Each device gets a bar, a pad and
+    # a riser of its own, and the risers of a net meet in one join.
+    print("model: nand4 reversed-pair case")
+    solution = solve_cell(cell("model_nand4_pair"), g, report=print)
+    assert solution.stats["status"] == "OPTIMAL"
+    print(f"model: {solution.sites} sites, step conflicts {solution.stats['step_conflicts']}")
+    nmos = solution.rows["nmos"]
+    for net in "ABCD":
+        assert sum(bar["net"] == net for bar in nmos["poly"]) == 2, net
+    nets = [item["net"] for item in nmos["contacts"]]
+    assert not {"n1a", "n2a", "n3a", "n1b", "n2b", "n3b"} & set(nets)
+
+    # every trunk of a split input reaches its join
+    for net in "ABCD":
+        trunks = solution.trunks[net]
+        assert len(trunks) >= 2, net
+        lane, low, high = join_of(solution, net)
+        y = solution.vertical[lane]
+        for trunk in trunks:
+            assert trunk["low"] <= y <= trunk["high"], (net, lane)
+            assert low < trunk["x"] < high, (net, lane)
+
+
+@pytest.mark.xfail(strict=True, raises=SolveError,
+                   reason="listed miss: four cyclic PMOS chains need five lanes across the chains and the "
+                          "template has four (layout:balanced:model_nor4_cyclic)")
+def test_nor4_cyclic_case_is_drawn(g):
+    # Each input gates one device in each of the four chains, so each needs a
+    # join across all of them, and Y needs its PMOS contacts joined across
+    # them too. The PMOS gate band is full of pads, which leaves the gap, the
+    # NMOS gate band and the two via lanes. The sweep from 15 to 40 sites is
+    # infeasible at every width; this test tries one wide width only.
+    print("model: nor4 cyclic case at 30 sites")
+    solve_cell(cell("model_nor4_cyclic"), g, max_sites=30, start=30, report=print)

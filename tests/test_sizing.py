@@ -199,3 +199,87 @@ def test_staged_bench_holds_the_budget_on_each_inner_stage_net(monkeypatch, tmp_
 def test_one_stage_bench_holds_no_wiring(monkeypatch, tmp_path):
     print("sizing: bench deck of model_a21oi with the wiring budget")
     assert bench_capacitors(monkeypatch, tmp_path, "model_a21oi", catalogue.a21oi) == []
+
+
+def stacks_from_output(cell, kind):
+    """Every series path of one device kind from Y to its rail, as lists of devices."""
+    rail = "VSS" if kind == "nmos" else "VDD"
+    devices = cell.of_kind(kind)
+    paths = []
+    for first in (t for t in devices if "Y" in (t.drain, t.source)):
+        path, net = [first], first.source if first.drain == "Y" else first.drain
+        while net != rail:
+            following = [t for t in devices if net in (t.drain, t.source) and t not in path]
+            assert len(following) == 1, f"{cell.name}: {net} joins {len(following)} further devices"
+            path.append(following[0])
+            net = following[0].source if following[0].drain == net else following[0].drain
+        paths.append(path)
+    return paths
+
+
+NEW_FORMS = {
+    "bt_nand4_1_taper": {"n_a": 1, "n_b": 2, "n_c": 3, "n_d": 4, "p": 1},
+    "bt_nor4_1_taper": {"p_d": 3, "p_c": 4, "p_b": 4, "p_a": 5, "n": 1},
+    "bt_nand4_1_pair": {"n": 1, "p": 1},
+    "bt_nor4_1_cyclic": {"p": 1, "n": 1},
+    "bt_nor4_1_pair4": {"p": 1, "n": 1},
+    "bt_a21oi_1_pair": {"n_a": 1, "n_b": 1, "p_a": 5, "p_b": 2},
+}
+
+
+@pytest.mark.parametrize("name", NEW_FORMS)
+def test_tapered_and_balanced_forms_read_back(name):
+    print(f"sizing: {name} through the CDL reader")
+    topology = sizing.TOPOLOGIES[name]
+    cell = netlist.parse(sizing.cdl_text(topology.cell, topology, 0.40, 0.42, NEW_FORMS[name]))[topology.cell]
+    assert cell.ports == ["Y", *topology.pins, "VDD", "VSS"]
+    assert sizing.check_geometry(cell) == (0.40, 0.42)
+
+
+@pytest.mark.parametrize("name, kind, orders", [
+    ("bt_nand4_1_pair", "nmos", ["A B C D", "D C B A"]),
+    ("bt_nor4_1_cyclic", "pmos", ["A B C D", "B C D A", "C D A B", "D A B C"]),
+    ("bt_nor4_1_pair4", "pmos", ["A B C D", "A B C D", "D C B A", "D C B A"]),
+    ("bt_a21oi_1_pair", "nmos", ["A1 A2", "A2 A1", "B1"]),
+])
+def test_balanced_chains_have_the_stated_gate_orders(name, kind, orders):
+    print(f"sizing: {name} {kind} chains from Y")
+    topology = sizing.TOPOLOGIES[name]
+    cell = netlist.parse(sizing.cdl_text(topology.cell, topology, 0.40, 0.42, NEW_FORMS[name]))[topology.cell]
+    paths = stacks_from_output(cell, kind)
+    found = sorted(" ".join(t.gate for t in path) for path in paths)
+    assert found == sorted(orders)
+    for path in paths:
+        if len(path) > 1:
+            assert all(t.m == 1 for t in path)
+
+
+def test_cyclic_chains_put_every_input_at_every_place_once():
+    print("sizing: bt_nor4_1_cyclic places of each input")
+    topology = sizing.TOPOLOGIES["bt_nor4_1_cyclic"]
+    cell = netlist.parse(sizing.cdl_text("bt_nor4_1", topology, 0.32, 0.50, NEW_FORMS["bt_nor4_1_cyclic"]))["bt_nor4_1"]
+    paths = stacks_from_output(cell, "pmos")
+    for place in range(4):
+        assert sorted(path[place].gate for path in paths) == ["A", "B", "C", "D"]
+
+
+@pytest.mark.parametrize("name, kind", [("bt_nand4_1_taper", "nmos"), ("bt_nor4_1_taper", "pmos")])
+def test_taper_groups_run_from_output_to_rail(name, kind):
+    print(f"sizing: {name} taper order and finger counts")
+    topology = sizing.TOPOLOGIES[name]
+    cell = netlist.parse(sizing.cdl_text(topology.cell, topology, 0.40, 0.42, NEW_FORMS[name]))[topology.cell]
+    [path] = stacks_from_output(cell, kind)
+    groups = {device: group for device, *_, group in topology.devices}
+    assert [groups[t.name] for t in path] == list(topology.taper)
+    counts = [t.m for t in path]
+    assert counts == sorted(counts)
+
+
+def test_taper_filter_keeps_rising_counts_within_the_row_limit():
+    print("sizing: bt_nand4_1_taper candidate filter")
+    topology = sizing.TOPOLOGIES["bt_nand4_1_taper"]
+    assert sizing.allowed(topology, {"n_a": 1, "n_b": 2, "n_c": 3, "n_d": 4, "p": 2})
+    assert sizing.allowed(topology, {"n_a": 2, "n_b": 2, "n_c": 2, "n_d": 2, "p": 1})
+    assert not sizing.allowed(topology, {"n_a": 2, "n_b": 1, "n_c": 3, "n_d": 4, "p": 1})
+    assert not sizing.allowed(topology, {"n_a": 2, "n_b": 3, "n_c": 3, "n_d": 3, "p": 1})
+    assert sizing.allowed(sizing.TOPOLOGIES["bt_nand4_1"], {"n": 5, "p": 1})

@@ -122,9 +122,9 @@ def draw(solution, geometry):
                 d.box("GatPoly", x0, low - g.poly_endcap, x1, pad_high)
             else:
                 d.box("GatPoly", x0, pad_low, x1, high + g.poly_endcap)
-        for net, (bar_low, bar_high) in info["poly"].items():
-            d.box("GatPoly", bar_low, pad_low, bar_high, pad_high)
-            x = info["pads"][net]
+        for bar in info["poly"]:
+            d.box("GatPoly", bar["low"], pad_low, bar["high"], pad_high)
+            x = bar["pad"]
             d.square("Cont", x, band_y, contact)
             d.square("Via1", x, band_y, via)
 

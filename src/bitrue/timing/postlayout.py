@@ -51,7 +51,8 @@ def rows_of(cells):
             rows.append({"cell": cell, "kit": name, "corner": corner.name, "load": load,
                          "worst": worst.value, "where": worst.delay.case, "spread": delay.spread(delays),
                          "slowest": delay.slowest(delays), "kit_slowest": delay.slowest(reference),
-                         "kit_worst": delay.worst_mismatch(reference).value})
+                         "kit_worst": delay.worst_mismatch(reference).value,
+                         "kit_spread": delay.spread(reference)})
     return rows
 
 
@@ -202,12 +203,12 @@ def number_list(text):
 def print_rows(rows):
     print()
     print(f"{'cell':12s} {'corner':6s} {'load':>6s} {'worst':>7s} {'spread':>7s} {'slower edge':>12s} "
-          f"{'kit':>9s} {'ratio':>6s} {'kit worst':>9s}  worst case")
+          f"{'kit':>9s} {'ratio':>6s} {'kit worst':>9s} {'kit spread':>10s}  worst case")
     for row in rows:
         case = row["where"]
         print(f"{row['cell']:12s} {row['corner']:6s} {row['load'] * 1e15:4.0f}fF {row['worst']:7.2%} "
               f"{row['spread']:7.2%} {row['slowest'] * 1e12:9.1f} ps {row['kit_slowest'] * 1e12:6.1f} ps "
-              f"{row['slowest'] / row['kit_slowest']:6.2f} {row['kit_worst']:9.1%}  "
+              f"{row['slowest'] / row['kit_slowest']:6.2f} {row['kit_worst']:9.1%} {row['kit_spread']:10.1%}  "
               f"{case.pin} with {case.side_text()}")
 
 

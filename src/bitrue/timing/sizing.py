@@ -43,10 +43,14 @@ class Topology:
     devices: tuple
     groups: dict
     cell: str = None
+    taper: tuple = ()
+    row_limit: int = None
 
 
 # Devices are (name, type, drain, gate, source, finger group). Group ranges
-# bound the search. Pin order follows the kit counterpart.
+# bound the search. Pin order follows the kit counterpart. The groups named
+# in taper, from Y towards the rail, may only keep or raise their count, and
+# row_limit bounds the larger of the NMOS and PMOS finger totals.
 TOPOLOGIES = {
     "bt_a21oi_1": Topology(
         ("A1", "A2", "B1"), a21oi,
@@ -189,6 +193,63 @@ TOPOLOGIES["bt_o21ai_1_flip"] = Topology(
      ("MN1", "n", "net2", "B1", "VSS", "n_b"),
      ("MN2", "n", "Y", "A1", "net2", "n_a")),
     TOPOLOGIES["bt_o21ai_1_one_stage"].groups, "bt_o21ai_1")
+
+# tapered stacks: one finger group for each stack device
+TOPOLOGIES["bt_nand4_1_taper"] = Topology(
+    ("A", "B", "C", "D"), nand4,
+    (("MN0", "n", "Y", "A", "net1", "n_a"),
+     ("MN1", "n", "net1", "B", "net2", "n_b"),
+     ("MN2", "n", "net2", "C", "net3", "n_c"),
+     ("MN3", "n", "net3", "D", "VSS", "n_d"),
+     *TOPOLOGIES["bt_nand4_1"].devices[4:]),
+    {"n_a": range(1, 8), "n_b": range(1, 8), "n_c": range(1, 8), "n_d": range(1, 8), "p": range(1, 3)},
+    "bt_nand4_1", taper=("n_a", "n_b", "n_c", "n_d"), row_limit=10)
+TOPOLOGIES["bt_nor4_1_taper"] = Topology(
+    ("A", "B", "C", "D"), nor4,
+    (("MP0", "p", "net1", "A", "VDD", "p_a"),
+     ("MP1", "p", "net2", "B", "net1", "p_b"),
+     ("MP2", "p", "net3", "C", "net2", "p_c"),
+     ("MP3", "p", "Y", "D", "net3", "p_d"),
+     *TOPOLOGIES["bt_nor4_1"].devices[4:]),
+    {"p_a": range(2, 9), "p_b": range(2, 9), "p_c": range(2, 9), "p_d": range(2, 9), "n": range(1, 3)},
+    "bt_nor4_1", taper=("p_d", "p_c", "p_b", "p_a"), row_limit=18)
+
+
+def chains(kind, orders, group, first=0):
+    """Single-finger series chains from Y to the rail, one for each gate order from Y."""
+    rail = "VSS" if kind == "n" else "VDD"
+    devices = []
+    for letter, order in zip("abcd", orders):
+        nets = ["Y", *(f"{kind}{k}{letter}" for k in range(1, len(order))), rail]
+        for gate, drain, source in zip(order, nets, nets[1:]):
+            devices.append((f"M{kind.upper()}{first + len(devices)}", kind, drain, gate, source, group))
+    return tuple(devices)
+
+
+# Position-balanced stacks split the series stack into single-finger chains
+# with mirrored or rotated gate orders, so the inputs share the places next
+# to Y and next to the rail.
+PAIR_ORDERS = (("A", "B", "C", "D"), ("D", "C", "B", "A"))
+CYCLIC_ORDERS = (("A", "B", "C", "D"), ("B", "C", "D", "A"), ("C", "D", "A", "B"), ("D", "A", "B", "C"))
+
+TOPOLOGIES["bt_nand4_1_pair"] = Topology(
+    ("A", "B", "C", "D"), nand4,
+    (*chains("n", PAIR_ORDERS, "n"), *TOPOLOGIES["bt_nand4_1"].devices[4:]),
+    {"n": range(1, 2), "p": range(1, 3)}, "bt_nand4_1")
+TOPOLOGIES["bt_nor4_1_cyclic"] = Topology(
+    ("A", "B", "C", "D"), nor4,
+    (*chains("p", CYCLIC_ORDERS, "p"), *TOPOLOGIES["bt_nor4_1"].devices[4:]),
+    {"p": range(1, 2), "n": range(1, 3)}, "bt_nor4_1")
+TOPOLOGIES["bt_nor4_1_pair4"] = Topology(
+    ("A", "B", "C", "D"), nor4,
+    (*chains("p", PAIR_ORDERS * 2, "p"), *TOPOLOGIES["bt_nor4_1"].devices[4:]),
+    {"p": range(1, 2), "n": range(1, 3)}, "bt_nor4_1")
+TOPOLOGIES["bt_a21oi_1_pair"] = Topology(
+    ("A1", "A2", "B1"), a21oi,
+    (("MN0", "n", "Y", "B1", "VSS", "n_b"),
+     *chains("n", (("A1", "A2"), ("A2", "A1")), "n_a", first=1),
+     *TOPOLOGIES["bt_a21oi_1"].devices[3:]),
+    {**TOPOLOGIES["bt_a21oi_1"].groups, "n_a": range(1, 2)}, "bt_a21oi_1")
 
 CENTRAL_CELLS = catalogue.CENTRAL_CELLS
 
@@ -409,6 +470,12 @@ def group_cost(topology, fingers):
     return max(count.values()), count["n"] + count["p"]
 
 
+def allowed(topology, fingers):
+    taper = [fingers[group] for group in topology.taper]
+    fits = topology.row_limit is None or group_cost(topology, fingers)[0] <= topology.row_limit
+    return taper == sorted(taper) and fits
+
+
 def evaluate(name, topology, fingers, index, folder, wiring):
     """Worst mismatch over both corners and the three loads of one finger set and split."""
     wn, wp = widths()[index]
@@ -477,6 +544,7 @@ def search(name, extra_levels=1, limit=400, fixed=None, workers=WORKERS):
     groups = sorted(topology.groups)
     candidates = [dict(zip(groups, values))
                   for values in itertools.product(*(topology.groups[g] for g in groups))]
+    candidates = [f for f in candidates if allowed(topology, f)]
     if fixed:
         candidates = [parse_fingers(text, topology) for text in fixed]
     candidates.sort(key=lambda f: group_cost(topology, f))
@@ -520,7 +588,7 @@ def search(name, extra_levels=1, limit=400, fixed=None, workers=WORKERS):
             w = worst_mismatch(delays)
             print(f"  {corner.name} {load * 1e15:4.0f} fF: {w.value:.1%} at {w.delay.case.pin} with "
                   f"{w.delay.case.side_text()}, tpLH {w.delay.rise * 1e12:.1f} ps tpHL {w.delay.fall * 1e12:.1f} ps, "
-                  f"spread {spread(delays):.1%}")
+                  f"spread {spread(delays):.1%}, slowest edge {slowest(delays) * 1e12:.1f} ps")
     print(cdl_text(topology.cell or name, topology, wn, wp, fingers))
     return results
 

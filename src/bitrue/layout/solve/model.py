@@ -12,6 +12,7 @@ SEED = 7
 CONFLICT_LIMIT = 500_000
 ROWS = ("nmos", "pmos")
 PIN_LANES = ("nb", "gap", "pb")
+MULTI_JOIN_LANES = ("gap", "nd", "pd", "nb", "pb")
 SUPPLY_OF = {"nmos": "VSS", "pmos": "VDD"}
 
 
@@ -28,6 +29,7 @@ class Finger:
     source: str
     w: int
     l: int
+    device: str = ""
 
 
 @dataclass
@@ -57,7 +59,7 @@ def fingers_of(cell, geometry):
         for copy in range(t.m):
             name = t.name if t.m == 1 else f"{t.name}.{copy}"
             fingers[t.kind].append(Finger(name, t.kind, t.gate, t.drain, t.source,
-                                          round(t.w / geometry.grid), round(t.l / geometry.grid)))
+                                          round(t.w / geometry.grid), round(t.l / geometry.grid), t.name))
     for row in ROWS:
         if not fingers[row]:
             raise SolveError(f"{cell.name}: no {row} transistor")
@@ -65,6 +67,22 @@ def fingers_of(cell, geometry):
         if len(widths) != 1:
             raise SolveError(f"{cell.name}: the {row} fingers differ in width {sorted(widths)}")
     return fingers
+
+
+def gate_bars(fingers):
+    """The devices of each gate net in each row, one poly bar each where a net gates several devices."""
+    bars = {}
+    for row in ROWS:
+        for f in fingers[row]:
+            devices = bars.setdefault((row, f.gate), [])
+            if f.device not in devices:
+                devices.append(f.device)
+    return bars
+
+
+def bar_kind(index):
+    """Riser kind of a gate net's poly bar: g for the first, g1, g2 and so on for the rest."""
+    return "g" if index == 0 else f"g{index}"
 
 
 class CellModel:
@@ -86,6 +104,8 @@ class CellModel:
                 self.terminal_count[(row, f.source)] += 1
         self.length = max(f.l for row in ROWS for f in self.fingers[row])
         self.metal2_terms, self.metal1_terms = [], []
+        self.bars = gate_bars(self.fingers)
+        self.multi = sorted({net for (row, net), devices in self.bars.items() if len(devices) > 1})
 
         self.vertical()
         self.rows = {row: self.row(row) for row in ROWS}
@@ -246,6 +266,9 @@ class CellModel:
                  for k in range(count) for net in nets}
         gate_at = {(k, net): sum(at[i][k] for i in range(count) if fingers[i].gate == net)
                    for k in range(count) for net in gates}
+        devices = sorted({f.device for f in fingers if f.gate in self.multi})
+        device_at = {(k, device): sum(at[i][k] for i in range(count) if fingers[i].device == device)
+                     for k in range(count) for device in devices}
 
         # share each series node between its two fingers, which leaves it uncontacted
         shares = {}
@@ -308,7 +331,8 @@ class CellModel:
         contacts.append(("end", None, last, {net: right[count - 1, net] for net in nets}))
 
         return {"fingers": fingers, "at": at, "flip": flip, "gx": gx, "contacts": contacts,
-                "contacted": contacted, "broken": broken, "gate_at": gate_at, "gates": gates, "nets": nets,
+                "contacted": contacted, "broken": broken, "gate_at": gate_at, "device_at": device_at,
+                "gates": gates, "nets": nets,
                 "inner": (inner_left, inner_right), "inset": inset, "legs": legs}
 
     # routing
@@ -365,7 +389,7 @@ class CellModel:
                     m.Add(bar_high >= x + bar_end).OnlyEnforceIf(banded)
 
                 # a split net joined in this lane runs its segment on to its gate riser
-                joined = self.join_lane.get((net, lane))
+                joined = self.join_lane.get((net, lane)) if net not in self.multi else None
                 if joined is not None:
                     x = self.riser[net, row, "g"] * pitch
                     m.AddImplication(joined, banded.Not())
@@ -384,9 +408,12 @@ class CellModel:
                 self.net_wiring[net] += [high - low, bar_high - bar_low]
 
         # span each riser from its lane to the lane between the rings
-        self.riser_span, self.reach = {}, {}
+        self.riser_span, self.reach, self.occupants = {}, {}, []
         for (net, row, kind), track in self.riser.items():
             diffusion, band = ("nd", "nb") if row == "nmos" else ("pd", "pb")
+            if net in self.multi:
+                self.multi_span(net, row, kind)
+                continue
             end = self.int(0, g.height, f"riser.{net}.{row}.{kind}.end")
             if kind == "g":
                 joined = self.join_lane.get((net, diffusion))
@@ -414,6 +441,8 @@ class CellModel:
                 self.metal2_terms.append(high - low)
                 self.net_wiring[net].append(high - low)
 
+        self.multi_joins()
+
         # keep segments apart from each other and from crossing trunks
         for lane in ("nd", "pd"):
             names = sorted(net for l, net in self.segments if l == lane)
@@ -431,19 +460,21 @@ class CellModel:
                         when = [pa, self.reach[net, lane].Not()]
                         self.apart(la, ha, x - trunk_half, x + trunk_half, g.metal2_space,
                                    f"m2.{lane}.{names[a]}.riser.{net}", when=when)
-                    if (net, lane) in self.join_lane:
+                    if (net, lane) in self.join_lane and net not in self.multi:
                         x = self.riser[net, row, "g"] * pitch
                         self.apart(la, ha, x - trunk_half, x + trunk_half, g.metal2_space,
                                    f"m2.{lane}.{names[a]}.gate.{net}", when=[pa, self.join_lane[net, lane]])
 
         # reach each input's gates from a poly pad under its trunk
         poly_pad = g.contact // 2 + g.contact_in_poly
-        self.poly = {}
+        self.poly, self.poly_bars = {}, {}
         for row, lane in (("nmos", "nb"), ("pmos", "pb")):
             info = self.rows[row]
             inner_left, inner_right = info["inner"]
             half = self.length // 2
             for net in info["gates"]:
+                if net in self.multi:
+                    continue
                 x = self.riser[net, row, "g"] * pitch
                 low = self.int(0, self.width, f"poly.{row}.{net}.low")
                 high = self.int(0, self.width, f"poly.{row}.{net}.high")
@@ -461,20 +492,23 @@ class CellModel:
                     self.apart(low, high, leg, leg + g.ring, g.poly_to_active,
                                f"poly.{row}.{net}.leg.{k}", when=[broken])
                 self.poly[row, net] = (low, high)
-            names = info["gates"]
+            names = [net for net in info["gates"] if net not in self.multi]
             for a in range(len(names)):
                 for b in range(a + 1, len(names)):
                     self.apart(*self.poly[row, names[a]], *self.poly[row, names[b]], g.poly_space,
                                f"poly.{row}.{names[a]}.{names[b]}")
+            self.bar_poly(row)
 
         # choose pin lanes and access tracks
-        self.pins = {}
+        self.pins, self.pin_tracks = {}, {}
         objects = {lane: [] for lane in PIN_LANES}
         for net in self.pin_nets:
             lane_of = {}
             for lane in PIN_LANES:
                 lane_of[lane] = self.bool(f"pin.{net}.{lane}")
             m.AddExactlyOne(lane_of.values())
+            if net in self.multi:
+                self.choose_pin_tracks(net)
             access = [self.int(1, self.sites - 1, f"pin.{net}.access.{i}") for i in range(2)]
             m.Add(access[0] < access[1])
             for a in access:
@@ -501,7 +535,8 @@ class CellModel:
                 blocked = {}
                 for lane in ("nd", "pd"):
                     covers = []
-                    for (seg_lane, seg_net), (seg_low, seg_high, present) in self.segments.items():
+                    for (seg_lane, seg_net), (seg_low, seg_high, present) in [*self.segments.items(),
+                                                                              *self.join_segments.items()]:
                         if seg_lane != lane:
                             continue
                         cover = self.bool(f"pin.{net}.{i}.cover.{lane}.{seg_net}")
@@ -520,6 +555,11 @@ class CellModel:
         # pads of inputs whose pin lies elsewhere
         for row, lane in (("nmos", "nb"), ("pmos", "pb")):
             for net in self.rows[row]["gates"]:
+                if net in self.multi:
+                    for b in range(len(self.bars[row, net])):
+                        x = self.riser[net, row, bar_kind(b)] * pitch
+                        objects[lane].append((f"pad.{net}", x - pad_half, x + pad_half, None))
+                    continue
                 x = self.riser[net, row, "g"] * pitch
                 pad = self.pins[net]["lanes"].get(lane) if net in self.pins else None
                 absent = [pad.Not()] if pad is not None else []
@@ -545,6 +585,22 @@ class CellModel:
             self.net_wiring[net].append(high - low)
             self.joins[net] = (low, high, split)
             objects["gap"].append((f"join.{net}", low, high, split))
+
+        # join a net of several poly bars in a gate band instead
+        for net in self.multi:
+            for lane in ("nb", "pb"):
+                chosen = self.join_lane[net, lane]
+                low = self.int(0, self.width, f"join.{lane}.{net}.low")
+                high = self.int(0, self.width, f"join.{lane}.{net}.high")
+                for key, track in self.riser.items():
+                    if key[0] == net:
+                        m.Add(low <= track * pitch - bar_end).OnlyEnforceIf(chosen)
+                        m.Add(high >= track * pitch + bar_end).OnlyEnforceIf(chosen)
+                m.Add(low == 0).OnlyEnforceIf(chosen.Not())
+                m.Add(high == 0).OnlyEnforceIf(chosen.Not())
+                self.metal1_terms.append(high - low)
+                self.net_wiring[net].append(high - low)
+                objects[lane].append((f"join.{net}", low, high, chosen))
         if self.plan is not None:
             self.follow_stages()
         if self.budget is not None:
@@ -579,6 +635,153 @@ class CellModel:
                     self.apart(la, ha, lb, hb, g.metal1_space, f"m1.{lane}.{na}.{nb_}",
                                when=self.when(pa) + self.when(pb))
 
+    def bar_poly(self, row):
+        """One poly bar for each device of a net that gates several, with its own pad and riser."""
+        g, m = self.g, self.model
+        info = self.rows[row]
+        pitch, half = g.metal2_pitch, self.length // 2
+        poly_pad = g.contact // 2 + g.contact_in_poly
+        inner_left, inner_right = info["inner"]
+        self.poly_bars[row] = [(net, "g", *self.poly[row, net]) for net in info["gates"] if net not in self.multi]
+        added = []
+        for net in info["gates"]:
+            if net not in self.multi:
+                continue
+            for b, device in enumerate(self.bars[row, net]):
+                kind = bar_kind(b)
+                x = self.riser[net, row, kind] * pitch
+                name = f"poly.{row}.{net}.{kind}"
+                low = self.int(0, self.width, f"{name}.low")
+                high = self.int(0, self.width, f"{name}.high")
+                m.Add(low <= x - poly_pad)
+                m.Add(high >= x + poly_pad)
+                for k, gx in enumerate(info["gx"]):
+                    here = self.bool(f"{name}.{k}")
+                    m.Add(info["device_at"][k, device] == 1).OnlyEnforceIf(here)
+                    m.Add(info["device_at"][k, device] == 0).OnlyEnforceIf(here.Not())
+                    m.Add(low <= gx - half).OnlyEnforceIf(here)
+                    m.Add(high >= gx + self.length - half).OnlyEnforceIf(here)
+                m.Add(low >= inner_left + g.poly_to_active)
+                m.Add(high <= inner_right - g.poly_to_active)
+                for k, (broken, leg) in enumerate(info["legs"]):
+                    self.apart(low, high, leg, leg + g.ring, g.poly_to_active, f"{name}.leg.{k}", when=[broken])
+                added.append((net, kind, low, high))
+
+        # keep each bar apart from every bar of another net
+        for a, (net_a, kind_a, low_a, high_a) in enumerate(added):
+            for net_b, kind_b, low_b, high_b in self.poly_bars[row] + added[:a]:
+                if net_a != net_b:
+                    self.apart(low_a, high_a, low_b, high_b, g.poly_space,
+                               f"poly.{row}.{net_a}.{kind_a}.{net_b}.{kind_b}")
+        self.poly_bars[row] += added
+
+    def multi_joins(self):
+        """Metal2 joins in the via lanes of nets with several poly bars, apart from other nets' Metal2."""
+        g, m = self.g, self.model
+        pitch, trunk_half = g.metal2_pitch, g.metal2_width // 2
+        self.join_segments = {}
+        for net in self.multi:
+            for lane in ("nd", "pd"):
+                chosen = self.join_lane[net, lane]
+                low = self.int(0, self.width, f"join2.{lane}.{net}.low")
+                high = self.int(0, self.width, f"join2.{lane}.{net}.high")
+                for key, track in self.riser.items():
+                    if key[0] == net:
+                        m.Add(low <= track * pitch - trunk_half).OnlyEnforceIf(chosen)
+                        m.Add(high >= track * pitch + trunk_half).OnlyEnforceIf(chosen)
+                m.Add(high - low >= self.metal2_min_length()).OnlyEnforceIf(chosen)
+                m.Add(low == 0).OnlyEnforceIf(chosen.Not())
+                m.Add(high == 0).OnlyEnforceIf(chosen.Not())
+                self.join_segments[lane, net] = (low, high, chosen)
+                self.metal2_terms.append(high - low)
+                self.net_wiring[net].append(high - low)
+        if not self.multi:
+            return
+
+        # every Metal2 object of a via lane against every other net's
+        objects = {lane: [] for lane in ("nd", "pd")}
+        for (lane, net), (low, high, present) in [*self.segments.items(), *self.join_segments.items()]:
+            objects[lane].append((net, low, high, [present]))
+        for lane, items in objects.items():
+            for a in range(len(items)):
+                for b in range(a + 1, len(items)):
+                    net_a, low_a, high_a, when_a = items[a]
+                    net_b, low_b, high_b, when_b = items[b]
+                    if net_a != net_b and (net_a in self.multi or net_b in self.multi):
+                        self.apart(low_a, high_a, low_b, high_b, g.metal2_space,
+                                   f"m2.{lane}.{net_a}.{net_b}.multi", when=when_a + when_b)
+            for via_lane, net, track, occupied in self.occupants:
+                if via_lane != lane:
+                    continue
+                for other, low, high, when in items:
+                    if other != net:
+                        x = track * pitch
+                        self.apart(low, high, x - trunk_half, x + trunk_half, g.metal2_space,
+                                   f"m2.{lane}.{other}.riser.{net}", when=when + [occupied])
+            for other, low, high, when in items:
+                if other not in self.multi:
+                    continue
+                row = "nmos" if lane == "nd" else "pmos"
+                for net in self.trunk_nets:
+                    if net == other or net in self.multi:
+                        continue
+                    if (net, lane) in self.reach:
+                        x = self.riser[net, row, "d"] * pitch
+                        self.apart(low, high, x - trunk_half, x + trunk_half, g.metal2_space,
+                                   f"m2.{lane}.{other}.riser.{net}", when=when + [self.reach[net, lane].Not()])
+                    if (net, lane) in self.join_lane:
+                        x = self.riser[net, row, "g"] * pitch
+                        self.apart(low, high, x - trunk_half, x + trunk_half, g.metal2_space,
+                                   f"m2.{lane}.{other}.gate.{net}", when=when + [self.join_lane[net, lane]])
+
+    def multi_span(self, net, row, kind):
+        """Span of one riser of a net with several poly bars, from its own lane to the net's join lane.
+
+        Every riser still crosses the lane between the rings. Where the net
+        joins its tracks in a lane beyond that, the riser runs on to it, and
+        the lanes that the riser crosses in Metal2 are noted for the segments.
+        """
+        g, m, v = self.g, self.model, self.v
+        diffusion, band = ("nd", "nb") if row == "nmos" else ("pd", "pb")
+        lane = {name: self.join_lane[net, name] for name in MULTI_JOIN_LANES}
+        name = f"riser.{net}.{row}.{kind}"
+        attach = self.int(0, g.height, f"{name}.attach")
+        if kind == "d":
+            banded = self.band_mode[row, net]
+            m.Add(attach == v[band]).OnlyEnforceIf(banded)
+            m.Add(attach == v[diffusion]).OnlyEnforceIf(banded.Not())
+            own_lane = [banded.Not()]
+        else:
+            m.Add(attach == v[band])
+            own_lane = []
+        low = self.int(0, g.height, f"{name}.low")
+        high = self.int(0, g.height, f"{name}.high")
+        if row == "nmos":
+            m.Add(low == v["nd"]).OnlyEnforceIf(lane["nd"])
+            m.Add(low == attach).OnlyEnforceIf(lane["nd"].Not())
+            m.Add(high == v["pb"]).OnlyEnforceIf(lane["pb"])
+            m.Add(high == v["pd"]).OnlyEnforceIf(lane["pd"])
+            m.Add(high == v["gap"]).OnlyEnforceIf([lane["pb"].Not(), lane["pd"].Not()])
+            crossing = {"nd": own_lane + [lane["nd"]], "pd": [lane["pd"]]}
+        else:
+            m.Add(high == v["pd"]).OnlyEnforceIf(lane["pd"])
+            m.Add(high == attach).OnlyEnforceIf(lane["pd"].Not())
+            m.Add(low == v["nb"]).OnlyEnforceIf(lane["nb"])
+            m.Add(low == v["nd"]).OnlyEnforceIf(lane["nd"])
+            m.Add(low == v["gap"]).OnlyEnforceIf([lane["nb"].Not(), lane["nd"].Not()])
+            crossing = {"pd": own_lane + [lane["pd"]], "nd": [lane["nd"]]}
+        self.riser_span[net, row, kind] = (low, high)
+        self.metal2_terms.append(high - low)
+        self.net_wiring[net].append(high - low)
+
+        # note each Metal2 lane that the riser crosses
+        for via_lane, causes in crossing.items():
+            occupied = self.bool(f"{name}.in.{via_lane}")
+            m.AddBoolOr(causes).OnlyEnforceIf(occupied)
+            for cause in causes:
+                m.AddImplication(cause, occupied)
+            self.occupants.append((via_lane, net, self.riser[net, row, kind], occupied))
+
     def risers(self):
         """Tracks of each net's risers: one for its contacts and one for its gates in each row.
 
@@ -594,6 +797,7 @@ class CellModel:
             for row in ROWS:
                 kinds = [kind for kind, present in (("d", net in self.rows[row]["nets"]),
                                                     ("g", net in self.rows[row]["gates"])) if present]
+                kinds += [bar_kind(b) for b in range(1, len(self.bars.get((row, net), [])))]
                 rows += bool(kinds)
                 for kind in kinds:
                     self.riser[net, row, kind] = self.int(1, self.sites - 1, f"riser.{net}.{row}.{kind}")
@@ -615,7 +819,11 @@ class CellModel:
             else:
                 m.Add(split == 0)
 
-            # split inner nets only, and only into a contact track and a gate track
+            # split inner nets only, and only into a contact track and a gate track,
+            # unless the net gates several poly bars in a row
+            if net in self.multi:
+                self.split[net] = split
+                continue
             if net in self.pin_nets:
                 m.Add(split == 0)
             for kind in ("d", "g"):
@@ -641,10 +849,16 @@ class CellModel:
         """
         m = self.model
         self.join_lane = {}
+        for net in self.multi:
+            lanes = {lane: self.bool(f"join.{net}.{lane}") for lane in MULTI_JOIN_LANES}
+            m.Add(sum(lanes.values()) == self.split[net])
+            for lane, flag in lanes.items():
+                self.join_lane[net, lane] = flag
         if self.plan is None:
             return
         for net in self.trunk_nets:
-            if net in self.pin_nets or not all((net, row, kind) in self.riser for row in ROWS for kind in "dg"):
+            if net in self.multi or net in self.pin_nets \
+                    or not all((net, row, kind) in self.riser for row in ROWS for kind in "dg"):
                 continue
             lanes = {lane: self.bool(f"join.{net}.{lane}") for lane in ("gap", "nd", "pd")}
             m.Add(sum(lanes.values()) == self.split[net])
@@ -728,8 +942,23 @@ class CellModel:
             if net not in self.pin_nets:
                 self.model.Add(sum(self.net_wiring[net]) <= self.budget)
 
+    def choose_pin_tracks(self, net):
+        """For each lane, the riser of a net of several poly bars that its pin bar takes its Via1 from."""
+        m = self.model
+        for lane in PIN_LANES:
+            rows = {"nb": ("nmos",), "pb": ("pmos",), "gap": ROWS}[lane]
+            tracks = [track for key, track in sorted(self.riser.items()) if key[0] == net and key[1] in rows]
+            chosen = self.int(1, self.sites - 1, f"pin.{net}.{lane}.track")
+            picks = [self.bool(f"pin.{net}.{lane}.track.{i}") for i in range(len(tracks))]
+            m.AddExactlyOne(picks)
+            for pick, track in zip(picks, tracks):
+                m.Add(chosen == track).OnlyEnforceIf(pick)
+            self.pin_tracks[net, lane] = chosen
+
     def pin_riser(self, net, lane):
         """The riser that a pin bar in this lane takes its Via1 from."""
+        if net in self.multi:
+            return self.pin_tracks[net, lane]
         row = {"nb": "nmos", "pb": "pmos", "gap": "nmos"}[lane]
         for kind in ("g", "d"):
             if (net, row, kind) in self.riser:
@@ -886,9 +1115,10 @@ def extract(cm, solver):
         gates = [{"x": value(info["gx"][k]), "length": finger.l, "net": finger.gate,
                   "finger": finger.name, "flipped": flipped}
                  for k, (finger, flipped) in enumerate(order)]
-        poly = {net: (value(cm.poly[row, net][0]), value(cm.poly[row, net][1])) for net in info["gates"]}
-        pads = {net: value(cm.riser[net, row, "g"]) * g.metal2_pitch for net in info["gates"]}
-        rows[row] = {"contacts": contacts, "gates": gates, "poly": poly, "pads": pads, "islands": islands,
+        poly = [{"net": net, "low": value(low), "high": value(high),
+                 "pad": value(cm.riser[net, row, kind]) * g.metal2_pitch}
+                for net, kind, low, high in cm.poly_bars[row]]
+        rows[row] = {"contacts": contacts, "gates": gates, "poly": poly, "islands": islands,
                      "legs": legs, "breaks": [bool(value(cut)) for cut in info["broken"].values()]}
 
     # merge the risers of each net on each track into one Metal2 trunk
@@ -904,6 +1134,8 @@ def extract(cm, solver):
         trunks[net].sort(key=lambda t: t["track"])
     segments = {key: (value(low), value(high)) for key, (low, high, present) in cm.segments.items()
                 if value(present)}
+    segments.update({(lane, f"join.{net}"): (value(low), value(high))
+                     for (lane, net), (low, high, present) in cm.join_segments.items() if value(present)})
     banded = {key for key, flag in cm.band_mode.items() if value(flag)}
     for row in ROWS:
         for item in rows[row]["contacts"]:
