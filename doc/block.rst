@@ -113,7 +113,7 @@ build/block/skew/tt.json and ss.json hold every path, edge and side state with i
 Results
 ~~~~~~~
 
-The figures below come from ``make block`` on the tree of commit ba49d20, with the library views that ``make library`` built from it, on an 8-core host shared with other runs. OpenROAD-flow-scripts runs with the fixed seed OR_SEED = 1.
+The figures below come from ``make block`` on the tree of commit 481d49d, with the library views that ``make library`` built from it, on an 8-core host shared with other runs. That commit drew the NMOS stacks of bt_nand4_1 and bt_a21oi_1 as reversed pairs (doc/spec.rst, Stack forms). OpenROAD-flow-scripts runs with the fixed seed OR_SEED = 1. The run of commit ba49d20, with the old stacks, is given beside it.
 
 .. list-table::
    :header-rows: 1
@@ -122,58 +122,70 @@ The figures below come from ``make block`` on the tree of commit ba49d20, with t
    * - Figure
      - Value
    * - Cells
-     - 559, of which 192 are bitrue cells and 367 kit cells (fill not counted)
+     - 562, of which 192 are bitrue cells and 370 kit cells (fill not counted)
    * - Cells added by the flow
-     - 49 clock buffers and 4 dummy clock loads, 35 input and 32 output buffers, 42 buffers on rst_n and 17 hold delay cells on the lock and data inputs, none of them on a compare net
+     - 49 clock buffers and 4 dummy clock loads, 35 input and 32 output buffers, 45 repair buffers from placement and fanout repair and 17 hold delay cells, none of them on a compare net
    * - Core area
-     - 34,673 um\ :sup:`2` (187.20 um by 185.22 um), 61.7 % used
+     - 34,673 um\ :sup:`2` (187.20 um by 185.22 um), 62.7 % used
    * - Routed wire length
-     - 28,777 um
+     - 28,988 um
    * - Sign-off
-     - ``signoff run --only routed`` passes on the same build, with no DRC violation, and 8,816 devices match in LVS
+     - ``signoff run`` passes the routed check on the same build, with no DRC violation, and 9,164 devices match in LVS
 
 .. list-table::
    :header-rows: 1
-   :widths: 46 27 27
+   :widths: 34 22 22 22
 
    * - Figure
-     - tt
-     - ss
+     - tt, 481d49d (ba49d20)
+     - ss, 481d49d (ba49d20)
+     - Path of the 481d49d figure
    * - Paths, launch groups
-     - 592, 246
-     - 592, 246
+     - 592, 246 (592, 246)
+     - 592, 246 (592, 246)
+     -
    * - Largest skew to the group mean
-     - 153.9 ps (aoi13_g0/A through bt_a22oi_1, hunt_lock, falling)
-     - 261.1 ps (aoi13_g0/A through bt_a22oi_1, hunt_lock, falling)
+     - 171.2 ps (153.9 ps)
+     - 287.8 ps (261.1 ps)
+     - aoi8_g3/D through bt_nand4_1 pin A and bt_a22oi_1, hunt_lock, falling, at both corners
    * - Largest rise/fall difference
-     - 56.0 ps (aoi4_g3/D through bt_a21oi_1, hunt_lock)
-     - 94.7 ps (aoi4_g3/D through bt_a21oi_1, hunt_lock)
+     - 46.6 ps (56.0 ps)
+     - 73.0 ps (94.7 ps)
+     - aoi7_g0/D at tt and aoi6_g1/D at ss, through bt_a21oi_1, hunt_lock
    * - Mean rise/fall difference, and its mean size
-     - 5.0 ps, 13.9 ps
-     - 10.1 ps, 19.4 ps
+     - 4.9 ps, 11.6 ps (5.0 ps, 13.9 ps)
+     - 11.3 ps, 16.7 ps (10.1 ps, 19.4 ps)
+     -
    * - Worst setup slack at 1.6075 ns
-     - 454.5 ps, and 497.3 ps on the compare paths
-     - -182.0 ps on the aoi form and -173.6 ps on the oai form
+     - 406.2 ps, and 481.9 ps on the compare paths (454.5 ps, 497.3 ps)
+     - -207.6 ps on the aoi form and -167.5 ps on the oai form (-182.0 ps, -173.6 ps)
+     -
    * - Worst stage mismatch, bt_a21oi_1
-     - 26.2 % (B1, hunt_lock)
-     - 24.2 % (B1, hunt_lock)
+     - 24.8 % (A1, match), (26.2 % (B1, hunt_lock))
+     - 24.9 % (A1, match), (24.2 % (B1, hunt_lock))
+     -
    * - Worst stage mismatch, bt_o21ai_1
-     - 5.0 % (A1, match)
-     - 4.4 % (A1, match)
+     - 3.9 % (A1, match), (5.0 %)
+     - 3.9 % (A2, match), (4.4 %)
+     -
    * - Worst stage mismatch, bt_a22oi_1
-     - 4.2 % (B1, hunt_lock)
-     - 2.7 % (A2, match_force)
+     - 2.1 % (B1, hunt_lock), (4.2 %)
+     - 2.6 % (A2, match_force), (2.7 %)
+     -
    * - Worst stage mismatch, bt_o22ai_1
-     - 3.2 % (A1, force)
-     - 3.7 % (A1, force)
+     - 3.3 % (A1, force), (3.2 %)
+     - 3.8 % (A1, force), (3.7 %)
+     -
    * - Worst stage mismatch, bt_nand4_1
-     - 13.7 % (A, hunt)
-     - 13.1 % (A, hunt)
+     - 13.1 % (D, hunt), (13.7 % (A, hunt))
+     - 10.9 % (D, hunt), (13.1 % (A, hunt))
+     -
    * - Worst stage mismatch, bt_nor4_1
-     - 21.3 % (D, hunt)
-     - 20.7 % (D, hunt)
+     - 15.1 % (D, hunt), (21.3 %)
+     - 15.3 % (D, hunt), (20.7 %)
+     -
 
-The paths that end in each gate, with every side state, give these figures. The skew is taken against the whole launch group, so a group that spans alignments 7 and 8 holds paths through both gates of its form.
+The paths that end in each gate, with every side state, give these figures at commit 481d49d. The skew is taken against the whole launch group, so a group that spans alignments 7 and 8 holds paths through both gates of its form.
 
 .. list-table::
    :header-rows: 1
@@ -187,36 +199,36 @@ The paths that end in each gate, with every side state, give these figures. The 
      - Least setup slack, tt and ss
    * - bt_o21ai_1
      - 144
-     - -91.5 ps, -152.0 ps
-     - -24.3 ps, -33.7 ps
-     - -7.7 ps, -6.5 ps
-     - 560.5 ps, -67.3 ps
+     - -69.8 ps, -115.1 ps
+     - -21.8 ps, -24.2 ps
+     - -3.8 ps, -0.3 ps
+     - 521.9 ps, -140.1 ps
    * - bt_o22ai_1
      - 152
-     - 89.1 ps, 146.4 ps
-     - -32.3 ps, -37.5 ps
-     - -7.5 ps, -4.4 ps
-     - 497.3 ps, -173.6 ps
+     - 70.5 ps, 117.1 ps
+     - -25.4 ps, -29.2 ps
+     - -5.8 ps, -1.6 ps
+     - 513.1 ps, -167.5 ps
    * - bt_a21oi_1
      - 144
-     - -108.8 ps, -187.6 ps
-     - 56.0 ps, 94.7 ps
-     - 22.9 ps, 35.7 ps
-     - 616.3 ps, 22.0 ps
+     - -159.0 ps, -267.4 ps
+     - 46.6 ps, 73.0 ps
+     - 20.1 ps, 32.7 ps
+     - 601.9 ps, -5.3 ps
    * - bt_a22oi_1
      - 152
-     - 153.9 ps, 261.1 ps
-     - 38.2 ps, 59.0 ps
-     - 12.6 ps, 16.6 ps
-     - 504.1 ps, -182.0 ps
+     - 171.2 ps, 287.8 ps
+     - 36.6 ps, 50.0 ps
+     - 9.9 ps, 15.3 ps
+     - 481.9 ps, -207.6 ps
 
-Within a launch group the paths enter their first and second cells at different pins, and the position in the series stack moves a stage's delay more than anything else. At tt the first-level bt_nand4_1 takes about 132 ps on average from pin A and 171 ps from pin D, and bt_nor4_1 about 158 ps from A and 120 ps from D. This is the per-input spread that the stretch rows spread_bt_nand4_1 and spread_bt_nor4_1 already miss at the reference point (doc/spec.rst). The other part is the routed load of each first-level output, which lies between 3.9 and 16.1 fF. The median spread of a group is 59 ps at tt and 98 ps at ss.
+The balanced stacks halve no skew in this block. In the oai form, whose first level is bt_nand4_1, the largest skew to the group mean fell by a fifth (from 91.5 and 152.0 ps to 69.8 and 115.1 ps through bt_o21ai_1 at tt and ss, and from 89.1 and 146.4 ps to 70.5 and 117.1 ps through bt_o22ai_1). In the aoi form, whose first level is bt_nor4_1 with its old stack, it rose by a tenth through bt_a22oi_1 (from 153.9 and 261.1 ps to 171.2 and 287.8 ps) and by about 45 % through bt_a21oi_1 (from 108.8 and 187.6 ps to 159.0 and 267.4 ps). The largest skew of the block is not that of a stack position. Its launch group, aoi_prev4_0/Q_N in hunt_lock, holds three paths through bt_a21oi_1 (383 to 397 ps at tt) and one through the staged bt_a22oi_1 (617 ps), at alignments 5 to 8. On average the gate stage takes 408 ps in bt_a22oi_1 against 164 ps in bt_a21oi_1 at ss, and 434 ps in bt_o22ai_1 against 351 ps in bt_o21ai_1, which no stack form changes. At tt the first-level bt_nand4_1 now takes 161 to 168 ps on average from every pin, while bt_nor4_1 takes 170 ps from A and 130 ps from D (281 and 216 ps at ss). Over the 1,352 groups of more than one path in one state and edge, the median spread between the slowest and the fastest path is 47 ps at tt and 78 ps at ss.
 
-The stage mismatch at routed loads of bt_nand4_1, bt_nor4_1 and bt_a21oi_1 is far above the 10 % that holds at the reference point, because the first stage sees edges of 24 to 158 ps at tt (38 to 241 ps at ss) from a flip-flop that drives up to four pins and their wires, and the stages see loads of 2.2 to 16.1 fF. The two-pair gates stay within 4.2 % on every arc. The side states show both signs, as review row C3 expected. On bt_a21oi_1 the mean rise/fall difference is 27 ps in hunt, 33 ps in hunt_lock and 17 ps in lock at tt, while the worst state, which takes the lock arcs, shows 17 ps. The B1 arc of bt_o21ai_1 is the same in every side state, because B1 has a first stage of its own. The B1 arcs of bt_o22ai_1 and bt_a22oi_1 change by at most 2 ps at tt and 4 ps at ss between side states, because the side state only sets which transistors of the other first-stage gate hold its output.
+The stage mismatch at routed loads of bt_nand4_1, bt_nor4_1 and bt_a21oi_1 is far above the 10 % that holds at the reference point, because the first stage sees edges from a flip-flop that drives up to four pins and their wires, and the stages see loads of 2 to 16 fF. The two-pair gates stay within 3.8 % on every arc. The B1 arc of bt_o21ai_1 is the same in every side state, because B1 has a first stage of its own. The B1 arcs of bt_o22ai_1 and bt_a22oi_1 change little between side states, because the side state only sets which transistors of the other first-stage gate hold its output.
 
-The compare paths miss the period at ss, and the two-pair gates set the miss. The slowest path (aoi_cur15_1 to found_aoi13) spends 0.43 ns in the kit flip-flop's CLK-to-Q, 0.28 ns in bt_nor4_1, 0.37 ns in bt_nand4_1 and 0.47 ns in the staged bt_a22oi_1, and the kit flip-flop's setup time is 0.21 ns. In the worst state at ss the gate stage takes 414 ps on average in bt_a22oi_1 against 176 ps in bt_a21oi_1, and 447 ps in bt_o22ai_1 against 337 ps in bt_o21ai_1. B1 of the one-pair gates drives a first stage of its own, while in the two-pair gates it shares a first-stage NAND or NOR with B2. The miss is listed in signoff/pending. The flow's clock tree also drives 16 branch buffers from its root buffer, twice the kit Liberty's default_max_fanout of 8, on a net that no compare path uses. That is listed too.
+The compare paths miss the period at ss, and the two-pair gates set the miss, which grew from -182.0 to -207.6 ps on the aoi form. Its slowest path (aoi_prev0_0 to found_aoi9) spends 312 ps in bt_nor4_1, 354 ps in bt_nand4_1 and 440 ps in the staged bt_a22oi_1, besides the kit flip-flop's CLK-to-Q and setup. The miss is listed in signoff/pending. The flow's clock tree also drives 16 branch buffers from its root buffer, twice the kit Liberty's default_max_fanout of 8, on a net that no compare path uses. That is listed too.
 
 Hand check
 ~~~~~~~~~~
 
-tests/test_block.py checks one path at each corner by hand, the path of largest rise/fall difference in the hunt state. For each stage it looks up the cell's Liberty table (the ``when`` arc of the hunt state for the gate) at the input slew that the report gives at that pin and at the load of the output net, which is the SPEF's wire capacitance plus the Liberty capacitance of every pin on the net for the edge that reaches it. The loads agree with OpenSTA's within 1 %. The sum of the stage delays must lie within 1 % plus 2 ps of the reported delay, which leaves out only the wire delays between the stages, and the same sum with the edges swapped must lie more than twice that far away. In the run above the chosen path at tt, aoi7_g3/D through bt_a21oi_1 to found_aoi7, gave 393.6 ps by hand against 394.6 ps reported for a rising edge (359.1 ps with the edges swapped) and 346.1 ps against 346.9 ps for a falling one. At ss the chosen path, aoi6_g3/D through bt_a21oi_1 to found_aoi6, gave 583.7 ps against 584.2 ps for a rising edge (525.5 ps swapped) and 505.4 ps against 506.0 ps for a falling one.
+tests/test_block.py checks one path at each corner by hand, the path of largest rise/fall difference in the hunt state. For each stage it looks up the cell's Liberty table (the ``when`` arc of the hunt state for the gate) at the input slew that the report gives at that pin and at the load of the output net, which is the SPEF's wire capacitance plus the Liberty capacitance of every pin on the net for the edge that reaches it. The loads agree with OpenSTA's within 1 %. The sum of the stage delays must lie within 1 % plus 2 ps of the reported delay, which leaves out only the wire delays between the stages, and the same sum with the edges swapped must lie more than twice that far away. In the run above the chosen path at tt, aoi7_g0/D through bt_a21oi_1 to found_aoi7, gave 399.7 ps by hand against 400.5 ps reported for a rising edge (375.3 ps with the edges swapped) and 361.2 ps against 361.9 ps for a falling one (379.5 ps swapped). At ss the chosen path, aoi6_g1/D through bt_a21oi_1 to found_aoi6, gave 743.1 ps against 744.0 ps for a rising edge (703.4 ps swapped) and 682.2 ps against 684.0 ps for a falling one (711.9 ps swapped).

@@ -313,7 +313,7 @@ Pins
 
 No gate-contact band can sit on a Metal1 track within the height budget, so a pin is a Metal1 bar in one of three lanes: the NMOS band, the PMOS band, or the lane between the two inner ring straps. Its access points are Metal2 tracks at the bar's centre line. Every pin covers at least two tracks that carry no in-cell Metal2 trunk, with 0.145 um of bar beyond each, and each such track is free of in-cell Metal2 either above or below the pin, so a router can reach it from outside the cell. The lane between the ring straps holds one row of Metal1, which the pins placed there share with the joins of split nets. Every Metal1 shape that is not a pin is an obstruction in the LEF.
 
-``make pins`` places each drawn cell in a row of the block's tracks, in both row orientations, and runs OpenROAD's pin access on one pin at a time. Every pin must get at least two Via1 access points. At commit 0fa6c72 every pin got 3 to 5 in bt_a21oi_1, 2 or 3 in bt_o21ai_1, 3 in bt_nand4_1 and 3 to 6 in bt_nor4_1, the same in both orientations. At commit ba49d20 every pin of the two-level bt_o21ai_1 and bt_a22oi_1 got 2 or 3 and every pin of bt_o22ai_1 got 3, in both orientations.
+``make pins`` places each drawn cell in a row of the block's tracks, in both row orientations, and runs OpenROAD's pin access on one pin at a time. Every pin must get at least two Via1 access points. At commit 0fa6c72 every pin got 3 to 5 in bt_a21oi_1, 2 or 3 in bt_o21ai_1, 3 in bt_nand4_1 and 3 to 6 in bt_nor4_1, the same in both orientations. At commit ba49d20 every pin of the two-level bt_o21ai_1 and bt_a22oi_1 got 2 or 3 and every pin of bt_o22ai_1 got 3, in both orientations. At commit 481d49d every pin of the balanced bt_a21oi_1 got 2 to 5 and every pin of the balanced bt_nand4_1 got 3 to 5, in both orientations.
 
 Reference point and mismatch
 ----------------------------
@@ -356,17 +356,17 @@ A cell is first sized as one stage. An input of a one-stage AOI or OAI gate that
      - Form
      - Reason
    * - bt_a21oi_1
-     - one stage
-     - meets the limit after extraction, by 0.23% at ss
+     - one stage, the NMOS A1-A2 stack as a reversed pair
+     - meets the limit after extraction, and the pair gives A1 and A2 one delay (Choosing the stack form)
    * - bt_o21ai_1
      - three stages: xa = NOR2(A1, A2) and xb = INV(B1), z = NOR2(xa, xb), Y = INV(z)
      - the one-stage form misses the limit after extraction (below)
    * - bt_nand4_1
-     - one stage
-     - meets the limit after extraction
+     - one stage, the NMOS stack as a reversed pair
+     - meets the limit after extraction, and the pair brings the spread within its bound (Choosing the stack form)
    * - bt_nor4_1
-     - one stage
-     - meets the limit after extraction
+     - one stage, the PMOS stack of four-finger devices
+     - meets the limit after extraction; the cyclic form can't be drawn in the row template (Choosing the stack form)
    * - bt_a22oi_1
      - three stages: xa = NAND2(A1, A2) and xb = NAND2(B1, B2), z = NAND2(xa, xb), Y = INV(z)
      - no one-stage set tried meets the limit before layout (Sizing study of bt_a22oi_1 and bt_o22ai_1, below)
@@ -398,16 +398,109 @@ A balanced series stack is drawn as single-finger chains, each with inner nets o
      - reversed pair
      - A1 A2; A2 A1
 
+Choosing the stack form
+~~~~~~~~~~~~~~~~~~~~~~~
+
+Three forms of each series stack were measured for bt_nand4_1, bt_nor4_1 and bt_a21oi_1: the stack of multi-finger devices that the cells had (its inner nodes contacted and joined in Metal1), a tapered stack and the balanced form. A row has one finger width, so the taper grows the finger count from Y towards the rail (``bitrue sizing search bt_nand4_1_taper`` and ``bt_nor4_1_taper``, which keep the counts non-decreasing and the larger row within two fingers of the old one). Every form was drawn by the layout model of commit 481d49d, extracted by ``signoff extract`` and run on ``make compare``'s bench beside the same extracted kit cell. The tapered forms were drawn in a separate checkout of that commit with only the CDL changed. The largest step is the step of the solve with the most conflicts, against the limit of 500,000. The old forms' figures are those of commits 62457be (compare) and ba49d20 (solve and single-event study), and the balanced forms' those of commit 481d49d (``make compare`` and ``make set``).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 20 10 20 20 8 10
+
+   * - Cell
+     - Form
+     - Width in sites (largest step)
+     - Spread at 5, 10, 20 fF, tt and ss
+     - Worst mismatch at 5, 10, 20 fF, tt and ss
+     - Slower edge against kit at 10 fF, tt and ss
+     - Least critical charge of an inner node, tt and ss
+   * - bt_nand4_1
+     - A to D x2 each (old)
+     - 22 (13,558)
+     - 30.7, 23.5, 15.9%; 34.1, 25.3, 16.7%
+     - 10.8, 7.2, 3.5%; 5.7, 6.2, 7.2%
+     - 1.07, 1.05
+     - 17.7, 13.9 fC (net1)
+   * -
+     - taper A x2, B x2, C x3, D x3 (0.36, 0.46)
+     - 21 (17,786)
+     - 24.2, 20.3, 15.4%; 27.2, 21.2, 15.8%
+     - 5.4, 4.5, 2.8%; 8.2, 9.0, 10.2%
+     - 1.07, 1.04
+     - not run
+   * -
+     - reversed pair (chosen)
+     - 24 (100,246)
+     - 5.1, 4.1, 2.9%; 5.8, 4.5, 3.1%
+     - 6.7, 4.7, 2.3%; 4.3, 5.6, 7.2%
+     - 1.04, 1.03
+     - 17.9, 14.1 fC (n1a)
+   * - bt_nor4_1
+     - A to D x4 each (old, kept)
+     - 29 (43,346)
+     - 36.7, 29.5, 21.1%; 38.3, 30.3, 21.3%
+     - 6.4, 7.8, 10.2%; 5.1, 5.7, 7.2%
+     - 0.80, 0.79
+     - 23.3, 17.7 fC (net3)
+   * -
+     - taper D x4, C x4, B x4, A x6 from Y (0.34, 0.48)
+     - 31 (41,117)
+     - 30.6, 24.9, 19.9%; 33.5, 28.0, 21.7%
+     - 6.4, 7.9, 10.5%; 5.7, 6.4, 8.5%
+     - 0.74, 0.74
+     - not run
+   * -
+     - cyclic
+     - infeasible from 15 to 40 sites
+     - before layout 0.0% at every point
+     - before layout 0.8, 2.0, 6.0%; 2.0, 0.1, 3.0%
+     - before layout 0.59, 0.58
+     - not drawn
+   * - bt_a21oi_1
+     - A1 x2, A2 x2 (old)
+     - 18 (4,989)
+     - 10.3, 8.2, 4.9%; 17.4, 13.2, 8.1%
+     - 8.1, 8.7, 9.3%; 8.9, 9.8, 10.6%
+     - 0.94, 0.96
+     - 20.6, 15.5 fC (net1)
+   * -
+     - taper A1 x2, A2 x3 (0.38, 0.44)
+     - 18 (11,096)
+     - 9.9, 8.1, 10.5%; 10.5, 8.3, 10.3%
+     - 15.9, 18.6, 22.5%; 15.2, 17.2, 20.0%
+     - 0.96, 0.97
+     - not run
+   * -
+     - reversed pair, old fingers (0.38, 0.44)
+     - 18 (24,243)
+     - 10.3, 8.4, 5.4%; 16.5, 13.0, 8.3%
+     - 5.4, 5.4, 6.6%; 8.6, 9.4, 10.3%
+     - 0.97, 0.99
+     - not run
+   * -
+     - reversed pair, PMOS A x6 (0.39, 0.43, chosen)
+     - 20 (30,298)
+     - 11.9, 9.9, 6.8%; 18.4, 14.8, 9.9%
+     - 4.1, 5.2, 6.6%; 7.0, 7.8, 8.5%
+     - 0.95, 0.98
+     - 20.7, 15.7 fC (n1a, n1b)
+
+bt_nand4_1 takes the reversed pair. It is the only form that brings the spread within 15%, and below the kit's (15.2%, 11.5% and 7.6% at tt, 18.4%, 13.4% and 8.7% at ss), at every load and corner. It costs two sites and a Metal1 step of 100,246 conflicts, a fifth of the limit. Tapering leaves the spread above 15% at every point and pushes the mismatch at ss and 20 fF past 10%.
+
+bt_nor4_1 keeps its old stack. The cyclic form, for which the bench gives no spread at all, can't be drawn: each input gates one device in each of the four chains and needs a wire across all of them, and so does Y for its PMOS contacts, but the PMOS gate band is full of the chains' pads, which leaves four lanes for five wires. The model finds no layout at any width from 15 to 40 sites (a listed miss, tests/test_model.py). A reversed pair of two-finger chains would need the chains' inner nodes contacted and joined in metal again, with more wires across the row. The taper gains up to 6 points of spread (none at ss and 20 fF), too little for its two sites, and raises the mismatch at tt and 20 fF.
+
+bt_a21oi_1 takes the reversed pair with six PMOS fingers on each A input. The pair gives A1 and A2 the same delay on every edge (116.1 ps at tt and 10 fF before layout), so paths that enter the gate on A1 and on A2 match, and with the resized PMOS the cell meets 10% at every load and corner. Its spread is that of B1 against the A inputs, which no stack form moves, and it stays above 15% at ss and 5 fF. The taper that was tried (not searched) misses the limit on the A2 arc.
+
 Sizes
 ~~~~~
 
 Every NMOS finger of a cell has one width and every PMOS finger another, and the two add up to 0.82 um. Drive comes from parallel fingers (the CDL's m). The sizing bench (``make sizing``) simulates the hand-written CDL at both corners and at the three loads for every input and side state with the kit's models, and ``bitrue sizing search CELL`` sweeps finger counts and the split of the 0.82 um, scoring each set by its worst mismatch over both corners and the three loads. A parallel pair in series with another input is sized about three times its partner, and each cell is balanced at the geometric mean of its tt and ss rise/fall ratios at its worst input and side state.
 
-The search was run again with the three loads while commit 0fa6c72 was prepared. For bt_a21oi_1 and bt_nand4_1 the committed finger sets and widths stayed the best, at 10.6% and 10.3% worst over the six points. No one-stage set of bt_a21oi_1 meets 10% at all six points. For the staged bt_o21ai_1 the cheapest set that met the limit (one finger per device but two in the NOR2 PMOS of both stages, 8.6% worst) was passed over for the next (also two output PMOS fingers, 3.7% worst), which leaves more room for the parasitics and drives harder.
+The search was run again with the three loads while commit 0fa6c72 was prepared. For bt_a21oi_1 and bt_nand4_1 the committed finger sets and widths stayed the best, at 10.6% and 10.3% worst over the six points. No one-stage set of bt_a21oi_1 in today's stack met 10% at all six points. With the A1-A2 stack as a reversed pair, ``bitrue sizing search bt_a21oi_1_pair`` found six PMOS fingers on each A input at 0.39 and 0.43 um, which meets it with 8.8% worst. For the staged bt_o21ai_1 the cheapest set that met the limit (one finger per device but two in the NOR2 PMOS of both stages, 8.6% worst) was passed over for the next (also two output PMOS fingers, 3.7% worst), which leaves more room for the parasitics and drives harder.
 
 Every bench measures each edge in a run of its own that starts from the DC operating point. Until commit e368f68 the falling input followed the rising one 1.5 ns later in the same run. The inner nodes of a series stack had not settled by then, so the second edge was fast: the rising output of bt_nor4_1 from input B came out 11% fast at tt and 10 fF after extraction, and its worst mismatch read 5.9% where it is 11.6%. The other three cells moved by at most 0.9 points. bt_nor4_1 kept its fingers and moved its split from 0.33 and 0.49 um to 0.32 and 0.50 um. That set misses 10% before layout at 5 fF (10.9% at tt, 11.4% at ss, the falling output slower), but layout slows the rising output by about 3.5 points, and after extraction it meets the limit with 7.8% at tt. The search was not run again on the corrected bench.
 
-The sizing bench of a staged cell puts the wiring budget (3.6 fF, Inner-net wiring below) from each inner net between stages to VSS, so that its figures stand for the drawn cell. bt_a22oi_1 and bt_o22ai_1 were sized with ``bitrue sizing search bt_a22oi_2s`` and ``bt_o22ai_2s`` with a budget of 1.35 fF, which chose one finger in every stage at 0.32 and 0.50 um as the cheapest set that meets the limit at every load and corner. That set still meets it with 3.6 fF. The table gives the pre-layout figures from ``make sizing`` at commit 62457be for the one-stage cells and at commit ba49d20, with the budget, for the staged cells. The slower edge is compared with that of the kit counterpart's schematic at the same point (below 1 is faster than the kit). bt_o22ai_1 is compared with sg13g2_o21ai_1, because the kit has no o22ai.
+The sizing bench of a staged cell puts the wiring budget (3.6 fF, Inner-net wiring below) from each inner net between stages to VSS, so that its figures stand for the drawn cell. bt_a22oi_1 and bt_o22ai_1 were sized with ``bitrue sizing search bt_a22oi_2s`` and ``bt_o22ai_2s`` with a budget of 1.35 fF, which chose one finger in every stage at 0.32 and 0.50 um as the cheapest set that meets the limit at every load and corner. That set still meets it with 3.6 fF. The table gives the pre-layout figures from ``make sizing`` at commit 481d49d for bt_a21oi_1 and bt_nand4_1, at commit 62457be for bt_nor4_1 and at commit ba49d20, with the budget, for the staged cells. The slower edge is compared with that of the kit counterpart's schematic at the same point (below 1 is faster than the kit). bt_o22ai_1 is compared with sg13g2_o21ai_1, because the kit has no o22ai.
 
 .. list-table::
    :header-rows: 1
@@ -420,17 +513,17 @@ The sizing bench of a staged cell puts the wiring budget (3.6 fF, Inner-net wiri
      - Spread at 10 fF
      - Slower edge against kit at 10 fF
    * - bt_a21oi_1
-     - NMOS B1 x1, A1 x2, A2 x2; PMOS A1 x5, A2 x5, B1 x2 (0.38, 0.44)
+     - NMOS B1 x1, A1 and A2 as two single-finger chains; PMOS A1 x6, A2 x6, B1 x2 (0.39, 0.43)
      - tt
-     - 9.2%, 9.5%, 9.8%
-     - 13.1%
-     - 0.87
+     - 5.2%, 5.9%, 7.2%
+     - 12.3%
+     - 0.83
    * -
      -
      - ss
-     - 9.9%, 9.6%, 10.6%
-     - 19.5%
-     - 0.88
+     - 7.1%, 8.0%, 8.8%
+     - 17.9%
+     - 0.85
    * - bt_o21ai_1
      - first stage NMOS x1, NOR2 PMOS x2, inverter PMOS x1; second stage NMOS x1, PMOS x2; output NMOS x1, PMOS x2 (0.46, 0.36)
      - tt
@@ -444,17 +537,17 @@ The sizing bench of a staged cell puts the wiring budget (3.6 fF, Inner-net wiri
      - 11.4%
      - 1.83
    * - bt_nand4_1
-     - NMOS A to D x2 each; PMOS x1 each (0.40, 0.42)
+     - NMOS two single-finger chains, A B C D and D C B A from Y; PMOS x1 each (0.40, 0.42)
      - tt
-     - 10.3%, 6.7%, 3.3%
-     - 22.5%
-     - 0.94
+     - 7.7%, 5.8%, 3.2%
+     - 3.9%
+     - 0.86
    * -
      -
      - ss
-     - 3.8%, 4.8%, 6.5%
-     - 24.8%
-     - 0.89
+     - 3.3%, 4.6%, 6.4%
+     - 4.2%
+     - 0.83
    * - bt_nor4_1
      - NMOS x1 each; PMOS A to D x4 each (0.32, 0.50)
      - tt
@@ -495,37 +588,41 @@ The sizing bench of a staged cell puts the wiring budget (3.6 fF, Inner-net wiri
 After extraction
 ~~~~~~~~~~~~~~~~
 
-The table gives the figures that ``make compare`` printed at commit 62457be for the one-stage cells and at commit ba49d20 for the staged cells, drawn by the two-level model. The bench is the one that ``signoff run`` calls for its spec rows, on the same extracted netlists, and that run gave the same worst figures at 10 fF (mismatch_CELL.worst_pct in build/signoff/bitrue/spec/values.csv). The slower edge is compared with that of the kit counterpart's netlist extracted by ``signoff extract`` at the same point. The pre-layout worst at 10 fF is repeated from the table above.
+The table gives the figures that ``make compare`` printed at commit 481d49d, in which bt_a21oi_1 and bt_nand4_1 have their NMOS stacks drawn as reversed pairs (Stack forms, above), and the staged cells are drawn by the two-level model. The other four cells gave the same figures as at commits 62457be and ba49d20, whose layouts are unchanged. The bench is the one that ``signoff run`` calls for its spec rows, on the same extracted netlists. The kit's spread and slower edge are from the kit counterpart's netlist extracted by ``signoff extract``, on the same bench at the same points. The pre-layout worst at 10 fF is that of ``make sizing`` at the same commit.
 
 .. list-table::
    :header-rows: 1
-   :widths: 13 7 22 22 12 14 10
+   :widths: 12 6 18 18 18 8 12 8
 
    * - Cell
      - Corner
      - Worst mismatch at 5, 10, 20 fF
      - Spread at 5, 10, 20 fF
+     - Kit's spread at 5, 10, 20 fF
      - Pre-layout worst at 10 fF
      - Slower edge at 10 fF (kit)
      - Against kit
    * - bt_a21oi_1
      - tt
-     - 8.1%, 8.7%, 9.3%
-     - 10.3%, 8.2%, 4.9%
-     - 9.5%
-     - 123.1 ps (130.6 ps)
-     - 0.94
+     - 4.1%, 5.2%, 6.6%
+     - 11.9%, 9.9%, 6.8%
+     - 31.1%, 31.4%, 37.1%
+     - 5.9%
+     - 123.9 ps (130.6 ps)
+     - 0.95
    * -
      - ss
-     - 8.9%, 9.8%, 10.6% (misses)
-     - 17.4%, 13.2%, 8.1%
-     - 9.6%
-     - 181.3 ps (189.3 ps)
-     - 0.96
+     - 7.0%, 7.8%, 8.5%
+     - 18.4%, 14.8%, 9.9%
+     - 37.9%, 41.4%, 45.3%
+     - 8.0%
+     - 185.5 ps (189.3 ps)
+     - 0.98
    * - bt_o21ai_1
      - tt
-     - 3.2%, 3.2%, 1.7%
+     - 3.1%, 3.2%, 1.6%
      - 17.2%, 15.7%, 13.3%
+     - 44.4%, 47.1%, 51.5%
      - 0.7%
      - 253.2 ps (152.5 ps)
      - 1.66
@@ -533,27 +630,31 @@ The table gives the figures that ``make compare`` printed at commit 62457be for 
      - ss
      - 5.5%, 5.6%, 4.2%
      - 20.4%, 18.5%, 15.7%
+     - 53.4%, 55.5%, 57.6%
      - 1.7%
      - 391.5 ps (219.6 ps)
      - 1.78
    * - bt_nand4_1
      - tt
-     - 10.8% (misses), 7.2%, 3.5%
-     - 30.7%, 23.5%, 15.9%
-     - 6.7%
-     - 185.3 ps (172.4 ps)
-     - 1.07
+     - 6.7%, 4.7%, 2.3%
+     - 5.1%, 4.1%, 2.9%
+     - 15.2%, 11.5%, 7.6%
+     - 5.8%
+     - 178.6 ps (172.4 ps)
+     - 1.04
    * -
      - ss
-     - 5.7%, 6.2%, 7.2%
-     - 34.1%, 25.3%, 16.7%
-     - 4.8%
-     - 282.6 ps (269.4 ps)
-     - 1.05
+     - 4.3%, 5.6%, 7.2%
+     - 5.8%, 4.5%, 3.1%
+     - 18.4%, 13.4%, 8.7%
+     - 4.6%
+     - 277.9 ps (269.4 ps)
+     - 1.03
    * - bt_nor4_1
      - tt
      - 6.4%, 7.8%, 10.2% (misses)
      - 36.7%, 29.5%, 21.1%
+     - 18.0%, 13.1%, 8.3%
      - 4.6%
      - 187.5 ps (235.6 ps)
      - 0.80
@@ -561,13 +662,15 @@ The table gives the figures that ``make compare`` printed at commit 62457be for 
      - ss
      - 5.1%, 5.7%, 7.2%
      - 38.3%, 30.3%, 21.3%
+     - 19.3%, 13.6%, 8.5%
      - 5.3%
      - 283.4 ps (358.9 ps)
      - 0.79
    * - bt_a22oi_1
      - tt
      - 5.7%, 7.0%, 8.7%
-     - 4.8%, 4.3%, 3.6%
+     - 4.8%, 4.3%, 3.5%
+     - 16.8%, 13.1%, 9.0%
      - 4.1%
      - 292.8 ps (144.8 ps)
      - 2.02
@@ -575,13 +678,15 @@ The table gives the figures that ``make compare`` printed at commit 62457be for 
      - ss
      - 4.8%, 5.6%, 6.3%
      - 6.2%, 5.5%, 4.6%
+     - 20.0%, 15.1%, 10.5%
      - 2.4%
      - 456.7 ps (211.1 ps)
      - 2.16
    * - bt_o22ai_1
      - tt
-     - 1.2%, 1.3%, 2.9%
+     - 1.1%, 1.3%, 2.9%
      - 5.3%, 4.8%, 4.0%
+     - 44.4%, 47.1%, 51.5%
      - 2.8%
      - 301.5 ps (152.5 ps)
      - 1.98
@@ -589,11 +694,12 @@ The table gives the figures that ``make compare`` printed at commit 62457be for 
      - ss
      - 1.5%, 1.0%, 1.7%
      - 6.4%, 5.8%, 4.8%
+     - 53.4%, 55.5%, 57.6%
      - 3.0%
      - 474.2 ps (219.6 ps)
      - 2.16
 
-Every drawn cell meets the 10% limit at the reference point. Three stretch points miss 10%: bt_a21oi_1 at ss and 20 fF (10.57%), bt_nand4_1 at tt and 5 fF (10.81%) and bt_nor4_1 at tt and 20 fF (10.23%). The spread of bt_nand4_1 and bt_nor4_1 misses its 15% goal at every load, because each input sits at another place in the four-high stack, and bt_a21oi_1 misses it at ss and 5 fF (17.4%). The kit counterparts reach 29% to 114% worst mismatch on the same bench over the same points.
+Every drawn cell meets the 10% limit at the reference point. One stretch point misses 10%: bt_nor4_1 at tt and 20 fF (10.2%, the rising output slower). The reversed pairs brought bt_nand4_1's spread from 34.1%, 25.3% and 16.7% at ss to 5.8%, 4.5% and 3.1%, below the kit's at every load and corner, and moved its mismatch at tt and 5 fF from 10.8% to 6.7%. bt_a21oi_1 meets 10% at every load now (8.5% at ss and 20 fF, where it had 10.6%), because its resized PMOS (six fingers on each A input) comes with the pair. Its spread is B1 against the A inputs, which the pair does not touch, and at ss and 5 fF it is 18.4% against the stretch bound of 15%, below the kit's 37.9%. The spread of bt_nor4_1 misses its 15% bound at every load and lies above the kit's (Choosing the stack form, above). The staged bt_o21ai_1 misses it at every load but lies far below the kit's. The kit counterparts reach 25% to 114% worst mismatch on the same bench over the same points.
 
 The staged cells cost delay. After extraction their slower edge is 1.66 to 2.02 times the kit's at tt and 1.78 to 2.16 times at ss, at 10 fF, against the goal of 1.5 and 1.65 (Inner-net wiring, below). The spread of the two-level bt_o21ai_1 misses its goal, because its B1 path passes xb, which carries 1.9 fF of wiring, where the A paths pass xa with 3.2 fF. The flat layout had 6.7% and 7.3%, with 3.0 fF on both nets.
 
@@ -843,7 +949,7 @@ A grid point agrees when it is within either bound of its kind. ``bitrue libdiff
 Cross-checks
 ~~~~~~~~~~~~
 
-``make crosscheck`` compares each kind of figure once with a second calculation, on the extracted bt_a21oi_1 at tt, with decks that tests/test_liberty_crosscheck.py writes card by card and that share no code with the characteriser. B1 with A1 high and A2 low is used where an edge could be swapped, because its edges differ most. The figures below are from the run at commit 04a33b4.
+``make crosscheck`` compares each kind of figure once with a second calculation, on the extracted bt_a21oi_1 at tt, with decks that tests/test_liberty_crosscheck.py writes card by card and that share no code with the characteriser. B1 with A1 high and A2 low is used where an edge could be swapped, because its edges differ most, and at the reference point the test also checks that the tables of that case, swapped, would fall outside the 3% tolerance. The figures below are from the run at commit 481d49d, with bt_a21oi_1's NMOS stack drawn as a reversed pair.
 
 .. list-table::
    :header-rows: 1
@@ -855,28 +961,28 @@ Cross-checks
      - Second
    * - Delay at 0.174 ns, 39 fF
      - transient with a PULSE source and .measure cards (must agree within 1%)
-     - 294.8 ps rise, 273.2 ps fall
-     - 295.0 ps, 273.4 ps
+     - 287.1 ps rise, 270.3 ps fall
+     - 287.2 ps, 270.4 ps
    * - Transition at the same point
      - the same transient
-     - 299.7 ps rise, 266.4 ps fall
-     - 299.3 ps, 266.1 ps
+     - 292.6 ps rise, 257.0 ps fall
+     - 292.5 ps, 256.9 ps
    * - Internal rise energy at 0.0966 ns and 23.4 fF
-     - supply energy over the characteriser's run of that point (0.588 ns, read from its record) less the load's charge up to the level reached, times VDD (within 5%); run at commit 212c63e with the new run length
-     - 7.87 fJ
-     - 7.90 fJ
+     - supply energy over the characteriser's run of that point (0.573 ns, read from its record) less the load's charge up to the level reached, times VDD (within 5%)
+     - 6.78 fJ
+     - 6.82 fJ
    * - Pin capacitance of B1 (rise)
      - the time that 10 uA takes to charge B1 to VDD (within 10%)
-     - 3.793 fF
-     - 3.639 fF
+     - 3.268 fF
+     - 3.100 fF
    * - Leakage with A1 and A2 high, B1 low
      - DC operating point of every source (within 1%)
-     - 238.55 pW
-     - 238.55 pW
+     - 273.97 pW
+     - 273.97 pW
    * - Delays at the reference point
      - the mismatch bench at 0.1 ns and 10 fF, every input and side state (within 3%, the tables interpolated)
-     - 119.8 ps rise, 108.9 ps fall (B1, A1 high)
-     - 120.9 ps, 110.8 ps
+     - 116.2 ps rise, 109.9 ps fall (B1, A1 high)
+     - 117.3 ps, 111.3 ps
 
 Liberty against the kit
 ~~~~~~~~~~~~~~~~~~~~~~~

@@ -197,5 +197,13 @@ def test_mismatch_bench_against_the_tables_at_the_reference_point(cell, tmp_path
               f"{d.fall * 1e12:.1f} ps, tables {rise * 1e12:.1f}/{fall * 1e12:.1f} ps")
         assert rise == pytest.approx(d.rise, rel=0.03, abs=0)
         assert fall == pytest.approx(d.fall, rel=0.03, abs=0)
+
+    # the tables of the widest case, swapped, must fall outside the tolerance
     widest = max(delays, key=lambda d: delay.mismatch(d.rise, d.fall))
-    assert delay.mismatch(widest.rise, widest.fall) > 0.06
+    when = liberty.when_text(dict((pin, int(value)) for pin, value in widest.case.side))
+    arc = timing_of(cell, widest.case.pin, when if widest.case.pin == "B1" else None)
+    rise, fall = (liberty.table_value(arc, name, 0.1, 0.01) * 1e-9 for name in ("cell_rise", "cell_fall"))
+    print(f"liberty crosscheck: widest case {widest.case.pin} with {widest.case.side_text()}, "
+          f"tables swapped {fall * 1e12:.1f}/{rise * 1e12:.1f} ps")
+    assert fall != pytest.approx(widest.rise, rel=0.03, abs=0)
+    assert rise != pytest.approx(widest.fall, rel=0.03, abs=0)

@@ -72,18 +72,19 @@ def test_command_stops_on_a_missing_cell(capsys):
 
 
 @pytest.mark.drawn
-def test_drawn_a21oi_net1_nmos():
-    # Worked out from the drawn coordinates listed here, in nm, read from build/gds/bt_a21oi_1.gds:
-    # net1's n+ diffusions (3145,480)-(3525,860) and (4780,480)-(5160,860); hole of their Activ ring
-    # (840,150)-(7800,1300), so ring = 480 - 150 = 330; nearest p+ diffusion (3215,2860)-(3595,3300),
-    # overlapping in x, so opposite = 2860 - 860 = 2000; Y's n+ diffusions (2675,480)-(3015,860) and
-    # (3655,480)-(4035,860), so same = 3145 - 3015 = 3655 - 3525 = 130.
+def test_drawn_a21oi_n1a_nmos():
+    # Worked out from the drawn coordinates listed here, in nm, read from build/gds/bt_a21oi_1.gds
+    # at commit 481d49d: n1a is the shared diffusion (3030,480)-(3210,870) between the gates of A2
+    # (2900-3030) and A1 (3210-3340) of the first chain; hole of its Activ ring (840,150)-(8760,1310),
+    # so ring = 480 - 150 = 330; the p+ island (700,2870)-(8140,3300) overlaps it in x, so
+    # opposite = 2870 - 870 = 2000; Y's n+ diffusion starts at 3340 and VSS (no node) ends at 2900,
+    # so same = 3340 - 3210 = 130.
     gds = PROJECT_ROOT / "build/gds/bt_a21oi_1.gds"
     assert gds.is_file(), f"{gds} is missing; run make library"
-    print("spacing: bt_a21oi_1: net1, nmos")
+    print("spacing: bt_a21oi_1: n1a, nmos")
     spacings = measure(gds, PROJECT_ROOT / "build/extracted/bt_a21oi_1.spice", "bt_a21oi_1")
-    found = spacings["net1"]["nmos"]
-    print(f"spacing: bt_a21oi_1: net1 nmos {found}")
+    found = spacings["n1a"]["nmos"]
+    print(f"spacing: bt_a21oi_1: n1a nmos {found}")
     assert found.ring == pytest.approx(0.330, abs=0.001)
     assert found.opposite == pytest.approx(2.000, abs=0.001)
     assert found.same == pytest.approx(0.130, abs=0.001)
