@@ -390,6 +390,26 @@ These were found while the characteriser was built and checked against separatel
      - Leakage is the power of every source in a DC operating point.
      - tests/test_liberty_crosscheck.py (a DC operating point of every source within 1%); signoff's arcs check.
 
+Review of the fourth plan
+-------------------------
+
+The changes were position-balanced stacks with several poly bars per gate net, the datasheets, the release projection and the detector's kit column. Row F2 is the one that the matched-inputs work covers.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 30 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F2
+     - The layout model gave each gate net one poly bar over all of its gates in a row and kept the bars of different nets apart, so two chains that each hold every input made every bar overlap, and a reversed-pair bt_nand4_1 was infeasible at every width. A gate pad needs a 0.48 um pitch where a series stack has 0.31 um.
+     - costs days
+     - A net that gates several devices in a row gets a bar, a pad and a riser for each device, and its risers meet in one wire in one of five lanes (doc/spec.rst, Transistor rows and wiring). The pads are not staggered into a second band, because the template has one gate-contact band for each row, so gates with their own bars spread to the pad pitch. Each chain has its own inner nets in the CDL. The six cells drawn before gave byte-identical layouts. The cyclic bt_nor4_1 has no layout at any width from 15 to 40 sites and stays listed (layout:balanced:model_nor4_cyclic).
+     - tests/test_model.py (the reversed-pair bt_nand4_1 case reaches a proven optimum at 24 sites; the cyclic bt_nor4_1 case is a listed miss); ``signoff run`` at commit 481d49d passes drc, lvs and routed with the balanced bt_nand4_1 and bt_a21oi_1.
+
 Findings of the hardening checks
 --------------------------------
 

@@ -263,7 +263,7 @@ Transistor rows and wiring
 
 Each row is one diffusion island in which every neighbouring pair of fingers shares a diffusion, unless no finger order allows it, in which case a ring leg breaks the row. A shared node that joins exactly two series fingers is left without a contact. Every other diffusion is contacted. Supply contacts are strapped to the rail. The others are joined in one of two ways, chosen by the model for each net and row: a Metal2 segment over Via1 in the row's via lane, or Metal1 stubs into the gate-contact band and a bar there.
 
-All gates of one net in a row are joined by a poly bar in the band, which carries one contact under the net's vertical Metal2. A net that gates several devices in one row, as each input of a balanced stack does (Stack forms, above), gets a poly bar for each device instead, each with its own contact, Via1 and riser on a track of its own. The risers of such a net are joined by one wire in one of five lanes, chosen by the model: Metal1 in the lane between the ring straps or in either gate-contact band, or Metal2 in either via lane, with every riser of the net run on to that lane. Bars of different nets keep the poly space in the band, and a contact pad needs 0.48 um of pitch where a series stack has 0.31 um between gates, so gates that each carry a bar of their own are spread to the pad pitch. The template has one gate-contact band for each row, because below the NMOS row and above the PMOS row the rail tap leaves 0.33 um, where a gate contact needs 0.44 um from the diffusion to the tap, so the pads can't be staggered into a second band. A cell in which no net gates two devices in one row gets exactly the model that it had before, and its layout is unchanged.
+All gates of one net in a row are joined by a poly bar in the band, which carries one contact under the net's vertical Metal2. A net that gates several devices in one row, as each input of a balanced stack does (Stack forms, above), gets a poly bar for each device instead, each with its own contact, Via1 and riser on a track of its own. The risers of such a net are joined by one wire in one of five lanes, chosen by the model: Metal1 in the lane between the ring straps or in either gate-contact band, or Metal2 in either via lane, with every riser of the net run on to that lane. Bars of different nets keep the poly space in the band, and a contact pad needs 0.48 um of pitch where a series stack has 0.31 um between gates, so gates that each carry a bar of their own are spread to the pad pitch. The template has one gate-contact band for each row, because below the NMOS row and above the PMOS row the rail tap leaves 0.33 um, where a gate contact needs 0.44 um from the diffusion to the tap, so the pads can't be staggered into a second band. A cell in which no net gates two devices in one row gets exactly the model that it had before. The six cells drawn before this change were solved again from their old CDLs with the model of commit 481d49d and gave byte-identical GDS files, so their widths and the conflicts of every step are unchanged.
 
 Each input, the output and every net that spans both rows has vertical Metal2 on the Metal2 tracks. A port has one trunk on one track. An inner net of a staged cell may instead use two tracks, one for the risers to its diffusion contacts in both rows and one for the risers to its gates in both rows, joined by a Metal1 bar with a Via1 at each track in the lane between the rings. A staged cell needs this, because the series pair of a two-input stage takes both of its inputs from inner nets and drives a third, and one trunk for each net can't reach all three from the two ends of that pair. Without it the model of bt_o21ai_1 was infeasible at every width from 12 to 30 sites and at 34 and 40 sites, the widths that were tried. Risers of different nets never share a track. In-cell Metal2 is an obstruction in the LEF.
 
@@ -1320,16 +1320,16 @@ CI must finish within 60 minutes on a two-core machine. The table gives the time
      - Basis of the release figure
    * - Unit tests, with the virtual environment
      - 467 s
-     - 8 min
-     - about the same; 4 min of it is the flat model's staged a22oi case, which is held as a listed miss, and 1.5 min the two-level model's cases
+     - 9.5 min
+     - the same cases plus the balanced-stack cases of commit 481d49d (94 s on one core for the reversed-pair bt_nand4_1 and one width of the cyclic bt_nor4_1); 4 min of it is the flat model's staged a22oi case, which is held as a listed miss, and 1.5 min the two-level model's cases
    * - Sizing bench and kit edge envelope
      - 72 s
      - 2 min
      - by cell count
    * - Solve and draw
      - 119 s
-     - 3 min
-     - by cell count for the three one-stage cells still to draw; a staged bt_a221oi_1 is not counted (below)
+     - 4.5 min
+     - the reversed pairs of commit 481d49d add 91 s of CP-SAT time (bt_nand4_1 79 s against 16 s, bt_a21oi_1 33 s against 5 s), and a balanced bt_nand3_2 is counted like bt_nand4_1; a staged bt_a221oi_1 is not counted (below)
    * - Extraction, Liberty and Verilog
      - 39 s
      - 1 min
@@ -1356,18 +1356,32 @@ CI must finish within 60 minutes on a two-core machine. The table gives the time
      - by kit counterparts, five now and nine in release 1
    * - ``signoff run``
      - 621 s
-     - 16.5 min
-     - its spec check (574 s) runs the mismatch and single-event benches of every cell, about 96 s a cell on two cores, and the other checks run beside it
+     - 17 min
+     - its spec check (574 s) runs the mismatch and single-event benches of every cell, about 96 s a cell on two cores, and the other checks run beside it; the balanced stacks add inner nodes (bt_nand4_1 strikes eight node-kinds where it struck five)
+   * - Single-event report from signoff's records (``make set SET_FROM=signoff``)
+     - under 10 s
+     - under 0.5 min
+     - reads records and runs no simulation
+   * - Skew report's kit column
+     - not built
+     - 0.5 min
+     - estimate: a second OpenSTA run at each corner on the same netlist and SPEF, as long as the library's (under 15 s each)
+   * - Datasheets (text forms before ``signoff run``, pages after it)
+     - not built
+     - 2 min
+     - estimate: the kit counterparts' mismatch benches, half the runs of the post-layout comparison, and one page for each of the ten cells
    * - Sum of the stages
      - 2229 s
-     - 58 min
+     - 63 min
      -
 
-The release comes to about 58 minutes by the sum of its stages and about 55 minutes with the saving of running targets side by side, within the 60-minute limit and at the 55 minutes that the release aims for. The figure holds only if bt_a221oi_1 solves quickly. A six-stage bt_a221oi_1 written under the plan's rules took 1,295 s on one core in a review of the two-level model (row W4 of the design review), because the cell level searches every width from the flat lower bound. The two new cells cost more than the plan's projection at every stage that runs benches: the single-event benches of a staged cell strike seven nodes with runs up to twice as long, and its characterisation has 12 arcs. The release's two-core time stays open in signoff/pending until every stage is built and measured.
+The release comes to about 63 minutes by the sum of its stages and about 60 minutes with the saving of running targets side by side, over the 55 minutes that the release aims for and at the 60-minute limit. The figure holds only if bt_a221oi_1 solves quickly. A six-stage bt_a221oi_1 written under the plan's rules took 1,295 s on one core in a review of the two-level model (row W4 of the design review), because the cell level searches every width from the flat lower bound. The two staged cells cost more than the plan's projection at every stage that runs benches: the single-event benches of a staged cell strike seven nodes with runs up to twice as long, and its characterisation has 12 arcs. The release's two-core time stays open in signoff/pending until every stage is built and measured.
+
+The balanced stacks were measured at commit adf2a93 in the same way. The whole ``.ci/run`` took 1972 s (32 min 52 s) on a clean clone held to two cores with ``taskset -c 0,1``, while ``make set`` and a sizing search used four of the other cores, so the balanced forms moved the whole run by less than the host's own spread. ``make set`` (the whole study of the six cells and the five kit counterparts, the spacings and the report, from an empty build/set) took 440 s held to two cores with ``taskset -c 2,3``, and in that ``.ci/run`` the six set_CELL benches ran from 255 s to 571 s of the 574 s of signoff's spec check, about 316 s.
 
 Before the two-level model, the same table gave the time of each stage of ``make test`` with four cells at commit 04a33b4, each target run by itself on a clean clone with an empty HOME, held to two cores of an 8-core machine with ``taskset -c 0,1``. Every target runs its independent parts side by side on the cores it is given (the four solves two at a time, the characterisation's ngspice runs two at a time). The whole ``make test``, in which independent targets also run side by side, took 834 s (13 min 54 s) on a second clean clone under the same limit. The host is a virtual machine whose speed varies: the same ``make test`` took 678 s at commit 10d2425, with benches that ran both edges in one transient, and 865 s with two make jobs a core at commit 0855164, which is why the build keeps one job a core. The unit tests and the hardening checks were measured again at commit 4e34a14 in the same way, after the checker, the deck and their tests were added, and the whole ``.ci/run`` of that commit, which also builds the virtual environment, took 1016 s (16 min 56 s) on a clean clone under the same limit. The other stages are those of commit 04a33b4. The frame-word detector was measured at commit e5aae30 in the same way: ``make block`` took 303 s and ``signoff run --only routed`` 147 s, and the whole ``.ci/run`` of that commit took 1107 s (18 min 27 s) on a clean clone under the same limit. The single-event study was measured at commit badfba1 in the same way: ``make set`` (the whole study of the four cells and their kit counterparts, the spacings and the report) took 171 s, and the set_CELL benches took 129 s of the 158 s of ``signoff run --only spec``. The whole ``.ci/run`` of commit 9201a0c, which runs the library's study in signoff and the kit counterparts' in ``make set-kit``, took 1273 s (21 min 13 s) on a clean clone under the same limit. After the package was grouped by job, the whole ``.ci/run`` of commit 6013b06 took 1302 s (21 min 42 s) on a clean clone under the same limit, while a second clean clone ran on the other six cores for its first 13 minutes.
 
-The stage budgets on two cores below add up to 54 minutes. The projected release is over two of them: ``signoff run`` with the library's single-event study comes to 16.5 minutes against 12, and the unit tests, sizing, views, pin access and cross-checks to 16 minutes against 12.
+The stage budgets on two cores below add up to 54 minutes. The projected release is over two of them: ``signoff run`` with the library's single-event study comes to 17 minutes against 12, and the unit tests, sizing, views, pin access and cross-checks to 17.5 minutes against 12. The datasheets and the skew report's kit column have no budget of their own yet.
 
 .. list-table::
    :header-rows: 1
