@@ -78,6 +78,16 @@ def test_limited_out_solve_fails_with_name_and_status(g):
         solve_cell(cell("model_a21oi"), g, conflict_limit=1, report=print)
 
 
+def test_step_past_the_conflict_limit_fails(g):
+    # CP-SAT holds the limit in each inner search, so one step can end past it;
+    # with one worker and seed 7 the inverter's Metal2 step at 7 sites takes 3 conflicts under a limit of 2
+    print("model: conflict limit of two on the inverter's Metal2 step")
+    cm = CellModel(cell("model_inv"), g, 7)
+    cm.model.Minimize(cm.tiers[1][2])
+    with pytest.raises(SolveError, match="model_inv: a step at 7 sites took 3 conflicts, past the limit of 2"):
+        cm.solve(conflict_limit=2)
+
+
 def test_width_cap_fails_the_build(g):
     print("model: a21oi case capped below its width")
     with pytest.raises(SolveError, match="model_a21oi: infeasible at every width"):
@@ -204,6 +214,37 @@ def test_nand4_pair_case_draws_each_chain_device_with_its_own_bar(g):
             assert low < trunk["x"] < high, (net, lane)
 
 
+def near_miss(g, mode):
+    """The stacked inverter at 12 sites with two shapes of net A forced closer than their space."""
+    cm = CellModel(cell("model_stack_inv"), g, 12)
+    m = cm.model
+    if mode == "pads":
+        # two NMOS pads on neighbouring tracks, not joined over them in their band
+        step = m.NewIntVar(-1, 1, "step")
+        m.Add(step == cm.riser["A", "nmos", "g"] - cm.riser["A", "nmos", "g1"])
+        m.Add(step != 0)
+        m.Add(cm.join_lane["A", "nb"] == 0)
+    else:
+        # two NMOS bars a step short of the poly space, not touching
+        (_, _, low0, high0), (_, _, low1, high1) = [bar for bar in cm.poly_bars["nmos"] if bar[0] == "A"]
+        m.Add(low1 >= high0 + 1)
+        m.Add(low1 <= high0 + g.poly_space - 1)
+    return cm.solve()[1]
+
+
+@pytest.mark.parametrize("mode", ["pads", "poly"])
+def test_shapes_of_one_net_merge_or_keep_their_space(g, mode):
+    print(f"model: stacked inverter, net A's {mode} forced into a near miss")
+    assert near_miss(g, mode) == cp_model.INFEASIBLE
+
+
+def test_stacked_inverter_case_solves(g):
+    print("model: stacked inverter case")
+    solution = solve_cell(cell("model_stack_inv"), g, report=print)
+    assert solution.stats["status"] == "OPTIMAL"
+    assert sum(bar["net"] == "A" for bar in solution.rows["nmos"]["poly"]) == 2
+
+
 @pytest.mark.xfail(strict=True, raises=SolveError,
                    reason="listed miss: four cyclic PMOS chains need five lanes across the chains and the "
                           "template has four (layout:balanced:model_nor4_cyclic)")
@@ -214,4 +255,10 @@ def test_nor4_cyclic_case_is_drawn(g):
     # NMOS gate band and the two via lanes. The sweep from 15 to 40 sites is
     # infeasible at every width; this test tries one wide width only.
     print("model: nor4 cyclic case at 30 sites")
-    solve_cell(cell("model_nor4_cyclic"), g, max_sites=30, start=30, report=print)
+    solver, status = CellModel(cell("model_nor4_cyclic"), g, 30).solve()
+    print(f"model: {solver.StatusName(status)} after {solver.NumConflicts()} conflicts")
+
+    # only a proof of infeasibility is the listed miss; a limited-out solve fails outright
+    if status != cp_model.INFEASIBLE:
+        pytest.fail(f"model_nor4_cyclic at 30 sites ended {solver.StatusName(status)}, not INFEASIBLE")
+    raise SolveError("model_nor4_cyclic: infeasible at 30 sites")

@@ -130,6 +130,13 @@ class CellModel:
         self.model.Add(b_high + gap <= a_low).OnlyEnforceIf([before.Not(), *when])
         return before
 
+    def merge_or_apart(self, a_low, a_high, b_low, b_high, gap, name, when=()):
+        """Two shapes of one net on one line overlap into one, or keep gap between them."""
+        merged = self.bool(f"{name}.merged")
+        self.model.Add(a_low <= b_high).OnlyEnforceIf([merged, *when])
+        self.model.Add(b_low <= a_high).OnlyEnforceIf([merged, *when])
+        self.apart(a_low, a_high, b_low, b_high, gap, name, when=[merged.Not(), *when])
+
     def internal(self, net):
         return net not in SUPPLIES and net not in self.cell.ports
 
@@ -631,6 +638,9 @@ class CellModel:
                     na, la, ha, pa = items[a]
                     nb_, lb, hb, pb = items[b]
                     if na.split(".", 1)[1] == nb_.split(".", 1)[1]:
+                        if na.split(".", 1)[1] in self.multi:
+                            self.merge_or_apart(la, ha, lb, hb, g.metal1_space, f"m1.{lane}.{na}.{nb_}.{a}.{b}",
+                                                when=self.when(pa) + self.when(pb))
                         continue
                     self.apart(la, ha, lb, hb, g.metal1_space, f"m1.{lane}.{na}.{nb_}",
                                when=self.when(pa) + self.when(pb))
@@ -667,12 +677,14 @@ class CellModel:
                     self.apart(low, high, leg, leg + g.ring, g.poly_to_active, f"{name}.leg.{k}", when=[broken])
                 added.append((net, kind, low, high))
 
-        # keep each bar apart from every bar of another net
+        # keep each bar apart from every bar of another net, and merged with or apart from its own net's
         for a, (net_a, kind_a, low_a, high_a) in enumerate(added):
             for net_b, kind_b, low_b, high_b in self.poly_bars[row] + added[:a]:
+                name = f"poly.{row}.{net_a}.{kind_a}.{net_b}.{kind_b}"
                 if net_a != net_b:
-                    self.apart(low_a, high_a, low_b, high_b, g.poly_space,
-                               f"poly.{row}.{net_a}.{kind_a}.{net_b}.{kind_b}")
+                    self.apart(low_a, high_a, low_b, high_b, g.poly_space, name)
+                else:
+                    self.merge_or_apart(low_a, high_a, low_b, high_b, g.poly_space, name)
         self.poly_bars[row] += added
 
     def multi_joins(self):
@@ -1058,6 +1070,12 @@ class CellModel:
         solver.parameters.random_seed = seed
         solver.parameters.max_number_of_conflicts = conflict_limit
         status = solver.Solve(self.model)
+
+        # CP-SAT applies the limit to each of its inner searches, so a step can end past it
+        if solver.NumConflicts() > conflict_limit:
+            raise SolveError(f"{self.cell.name}: a step at {self.sites} sites took {solver.NumConflicts()} "
+                             f"conflicts, past the limit of {conflict_limit}, and ended "
+                             f"{solver.StatusName(status)}; the result is not counted")
         return solver, status
 
     def optimise(self, conflict_limit=CONFLICT_LIMIT, seed=SEED, report=print):
