@@ -113,7 +113,7 @@ build/block/skew/tt.json and ss.json hold every path, edge and side state with i
 Results
 ~~~~~~~
 
-The figures below come from ``make block`` on the tree of commit 481d49d, with the library views that ``make library`` built from it, on an 8-core host shared with other runs. That commit drew the NMOS stacks of bt_nand4_1 and bt_a21oi_1 as reversed pairs (doc/spec.rst, Stack forms). OpenROAD-flow-scripts runs with the fixed seed OR_SEED = 1. The run of commit ba49d20, with the old stacks, is given beside it.
+The figures below come from ``make block`` on the tree of commit 495667a, with the library views that ``make library`` built from it, on an 8-core host shared with other runs. Commits 481d49d and 495667a drew the NMOS stacks of bt_nand4_1 and bt_a21oi_1 as reversed pairs (doc/spec.rst, Stack forms). OpenROAD-flow-scripts runs with the fixed seed OR_SEED = 1. The run of commit ba49d20, with the old stacks, is given beside it.
 
 .. list-table::
    :header-rows: 1
@@ -122,70 +122,70 @@ The figures below come from ``make block`` on the tree of commit 481d49d, with t
    * - Figure
      - Value
    * - Cells
-     - 562, of which 192 are bitrue cells and 370 kit cells (fill not counted)
+     - 556, of which 192 are bitrue cells and 364 kit cells (fill not counted)
    * - Cells added by the flow
-     - 49 clock buffers and 4 dummy clock loads, 35 input and 32 output buffers, 45 repair buffers from placement and fanout repair and 17 hold delay cells, none of them on a compare net
+     - 49 clock buffers and 4 dummy clock loads, 35 input and 32 output buffers, 39 buffers from placement repair and 17 hold delay cells, none of them on a compare net
    * - Core area
-     - 34,673 um\ :sup:`2` (187.20 um by 185.22 um), 62.7 % used
+     - 34,673 um\ :sup:`2` (187.20 um by 185.22 um), 62.5 % used
    * - Routed wire length
-     - 28,988 um
+     - 28,815 um
    * - Sign-off
-     - ``signoff run`` passes the routed check on the same build, with no DRC violation, and 9,164 devices match in LVS
+     - ``signoff run`` passes the routed check on the same build, with no DRC violation, and 9,140 devices match in LVS
 
 .. list-table::
    :header-rows: 1
    :widths: 34 22 22 22
 
    * - Figure
-     - tt, 481d49d (ba49d20)
-     - ss, 481d49d (ba49d20)
-     - Path of the 481d49d figure
+     - tt, 495667a (ba49d20)
+     - ss, 495667a (ba49d20)
+     - Path of the 495667a figure
    * - Paths, launch groups
      - 592, 246 (592, 246)
      - 592, 246 (592, 246)
      -
    * - Largest skew to the group mean
-     - 171.2 ps (153.9 ps)
-     - 287.8 ps (261.1 ps)
+     - 164.9 ps (153.9 ps)
+     - 281.3 ps (261.1 ps)
      - aoi8_g3/D through bt_nand4_1 pin A and bt_a22oi_1, hunt_lock, falling, at both corners
    * - Largest rise/fall difference
-     - 46.6 ps (56.0 ps)
-     - 73.0 ps (94.7 ps)
-     - aoi7_g0/D at tt and aoi6_g1/D at ss, through bt_a21oi_1, hunt_lock
+     - 48.0 ps (56.0 ps)
+     - 72.0 ps (94.7 ps)
+     - aoi2_g2/D through bt_a21oi_1, hunt_lock, at both corners
    * - Mean rise/fall difference, and its mean size
-     - 4.9 ps, 11.6 ps (5.0 ps, 13.9 ps)
-     - 11.3 ps, 16.7 ps (10.1 ps, 19.4 ps)
+     - 5.9 ps, 11.6 ps (5.0 ps, 13.9 ps)
+     - 12.1 ps, 16.8 ps (10.1 ps, 19.4 ps)
      -
    * - Worst setup slack at 1.6075 ns
-     - 406.2 ps, and 481.9 ps on the compare paths (454.5 ps, 497.3 ps)
-     - -207.6 ps on the aoi form and -167.5 ps on the oai form (-182.0 ps, -173.6 ps)
+     - 440.7 ps, on a compare path (454.5 ps, and 497.3 ps on the compare paths)
+     - -261.9 ps on the aoi form and -229.0 ps on the oai form (-182.0 ps, -173.6 ps)
      -
    * - Worst stage mismatch, bt_a21oi_1
-     - 24.8 % (A1, match), (26.2 % (B1, hunt_lock))
-     - 24.9 % (A1, match), (24.2 % (B1, hunt_lock))
+     - 23.1 % (A1, match), (26.2 % (B1, hunt_lock))
+     - 23.2 % (A1, match), (24.2 % (B1, hunt_lock))
      -
    * - Worst stage mismatch, bt_o21ai_1
-     - 3.9 % (A1, match), (5.0 %)
-     - 3.9 % (A2, match), (4.4 %)
+     - 3.7 % (A1, match), (5.0 %)
+     - 3.8 % (A2, match), (4.4 %)
      -
    * - Worst stage mismatch, bt_a22oi_1
-     - 2.1 % (B1, hunt_lock), (4.2 %)
-     - 2.6 % (A2, match_force), (2.7 %)
+     - 2.5 % (B2, hunt), (4.2 %)
+     - 2.4 % (A2, match_force), (2.7 %)
      -
    * - Worst stage mismatch, bt_o22ai_1
-     - 3.3 % (A1, force), (3.2 %)
-     - 3.8 % (A1, force), (3.7 %)
+     - 4.2 % (A1, force), (3.2 %)
+     - 4.6 % (A1, force), (3.7 %)
      -
    * - Worst stage mismatch, bt_nand4_1
-     - 13.1 % (D, hunt), (13.7 % (A, hunt))
-     - 10.9 % (D, hunt), (13.1 % (A, hunt))
+     - 12.1 % (A, hunt), (13.7 % (A, hunt))
+     - 10.7 % (C, hunt), (13.1 % (A, hunt))
      -
    * - Worst stage mismatch, bt_nor4_1
-     - 15.1 % (D, hunt), (21.3 %)
-     - 15.3 % (D, hunt), (20.7 %)
+     - 19.1 % (D, hunt), (21.3 %)
+     - 19.6 % (D, hunt), (20.7 %)
      -
 
-The paths that end in each gate, with every side state, give these figures at commit 481d49d. The skew is taken against the whole launch group, so a group that spans alignments 7 and 8 holds paths through both gates of its form.
+The paths that end in each gate, with every side state, give these figures at commit 495667a. The skew is taken against the whole launch group, so a group that spans alignments 7 and 8 holds paths through both gates of its form.
 
 .. list-table::
    :header-rows: 1
@@ -199,36 +199,38 @@ The paths that end in each gate, with every side state, give these figures at co
      - Least setup slack, tt and ss
    * - bt_o21ai_1
      - 144
-     - -69.8 ps, -115.1 ps
-     - -21.8 ps, -24.2 ps
-     - -3.8 ps, -0.3 ps
-     - 521.9 ps, -140.1 ps
+     - -93.0 ps, -153.9 ps
+     - -22.9 ps, 29.3 ps
+     - -3.6 ps, 1.6 ps
+     - 513.3 ps, -156.6 ps
    * - bt_o22ai_1
      - 152
-     - 70.5 ps, 117.1 ps
-     - -25.4 ps, -29.2 ps
-     - -5.8 ps, -1.6 ps
-     - 513.1 ps, -167.5 ps
+     - 66.0 ps, 110.7 ps
+     - -28.3 ps, 32.4 ps
+     - -1.2 ps, 4.7 ps
+     - 468.7 ps, -229.0 ps
    * - bt_a21oi_1
      - 144
-     - -159.0 ps, -267.4 ps
-     - 46.6 ps, 73.0 ps
-     - 20.1 ps, 32.7 ps
-     - 601.9 ps, -5.3 ps
+     - -162.8 ps, -272.0 ps
+     - 48.0 ps, 72.0 ps
+     - 19.7 ps, 30.7 ps
+     - 497.5 ps, -173.2 ps
    * - bt_a22oi_1
      - 152
-     - 171.2 ps, 287.8 ps
-     - 36.6 ps, 50.0 ps
-     - 9.9 ps, 15.3 ps
-     - 481.9 ps, -207.6 ps
+     - 164.9 ps, 281.3 ps
+     - 35.8 ps, 45.3 ps
+     - 9.0 ps, 12.2 ps
+     - 440.7 ps, -261.9 ps
 
-The balanced stacks halve no skew in this block. In the oai form, whose first level is bt_nand4_1, the largest skew to the group mean fell by a fifth (from 91.5 and 152.0 ps to 69.8 and 115.1 ps through bt_o21ai_1 at tt and ss, and from 89.1 and 146.4 ps to 70.5 and 117.1 ps through bt_o22ai_1). In the aoi form, whose first level is bt_nor4_1 with its old stack, it rose by a tenth through bt_a22oi_1 (from 153.9 and 261.1 ps to 171.2 and 287.8 ps) and by about 45 % through bt_a21oi_1 (from 108.8 and 187.6 ps to 159.0 and 267.4 ps). The largest skew of the block is not that of a stack position. Its launch group, aoi_prev4_0/Q_N in hunt_lock, holds three paths through bt_a21oi_1 (383 to 397 ps at tt) and one through the staged bt_a22oi_1 (617 ps), at alignments 5 to 8. On average the gate stage takes 408 ps in bt_a22oi_1 against 164 ps in bt_a21oi_1 at ss, and 434 ps in bt_o22ai_1 against 351 ps in bt_o21ai_1, which no stack form changes. At tt the first-level bt_nand4_1 now takes 161 to 168 ps on average from every pin, while bt_nor4_1 takes 170 ps from A and 130 ps from D (281 and 216 ps at ss). Over the 1,352 groups of more than one path in one state and edge, the median spread between the slowest and the fastest path is 47 ps at tt and 78 ps at ss.
+The balanced stacks halve no skew in this block. The largest skew of the block is not that of a stack position. Its launch group, aoi_prev4_0/Q_N in hunt_lock, holds three paths through bt_a21oi_1 (385 to 402 ps at tt) and one through the staged bt_a22oi_1 (611 ps), at alignments 5 to 8. On average the gate stage takes 424 ps in bt_a22oi_1 against 183 ps in bt_a21oi_1 at ss, and 447 ps in bt_o22ai_1 against 358 ps in bt_o21ai_1, which no stack form changes. At tt the first-level bt_nand4_1 takes 161 to 174 ps on average from its four pins, while bt_nor4_1, which keeps its stack, takes 171 ps from A and 133 ps from D (283 and 220 ps at ss). Over the 1,352 groups of more than one path in one state and edge, the median spread between the slowest and the fastest path is 62 ps at tt and 102 ps at ss.
 
-The stage mismatch at routed loads of bt_nand4_1, bt_nor4_1 and bt_a21oi_1 is far above the 10 % that holds at the reference point, because the first stage sees edges from a flip-flop that drives up to four pins and their wires, and the stages see loads of 2 to 16 fF. The two-pair gates stay within 3.8 % on every arc. The B1 arc of bt_o21ai_1 is the same in every side state, because B1 has a first stage of its own. The B1 arcs of bt_o22ai_1 and bt_a22oi_1 change little between side states, because the side state only sets which transistors of the other first-stage gate hold its output.
+The block moves between runs more than the stack forms move it. Commit 481d49d had the same netlist and the same forms, with bt_nand4_1 and bt_a21oi_1 drawn as other layouts of equal cost in the model (doc/spec.rst, Choosing the stack form), and its ``make block`` gave a largest skew of 171.2 and 287.8 ps, a largest rise/fall difference of 46.6 and 73.0 ps, a median group spread of 47 and 78 ps and a worst setup slack at ss of -207.6 ps, at tt and ss. Placement, and with it the routed loads of every first-level output, changes with the cells' abstracts, so a difference of a few tens of picoseconds between two runs is not a difference between the forms.
 
-The compare paths miss the period at ss, and the two-pair gates set the miss, which grew from -182.0 to -207.6 ps on the aoi form. Its slowest path (aoi_prev0_0 to found_aoi9) spends 312 ps in bt_nor4_1, 354 ps in bt_nand4_1 and 440 ps in the staged bt_a22oi_1, besides the kit flip-flop's CLK-to-Q and setup. The miss is listed in signoff/pending. The flow's clock tree also drives 16 branch buffers from its root buffer, twice the kit Liberty's default_max_fanout of 8, on a net that no compare path uses. That is listed too.
+The stage mismatch at routed loads of bt_nand4_1, bt_nor4_1 and bt_a21oi_1 is far above the 10 % that holds at the reference point, because the first stage sees edges from a flip-flop that drives up to four pins and their wires, and the stages see loads of 2 to 16 fF. The two-pair gates stay within 4.6 % on every arc. The B1 arc of bt_o21ai_1 is the same in every side state, because B1 has a first stage of its own. The B1 arcs of bt_o22ai_1 and bt_a22oi_1 change by at most 2 ps at tt and 4 ps at ss between side states, because the side state only sets which transistors of the other first-stage gate hold its output.
+
+The compare paths miss the period at ss, and the two-pair gates set the miss, which is -261.9 ps on the aoi form and -229.0 ps on the oai form in this run. The slowest path (aoi_prev5_1 to found_aoi11) spends 368 ps in bt_nor4_1, 388 ps in bt_nand4_1 and 446 ps in the staged bt_a22oi_1, besides the kit flip-flop's CLK-to-Q and setup. The miss is listed in signoff/pending. The flow's clock tree also drives 16 branch buffers from its root buffer, twice the kit Liberty's default_max_fanout of 8, on a net that no compare path uses. That is listed too.
 
 Hand check
 ~~~~~~~~~~
 
-tests/test_block.py checks one path at each corner by hand, the path of largest rise/fall difference in the hunt state. For each stage it looks up the cell's Liberty table (the ``when`` arc of the hunt state for the gate) at the input slew that the report gives at that pin and at the load of the output net, which is the SPEF's wire capacitance plus the Liberty capacitance of every pin on the net for the edge that reaches it. The loads agree with OpenSTA's within 1 %. The sum of the stage delays must lie within 1 % plus 2 ps of the reported delay, which leaves out only the wire delays between the stages, and the same sum with the edges swapped must lie more than twice that far away. In the run above the chosen path at tt, aoi7_g0/D through bt_a21oi_1 to found_aoi7, gave 399.7 ps by hand against 400.5 ps reported for a rising edge (375.3 ps with the edges swapped) and 361.2 ps against 361.9 ps for a falling one (379.5 ps swapped). At ss the chosen path, aoi6_g1/D through bt_a21oi_1 to found_aoi6, gave 743.1 ps against 744.0 ps for a rising edge (703.4 ps swapped) and 682.2 ps against 684.0 ps for a falling one (711.9 ps swapped).
+tests/test_block.py checks one path at each corner by hand, the path of largest rise/fall difference in the hunt state. For each stage it looks up the cell's Liberty table (the ``when`` arc of the hunt state for the gate) at the input slew that the report gives at that pin and at the load of the output net, which is the SPEF's wire capacitance plus the Liberty capacitance of every pin on the net for the edge that reaches it. The loads agree with OpenSTA's within 1 %. The sum of the stage delays must lie within 1 % plus 2 ps of the reported delay, which leaves out only the wire delays between the stages, and the same sum with the edges swapped must lie more than twice that far away. In the run above the chosen path at both corners, aoi2_g2/D through bt_a21oi_1 to found_aoi2, gave 436.0 ps by hand against 437.0 ps reported for a rising edge at tt (413.7 ps with the edges swapped) and 397.1 ps against 398.0 ps for a falling one (412.6 ps swapped). At ss it gave 726.8 ps against 728.0 ps for a rising edge (693.3 ps swapped) and 669.0 ps against 670.0 ps for a falling one (691.5 ps swapped).

@@ -408,7 +408,82 @@ The changes were position-balanced stacks with several poly bars per gate net, t
      - The layout model gave each gate net one poly bar over all of its gates in a row and kept the bars of different nets apart, so two chains that each hold every input made every bar overlap, and a reversed-pair bt_nand4_1 was infeasible at every width. A gate pad needs a 0.48 um pitch where a series stack has 0.31 um.
      - costs days
      - A net that gates several devices in a row gets a bar, a pad and a riser for each device, and its risers meet in one wire in one of five lanes (doc/spec.rst, Transistor rows and wiring). The pads are not staggered into a second band, because the template has one gate-contact band for each row, so gates with their own bars spread to the pad pitch. Each chain has its own inner nets in the CDL. The six cells drawn before gave byte-identical layouts. The cyclic bt_nor4_1 has no layout at any width from 15 to 40 sites and stays listed (layout:balanced:model_nor4_cyclic).
-     - tests/test_model.py (the reversed-pair bt_nand4_1 case reaches a proven optimum at 24 sites; the cyclic bt_nor4_1 case is a listed miss); ``signoff run`` at commit 481d49d passes drc, lvs and routed with the balanced bt_nand4_1 and bt_a21oi_1.
+     - tests/test_model.py (the reversed-pair bt_nand4_1 case reaches a proven optimum at 24 sites; the cyclic bt_nor4_1 case is a listed miss); ``signoff run`` at commits 481d49d and 495667a passes drc, lvs and routed with the balanced bt_nand4_1 and bt_a21oi_1.
+
+Review of the balanced stacks
+-----------------------------
+
+One reviewer with no part in the change read the matched-inputs issue, the plan's section on matched inputs, the specification's sections on rows, wiring, pins and stack forms, and a description of the change with its first results. The reviewer compared the solver models of the old and the changed code on 24 cases and found them identical, checked 22 sampled solutions for spacing between nets, forced near misses between shapes of one net, and solved trial drive-2 forms, with one worker and seed 7. The reviewer found the reading of the cyclic bt_nor4_1 right, for a stronger reason: with three or more chains a stack of height h needs h + 1 wires across the middle of the row, and only four lanes can carry them, so no join topology draws it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 30 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - B1
+     - The issue, the plan and row F2 ask for pads staggered between two contact bands. The template has one gate-contact band for each row. Below the NMOS row 0.33 um is left where a gate contact needs 0.44 um, the band above it is exactly 0.44 um, and in bt_nand4_1 the two fingers and the 2.00 um NMOS-to-PMOS spacing fill the rest. A second row of pads would need about 0.34 um taken from the fingers or from the spacing.
+     - blocks the issue as written
+     - None in this template. Gates with bars of their own are spread instead, and the cost is given in sites (22 to 24 for bt_nand4_1, 18 to 20 for bt_a21oi_1 with its resized PMOS). Listed as layout:balanced:staggered_pads.
+     - *open*; the template values in build/solve/CELL.json
+   * - B2
+     - The specification gave a pad pitch of 0.48 um. A pad's Metal1 is 0.43 um long to meet the Metal1 area rule, so pads of two nets lie two tracks (0.96 um) apart.
+     - costs hours
+     - The text is corrected. A square pad of the same area (about 0.30 by 0.305 um) would leave 0.18 um between pads on neighbouring tracks, if the via lane moves down by 0.025 um. It was not tried.
+     - doc/spec.rst (Transistor rows and wiring)
+   * - B3
+     - The room that the pads need goes into diffusion, because the last step only shortens the rows. In the reversed-pair bt_nand4_1 of commit 481d49d the drain of Y in the NMOS row was 2.44 um long against 0.38 um, and Y's junction area 3.6 times the old one. In the layout of commit 495667a Y's NMOS drain is 1.31 um and one inner node 1.96 um long. This slows the output and enlarges Y's collection area.
+     - costs days
+     - None now. Weighting the length of each diffusion, or breaking a long gap with a ring leg and two contacts, would shorten it. The measured delays include it: the slower edge of bt_nand4_1 is 1.05 and 1.06 times the kit's at tt and ss against 1.07 and 1.05 in the old stack. Listed as layout:balanced:drain_length.
+     - *open*; ``make compare``
+   * - B4
+     - The single-event study reports each node's least critical charge and no collection area. A longer diffusion raises a node's capacitance and its critical charge while its area grows, so a stretched node can look harder.
+     - costs hours
+     - None now. Listed as set:study:collection_area, with the drain area of each node (AD and AS of the extracted netlist) as the figure to add.
+     - *open*
+   * - B5
+     - Nothing kept two shapes of the same net apart. Forced solves of a stacked inverter gave a 0.05 um Metal1 gap between two pads of one net, a poly gap under 0.18 um between two of its bars and 0.12 um between a pin bar and its own pad. No unforced solution had one.
+     - costs hours
+     - Two poly bars or two Metal1 shapes in one lane of a net with several bars now either overlap into one or keep the space. Cells with one bar for each net keep their old model.
+     - tests/test_model.py (the stacked inverter's near misses are infeasible)
+   * - B6
+     - CP-SAT holds the conflict limit in each of its inner searches, so a step can end past it. A trial bt_nor3_2 of six chains took 851,274 conflicts in its Metal1 step under the 500,000 limit and ended OPTIMAL.
+     - costs days
+     - Every step now fails when it ends past the limit, with the cell, the width and the count.
+     - tests/test_model.py (a step of the inverter that takes 3 conflicts under a limit of 2 fails)
+   * - B7
+     - The stated forms are a reversed pair of exactly two chains and a cyclic set of as many chains as inputs, so a drive-2 cell whose stack has four or six fingers a device has no stated balanced form.
+     - costs hours
+     - None now. The forms of bt_a21oi_2, bt_nand3_2 and bt_nor3_2 are chosen with those cells, and repeated pairs would be stated then. Listed as release1:form:drive2_balanced.
+     - *open*
+   * - B8
+     - The listed miss of the cyclic bt_nor4_1 took any SolveError, which a limited-out solve also raises.
+     - note
+     - The test counts only a proof of infeasibility as the listed miss and fails on any other status.
+     - tests/test_model.py
+   * - B9
+     - Pin access was shown one pin at a time. In the reversed-pair bt_nand4_1, Y, C and D share access tracks, and one Metal2 join covers the via lane above them, so all three must leave downward on different tracks.
+     - note
+     - None beyond the block. The detector routes every pin of its 80 bt_nand4_1 and 16 bt_a21oi_1 instances, and the routed check passes.
+     - ``make pins``; ``signoff run`` (routed)
+   * - B10
+     - The specification still said that a port has one trunk on one track, which is false for balanced inputs.
+     - note
+     - Reworded.
+     - doc/spec.rst
+   * - B11
+     - The reversed pair barely moves bt_a21oi_1's spread (13.2% to 13.0% at ss and 10 fF with the old fingers) and costs conflicts, diffusion on Y and two inner nodes.
+     - note
+     - None. The pair gives A1 and A2 one delay, so paths that enter the gate on A1 and on A2 match, and with six PMOS fingers on each A input the cell meets the mismatch limit at every load. The costs are given in the specification's table.
+     - doc/spec.rst (Choosing the stack form)
+   * - B12
+     - The plan says that several bars per net serve the flip-flop too. With three or more chains every input and Y cross the middle of the row, and only four lanes can carry wires there, so two clock nets that span the row use two of them.
+     - note
+     - None now. The flip-flop is a release-2 cell, and its form is checked when it is drawn.
+     - *open* in the plan
 
 Findings of the hardening checks
 --------------------------------

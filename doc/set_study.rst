@@ -3,7 +3,7 @@ Single-event transient study
 
 A particle strike on a drain diffusion of a bitrue cell must disturb its path of the output driver as little as the cell allows. This study gives, for every node of each drawn cell, the least charge that upsets the output Y and the width of the transient that a fixed charge leaves at Y, beside the same figures of the kit cell that a user would otherwise place. The strike, the search and every setting with its reason are given in doc/spec.rst (Single-event transient study).
 
-Every figure below is from ``make set`` at commit 481d49d, which ran the whole study on the netlists that ``signoff extract`` writes, and ``bitrue set-report`` on its records. That commit drew the NMOS stacks of bt_a21oi_1 and bt_nand4_1 as reversed pairs of chains (doc/spec.rst, Stack forms), and the figures of the other cells and of the kit counterparts are the same as at commit ba49d20. ``signoff run`` gives the same library figures in its set_CELL benches. To run the study of one cell yourself, use::
+Every figure below is from ``make set`` at commit 495667a, which ran the whole study on the netlists that ``signoff extract`` writes, and ``bitrue set-report`` on its records. That commit draws the NMOS stacks of bt_a21oi_1 and bt_nand4_1 as reversed pairs of chains (doc/spec.rst, Stack forms), and the figures of the other cells and of the kit counterparts are the same as at commit ba49d20. ``signoff run`` gives the same library figures in its set_CELL benches. To run the study of one cell yourself, use::
 
    .venv/bin/bitrue set bt_nand4_1 --corner tt --corner ss
 
@@ -17,12 +17,12 @@ The table gives each cell's least critical charge over every node and state for 
 ==========  ======  ========  ============  ========  ============  ==============  =========  =============  ===============
 Cell        Corner  nmos, fC  Kit nmos, fC  pmos, fC  Kit pmos, fC  Weaker / kit's  Width, ps  Kit width, ps  Disagreement, %
 ==========  ======  ========  ============  ========  ============  ==============  =========  =============  ===============
-bt_a21oi_1  tt      20.5      17.7          21.6      21.6          1.15            267        276            0.13
+bt_a21oi_1  tt      20.5      17.7          21.7      21.6          1.15            267        276            0.13
 bt_a21oi_1  ss      15.3      13.4          15.7      15.3          1.14            387        387            0.05
 bt_o21ai_1  tt      13.7      16.9          21.1      21.4          0.81            239        344            0.22
 bt_o21ai_1  ss      10.9      12.9          14.7      15.2          0.84            314        485            0.05
-bt_nand4_1  tt      17.6      26.0          18.5      17.4          1.01            390        354            0.22
-bt_nand4_1  ss      13.8      18.9          14.1      13.3          1.04            577        522            0.05
+bt_nand4_1  tt      17.3      26.0          18.3      17.4          0.99            384        354            0.13
+bt_nand4_1  ss      13.4      18.9          14.0      13.3          1.01            563        522            0.13
 bt_nor4_1   tt      21.2      15.0          21.2      30.9          1.41            345        465            0.22
 bt_nor4_1   ss      16.4      12.0          15.8      21.1          1.31            434        671            0.22
 bt_a22oi_1  tt      16.5      18.4          13.2      22.0          0.72            363        284            0.13
@@ -33,9 +33,9 @@ bt_o22ai_1  ss      9.1       12.9          13.1      15.2          0.70        
 
 Every difference between the two bisections lies within their own resolution (0.29 %, half of each last bracket), so the 1 ps step moves no critical charge measurably. The second bisection's bracket is set from the first result, so its last bracket can only fall on a few points near it, and the differences take only the values 0.05, 0.13 and 0.22 %.
 
-The library is not yet harder than the kit by its circuits. The weaker kind of bt_a21oi_1 and bt_nor4_1 takes 1.14 to 1.41 times the kit's charge, that of bt_nand4_1 1.01 to 1.04 times, and that of the staged cells 0.68 to 0.84 times. Sizing for equal rise and fall delay gives up the kit's strong edge. The kit's sg13g2_nand4_1 has a 1.12 um PMOS for each input, which restores its output after an nmos strike with 26.0 fC at tt, while bt_nand4_1's 0.42 um PMOS lets 17.6 fC upset it. The same holds for the nmos side of sg13g2_nor4_1 against bt_nor4_1. In exchange, the two kinds of bt_a21oi_1, bt_nand4_1 and bt_nor4_1 lie closer together than the kit's, and bt_a21oi_1 and bt_nor4_1 leave a transient at the reference charge no longer than their kit counterpart's at the weakest node (267 to 434 ps against 276 to 671 ps). bt_nand4_1 leaves a longer one (390 and 577 ps against 354 and 522 ps).
+The library is not yet harder than the kit by its circuits. The weaker kind of bt_a21oi_1 and bt_nor4_1 takes 1.14 to 1.41 times the kit's charge, that of bt_nand4_1 0.99 to 1.01 times, and that of the staged cells 0.68 to 0.84 times. Sizing for equal rise and fall delay gives up the kit's strong edge. The kit's sg13g2_nand4_1 has a 1.12 um PMOS for each input, which restores its output after an nmos strike with 26.0 fC at tt, while bt_nand4_1's 0.42 um PMOS lets 17.3 fC upset it. The same holds for the nmos side of sg13g2_nor4_1 against bt_nor4_1. In exchange, the two kinds of bt_a21oi_1, bt_nand4_1 and bt_nor4_1 lie closer together than the kit's, and bt_a21oi_1 and bt_nor4_1 leave a transient at the reference charge no longer than their kit counterpart's at the weakest node (267 to 434 ps against 276 to 671 ps). bt_nand4_1 leaves a longer one (384 and 563 ps against 354 and 522 ps).
 
-The reversed pairs made bt_nand4_1 harder: its output needs 17.6 fC for an nmos strike at tt, where the stack of two-finger devices needed 16.4 fC. Each chain's inner nodes are single shared diffusions with no wire, and the least of them, n1a and n1b next to Y, need 17.9 and 18.0 fC at tt (14.1 and 14.2 fC at ss), against 17.7 fC (13.9 fC) for net1 of the old stack. In bt_a21oi_1, n1a and n1b need 20.7 fC at tt and 15.7 fC at ss, against 20.6 and 15.5 fC for net1.
+The reversed pairs made bt_nand4_1 harder: its output needs 17.3 fC for an nmos strike at tt, where the stack of two-finger devices needed 16.4 fC. Each chain's inner nodes are single shared diffusions with no wire, and the least of them, n1b and n1a next to Y, need 17.8 and 18.1 fC at tt (14.0 and 14.3 fC at ss), against 17.7 fC (13.9 fC) for net1 of the old stack. The study gives no collection area, and the balanced stack's output drain is longer than the old one's (doc/design_review.rst, Review of the balanced stacks, B3 and B4). In bt_a21oi_1, n1a and n1b need 20.7 fC at tt and 15.7 fC at ss, against 20.6 and 15.5 fC for net1.
 
 The staged cells have inner nodes that are weaker than their output, because every stage has one finger of 0.32 um NMOS and 0.50 um PMOS (two PMOS fingers of 0.36 um in bt_o21ai_1) and a strike on an inner node is amplified by the stages after it. At tt the least critical charge of bt_o21ai_1 is that of xb (13.7 fC, nmos), of bt_a22oi_1 that of z (13.2 fC, pmos) and of bt_o22ai_1 that of z (11.4 fC, nmos), while their outputs need 16.4 to 19.7 fC. A harder output stage alone therefore does not make these cells harder (doc/spec.rst, Cost of a harder cell). The transient that their weakest node leaves is also longer than the kit's in bt_a22oi_1 and bt_o22ai_1 (363 and 394 ps against 284 and 344 ps at tt).
 
@@ -58,10 +58,10 @@ sg13g2_a21oi_1 (kit counterpart), least critical charge: nmos 17.7 fC at tt and 
 Node  Strike  Qcrit tt, fC (state)   Qcrit ss, fC (state)   Width tt/ss, ps  Ring, um  Opposite, um  Same, um
 ====  ======  =====================  =====================  ===============  ========  ============  ========
 Y     nmos    20.5 (A1=0 A2=1 B1=0)  15.3 (A1=0 A2=1 B1=0)  267 / 387        0.330     2.000         0.130
-Y     pmos    21.6 (A1=0 A2=0 B1=1)  15.7 (A1=0 A2=0 B1=1)  245 / 371        0.330     2.129         0.130
-net2  pmos    27.3 (A1=1 A2=1 B1=0)  20.4 (A1=1 A2=1 B1=0)  202 / 331        0.210     2.000         0.130
-n1a   nmos    20.7 (A1=1 A2=0 B1=0)  15.7 (A1=1 A2=0 B1=0)  239 / 323        0.330     2.000         0.130
+Y     pmos    21.7 (A1=0 A2=0 B1=1)  15.7 (A1=0 A2=0 B1=1)  245 / 371        0.330     2.129         0.130
+net2  pmos    27.3 (A1=1 A2=1 B1=0)  20.4 (A1=1 A2=1 B1=0)  201 / 331        0.210     2.000         0.130
 n1b   nmos    20.7 (A1=0 A2=1 B1=0)  15.7 (A1=0 A2=1 B1=0)  239 / 323        0.330     2.000         0.130
+n1a   nmos    20.7 (A1=1 A2=0 B1=0)  15.7 (A1=1 A2=0 B1=0)  239 / 323        0.330     2.000         0.130
 ====  ======  =====================  =====================  ===============  ========  ============  ========
 
 bt_o21ai_1
@@ -92,14 +92,14 @@ sg13g2_nand4_1 (kit counterpart), least critical charge: nmos 26.0 fC at tt and 
 ====  ======  ======================  ======================  ===============  ========  ============  ========
 Node  Strike  Qcrit tt, fC (state)    Qcrit ss, fC (state)    Width tt/ss, ps  Ring, um  Opposite, um  Same, um
 ====  ======  ======================  ======================  ===============  ========  ============  ========
-Y     nmos    17.6 (A=0 B=1 C=1 D=1)  13.8 (A=0 B=1 C=1 D=1)  390 / 577        0.330     2.000         0.130
-Y     pmos    18.5 (A=1 B=1 C=1 D=1)  14.1 (A=1 B=1 C=1 D=1)  377 / 582        0.330     2.000         none
-n2b   nmos    18.9 (A=1 B=0 C=1 D=1)  15.6 (A=1 B=0 C=1 D=1)  288 / 357        0.330     2.995         0.130
-n3b   nmos    21.2 (A=0 B=1 C=1 D=1)  19.8 (A=0 B=1 C=1 D=1)  226 / 253        0.330     3.233         0.130
-n1b   nmos    18.0 (A=1 B=1 C=0 D=1)  14.2 (A=1 B=1 C=0 D=1)  355 / 480        0.330     2.658         0.130
-n3a   nmos    21.2 (A=1 B=1 C=1 D=0)  19.7 (A=1 B=1 C=1 D=0)  227 / 254        0.330     2.000         0.130
-n2a   nmos    18.9 (A=1 B=1 C=0 D=1)  15.6 (A=1 B=1 C=0 D=1)  286 / 351        0.330     2.000         0.130
-n1a   nmos    17.9 (A=1 B=0 C=1 D=1)  14.1 (A=1 B=0 C=1 D=1)  356 / 484        0.330     2.000         0.130
+Y     nmos    17.3 (A=0 B=1 C=1 D=1)  13.4 (A=0 B=1 C=1 D=1)  384 / 563        0.330     2.000         0.130
+Y     pmos    18.3 (A=1 B=1 C=1 D=1)  14.0 (A=1 B=1 C=1 D=1)  372 / 572        0.330     2.000         none
+n1a   nmos    18.1 (A=1 B=0 C=1 D=1)  14.3 (A=1 B=0 C=1 D=1)  358 / 480        0.330     2.094         0.130
+n2a   nmos    19.0 (A=1 B=1 C=0 D=1)  15.6 (A=1 B=1 C=0 D=1)  289 / 356        0.330     3.368         0.130
+n3a   nmos    21.2 (A=1 B=1 C=1 D=0)  19.2 (A=1 B=1 C=1 D=0)  231 / 269        0.330     3.765         0.130
+n1b   nmos    17.8 (A=1 B=1 C=0 D=1)  14.0 (A=1 B=1 C=0 D=1)  356 / 475        0.330     2.000         0.130
+n3b   nmos    20.8 (A=0 B=1 C=1 D=1)  18.7 (A=0 B=1 C=1 D=1)  232 / 271        0.330     2.000         0.130
+n2b   nmos    18.7 (A=1 B=0 C=1 D=1)  15.3 (A=1 B=0 C=1 D=1)  287 / 351        0.330     2.000         0.130
 ====  ======  ======================  ======================  ===============  ========  ============  ========
 
 bt_nor4_1
@@ -164,6 +164,6 @@ Checks of the study
 
 The study's own code runs on cases with a known answer in the unit tests (tests/test_set.py). A bare 10 fF node with no restoring device must take C x VDD/2 = 6.0 fC for either kind of strike, so a reversed strike source ("no upset") or a halved amplitude (12.0 fC) fails it. ``signoff run`` plants both errors as the faults set_strike_reversed and set_charge_halved and requires the test to fail. An R-C node (10 kohm, 10 fF) must give the width and the critical charge that its closed-form response gives. At commit badfba1 the bare node took 5.98 fC, and the R-C node's width was 268.55 ps in the study and 268.51 ps in closed form.
 
-``make crosscheck`` checks the output node of the extracted bt_nand4_1 (nmos strike, A = 0, B = C = D = 1, tt) with a separately written ngspice deck. At commit 481d49d the study gives 17.60 fC. In the separate deck Y falls to 0.613 V at 2 % below that charge and to 0.585 V at 2 % above it, on either side of VDD/2 (0.6 V). The deck's own ``.measure`` gives a width of 390.33 ps at 50 fC, where the study gives 390.31 ps.
+``make crosscheck`` checks the output node of the extracted bt_nand4_1 (nmos strike, A = 0, B = C = D = 1, tt) with a separately written ngspice deck. At commit 495667a the study gives 17.28 fC. In the separate deck Y falls to 0.614 V at 2 % below that charge and to 0.585 V at 2 % above it, on either side of VDD/2 (0.6 V). The deck's own ``.measure`` gives a width of 383.91 ps at 50 fC, where the study gives 383.91 ps.
 
 ``make hardening`` checks the spacings of bt_a21oi_1's node net1 against distances worked out from its drawn coordinates (tests/test_spacing.py): 0.330 um to its ring, 2.000 um to the nearest PMOS diffusion and 0.130 um to the diffusion of Y. A small drawn layout with known distances is checked in the unit tests.

@@ -263,9 +263,9 @@ Transistor rows and wiring
 
 Each row is one diffusion island in which every neighbouring pair of fingers shares a diffusion, unless no finger order allows it, in which case a ring leg breaks the row. A shared node that joins exactly two series fingers is left without a contact. Every other diffusion is contacted. Supply contacts are strapped to the rail. The others are joined in one of two ways, chosen by the model for each net and row: a Metal2 segment over Via1 in the row's via lane, or Metal1 stubs into the gate-contact band and a bar there.
 
-All gates of one net in a row are joined by a poly bar in the band, which carries one contact under the net's vertical Metal2. A net that gates several devices in one row, as each input of a balanced stack does (Stack forms, above), gets a poly bar for each device instead, each with its own contact, Via1 and riser on a track of its own. The risers of such a net are joined by one wire in one of five lanes, chosen by the model: Metal1 in the lane between the ring straps or in either gate-contact band, or Metal2 in either via lane, with every riser of the net run on to that lane. Bars of different nets keep the poly space in the band, and a contact pad needs 0.48 um of pitch where a series stack has 0.31 um between gates, so gates that each carry a bar of their own are spread to the pad pitch. The template has one gate-contact band for each row, because below the NMOS row and above the PMOS row the rail tap leaves 0.33 um, where a gate contact needs 0.44 um from the diffusion to the tap, so the pads can't be staggered into a second band. A cell in which no net gates two devices in one row gets exactly the model that it had before. The six cells drawn before this change were solved again from their old CDLs with the model of commit 481d49d and gave byte-identical GDS files, so their widths and the conflicts of every step are unchanged.
+All gates of one net in a row are joined by a poly bar in the band, which carries one contact under the net's vertical Metal2. A net that gates several devices in one row, as each input of a balanced stack does (Stack forms, above), gets a poly bar for each device instead, each with its own contact, Via1 and riser on a track of its own. The risers of such a net are joined by one wire in one of five lanes, chosen by the model: Metal1 in the lane between the ring straps or in either gate-contact band, or Metal2 in either via lane, with every riser of the net run on to that lane. Bars and Metal1 shapes of different nets keep their spaces, and two shapes of one net either overlap into one or keep the same space. A pad's Metal1 is 0.43 um long to meet the Metal1 area rule, so the pads of two nets can't sit on neighbouring tracks and lie two tracks (0.96 um) apart, where a series stack has 0.31 um between gates. Gates that each carry a bar of their own are therefore spread apart, and the diffusions between them grow. In the reversed-pair bt_nand4_1 of commit 495667a the drain of Y in the NMOS row is 1.31 um long and the longest inner node 1.96 um, where the old stack's contacted diffusions were 0.38 um. The template has one gate-contact band for each row, because below the NMOS row and above the PMOS row the rail tap leaves 0.33 um, where a gate contact needs 0.44 um from the diffusion to the tap, so the pads can't be staggered into a second band. A cell in which no net gates two devices in one row gets exactly the model that it had before. The six cells drawn before this change were solved again from their old CDLs with the model of commit 481d49d, and the four of them that kept their form again with that of commit 495667a, and gave byte-identical GDS files, so their widths and the conflicts of every step are unchanged.
 
-Each input, the output and every net that spans both rows has vertical Metal2 on the Metal2 tracks. A port has one trunk on one track. An inner net of a staged cell may instead use two tracks, one for the risers to its diffusion contacts in both rows and one for the risers to its gates in both rows, joined by a Metal1 bar with a Via1 at each track in the lane between the rings. A staged cell needs this, because the series pair of a two-input stage takes both of its inputs from inner nets and drives a third, and one trunk for each net can't reach all three from the two ends of that pair. Without it the model of bt_o21ai_1 was infeasible at every width from 12 to 30 sites and at 34 and 40 sites, the widths that were tried. Risers of different nets never share a track. In-cell Metal2 is an obstruction in the LEF.
+Each input, the output and every net that spans both rows has vertical Metal2 on the Metal2 tracks. A port has one trunk on one track, except an input that gates several devices in a row. An inner net of a staged cell may instead use two tracks, one for the risers to its diffusion contacts in both rows and one for the risers to its gates in both rows, joined by a Metal1 bar with a Via1 at each track in the lane between the rings. A staged cell needs this, because the series pair of a two-input stage takes both of its inputs from inner nets and drives a third, and one trunk for each net can't reach all three from the two ends of that pair. Without it the model of bt_o21ai_1 was infeasible at every width from 12 to 30 sites and at 34 and 40 sites, the widths that were tried. Risers of different nets never share a track. In-cell Metal2 is an obstruction in the LEF.
 
 The model is solved in steps, each with one CP-SAT worker, seed 7 and a limit of 500,000 conflicts. The width is searched upward from a lower bound, and each width is a feasibility solve. At the first feasible width the model then maximises the NMOS-to-PMOS spacing, minimises the in-cell Metal2 length, minimises the Metal1 length and minimises the length of the transistor rows, in that order. Each step must end with a proven optimum, which is fixed before the next step. A solve that ends otherwise fails the build with the cell's name and the model's status. A layout and its mirror image score the same, so the model keeps the first riser in the left half of the cell.
 
@@ -313,7 +313,7 @@ Pins
 
 No gate-contact band can sit on a Metal1 track within the height budget, so a pin is a Metal1 bar in one of three lanes: the NMOS band, the PMOS band, or the lane between the two inner ring straps. Its access points are Metal2 tracks at the bar's centre line. Every pin covers at least two tracks that carry no in-cell Metal2 trunk, with 0.145 um of bar beyond each, and each such track is free of in-cell Metal2 either above or below the pin, so a router can reach it from outside the cell. The lane between the ring straps holds one row of Metal1, which the pins placed there share with the joins of split nets. Every Metal1 shape that is not a pin is an obstruction in the LEF.
 
-``make pins`` places each drawn cell in a row of the block's tracks, in both row orientations, and runs OpenROAD's pin access on one pin at a time. Every pin must get at least two Via1 access points. At commit 0fa6c72 every pin got 3 to 5 in bt_a21oi_1, 2 or 3 in bt_o21ai_1, 3 in bt_nand4_1 and 3 to 6 in bt_nor4_1, the same in both orientations. At commit ba49d20 every pin of the two-level bt_o21ai_1 and bt_a22oi_1 got 2 or 3 and every pin of bt_o22ai_1 got 3, in both orientations. At commit 481d49d every pin of the balanced bt_a21oi_1 got 2 to 5 and every pin of the balanced bt_nand4_1 got 3 to 5, in both orientations.
+``make pins`` places each drawn cell in a row of the block's tracks, in both row orientations, and runs OpenROAD's pin access on one pin at a time. Every pin must get at least two Via1 access points. At commit 0fa6c72 every pin got 3 to 5 in bt_a21oi_1, 2 or 3 in bt_o21ai_1, 3 in bt_nand4_1 and 3 to 6 in bt_nor4_1, the same in both orientations. At commit ba49d20 every pin of the two-level bt_o21ai_1 and bt_a22oi_1 got 2 or 3 and every pin of bt_o22ai_1 got 3, in both orientations. At commit 495667a every pin of the balanced bt_a21oi_1 got 2 to 5 and every pin of the balanced bt_nand4_1 got 3 to 5, in both orientations.
 
 Reference point and mismatch
 ----------------------------
@@ -401,7 +401,7 @@ A balanced series stack is drawn as single-finger chains, each with inner nets o
 Choosing the stack form
 ~~~~~~~~~~~~~~~~~~~~~~~
 
-Three forms of each series stack were measured for bt_nand4_1, bt_nor4_1 and bt_a21oi_1: the stack of multi-finger devices that the cells had (its inner nodes contacted and joined in Metal1), a tapered stack and the balanced form. A row has one finger width, so the taper grows the finger count from Y towards the rail (``bitrue sizing search bt_nand4_1_taper`` and ``bt_nor4_1_taper``, which keep the counts non-decreasing and the larger row within two fingers of the old one). Every form was drawn by the layout model of commit 481d49d, extracted by ``signoff extract`` and run on ``make compare``'s bench beside the same extracted kit cell. The tapered forms were drawn in a separate checkout of that commit with only the CDL changed. The largest step is the step of the solve with the most conflicts, against the limit of 500,000. The old forms' figures are those of commits 62457be (compare) and ba49d20 (solve and single-event study), and the balanced forms' those of commit 481d49d (``make compare`` and ``make set``).
+Three forms of each series stack were measured for bt_nand4_1, bt_nor4_1 and bt_a21oi_1: the stack of multi-finger devices that the cells had (its inner nodes contacted and joined in Metal1), a tapered stack and the balanced form. A row has one finger width, so the taper grows the finger count from Y towards the rail (``bitrue sizing search bt_nand4_1_taper`` and ``bt_nor4_1_taper``, which keep the counts non-decreasing and the larger row within two fingers of the old one). Every form was drawn by the layout model of commit 481d49d, extracted by ``signoff extract`` and run on ``make compare``'s bench beside the same extracted kit cell. The tapered forms were drawn in a separate checkout of that commit with only the CDL changed. The largest step is the step of the solve with the most conflicts, against the limit of 500,000. The old forms' figures are those of commits 62457be (compare) and ba49d20 (solve and single-event study), and the chosen forms' those of commit 495667a (``make compare`` and ``make set``). Commit 481d49d drew the same balanced cells before two shapes of one net were held to their spacing, and its layout of bt_nand4_1 is given too.
 
 .. list-table::
    :header-rows: 1
@@ -430,6 +430,13 @@ Three forms of each series stack were measured for bt_nand4_1, bt_nor4_1 and bt_
      - not run
    * -
      - reversed pair (chosen)
+     - 24 (100,470)
+     - 10.9, 8.5, 5.9%; 12.3, 9.4, 6.4%
+     - 7.5, 5.3, 2.7%; 6.0, 6.7, 7.8%
+     - 1.05, 1.06
+     - 17.8, 14.0 fC (n1b)
+   * -
+     - reversed pair, first layout (commit 481d49d)
      - 24 (100,246)
      - 5.1, 4.1, 2.9%; 5.8, 4.5, 3.1%
      - 6.7, 4.7, 2.3%; 4.3, 5.6, 7.2%
@@ -479,17 +486,19 @@ Three forms of each series stack were measured for bt_nand4_1, bt_nor4_1 and bt_
      - not run
    * -
      - reversed pair, PMOS A x6 (0.39, 0.43, chosen)
-     - 20 (30,298)
-     - 11.9, 9.9, 6.8%; 18.4, 14.8, 9.9%
-     - 4.1, 5.2, 6.6%; 7.0, 7.8, 8.5%
+     - 20 (25,671)
+     - 11.6, 9.7, 6.6%; 18.1, 14.5, 9.7%
+     - 4.1, 5.3, 6.6%; 7.0, 7.8, 8.5%
      - 0.95, 0.98
      - 20.7, 15.7 fC (n1a, n1b)
 
-bt_nand4_1 takes the reversed pair. It is the only form that brings the spread within 15%, and below the kit's (15.2%, 11.5% and 7.6% at tt, 18.4%, 13.4% and 8.7% at ss), at every load and corner. It costs two sites and a Metal1 step of 100,246 conflicts, a fifth of the limit. Tapering leaves the spread above 15% at every point and pushes the mismatch at ss and 20 fF past 10%.
+bt_nand4_1 takes the reversed pair. It is the only form that brings the spread within 15%, and below the kit's (15.2%, 11.5% and 7.6% at tt, 18.4%, 13.4% and 8.7% at ss), at every load and corner. It costs two sites and a Metal1 step of 100,470 conflicts, a fifth of the limit. Its two layouts, of equal cost in the model, differ in spread by a factor of two (4.5% and 9.4% at ss and 10 fF), because the model's objective sees wire and diffusion lengths but not whether the two chains are drawn alike. This is listed as layout:balanced:chain_symmetry. Tapering leaves the spread above 15% at every point and pushes the mismatch at ss and 20 fF past 10%.
 
 bt_nor4_1 keeps its old stack. The cyclic form, for which the bench gives no spread at all, can't be drawn: each input gates one device in each of the four chains and needs a wire across all of them, and so does Y for its PMOS contacts, but the PMOS gate band is full of the chains' pads, which leaves four lanes for five wires. The model finds no layout at any width from 15 to 40 sites (a listed miss, tests/test_model.py). A reversed pair of two-finger chains would need the chains' inner nodes contacted and joined in metal again, with more wires across the row. The taper gains up to 6 points of spread (none at ss and 20 fF), too little for its two sites, and raises the mismatch at tt and 20 fF.
 
 bt_a21oi_1 takes the reversed pair with six PMOS fingers on each A input. The pair gives A1 and A2 the same delay on every edge (116.1 ps at tt and 10 fF before layout), so paths that enter the gate on A1 and on A2 match, and with the resized PMOS the cell meets 10% at every load and corner. Its spread is that of B1 against the A inputs, which no stack form moves, and it stays above 15% at ss and 5 fF. The taper that was tried (not searched) misses the limit on the A2 arc.
+
+The two-input stages of the staged cells show little spread from stack position. On ``make compare``'s bench at ss and 10 fF (commit 481d49d), A1 and A2 of bt_o21ai_1 differ by 2.0% on the falling output and 4.4% on the rising one, B1 and B2 of bt_a22oi_1 by 3.3%, and the pairs of bt_o22ai_1 by 2.5% at most. Only the NOR2 PMOS stack of bt_o21ai_1 has two fingers a device and could be drawn as a reversed pair, and its cell's spread (18.5%) is that of B1 against the A inputs, so the staged cells keep their stages.
 
 Sizes
 ~~~~~
@@ -588,7 +597,7 @@ The sizing bench of a staged cell puts the wiring budget (3.6 fF, Inner-net wiri
 After extraction
 ~~~~~~~~~~~~~~~~
 
-The table gives the figures that ``make compare`` printed at commit 481d49d, in which bt_a21oi_1 and bt_nand4_1 have their NMOS stacks drawn as reversed pairs (Stack forms, above), and the staged cells are drawn by the two-level model. The other four cells gave the same figures as at commits 62457be and ba49d20, whose layouts are unchanged. The bench is the one that ``signoff run`` calls for its spec rows, on the same extracted netlists. The kit's spread and slower edge are from the kit counterpart's netlist extracted by ``signoff extract``, on the same bench at the same points. The pre-layout worst at 10 fF is that of ``make sizing`` at the same commit.
+The table gives the figures that ``make compare`` printed at commit 495667a, in which bt_a21oi_1 and bt_nand4_1 have their NMOS stacks drawn as reversed pairs (Stack forms, above), and the staged cells are drawn by the two-level model. The other four cells gave the same figures as at commits 62457be and ba49d20, whose layouts are unchanged. The bench is the one that ``signoff run`` calls for its spec rows, on the same extracted netlists. The kit's spread and slower edge are from the kit counterpart's netlist extracted by ``signoff extract``, on the same bench at the same points. The pre-layout worst at 10 fF is that of ``make sizing`` at the same commit.
 
 .. list-table::
    :header-rows: 1
@@ -605,7 +614,7 @@ The table gives the figures that ``make compare`` printed at commit 481d49d, in 
    * - bt_a21oi_1
      - tt
      - 4.1%, 5.2%, 6.6%
-     - 11.9%, 9.9%, 6.8%
+     - 11.6%, 9.7%, 6.6%
      - 31.1%, 31.4%, 37.1%
      - 5.9%
      - 123.9 ps (130.6 ps)
@@ -613,10 +622,10 @@ The table gives the figures that ``make compare`` printed at commit 481d49d, in 
    * -
      - ss
      - 7.0%, 7.8%, 8.5%
-     - 18.4%, 14.8%, 9.9%
+     - 18.1%, 14.5%, 9.7%
      - 37.9%, 41.4%, 45.3%
      - 8.0%
-     - 185.5 ps (189.3 ps)
+     - 185.6 ps (189.3 ps)
      - 0.98
    * - bt_o21ai_1
      - tt
@@ -636,20 +645,20 @@ The table gives the figures that ``make compare`` printed at commit 481d49d, in 
      - 1.78
    * - bt_nand4_1
      - tt
-     - 6.7%, 4.7%, 2.3%
-     - 5.1%, 4.1%, 2.9%
+     - 7.5%, 5.3%, 2.6%
+     - 10.9%, 8.5%, 5.9%
      - 15.2%, 11.5%, 7.6%
      - 5.8%
-     - 178.6 ps (172.4 ps)
-     - 1.04
+     - 181.3 ps (172.4 ps)
+     - 1.05
    * -
      - ss
-     - 4.3%, 5.6%, 7.2%
-     - 5.8%, 4.5%, 3.1%
+     - 6.0%, 6.7%, 7.8%
+     - 12.3%, 9.4%, 6.4%
      - 18.4%, 13.4%, 8.7%
      - 4.6%
-     - 277.9 ps (269.4 ps)
-     - 1.03
+     - 285.8 ps (269.4 ps)
+     - 1.06
    * - bt_nor4_1
      - tt
      - 6.4%, 7.8%, 10.2% (misses)
@@ -699,7 +708,7 @@ The table gives the figures that ``make compare`` printed at commit 481d49d, in 
      - 474.2 ps (219.6 ps)
      - 2.16
 
-Every drawn cell meets the 10% limit at the reference point. One stretch point misses 10%: bt_nor4_1 at tt and 20 fF (10.2%, the rising output slower). The reversed pairs brought bt_nand4_1's spread from 34.1%, 25.3% and 16.7% at ss to 5.8%, 4.5% and 3.1%, below the kit's at every load and corner, and moved its mismatch at tt and 5 fF from 10.8% to 6.7%. bt_a21oi_1 meets 10% at every load now (8.5% at ss and 20 fF, where it had 10.6%), because its resized PMOS (six fingers on each A input) comes with the pair. Its spread is B1 against the A inputs, which the pair does not touch, and at ss and 5 fF it is 18.4% against the stretch bound of 15%, below the kit's 37.9%. The spread of bt_nor4_1 misses its 15% bound at every load and lies above the kit's (Choosing the stack form, above). The staged bt_o21ai_1 misses it at every load but lies far below the kit's. The kit counterparts reach 25% to 114% worst mismatch on the same bench over the same points.
+Every drawn cell meets the 10% limit at the reference point. One stretch point misses 10%: bt_nor4_1 at tt and 20 fF (10.2%, the rising output slower). The reversed pairs brought bt_nand4_1's spread from 34.1%, 25.3% and 16.7% at ss to 12.3%, 9.4% and 6.4%, below the kit's at every load and corner, and moved its mismatch at tt and 5 fF from 10.8% to 7.5%. bt_a21oi_1 meets 10% at every load now (8.5% at ss and 20 fF, where it had 10.6%), because its resized PMOS (six fingers on each A input) comes with the pair. Its spread is B1 against the A inputs, which the pair does not touch, and at ss and 5 fF it is 18.1% against the stretch bound of 15%, below the kit's 37.9%. The spread of bt_nor4_1 misses its 15% bound at every load and lies above the kit's (Choosing the stack form, above). The staged bt_o21ai_1 misses it at every load but lies far below the kit's. The kit counterparts reach 25% to 114% worst mismatch on the same bench over the same points.
 
 The staged cells cost delay. After extraction their slower edge is 1.66 to 2.02 times the kit's at tt and 1.78 to 2.16 times at ss, at 10 fF, against the goal of 1.5 and 1.65 (Inner-net wiring, below). The spread of the two-level bt_o21ai_1 misses its goal, because its B1 path passes xb, which carries 1.9 fF of wiring, where the A paths pass xa with 3.2 fF. The flat layout had 6.7% and 7.3%, with 3.0 fF on both nets.
 
@@ -949,7 +958,7 @@ A grid point agrees when it is within either bound of its kind. ``bitrue libdiff
 Cross-checks
 ~~~~~~~~~~~~
 
-``make crosscheck`` compares each kind of figure once with a second calculation, on the extracted bt_a21oi_1 at tt, with decks that tests/test_liberty_crosscheck.py writes card by card and that share no code with the characteriser. B1 with A1 high and A2 low is used where an edge could be swapped, because its edges differ most, and at the reference point the test also checks that the tables of that case, swapped, would fall outside the 3% tolerance. The figures below are from the run at commit 481d49d, with bt_a21oi_1's NMOS stack drawn as a reversed pair.
+``make crosscheck`` compares each kind of figure once with a second calculation, on the extracted bt_a21oi_1 at tt, with decks that tests/test_liberty_crosscheck.py writes card by card and that share no code with the characteriser. B1 with A1 high and A2 low is used where an edge could be swapped, because its edges differ most, and at the reference point the test also checks that the tables of that case, swapped, would fall outside the 3% tolerance. The figures below are from the run at commit 495667a, with bt_a21oi_1's NMOS stack drawn as a reversed pair.
 
 .. list-table::
    :header-rows: 1
@@ -961,28 +970,28 @@ Cross-checks
      - Second
    * - Delay at 0.174 ns, 39 fF
      - transient with a PULSE source and .measure cards (must agree within 1%)
-     - 287.1 ps rise, 270.3 ps fall
-     - 287.2 ps, 270.4 ps
+     - 287.4 ps rise, 270.6 ps fall
+     - 287.6 ps, 270.8 ps
    * - Transition at the same point
      - the same transient
-     - 292.6 ps rise, 257.0 ps fall
-     - 292.5 ps, 256.9 ps
+     - 292.7 ps rise, 257.1 ps fall
+     - 292.6 ps, 256.9 ps
    * - Internal rise energy at 0.0966 ns and 23.4 fF
-     - supply energy over the characteriser's run of that point (0.573 ns, read from its record) less the load's charge up to the level reached, times VDD (within 5%)
-     - 6.78 fJ
-     - 6.82 fJ
+     - supply energy over the characteriser's run of that point (0.588 ns, read from its record) less the load's charge up to the level reached, times VDD (within 5%)
+     - 7.28 fJ
+     - 7.32 fJ
    * - Pin capacitance of B1 (rise)
      - the time that 10 uA takes to charge B1 to VDD (within 10%)
-     - 3.268 fF
-     - 3.100 fF
+     - 3.552 fF
+     - 3.412 fF
    * - Leakage with A1 and A2 high, B1 low
      - DC operating point of every source (within 1%)
      - 273.97 pW
      - 273.97 pW
    * - Delays at the reference point
      - the mismatch bench at 0.1 ns and 10 fF, every input and side state (within 3%, the tables interpolated)
-     - 116.2 ps rise, 109.9 ps fall (B1, A1 high)
-     - 117.3 ps, 111.3 ps
+     - 116.6 ps rise, 110.2 ps fall (B1, A1 high)
+     - 117.7 ps, 111.7 ps
 
 Liberty against the kit
 ~~~~~~~~~~~~~~~~~~~~~~~
@@ -1329,7 +1338,7 @@ CI must finish within 60 minutes on a two-core machine. The table gives the time
    * - Solve and draw
      - 119 s
      - 4.5 min
-     - the reversed pairs of commit 481d49d add 91 s of CP-SAT time (bt_nand4_1 79 s against 16 s, bt_a21oi_1 33 s against 5 s), and a balanced bt_nand3_2 is counted like bt_nand4_1; a staged bt_a221oi_1 is not counted (below)
+     - the reversed pairs of commit 495667a add 50 s of CP-SAT time (bt_nand4_1 46 s against 16 s, bt_a21oi_1 25 s against 5 s), and a balanced bt_nand3_2 is counted like bt_nand4_1; a staged bt_a221oi_1 is not counted (below)
    * - Extraction, Liberty and Verilog
      - 39 s
      - 1 min

@@ -74,11 +74,11 @@ def test_command_stops_on_a_missing_cell(capsys):
 @pytest.mark.drawn
 def test_drawn_a21oi_n1a_nmos():
     # Worked out from the drawn coordinates listed here, in nm, read from build/gds/bt_a21oi_1.gds
-    # at commit 481d49d: n1a is the shared diffusion (3030,480)-(3210,870) between the gates of A2
-    # (2900-3030) and A1 (3210-3340) of the first chain; hole of its Activ ring (840,150)-(8760,1310),
+    # at commit 495667a: n1a is the shared diffusion (5400,480)-(5580,870) between the gates of A1
+    # (5270-5400) and A2 (5580-5710) of the chain Y-A1-A2-VSS; hole of its Activ ring (840,150)-(8760,1310),
     # so ring = 480 - 150 = 330; the p+ island (700,2870)-(8140,3300) overlaps it in x, so
-    # opposite = 2870 - 870 = 2000; Y's n+ diffusion starts at 3340 and VSS (no node) ends at 2900,
-    # so same = 3340 - 3210 = 130.
+    # opposite = 2870 - 870 = 2000; Y's n+ diffusion ends at 5270 and VSS (no node) starts at 5710,
+    # so same = 5400 - 5270 = 130.
     gds = PROJECT_ROOT / "build/gds/bt_a21oi_1.gds"
     assert gds.is_file(), f"{gds} is missing; run make library"
     print("spacing: bt_a21oi_1: n1a, nmos")
