@@ -401,7 +401,7 @@ A balanced series stack is drawn as single-finger chains, each with inner nets o
 Choosing the stack form
 ~~~~~~~~~~~~~~~~~~~~~~~
 
-Three forms of each series stack were measured for bt_nand4_1, bt_nor4_1 and bt_a21oi_1: the stack of multi-finger devices that the cells had (its inner nodes contacted and joined in Metal1), a tapered stack and the balanced form. A row has one finger width, so the taper grows the finger count from Y towards the rail (``bitrue sizing search bt_nand4_1_taper`` and ``bt_nor4_1_taper``, which keep the counts non-decreasing and the larger row within two fingers of the old one). Every form was drawn by the layout model of commit 481d49d, extracted by ``signoff extract`` and run on ``make compare``'s bench beside the same extracted kit cell. The tapered forms were drawn in a separate checkout of that commit with only the CDL changed. The largest step is the step of the solve with the most conflicts, against the limit of 500,000. The old forms' figures are those of commits 62457be (compare) and ba49d20 (solve and single-event study), and the chosen forms' those of commit 495667a (``make compare`` and ``make set``). Commit 481d49d drew the same balanced cells before two shapes of one net were held to their spacing, and its layout of bt_nand4_1 is given too.
+Three forms of each series stack were measured for bt_nand4_1, bt_nor4_1 and bt_a21oi_1: the stack of multi-finger devices that the cells had (its inner nodes contacted and joined in Metal1), a tapered stack and the balanced form. A row has one finger width, so the taper grows the finger count from Y towards the rail (``bitrue sizing search bt_nand4_1_taper`` and ``bt_nor4_1_taper``, which keep the counts non-decreasing and the larger row within two fingers of the old one). Every form was drawn by the layout model of commit 481d49d, and the chosen forms again by that of commit 495667a, extracted by ``signoff extract`` and run on ``make compare``'s bench beside the same extracted kit cell. The tapered forms and the reversed pair of bt_a21oi_1 with its old fingers were drawn in a separate checkout of commit 481d49d with only the CDL changed. The largest step is the step of the solve with the most conflicts, against the limit of 500,000. The old forms' figures are those of commits 62457be (compare) and ba49d20 (solve and single-event study), and the chosen forms' those of commit 495667a (``make compare`` and ``make set``). Commit 481d49d drew the same balanced cells before two shapes of one net were held to their spacing, and its layout of bt_nand4_1 is given too.
 
 .. list-table::
    :header-rows: 1
