@@ -413,7 +413,7 @@ The changes were position-balanced stacks with several poly bars per gate net, t
 Review of the balanced stacks
 -----------------------------
 
-One reviewer with no part in the change read the matched-inputs issue, the plan's section on matched inputs, the specification's sections on rows, wiring, pins and stack forms, and a description of the change with its first results. The reviewer compared the solver models of the old and the changed code on 24 cases and found them identical, checked 22 sampled solutions for spacing between nets, forced near misses between shapes of one net, and solved trial drive-2 forms, with one worker and seed 7. The reviewer found the reading of the cyclic bt_nor4_1 right, for a stronger reason: with three or more chains a stack of height h needs h + 1 wires across the middle of the row, and only four lanes can carry them, so no join topology draws it.
+One reviewer with no part in the change read the requirements of the matched-inputs work, the plan's section on matched inputs, the specification's sections on rows, wiring, pins and stack forms, and a description of the change with its first results. The reviewer compared the solver models of the old and the changed code on 24 cases and found them identical, checked 22 sampled solutions for spacing between nets, forced near misses between shapes of one net, and solved trial drive-2 forms, with one worker and seed 7. The reviewer found the reading of the cyclic bt_nor4_1 right, for a stronger reason: with three or more chains a stack of height h needs h + 1 wires across the middle of the row, and only four lanes can carry them, so no join topology draws it.
 
 .. list-table::
    :header-rows: 1
@@ -425,8 +425,8 @@ One reviewer with no part in the change read the matched-inputs issue, the plan'
      - Fix
      - Covered by
    * - B1
-     - The issue, the plan and row F2 ask for pads staggered between two contact bands. The template has one gate-contact band for each row. Below the NMOS row 0.33 um is left where a gate contact needs 0.44 um, the band above it is exactly 0.44 um, and in bt_nand4_1 the two fingers and the 2.00 um NMOS-to-PMOS spacing fill the rest. A second row of pads would need about 0.34 um taken from the fingers or from the spacing.
-     - blocks the issue as written
+     - The requirements, the plan and row F2 ask for pads staggered between two contact bands. The template has one gate-contact band for each row. Below the NMOS row 0.33 um is left where a gate contact needs 0.44 um, the band above it is exactly 0.44 um, and in bt_nand4_1 the two fingers and the 2.00 um NMOS-to-PMOS spacing fill the rest. A second row of pads would need about 0.34 um taken from the fingers or from the spacing.
+     - blocks a requirement as written
      - None in this template. Gates with bars of their own are spread instead, and the cost is given in sites (22 to 24 for bt_nand4_1, 18 to 20 for bt_a21oi_1 with its resized PMOS). Listed as layout:balanced:staggered_pads.
      - *open*; the template values in build/solve/CELL.json
    * - B2
@@ -480,10 +480,10 @@ One reviewer with no part in the change read the matched-inputs issue, the plan'
      - None. The pair gives A1 and A2 one delay, so paths that enter the gate on A1 and on A2 match, and with six PMOS fingers on each A input the cell meets the mismatch limit at every load. The costs are given in the specification's table.
      - doc/spec.rst (Choosing the stack form)
    * - B12
-     - The plan says that several bars per net serve the flip-flop too. With three or more chains every input and Y cross the middle of the row, and only four lanes can carry wires there, so two clock nets that span the row use two of them.
+     - Several bars per net were also meant to serve the flip-flop, whose clock nets gate devices all along the row. With three or more chains every input and Y cross the middle of the row, and only four lanes can carry wires there, so two clock nets that span the row use two of them.
      - note
      - None now. The flip-flop is a release-2 cell, and its form is checked when it is drawn.
-     - *open* in the plan
+     - *open*; the flip-flop of release 2
 
 Findings of the hardening checks
 --------------------------------
