@@ -432,7 +432,7 @@ Three forms of each series stack were measured for bt_nand4_1, bt_nor4_1 and bt_
      - reversed pair (chosen)
      - 24 (100,470)
      - 10.9, 8.5, 5.9%; 12.3, 9.4, 6.4%
-     - 7.5, 5.3, 2.7%; 6.0, 6.7, 7.8%
+     - 7.5, 5.3, 2.6%; 6.0, 6.7, 7.8%
      - 1.05, 1.06
      - 17.8, 14.0 fC (n1b)
    * -
@@ -488,7 +488,7 @@ Three forms of each series stack were measured for bt_nand4_1, bt_nor4_1 and bt_
      - reversed pair, PMOS A x6 (0.39, 0.43, chosen)
      - 20 (25,671)
      - 11.6, 9.7, 6.6%; 18.1, 14.5, 9.7%
-     - 4.1, 5.3, 6.6%; 7.0, 7.8, 8.5%
+     - 4.1, 5.2, 6.6%; 7.0, 7.8, 8.5%
      - 0.95, 0.98
      - 20.7, 15.7 fC (n1a, n1b)
 
