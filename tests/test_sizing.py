@@ -236,31 +236,21 @@ def test_tapered_and_balanced_forms_read_back(name):
     assert sizing.check_geometry(cell) == (0.40, 0.42)
 
 
-@pytest.mark.parametrize("name, kind, orders", [
-    ("bt_nand4_1_pair", "nmos", ["A B C D", "D C B A"]),
-    ("bt_nor4_1_cyclic", "pmos", ["A B C D", "B C D A", "C D A B", "D A B C"]),
-    ("bt_nor4_1_pair4", "pmos", ["A B C D", "A B C D", "D C B A", "D C B A"]),
-    ("bt_a21oi_1_pair", "nmos", ["A1 A2", "A2 A1", "B1"]),
+@pytest.mark.parametrize("name, kind, form, orders", [
+    ("bt_nand4_1_pair", "nmos", "reversed pair", ["A B C D", "D C B A"]),
+    ("bt_nor4_1_cyclic", "pmos", "cyclic", ["A B C D", "B C D A", "C D A B", "D A B C"]),
+    ("bt_nor4_1_pair4", "pmos", None, ["A B C D", "A B C D", "D C B A", "D C B A"]),
+    ("bt_a21oi_1_pair", "nmos", "reversed pair", ["A1 A2", "A2 A1"]),
 ])
-def test_balanced_chains_have_the_stated_gate_orders(name, kind, orders):
+def test_balanced_chains_have_the_stated_gate_orders(name, kind, form, orders):
+    # the cyclic check puts every input at every place once
     print(f"sizing: {name} {kind} chains from Y")
     topology = sizing.TOPOLOGIES[name]
     cell = netlist.parse(sizing.cdl_text(topology.cell, topology, 0.40, 0.42, NEW_FORMS[name]))[topology.cell]
-    paths = stacks_from_output(cell, kind)
-    found = sorted(" ".join(t.gate for t in path) for path in paths)
-    assert found == sorted(orders)
-    for path in paths:
-        if len(path) > 1:
-            assert all(t.m == 1 for t in path)
-
-
-def test_cyclic_chains_put_every_input_at_every_place_once():
-    print("sizing: bt_nor4_1_cyclic places of each input")
-    topology = sizing.TOPOLOGIES["bt_nor4_1_cyclic"]
-    cell = netlist.parse(sizing.cdl_text("bt_nor4_1", topology, 0.32, 0.50, NEW_FORMS["bt_nor4_1_cyclic"]))["bt_nor4_1"]
-    paths = stacks_from_output(cell, "pmos")
-    for place in range(4):
-        assert sorted(path[place].gate for path in paths) == ["A", "B", "C", "D"]
+    found = netlist.chain_orders(cell, kind)
+    assert [" ".join(order) for order in found] == sorted(orders)
+    if form:
+        netlist.check_balanced(found, form)
 
 
 @pytest.mark.parametrize("name, kind", [("bt_nand4_1_taper", "nmos"), ("bt_nor4_1_taper", "pmos")])

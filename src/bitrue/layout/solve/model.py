@@ -858,6 +858,9 @@ class CellModel:
         that it drives) can sit beside only two of them, and the third net must pass
         over another stage. Such a net may join its tracks in Metal2 in a row's via
         lane instead, with its gate riser run down (or up) to that lane.
+
+        A net of several poly bars in one row, split over its bars' tracks, joins
+        them in one of MULTI_JOIN_LANES, in any cell.
         """
         m = self.model
         self.join_lane = {}
