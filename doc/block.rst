@@ -1,7 +1,7 @@
 Frame-word detector
 ===================
 
-The frame-word detector is a small block that places and routes every drawn cell (bt_a21oi_1, bt_o21ai_1, bt_nand4_1, bt_nor4_1, bt_a22oi_1 and bt_o22ai_1) beside the kit's flip-flops with OpenROAD-flow-scripts. It shows that the cells work in a real flow, and its skew report shows how well parallel paths built from them match after routing. Its constraints are given in doc/spec.rst (Frame-word detector).
+The frame-word detector is a small block that places and routes every drawn cell (bt_a21oi_1, bt_o21ai_1, bt_nand4_1, bt_nor4_1, bt_a22oi_1 and bt_o22ai_1) beside the kit's flip-flops with OpenROAD-flow-scripts. It shows that the cells work in a real flow, and its skew report gives OpenSTA's figures, from the Liberty tables, for how well parallel paths built from them match after routing. Its constraints are given in doc/spec.rst (Frame-word detector).
 
 Design
 ------
@@ -109,6 +109,8 @@ Skew report
      - the other enable not asserted, and B1 at a match, force_found asserted or both
 
 build/block/skew/tt.json and ss.json hold every path, edge and side state with its stage delays, slews and loads.
+
+Note that the Liberty tables are characterised with linear input ramps (doc/spec.rst, Characterisation). Transistor-level runs of the compare paths driven by the flip-flops' own edges give larger rise/fall differences than the report, and on some paths of the other sign, so the report's rise/fall figures understate the pulse-width error of the paths.
 
 Results
 ~~~~~~~

@@ -807,7 +807,7 @@ A single-stage bt_a22oi_1 or bt_o22ai_1 misses the 10% limit in every set tried,
 Cells
 -----
 
-The drawn cells, from ``make library`` at commit 0fa6c72, solved on an 8-core machine with one CP-SAT worker per cell. bt_nor4_1 was solved again with its new widths at commit 62457be, with the same width and conflict counts in 54.5 s. The staged cells were drawn by the two-level model in ``make library`` at commit ba49d20, which solved the one-stage cells again to the same layouts. Every narrower width was proven infeasible. The conflicts and the CP-SAT time are summed over the vertical template, every width tried and every step, and for a staged cell over its stages too. Until the two-level model came, the report left out the vertical template and the infeasible widths, which add no conflicts to the one-stage cells.
+The drawn cells, from ``make library`` at commit 0fa6c72, solved on an 8-core machine with one CP-SAT worker per cell. bt_nor4_1 was solved again with its new widths at commit 62457be, with the same width and conflict counts in 54.5 s. The staged cells were drawn by the two-level model in ``make library`` at commit ba49d20, which solved the one-stage cells again to the same layouts. bt_a21oi_1 and bt_nand4_1 were drawn again with their NMOS stacks as reversed pairs (Stack forms, above) by the layout model of commit 495667a. Only the largest step of each was recorded from that solve (below), and its totals were not kept. Every narrower width was proven infeasible. The conflicts and the CP-SAT time are summed over the vertical template, every width tried and every step, and for a staged cell over its stages too. Until the two-level model came, the report left out the vertical template and the infeasible widths, which add no conflicts to the one-stage cells.
 
 .. list-table::
    :header-rows: 1
@@ -821,10 +821,10 @@ The drawn cells, from ``make library`` at commit 0fa6c72, solved on an 8-core ma
      - Solve time
    * - bt_a21oi_1
      - Y = !((A1 & A2) | B1)
-     - 18 sites (8.64 um)
+     - 20 sites (9.60 um)
      - sg13g2_a21oi_1, 5 sites
-     - 8,440
-     - 4.3 s
+     - not kept
+     - not kept
    * - bt_o21ai_1
      - Y = !((A1 | A2) & B1)
      - 26 sites (12.48 um)
@@ -833,10 +833,10 @@ The drawn cells, from ``make library`` at commit 0fa6c72, solved on an 8-core ma
      - 12.3 s
    * - bt_nand4_1
      - Y = !(A & B & C & D)
-     - 22 sites (10.56 um)
+     - 24 sites (11.52 um)
      - sg13g2_nand4_1, 6 sites
-     - 34,515
-     - 14.6 s
+     - not kept
+     - not kept
    * - bt_nor4_1
      - Y = !(A | B | C | D)
      - 29 sites (13.92 um)
@@ -856,7 +856,7 @@ The drawn cells, from ``make library`` at commit 0fa6c72, solved on an 8-core ma
      - 32,804
      - 52.3 s
 
-In each staged cell every inner net between stages uses two tracks. The largest single step of each cell, against the limit of 500,000 conflicts, was the Metal1 step of bt_a21oi_1 (4,989), the width step of bt_o21ai_1's cell level (84), the Metal1 step of bt_nand4_1 (13,558), the Metal1 step of bt_nor4_1 (43,346) and the Metal1 steps of the cell levels of bt_a22oi_1 (11,680) and bt_o22ai_1 (12,055). build/solve/NAME.json gives every step's count. The count is the one that CP-SAT reports, which can pass the limit by the work of the last search pass. The count also depends on the net names: a renamed copy of bt_o21ai_1 drew the same layout with up to 294,652 conflicts in its Metal2 step (row V2 of the design review).
+In each staged cell every inner net between stages uses two tracks. The largest single step of each cell, against the limit of 500,000 conflicts, was the Metal2 step of bt_a21oi_1 (25,671), the width step of bt_o21ai_1's cell level (84), the Metal1 step of bt_nand4_1 (100,470), the Metal1 step of bt_nor4_1 (43,346) and the Metal1 steps of the cell levels of bt_a22oi_1 (11,680) and bt_o22ai_1 (12,055). build/solve/NAME.json gives every step's count. The count is the one that CP-SAT reports, which can pass the limit by the work of the last search pass. The count also depends on the net names: a renamed copy of bt_o21ai_1 drew the same layout with up to 294,652 conflicts in its Metal2 step (row V2 of the design review).
 
 Characterisation
 ----------------
@@ -1174,7 +1174,7 @@ Node spacings
 Cost of a harder cell
 ~~~~~~~~~~~~~~~~~~~~~
 
-The cells are sized for equal rise and fall delay, not for charge. ``make harder`` (``bitrue harder``) shows what a harder output would cost. On each central cell's schematic it finds the least critical charge of Y, the worst mismatch and the slower edge at the reference point, with the output stage as drawn and with the m of every output-stage transistor doubled, beside the kit counterpart's schematic. The output stage is every transistor that reaches Y through source and drain without passing a supply, which is the whole cell in a one-stage cell and the last inverter of bt_o21ai_1. The width of the doubled form is an estimate: the drawn width times the fingers of the fuller row after doubling over those as drawn, in whole sites. The scale at which Y's critical charge reaches 1.5 times the kit's weaker kind is found on the line through the two points. The figures below are from ``make harder`` at commit e542eab.
+The cells are sized for equal rise and fall delay, not for charge. ``make harder`` (``bitrue harder``) shows what a harder output would cost. On each central cell's schematic it finds the least critical charge of Y, the worst mismatch and the slower edge at the reference point, with the output stage as drawn and with the m of every output-stage transistor doubled, beside the kit counterpart's schematic. The output stage is every transistor that reaches Y through source and drain without passing a supply, which is the whole cell in a one-stage cell and the last inverter of bt_o21ai_1. The width of the doubled form is an estimate: the drawn width times the fingers of the fuller row after doubling over those as drawn, in whole sites. The scale at which Y's critical charge reaches 1.5 times the kit's weaker kind is found on the line through the two points. The figures below are from ``make harder`` at commit e542eab, and the drawn widths in parentheses are those of that commit's layouts.
 
 .. list-table::
    :header-rows: 1
