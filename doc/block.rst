@@ -110,7 +110,7 @@ Skew report
 
 build/block/skew/tt.json and ss.json hold every path, edge and side state with its stage delays, slews and loads.
 
-Note that the Liberty tables are characterised with linear input ramps (doc/spec.rst, Characterisation). Transistor-level runs of the compare paths driven by the flip-flops' own edges give larger rise/fall differences than the report, and on some paths of the other sign, so the report's rise/fall figures understate the pulse-width error of the paths.
+Note that the Liberty tables are characterised with linear input ramps (doc/spec.rst, Characterisation). Transistor-level runs of the compare paths driven by the flip-flops' own edges give larger rise/fall differences than the report, and on some paths of the other sign, so the report's rise/fall figures understate the pulse-width error of the paths. No make target runs such a bench, so the block's figures below are the report's only.
 
 Results
 ~~~~~~~
